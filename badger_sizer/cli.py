@@ -1,0 +1,62 @@
+import argparse
+import sys
+
+from . import design as designs
+from .kit import KitError
+from .layout import LayoutError
+from .tiler import TilerError
+
+ERRORS = (designs.DesignError, KitError, LayoutError, TilerError)
+
+
+def _cells(args):
+    unknown = [name for name in args.cells if name not in designs.ARRAYS]
+    if unknown:
+        raise designs.DesignError(f"unknown cell {unknown[0]}; cells: {', '.join(designs.ARRAYS)}")
+    return args.cells or designs.ARRAYS
+
+
+def _netlist(args):
+    from . import netlist
+
+    for path in netlist.write(designs.load(args.design), args.out, _cells(args)):
+        print(f"wrote {path}")
+    return 0
+
+
+def _layout(args):
+    from . import layout
+
+    built = layout.build(designs.load(args.design), args.out, _cells(args))
+    for name, array in built.items():
+        pitch_x, pitch_y = array.pitch
+        print(f"wrote {args.out}/{name}.gds: {len(array.units)} units at a pitch of "
+              f"{pitch_x / 1000:.3f} x {pitch_y / 1000:.3f} um")
+    return 0
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else list(argv)
+    if argv[:1] == ["check-rings"]:
+        from . import rings
+
+        return rings.main(argv[1:])
+
+    parser = argparse.ArgumentParser(prog="badger-sizer")
+    commands = parser.add_subparsers(dest="command", required=True)
+    for name, run, out, about in (
+            ("netlist", _netlist, "build/netlist", "write the SPICE netlists of the cells"),
+            ("layout", _layout, "build/layout", "tile the cells in Magic and write .mag and GDS")):
+        command = commands.add_parser(name, help=about)
+        command.add_argument("--design", default=str(designs.DEFAULT_PATH))
+        command.add_argument("--out", default=out)
+        command.add_argument("cells", nargs="*", help=", ".join(designs.ARRAYS))
+        command.set_defaults(run=run)
+    commands.add_parser("check-rings", help="check the dummy ring of every MiM array in GDS files")
+
+    args = parser.parse_args(argv)
+    try:
+        return args.run(args)
+    except ERRORS as error:
+        print(f"badger-sizer {args.command}: {error}", file=sys.stderr)
+        return 2

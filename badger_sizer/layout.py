@@ -1,0 +1,106 @@
+import subprocess
+from pathlib import Path
+
+from . import design as designs
+from . import kit as kits
+from . import tiler
+
+NETS = {
+    "cap_array_c1": {"top_p": "x_p", "top_n": "x_n", "bottom_p": "vss", "bottom_n": "vss", "ground": "vss"},
+    "cap_array_c2": {"top_p": "out_p", "top_n": "out_n", "bottom_p": "d_p", "bottom_n": "d_n", "ground": "vss"},
+}
+
+
+# Magic extracts met4 over the capm as coupling to the met3 plate, which the capm screens
+# in silicon, so the top-plate contact covers only a fifth of the plate width.
+CONTACT_COVER_PCT = 20
+
+
+class LayoutError(Exception):
+    pass
+
+
+def unit_cell_name(unit: designs.MimUnit):
+    return f"mim_unit_w{unit.w_um:g}_l{unit.l_um:g}".replace(".", "p")
+
+
+def run_magic(script: Path, workdir: Path, kit="sky130"):
+    command = ["magic", "-dnull", "-noconsole", "-rcfile", str(kits.magicrc(kit)), script.name]
+    try:
+        result = subprocess.run(command, cwd=workdir, capture_output=True, text=True, timeout=600)
+    except FileNotFoundError as error:
+        raise LayoutError("magic is not on PATH") from error
+    log = workdir / (script.stem + ".log")
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode:
+        raise LayoutError(f"magic failed on {script} (exit {result.returncode}); see {log}")
+    for line in (result.stdout + result.stderr).splitlines():
+        if line.startswith("Error") or "error while" in line.lower():
+            raise LayoutError(f"magic reported '{line.strip()}' on {script}; see {log}")
+    return result
+
+
+def unit_script(unit: designs.MimUnit, cell):
+    return "\n".join([
+        "drc off",
+        "cellname rename (UNNAMED) unit_holder",
+        "load unit_holder",
+        "box 0 0 0 0",
+        f"magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 u0 w {unit.w_um:g} l {unit.l_um:g} nx 1 ny 1 ccov {CONTACT_COVER_PCT}",
+        "set generated [lindex [cellname list children unit_holder] 0]",
+        f"cellname rename $generated {cell}",
+        f"load {cell}",
+        f"save {cell}",
+        f"gds write {cell}_shape.gds",
+        "quit -noprompt",
+    ]) + "\n"
+
+
+def read_unit_shape(gds: Path) -> tiler.UnitShape:
+    import klayout.db as db
+
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+
+    def boxes(layer, datatype):
+        region = db.Region(top.begin_shapes_rec(layout.layer(layer, datatype)))
+        region.merge()
+        scale = layout.dbu * 1000
+        return [tuple(round(value * scale) for value in (box.left, box.bottom, box.right, box.top))
+                for box in (polygon.bbox() for polygon in region.each())]
+
+    plates, caps, metals = boxes(70, 20), boxes(89, 44), boxes(71, 20)
+    if len(plates) != 1 or len(caps) != 1 or len(metals) != 2:
+        raise LayoutError(f"{gds}: the generated unit is not one plate, one capm and two met4 shapes")
+    cap = caps[0]
+
+    def over_cap(box):
+        return box[0] < cap[2] and box[2] > cap[0] and box[1] < cap[3] and box[3] > cap[1]
+
+    top_plate = [box for box in metals if over_cap(box)]
+    strip = [box for box in metals if not over_cap(box)]
+    if len(top_plate) != 1 or len(strip) != 1:
+        raise LayoutError(f"{gds}: cannot tell the unit's top plate from its bottom-plate strip")
+    return tiler.UnitShape(plates[0], cap, top_plate[0], strip[0])
+
+
+def build(design: designs.Design, out_dir: Path, cells=designs.ARRAYS):
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    cell = unit_cell_name(design.mim_unit)
+    script = out_dir / "mim_unit.tcl"
+    script.write_text(unit_script(design.mim_unit, cell))
+    run_magic(script, out_dir, design.kit)
+    unit = read_unit_shape(out_dir / f"{cell}_shape.gds")
+
+    built = {}
+    for name in cells:
+        array = tiler.tile(name, design.units_per_side[name], unit, NETS[name])
+        script = out_dir / f"{name}.tcl"
+        script.write_text(tiler.magic_script(array, cell))
+        run_magic(script, out_dir, design.kit)
+        if not (out_dir / f"{name}.gds").is_file():
+            raise LayoutError(f"magic wrote no {name}.gds; see {out_dir / (name + '.log')}")
+        built[name] = array
+    return built

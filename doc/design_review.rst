@@ -1,0 +1,98 @@
+Design review of the first plan
+===============================
+
+The first plan of the image-rejection filter used differential-pair
+transconductors, a PMOS source follower as drive cell, C1 of 3 pF, C2 of
+11 pF and a noise factor of 1.75. Three reviewers who had no part in it each
+hunted one kind of failure (ordinary operation, limits and mode changes,
+budgets) with numpy nodal models and ngspice runs of the kit's devices. Every
+finding was accepted and the plan was changed as the architecture notes now
+describe it, and no requirement was eased.
+
+Findings
+--------
+
+The status gives the state of the project today. So far only the integration
+capacitor arrays (cap_array_c1 and cap_array_c2) are built, with their
+netlister, tiler, ring check and sign-off DRC, LVS and extraction, so most
+covering tests wait for a part that does not exist yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 20 12
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Test or run that covers it
+     - Status
+   * - 1
+     - The follower's 125 ohm drives C2, which loads node D as sC2(1 - H), a conductance of 4 to 6 mS in the band. At tt 85 C node D sits 3.2 to 4.7 dB below the input, band noise rises to 13.4 to 18.3 nV/sqrt(Hz) and flatness reaches 2.3 to 2.7 dB at +6 % gm.
+     - high
+     - The drive becomes a gain stage of about 10 dB with current reuse, a load gL near 2 wC2 and its own CMFB at node D. Node D, with gmd, gL and its parasitic, is part of the synthesis, noise and flatness models.
+     - Row noise and noise_agreement at every corner. A test holds the three-node model against an ngspice behavioural deck of the same network.
+     - open: needs the three-node model of the synthesis step and the whole filter
+   * - 2
+     - The kit's noise factor is 2.3 for the pair at 100 MHz and 85 C (flicker included) plus 0.9 for the shared PMOS load, not 1.75. The first plan's transconductor noise becomes 14.8 nV/sqrt(Hz).
+     - high
+     - The budget is redone with 3.2, and the tool reads the factor from its own tables at 85 C and band frequencies.
+     - A test compares the tables' noise factor with a direct ngspice .noise of one device at one point.
+     - open: needs the gm/ID tables
+   * - 3
+     - The MiM unit is Ca (W + dw)(L + dw), so an 8 x 8 um unit moves +14.2 % and -13.0 %, not 11 %. At cap_low and 85 C the trim lowers gm by 12.4 % and noise reaches 12.2 to 12.4 nV/sqrt(Hz).
+     - high
+     - The tool and every budget use the kit's full MiM law, and noise is closed at cap_low and 85 C.
+     - The unit-capacitance test (``tests/test_capacitance.py``) takes Ca and dw from the kit's parameter files and holds one unit simulated at cap_high and cap_low within 1 % and the extracted cap_array_c1 within 2 % of the law. Row noise at ss_low and ff_low, 85 C.
+     - partly covered: the unit-capacitance test is in place and the noise rows wait for the whole filter
+   * - 4
+     - Every current is PTAT, so 3.45 mA at 27 C is 4.12 mA at 85 C, and the trim for cap_high (current x1.22 to x1.32) takes ss_high to 4.4 to 5.2 mA.
+     - high
+     - Only the filter transconductors follow the trim. Currents are budgeted at ss_high and 85 C on that corner's code, where the gain-stage drive of finding 1 brings the total to 3.2 mA.
+     - Row supply_current at ss_high and ff_high, 85 C.
+     - open: needs the trim search and the whole filter
+   * - 5
+     - With node conductance gX the zero Q is wz C1/gX. An A0 of 100 per transconductor gives a Qz of 25.6 and a notch of 24.7 dB. Uncascoded pairs at L 0.3 to 0.5 um give A0 of 62 to 108 and notches of 20.8 to 25.3 dB.
+     - high
+     - The pairs get NMOS cascodes as well as cascoded loads. gX, summed over every device on node X, stays below wz C1/50.
+     - The integrator bench prints gX and Qz, checked against the formula for Qz at one point. Row notch_depth.
+     - open: needs the integrator cells and their bench, and the whole filter for notch_depth
+   * - 6
+     - With the body effect the pair VGS is 0.82 to 0.85 V, which leaves the tail 27 mV of margin at ff 85 C. Nothing held the gm1 input common mode. The follower VSG spans 0.62 to 0.95 V, so at ff 85 C gm1 drops 23 % and the notch leaves the image band.
+     - medium
+     - Node D has its own CMFB at Vcm, which is near 1.15 V. Tails are sized for a Vdsat of 0.15 V or less at 85 C on the top code, and the operating-point table is corrected.
+     - Row saturation_margin at every corner and temperature. The op bench prints the gm1 tail margin.
+     - open: needs the drive and CMFB cells and the whole filter with its op bench
+   * - 7
+     - The trim is a current trim and gm follows I^0.52 to I^0.6. The +30 % current range gives +14.6 % gm, while ss_high alone needs +13.3 %.
+     - medium
+     - The trim range is stated in gm as plus or minus 25 % in 6 bits, with a step of 1 % of gm. No corner may settle on an end code.
+     - A test of the trim search fails when the needed gm lies outside the range. The trim table prints each corner's code.
+     - open: needs the trim search
+   * - 8
+     - A CMFB loop oscillating at 100 mV leaves the differential output still and the final common-mode error under 1 mV, so both start-up rows pass.
+     - high
+     - The start-up bench prints the common-mode peak-to-peak of X, out and D and the largest common-mode error over the window. The new binding rows are startup_cm_ring and cmfb_margin (60 degrees). A planted unstable-CMFB fault comes with the CMFB cells.
+     - Rows startup_cm_ring, startup_settled and cmfb_margin. Fault unstable_cmfb.
+     - open: needs the CMFB cells and the start-up bench
+   * - 9
+     - The input is AC-coupled, so a notch taken as the minimum below 87.5 MHz lands on the sweep start. With a start at 1 to 15 kHz the half-C1 array still prints 24 to 48 dB and the planted fault passes.
+     - high
+     - The notch is the minimum inside 40 to 87.5 MHz. A minimum on either edge prints a depth of 0 dB.
+     - Tests of the notch finder on analytic AC-coupled responses, the half-C1 response among them. Fault half_units.
+     - open: needs the notch finder of the behavioural model, and the whole filter for half_units
+   * - 10
+     - The headroom check pointed at ss 0 C, but at ss_high 85 C on the top code the tail keeps only 7 mV over Vdsat.
+     - medium
+     - Headroom is checked at every corner and both temperatures with each corner's trim code, and a binding row holds it.
+     - Row saturation_margin.
+     - open: needs the trim search and the whole filter
+
+Flow time
+---------
+
+The CI time was estimated by one reviewer from 9 s of model loading per
+ngspice run and 40 s for a 2 us transient of 121 devices, and the estimate
+was not shown to fail. The architecture notes (section Flow time) state the
+budget from those figures. The flow time itself will be measured once the
+benches exist.

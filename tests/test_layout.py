@@ -1,0 +1,72 @@
+import klayout.db as kdb
+import pytest
+
+from badger_sizer import design, layout, rings
+from conftest import built
+
+PAIRS = {"cap_array_c1": ("x_p", "x_n", 8), "cap_array_c2": ("out_p", "out_n", 28)}
+
+
+def units_by_net(path):
+    drawing = rings.read_layout(path)
+    cell = rings.pick_cell(drawing, path, None)
+    drawing.flatten(cell.cell_index(), -1, True)
+    return drawing.dbu, rings.extract_units(drawing, cell, "vss")
+
+
+def centroid(units, net, dbu):
+    chosen = [unit for unit in units if unit.top == net]
+    return (sum(unit.x for unit in chosen) * dbu / len(chosen),
+            sum(unit.y for unit in chosen) * dbu / len(chosen), len(chosen))
+
+
+@pytest.mark.parametrize("cell", sorted(PAIRS))
+def test_built_array_keeps_its_ring(cell):
+    report = rings.check_layout(built(f"build/layout/{cell}.gds"))
+    assert report.passed, report.failures
+    assert report.arrays == 1
+
+
+@pytest.mark.parametrize("cell", sorted(PAIRS))
+def test_built_centroids_coincide(cell):
+    plus, minus, count = PAIRS[cell]
+    dbu, units = units_by_net(built(f"build/layout/{cell}.gds"))
+    x_plus, y_plus, found_plus = centroid(units, plus, dbu)
+    x_minus, y_minus, found_minus = centroid(units, minus, dbu)
+    assert found_plus == found_minus == count
+    assert abs(x_plus - x_minus) < 0.01 and abs(y_plus - y_minus) < 0.01
+
+
+def test_odd_counts_build_with_interior_dummies(root, tmp_path):
+    text = (root / "design/image_filter.toml").read_text()
+    text = text.replace("units_per_side = 8 ", "units_per_side = 7 ").replace("units_per_side = 28 ", "units_per_side = 9 ")
+    path = tmp_path / "odd.toml"
+    path.write_text(text)
+    odd = design.load(path)
+    assert odd.units_per_side == {"cap_array_c1": 7, "cap_array_c2": 9}
+
+    layout.build(odd, tmp_path / "layout")
+    for cell, (plus, minus, _) in PAIRS.items():
+        gds = tmp_path / "layout" / f"{cell}.gds"
+        report = rings.check_layout(gds)
+        assert report.passed, report.failures
+        dbu, units = units_by_net(gds)
+        x_plus, y_plus, found_plus = centroid(units, plus, dbu)
+        x_minus, y_minus, found_minus = centroid(units, minus, dbu)
+        assert found_plus == found_minus == odd.units_per_side[cell]
+        assert abs(x_plus - x_minus) < 0.01 and abs(y_plus - y_minus) < 0.01
+
+
+def test_every_port_is_labelled_on_metal_in_the_top_cell():
+    expected = {"cap_array_c1": {"x_p", "x_n", "vss"},
+                "cap_array_c2": {"out_p", "out_n", "d_p", "d_n", "vss"}}
+    for cell, ports in expected.items():
+        drawing = kdb.Layout()
+        drawing.read(str(built(f"build/layout/{cell}.gds")))
+        top = drawing.top_cell()
+        names = set()
+        for layer in ((70, 5), (71, 5)):
+            index = drawing.find_layer(*layer)
+            if index is not None:
+                names |= {shape.text.string for shape in top.shapes(index).each() if shape.is_text()}
+        assert names == ports
