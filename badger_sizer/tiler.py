@@ -2,6 +2,8 @@ from dataclasses import dataclass, field
 
 # ROUTING RULES, nm
 SPACE = 400         # metal to metal, wide-metal rule of met3 and met4
+CHANNEL_EDGE = 1200  # unit met4 to a row-channel track
+CHANNEL_SPLIT = 1600 # between the two top-plate tracks of a row channel
 CAP_SPACE = 1340    # capm to met3 of another plate, Magic's capm.11
 TRACK = 600         # channel track
 SPINE = 1000        # collecting spine at the array edge
@@ -165,17 +167,22 @@ def with_ring(pattern):
 
 
 def clearance(unit: UnitShape):
-    """Gap from the plate edge to foreign met3 on the left, right, bottom and top."""
+    """Gap from the plate edge to foreign met3 on the left, right, bottom and top.
+
+    The generator puts the capm off the plate centre, so the rule binds on one side only.
+    Both sides take the larger gap to keep the + and - tracks equally far from the plates.
+    """
     plate, cap = unit.plate, unit.cap
-    return tuple(max(SPACE, CAP_SPACE - margin) for margin in
-                 (cap[0] - plate[0], plate[2] - cap[2], cap[1] - plate[1], plate[3] - cap[3]))
+    sideways = max(SPACE, CAP_SPACE - (cap[0] - plate[0]), CAP_SPACE - (plate[2] - cap[2]))
+    upright = max(SPACE, CAP_SPACE - (cap[1] - plate[1]), CAP_SPACE - (plate[3] - cap[3]))
+    return sideways, sideways, upright, upright
 
 
 def pitch(unit: UnitShape):
     gap_left, gap_right, _, _ = clearance(unit)
     plate_width = unit.plate[2] - unit.plate[0]
     channel_x = gap_right + TRACK + SPACE + TRACK + gap_left
-    channel_y = 3 * SPACE + 2 * TRACK
+    channel_y = 2 * CHANNEL_EDGE + CHANNEL_SPLIT + 2 * TRACK
     return plate_width + channel_x, (unit.met4_high - unit.met4_low) + channel_y
 
 
@@ -232,9 +239,9 @@ def route(array: ArrayLayout, unit: UnitShape, nets):
     def row_track(row, sign):
         # channel above row for +, below row for -
         if sign == "+":
-            low = row * pitch_y + unit.met4_high + SPACE
+            low = row * pitch_y + unit.met4_high + CHANNEL_EDGE
         else:
-            low = row * pitch_y + unit.met4_low - SPACE - TRACK
+            low = row * pitch_y + unit.met4_low - CHANNEL_EDGE - TRACK
         return low, low + TRACK
 
     gap_left, gap_right, gap_bottom, gap_top = clearance(unit)

@@ -43,8 +43,8 @@ covering tests wait for a part that does not exist yet.
      - The MiM unit is Ca (W + dw)(L + dw), so an 8 x 8 um unit moves +14.2 % and -13.0 %, not 11 %. At cap_low and 85 C the trim lowers gm by 12.4 % and noise reaches 12.2 to 12.4 nV/sqrt(Hz).
      - high
      - The tool and every budget use the kit's full MiM law, and noise is closed at cap_low and 85 C.
-     - The unit-capacitance test (``tests/test_capacitance.py``) takes Ca and dw from the kit's parameter files and holds one unit simulated at cap_high and cap_low within 1 % and the extracted cap_array_c1 within 2 % of the law. Row noise at ss_low and ff_low, 85 C.
-     - partly covered: the unit-capacitance test is in place and the noise rows wait for the whole filter
+     - The unit-capacitance test (``tests/test_capacitance.py``) takes Ca and dw from the kit's parameter files and holds one unit simulated at the nominal, cap_high and cap_low corners within 1 % of the law, and the extracted units of cap_array_c1 within 2 %. Row noise at ss_low and ff_low, 85 C.
+     - partly covered: the unit test passes. The extracted cap_array_c1 with its wiring is 5.9 % above the law and stays a listed miss. The noise rows wait for the whole filter
    * - 4
      - Every current is PTAT, so 3.45 mA at 27 C is 4.12 mA at 85 C, and the trim for cap_high (current x1.22 to x1.32) takes ss_high to 4.4 to 5.2 mA.
      - high

@@ -70,3 +70,24 @@ def test_every_port_is_labelled_on_metal_in_the_top_cell():
             if index is not None:
                 names |= {shape.text.string for shape in top.shapes(index).each() if shape.is_text()}
         assert names == ports
+
+
+def net_totals(path):
+    totals = {}
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if line.startswith("C") and len(fields) == 4:
+            for net in fields[1:3]:
+                totals[net] = totals.get(net, 0.0) + float(fields[3]) * 1e15
+    return totals
+
+
+@pytest.mark.parametrize("cell, pairs", [
+    ("cap_array_c1", [("x_p", "x_n")]),
+    ("cap_array_c2", [("out_p", "out_n"), ("d_p", "d_n")]),
+])
+def test_extracted_wiring_is_equal_for_both_sides(cell, pairs):
+    totals = net_totals(built(f"build/extracted/{cell}.spice"))
+    for plus, minus in pairs:
+        assert totals[plus] > 10 and totals[minus] > 10
+        assert totals[plus] == pytest.approx(totals[minus], rel=0.03), (plus, minus)
