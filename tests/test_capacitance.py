@@ -6,11 +6,8 @@ import pytest
 from badger_sizer import design, kit, spice
 from conftest import built
 
-UNIT_DECK = """* one MiM unit at the {corner} capacitor corner
-{library}
-X1 top 0 sky130_fd_pr__cap_mim_m3_1 w={w:g} l={l:g}
-V1 top 0 dc 0 ac 1
-.control
+# capacitance seen by V1 at 1 MHz
+MEASURE = """.control
 ac lin 1 1meg 1meg
 let cap_ff = -imag(i(V1)) / (2 * pi * 1e6) * 1e15
 echo "cap_ff = $&cap_ff"
@@ -19,20 +16,19 @@ quit
 .end
 """
 
+UNIT_DECK = """* one MiM unit at the {corner} capacitor corner
+{library}
+X1 top 0 sky130_fd_pr__cap_mim_m3_1 w={w:g} l={l:g}
+V1 top 0 dc 0 ac 1
+""" + MEASURE
+
 ARRAY_DECK = """* extracted cap_array_c1 seen from x_p, x_n and vss at AC ground
 {library}
 .include {netlist}
 .options rshunt=1e15
 X1 x_p 0 0 cap_array_c1
 V1 x_p 0 dc 0 ac 1
-.control
-ac lin 1 1meg 1meg
-let cap_ff = -imag(i(V1)) / (2 * pi * 1e6) * 1e15
-echo "cap_ff = $&cap_ff"
-quit
-.endc
-.end
-"""
+""" + MEASURE
 
 
 def first_cut(root):
