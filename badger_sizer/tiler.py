@@ -1,17 +1,17 @@
 from dataclasses import dataclass, field
 
 # ROUTING RULES, nm
-SPACE = 400         # metal to metal, wide-metal rule of met3 and met4
-CHANNEL_EDGE = 1200  # unit met4 to a row-channel track
-CHANNEL_SPLIT = 1600 # between the two top-plate tracks of a row channel
-CAP_SPACE = 1340    # capm to met3 of another plate, Magic's capm.11
-TRACK = 600         # channel track
-SPINE = 1000        # collecting spine at the array edge
-STRAP = 2000        # vss strips of the ring
-STUB = 1000         # unit to track
-VIA4 = 1600         # via4 landing, holds one 0.8 um cut
-MET5 = 1600         # met5 strap to interior dummies
-GRID = 5            # Magic's internal grid at magscale 2
+SPACE = 400           # metal to metal, wide-metal rule of met3 and met4
+CHANNEL_EDGE = 1200   # unit met4 to a row-channel track
+CHANNEL_SPLIT = 1600  # between the two top-plate tracks of a row channel
+CAP_SPACE = 1340      # capm to met3 of another plate, Magic's capm.11
+TRACK = 600           # channel track
+SPINE = 1000          # collecting spine at the array edge
+STRAP = 2000          # vss strips of the ring
+STUB = 1000           # unit to track
+VIA4 = 1600           # via4 landing, holds one 0.8 um cut
+MET5 = 1600           # met5 strap to interior dummies
+GRID = 5              # Magic's internal grid at magscale 2
 
 
 class TilerError(Exception):
@@ -25,14 +25,6 @@ class Rect:
     y0: int
     x1: int
     y1: int
-
-    @property
-    def width(self):
-        return self.x1 - self.x0
-
-    @property
-    def height(self):
-        return self.y1 - self.y0
 
 
 @dataclass(frozen=True)
