@@ -156,7 +156,7 @@ listed miss. The attempts so far, each measured the same way on 2026-12-20:
    * - column-channel tracks 1.14 um from the plates on both sides (kept for symmetry)
      - 1125.7
      - 5.9 %
-   * - tracks 0.4 um wide and stubs 0.6 um wide (not kept, a third more track resistance)
+   * - tracks 0.4 um wide and stubs 0.6 um wide (not kept, half again the track resistance)
      - 1122.2
      - 5.6 %
    * - C1 plates joined along the rows, so no met3 track runs under the top-plate tracks
