@@ -159,7 +159,7 @@ def with_ring(pattern):
 
 
 def clearance(unit: UnitShape):
-    """Gap from the plate edge to foreign met3 on the left, right, bottom and top.
+    """Gap from the plate edge to foreign met3, sideways and upright.
 
     The generator puts the capm off the plate centre, so the rule binds on one side only.
     Both sides take the larger gap to keep the + and - tracks equally far from the plates.
@@ -167,13 +167,13 @@ def clearance(unit: UnitShape):
     plate, cap = unit.plate, unit.cap
     sideways = max(SPACE, CAP_SPACE - (cap[0] - plate[0]), CAP_SPACE - (plate[2] - cap[2]))
     upright = max(SPACE, CAP_SPACE - (cap[1] - plate[1]), CAP_SPACE - (plate[3] - cap[3]))
-    return sideways, sideways, upright, upright
+    return sideways, upright
 
 
 def pitch(unit: UnitShape):
-    gap_left, gap_right, _, _ = clearance(unit)
+    sideways, _ = clearance(unit)
     plate_width = unit.plate[2] - unit.plate[0]
-    channel_x = gap_right + TRACK + SPACE + TRACK + gap_left
+    channel_x = 2 * sideways + 2 * TRACK + SPACE
     channel_y = 2 * CHANNEL_EDGE + CHANNEL_SPLIT + 2 * TRACK
     return plate_width + channel_x, (unit.met4_high - unit.met4_low) + channel_y
 
@@ -236,22 +236,22 @@ def route(array: ArrayLayout, unit: UnitShape, nets):
             low = row * pitch_y + unit.met4_low - CHANNEL_EDGE - TRACK
         return low, low + TRACK
 
-    gap_left, gap_right, gap_bottom, gap_top = clearance(unit)
+    sideways, upright = clearance(unit)
 
     def col_track(col, sign):
         if sign == "+":
-            high = col * pitch_x + plate_x0 - gap_left
+            high = col * pitch_x + plate_x0 - sideways
         else:
-            high = col * pitch_x + plate_x1 + gap_right + TRACK
+            high = col * pitch_x + plate_x1 + sideways + TRACK
         return high - TRACK, high
 
     # edge spines and vss strips
-    strip_left = (left - gap_left - STRAP, left - gap_left)
-    strip_right = (right + gap_right, right + gap_right + STRAP)
+    strip_left = (left - sideways - STRAP, left - sideways)
+    strip_right = (right + sideways, right + sideways + STRAP)
     spine_left = (strip_left[0] - SPINE, strip_left[0])
     spine_right = (strip_right[1], strip_right[1] + SPINE)
-    spine_top = (top3 + gap_top, top3 + gap_top + SPINE)
-    spine_bottom = (bottom3 - gap_bottom - SPINE, bottom3 - gap_bottom)
+    spine_top = (top3 + upright, top3 + upright + SPINE)
+    spine_bottom = (bottom3 - upright - SPINE, bottom3 - upright)
     strip_top = (max(spine_top[1], top4) + SPACE, max(spine_top[1], top4) + SPACE + STRAP)
     strip_bottom = (min(spine_bottom[0], bottom4) - SPACE - STRAP, min(spine_bottom[0], bottom4) - SPACE)
     outer_x0, outer_x1 = spine_left[0], spine_right[1]

@@ -1,4 +1,3 @@
-import os
 import sys
 from pathlib import Path
 
@@ -13,14 +12,8 @@ def root():
     return ROOT
 
 
-@pytest.fixture
-def in_root(monkeypatch):
-    monkeypatch.chdir(ROOT)
-    return ROOT
-
-
 def built(path):
     path = ROOT / path
     if not path.is_file():
-        pytest.fail(f"{path} is not built; run make layout netlist first")
+        pytest.fail(f"{path} is not built; run make extract first")
     return path

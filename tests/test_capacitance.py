@@ -35,6 +35,12 @@ def first_cut(root):
     return design.load(root / "design/image_filter.toml")
 
 
+def hand_c1_ff(root, law):
+    loaded = first_cut(root)
+    size = loaded.mim_unit
+    return loaded.units_per_side["cap_array_c1"] * law.unit_ff(size.w_um, size.l_um)
+
+
 def test_law_is_read_from_the_kit():
     nominal = kit.mim_law("nom")
     assert (nominal.ca_ff_um2, nominal.dw_um) == pytest.approx((2.0, 0.15))
@@ -97,11 +103,10 @@ def extracted_devices(path):
     return found
 
 
-def test_extracted_units_of_c1_against_kit_law(root, in_root):
+def test_extracted_units_of_c1_against_kit_law(root):
     netlist = built("build/extracted/cap_array_c1.spice")
     law = kit.mim_law("nom")
-    size = first_cut(root).mim_unit
-    hand = first_cut(root).units_per_side["cap_array_c1"] * law.unit_ff(size.w_um, size.l_um)
+    hand = hand_c1_ff(root, law)
     for port in ("x_p", "x_n"):
         units = [law.unit_ff(w, l) for top, bottom, w, l in extracted_devices(netlist) if (top, bottom) == (port, "vss")]
         assert sum(units) == pytest.approx(hand, rel=0.02), port
@@ -112,6 +117,5 @@ def test_extracted_c1_with_wiring_against_kit_law(root, tmp_path):
     netlist = built("build/extracted/cap_array_c1.spice")
     deck = ARRAY_DECK.format(library=spice.library_line("tt"), netlist=netlist)
     simulated = spice.run(deck, tmp_path, "array", expect=["cap_ff"])["cap_ff"]
-    size = first_cut(root).mim_unit
-    hand = first_cut(root).units_per_side["cap_array_c1"] * kit.mim_law("nom").unit_ff(size.w_um, size.l_um)
+    hand = hand_c1_ff(root, kit.mim_law("nom"))
     assert simulated == pytest.approx(hand, rel=0.02)
