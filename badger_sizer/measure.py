@@ -1,0 +1,129 @@
+from dataclasses import dataclass
+
+import numpy as np
+
+# the ac and noise benches of the specification table measure on these
+BAND_HZ = (87.5e6, 108e6)
+NOTCH_WINDOW_HZ = (40e6, 87.5e6)
+CARRIER_HZ = 98e6
+IMAGE_HZ = 68.2e6
+
+
+class MeasureError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Notch:
+    freq_hz: object     # the window minimum, the first or last sample inside the window when on_edge
+    gain_db: object
+    depth_db: object    # gain at the carrier minus gain at the notch, 0 on an edge
+    on_edge: object
+
+
+# Every function takes samples whose last axis is frequency. Leading axes are a batch of sweeps,
+# measured together, and give arrays back; a single sweep gives numbers.
+
+def _samples(freq, values, what):
+    freq = np.asarray(freq, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if freq.ndim == 0 or values.ndim == 0 or freq.shape[-1] != values.shape[-1]:
+        raise MeasureError(f"{what}: {freq.shape[-1] if freq.ndim else 1} frequencies against "
+                           f"{values.shape[-1] if values.ndim else 1} values")
+    try:
+        shape = np.broadcast_shapes(freq.shape, values.shape)
+    except ValueError as error:
+        raise MeasureError(f"{what}: sweeps of shapes {freq.shape} and {values.shape}") from error
+    if shape[-1] < 2:
+        raise MeasureError(f"{what}: fewer than two samples")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(values))):
+        raise MeasureError(f"{what}: a sample is not a finite number")
+    if np.any(np.diff(freq, axis=-1) <= 0):
+        raise MeasureError(f"{what}: frequencies do not rise")
+    return np.broadcast_to(freq, shape), np.broadcast_to(values, shape)
+
+
+def _covers(freq, low, high, what):
+    if np.any(freq[..., 0] > low) or np.any(freq[..., -1] < high):
+        raise MeasureError(f"{what}: the sweep {np.max(freq[..., 0]) / 1e6:g} to {np.min(freq[..., -1]) / 1e6:g} "
+                           f"MHz does not cover {low / 1e6:g} to {high / 1e6:g} MHz")
+
+
+def _number(value):
+    return float(value) if np.ndim(value) == 0 else value
+
+
+def _interpolate(freq, values, at_hz):
+    """Linear interpolation of every sweep at one frequency inside it."""
+    above = np.minimum(np.sum(freq < at_hz, axis=-1, keepdims=True), freq.shape[-1] - 1)
+    below = np.maximum(above - 1, 0)
+    f0, f1 = np.take_along_axis(freq, below, -1), np.take_along_axis(freq, above, -1)
+    v0, v1 = np.take_along_axis(values, below, -1), np.take_along_axis(values, above, -1)
+    weight = np.where(f1 > f0, (at_hz - f0) / np.where(f1 > f0, f1 - f0, 1), 0.0)
+    return (v0 + weight * (v1 - v0))[..., 0]
+
+
+def gain_at(freq, gain_db, at_hz):
+    """Gain at one frequency, interpolated linearly between samples as ngspice's meas find at= does."""
+    freq, gain_db = _samples(freq, gain_db, "gain")
+    _covers(freq, at_hz, at_hz, "gain")
+    return _number(_interpolate(freq, gain_db, at_hz))
+
+
+def notch(freq, gain_db, window=NOTCH_WINDOW_HZ, carrier=CARRIER_HZ):
+    """The gain minimum inside the window. A minimum on either edge of the window is no notch."""
+    freq, gain_db = _samples(freq, gain_db, "notch")
+    low, high = window
+    _covers(freq, min(low, carrier), max(high, carrier), "notch")
+    inside = (freq >= low) & (freq <= high)
+    counts = inside.sum(axis=-1)
+    if np.any(counts < 3):
+        raise MeasureError(f"notch: only {counts.min()} samples inside {low / 1e6:g} to {high / 1e6:g} MHz")
+    lowest = np.argmin(np.where(inside, gain_db, np.inf), axis=-1)
+    first = np.argmax(inside, axis=-1)
+    last = inside.shape[-1] - 1 - np.argmax(inside[..., ::-1], axis=-1)
+    on_edge = (lowest == first) | (lowest == last)
+    at = np.take_along_axis(freq, lowest[..., None], -1)[..., 0]
+    minimum = np.take_along_axis(gain_db, lowest[..., None], -1)[..., 0]
+    reference = _interpolate(freq, gain_db, carrier)
+    depth = np.where(on_edge, 0.0, reference - minimum)
+    if np.ndim(depth) == 0:
+        return Notch(float(at), float(minimum), float(depth), bool(on_edge))
+    return Notch(at, minimum, depth, on_edge)
+
+
+def flatness(freq, gain_db, band=BAND_HZ):
+    """Gain maximum minus gain minimum over the band, the band edges interpolated."""
+    freq, gain_db = _samples(freq, gain_db, "flatness")
+    low, high = band
+    _covers(freq, low, high, "flatness")
+    inside = (freq > low) & (freq < high)
+    edges = np.stack([_interpolate(freq, gain_db, low), _interpolate(freq, gain_db, high)], axis=-1)
+    highest = np.maximum(np.where(inside, gain_db, -np.inf).max(axis=-1), edges.max(axis=-1))
+    lowest = np.minimum(np.where(inside, gain_db, np.inf).min(axis=-1), edges.min(axis=-1))
+    return _number(highest - lowest)
+
+
+def image_rejection(freq, gain_db, carrier=CARRIER_HZ, image=IMAGE_HZ):
+    return _number(np.asarray(gain_at(freq, gain_db, carrier)) - np.asarray(gain_at(freq, gain_db, image)))
+
+
+def band_rms(freq, density, band=BAND_HZ):
+    """Root-mean-square average of a noise density over the band, trapezoidal in its square."""
+    freq, density = _samples(freq, density, "band average")
+    if np.any(density < 0):
+        raise MeasureError("band average: a negative noise density")
+    low, high = band
+    _covers(freq, low, high, "band average")
+    power = density ** 2
+    clipped = np.clip(freq, low, high)
+    # samples outside the band collapse onto its edges, where they add nothing
+    edges = np.stack([_interpolate(freq, power, low), _interpolate(freq, power, high)], axis=-1)
+    power = np.where(freq < low, edges[..., :1], np.where(freq > high, edges[..., 1:], power))
+    points = np.concatenate([np.full(freq.shape[:-1] + (1,), low), clipped, np.full(freq.shape[:-1] + (1,), high)], -1)
+    power = np.concatenate([edges[..., :1], power, edges[..., 1:]], -1)
+    return _number(np.sqrt(np.trapezoid(power, points, axis=-1) / (high - low)))
+
+
+def db(value):
+    return 20 * np.log10(np.abs(value))
