@@ -5,7 +5,7 @@ PY := $(VENV)/bin/python
 RUN := PYTHONPATH=$(CURDIR) $(PY) -m badger_sizer
 GDS := build/layout/cap_array_c1.gds build/layout/cap_array_c2.gds
 
-.PHONY: all venv netlist layout check-rings extract signoff test clean
+.PHONY: all venv model synthesize netlist layout check-rings extract signoff test clean
 
 all: netlist layout check-rings signoff
 
@@ -15,6 +15,13 @@ $(VENV)/stamp: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
 	$(VENV)/bin/pip install --quiet --disable-pip-version-check -e '.[test]'
 	touch $@
+
+# both regenerate committed files, which the tests compare with a fresh run
+model: | $(VENV)/stamp
+	$(RUN) model
+
+synthesize: | $(VENV)/stamp
+	$(RUN) synthesize
 
 netlist: | $(VENV)/stamp
 	$(RUN) netlist

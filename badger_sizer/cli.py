@@ -41,6 +41,14 @@ def main(argv=None):
         from . import rings
 
         return rings.main(argv[1:])
+    if argv[:1] == ["model"]:
+        from . import study
+
+        return study.main(argv[1:])
+    if argv[:1] == ["synthesize"]:
+        from . import synthesis
+
+        return synthesis.main(argv[1:])
 
     parser = argparse.ArgumentParser(prog="badger-sizer")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -53,6 +61,8 @@ def main(argv=None):
         command.add_argument("cells", nargs="*", help=", ".join(designs.ARRAYS))
         command.set_defaults(run=run)
     commands.add_parser("check-rings", help="check the dummy ring of every MiM array in GDS files")
+    commands.add_parser("model", help="reproduce the FM receiver thesis with the behavioural model")
+    commands.add_parser("synthesize", help="choose the filter's sections, unit counts, gmd and gL")
 
     args = parser.parse_args(argv)
     try:

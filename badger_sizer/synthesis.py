@@ -1,0 +1,705 @@
+import math
+import tomllib
+from dataclasses import dataclass, replace
+from pathlib import Path
+
+import numpy as np
+
+from . import design as designs
+from . import kit as kits
+from . import measure
+from .model import TWO_PI, Filter, fitted_biquad
+
+DEFAULT_PATH = Path("design/synthesis.toml")
+CAP_CORNERS = ("nom", "low", "high")
+BAND_POINTS = np.linspace(*measure.BAND_HZ, 21)
+MARGIN_RESOLUTION_DB = 0.01
+
+
+class SynthesisError(Exception):
+    pass
+
+
+# INPUTS
+
+@dataclass(frozen=True)
+class Inputs:
+    path: Path
+    flatness_max_db: float
+    notch_min_db: float
+    noise_max_nv: float
+    current_max_ma: float
+    unit_ff: dict               # MiM unit at each capacitor corner
+    unit_us: float
+    a0: float
+    second_pole_ghz: float
+    noise_factor: float
+    gm_id: float
+    gm_exponent: float
+    input_ff: float
+    output_ff: float
+    drive_gain_db: float
+    drive_noise_factor: float
+    load_noise_factor: float
+    drive_gm_id: float
+    drive_output_ff_per_ms: float
+    load_ff_per_ms: float
+    coupling_mhz: float
+    coupling_pf: float
+    c1_ground_ff: float
+    c2_series_ff: float
+    c2_out_ff: float
+    c2_drive_ff: float
+    load_ff: float
+    overhead_ma: float
+    temperature_c: float
+    tolerance: float
+    tolerance_step: float
+    noise_budget_nv: float
+    current_budget_ma: float
+    shortlist: int
+    sections: tuple
+    c1_units: tuple
+    c2_units: tuple
+    gm23_units: tuple
+    load_over_wc2: tuple
+    zero_mhz: tuple
+    pole_mhz: tuple
+    pole_q: tuple
+
+    @property
+    def deltas(self):
+        steps = int(round(self.tolerance / self.tolerance_step))
+        return np.arange(-steps, steps + 1) * self.tolerance_step
+
+
+def _read_toml(path, what):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise SynthesisError(f"{path}: cannot read {what}: {error.strerror}") from error
+    try:
+        return tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise SynthesisError(f"{path}: not valid TOML: {error}") from error
+
+
+def _value(table, key, where, path, kind="number"):
+    if key not in table:
+        raise SynthesisError(f"{path}: missing key {where}{key}")
+    value = table[key]
+    if kind == "number":
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise SynthesisError(f"{path}: key {where}{key} must be a number, not {value!r}")
+        return float(value)
+    if kind == "range":
+        if (not isinstance(value, list) or len(value) != 2
+                or any(isinstance(item, bool) or not isinstance(item, (int, float)) for item in value)
+                or value[0] > value[1]):
+            raise SynthesisError(f"{path}: key {where}{key} must be [low, high], not {value!r}")
+        return tuple(value)
+    if (not isinstance(value, list) or not value
+            or any(isinstance(item, bool) or not isinstance(item, (int, float)) for item in value)):
+        raise SynthesisError(f"{path}: key {where}{key} must be a list of numbers, not {value!r}")
+    return tuple(value)
+
+
+def _limit(specs, name, bound, path):
+    for spec in specs:
+        if spec.get("name") == name:
+            if bound not in spec:
+                raise SynthesisError(f"{path}: row {name} has no {bound}")
+            return float(spec[bound])
+    raise SynthesisError(f"{path}: no row {name}")
+
+
+def load(path=DEFAULT_PATH, root=None, unit_ff=None):
+    """Read the assumptions, the limits they name and the MiM unit of the design file.
+
+    unit_ff, a capacitance per capacitor corner, stands in for the kit's law.
+    """
+    path = Path(path)
+    root = path.parent.parent if root is None else Path(root)
+    data = _read_toml(path, "the synthesis assumptions")
+    tables = {}
+    for name in ("transconductor", "drive", "arrays", "block", "search"):
+        table = data.get(name)
+        if not isinstance(table, dict):
+            raise SynthesisError(f"{path}: missing table [{name}]")
+        tables[name] = table
+
+    for key in ("limits", "design"):
+        if not isinstance(data.get(key), str):
+            raise SynthesisError(f"{path}: missing key {key}")
+    limits_path = root / data["limits"]
+    specs = _read_toml(limits_path, "the limits").get("spec", [])
+
+    if unit_ff is None:
+        unit = designs.load(root / data["design"]).mim_unit
+        unit_ff = {corner: kits.mim_law(corner).unit_ff(unit.w_um, unit.l_um) for corner in CAP_CORNERS}
+
+    numbers = {}
+    layout = {
+        "transconductor": ("unit_us", "a0", "second_pole_ghz", "noise_factor", "gm_id", "gm_exponent",
+                           "input_ff", "output_ff"),
+        "drive": ("gain_db", "noise_factor", "load_noise_factor", "gm_id", "output_ff_per_ms",
+                  "load_ff_per_ms", "coupling_mhz", "coupling_pf"),
+        "arrays": ("c1_ground_ff", "c2_series_ff", "c2_out_ff", "c2_drive_ff"),
+        "block": ("load_ff", "overhead_ma", "temperature_c"),
+        "search": ("tolerance", "tolerance_step", "noise_budget_nv", "current_budget_ma", "shortlist"),
+    }
+    renamed = {("drive", "gain_db"): "drive_gain_db", ("drive", "noise_factor"): "drive_noise_factor",
+               ("drive", "gm_id"): "drive_gm_id", ("drive", "output_ff_per_ms"): "drive_output_ff_per_ms"}
+    for table, keys in layout.items():
+        for key in keys:
+            numbers[renamed.get((table, key), key)] = _value(tables[table], key, f"{table}.", path)
+    search = tables["search"]
+    for key in ("c1_units", "c2_units", "gm23_units", "zero_mhz", "pole_mhz", "pole_q"):
+        numbers[key] = _value(search, key, "search.", path, "range")
+    for key in ("sections", "load_over_wc2"):
+        numbers[key] = _value(search, key, "search.", path, "list")
+
+    inputs = Inputs(
+        path=path,
+        flatness_max_db=_limit(specs, "flatness", "max", limits_path),
+        notch_min_db=_limit(specs, "notch_depth", "min", limits_path),
+        noise_max_nv=_limit(specs, "noise", "max", limits_path),
+        current_max_ma=_limit(specs, "supply_current", "max", limits_path),
+        unit_ff=dict(unit_ff),
+        **numbers)
+    if int(inputs.shortlist) != inputs.shortlist or inputs.shortlist < 1:
+        raise SynthesisError(f"{path}: key search.shortlist must be a whole number from 1")
+    inputs = replace(inputs, shortlist=int(inputs.shortlist))
+    if inputs.tolerance_step <= 0 or inputs.tolerance < 0:
+        raise SynthesisError(f"{path}: key search.tolerance_step must be above zero")
+    if any(int(count) != count or count < 1 for count in inputs.sections):
+        raise SynthesisError(f"{path}: key search.sections must hold whole numbers from 1")
+    for key in ("c1_units", "c2_units", "gm23_units"):
+        low, high = getattr(inputs, key)
+        if int(low) != low or int(high) != high or low < 1:
+            raise SynthesisError(f"{path}: key search.{key} must be whole numbers from 1")
+    return inputs
+
+
+# CANDIDATES
+
+@dataclass(frozen=True)
+class Counts:
+    """Unit counts and drive values of a batch of candidates, one array element each."""
+    gm1: np.ndarray
+    gm23: np.ndarray
+    gm4: np.ndarray
+    c1: np.ndarray
+    c2: np.ndarray
+    gl_ms: np.ndarray
+    gmd_ms: np.ndarray
+
+    def __len__(self):
+        return len(self.gm1)
+
+    def take(self, index):
+        return Counts(*(np.atleast_1d(np.asarray(getattr(self, name))[index]) for name in self.__dataclass_fields__))
+
+
+def capacitances(inputs, counts, corner="nom"):
+    """Per-side capacitances of the half circuit, F, with the MiM units at a capacitor corner."""
+    femto = 1e-15
+    unit = inputs.unit_ff[corner] * femto
+    c1 = counts.c1 * unit
+    c2 = counts.c2 * (unit + inputs.c2_series_ff * femto)
+    cx = (counts.c1 * inputs.c1_ground_ff + (counts.gm1 + counts.gm23) * inputs.output_ff
+          + counts.gm23 * inputs.input_ff) * femto
+    c3 = (counts.c2 * inputs.c2_out_ff + (counts.gm23 + counts.gm4) * inputs.output_ff
+          + (counts.gm23 + counts.gm4) * inputs.input_ff + inputs.load_ff) * femto
+    cd = (counts.c2 * inputs.c2_drive_ff + counts.gm1 * inputs.input_ff
+          + counts.gmd_ms * inputs.drive_output_ff_per_ms + counts.gl_ms * inputs.load_ff_per_ms) * femto
+    return c1, c2, cx, c3, cd
+
+
+def trim(inputs, counts, corner):
+    """The gm factor that puts the pole of the ideal biquad back where it is at the nominal corner."""
+    if corner == "nom":
+        return np.ones(len(counts))
+    c1, c2, cx, c3, _ = capacitances(inputs, counts, "nom")
+    k1, k2, kx, k3, _ = capacitances(inputs, counts, corner)
+    return np.sqrt((k1 + kx) * (k2 + k3) / ((c1 + cx) * (c2 + c3)))
+
+
+def build(inputs, counts, corner="nom", sections=1):
+    c1, c2, cx, c3, cd = capacitances(inputs, counts, corner)
+    unit = inputs.unit_us * 1e-6 * trim(inputs, counts, corner)
+    return Filter(
+        gm1=counts.gm1 * unit, gm2=counts.gm23 * unit, gm3=counts.gm23 * unit, gm4=counts.gm4 * unit,
+        c1=c1, c2=c2, cx=cx, c3=c3, cd=cd,
+        gmd=counts.gmd_ms * 1e-3, gl=counts.gl_ms * 1e-3,
+        a0=inputs.a0, pole_hz=inputs.second_pole_ghz * 1e9,
+        noise_factor=inputs.noise_factor, drive_noise_factor=inputs.drive_noise_factor,
+        load_noise_factor=inputs.load_noise_factor,
+        coupling_hz=inputs.coupling_mhz * 1e6, coupling_c=inputs.coupling_pf * 1e-12,
+        sections=sections)
+
+
+def _ideal(inputs, counts):
+    """Pole, pole Q and zero of the biquad of equation 3.5.1 with the node capacitances, nominal corner."""
+    c1, c2, cx, c3, _ = capacitances(inputs, counts)
+    unit = inputs.unit_us * 1e-6
+    pole = counts.gm23 * unit / np.sqrt((c1 + cx) * (c2 + c3)) / TWO_PI
+    pole_q = np.sqrt((c2 + c3) / (c1 + cx)) * counts.gm23 / counts.gm4
+    zero = np.sqrt(counts.gm1 * counts.gm23 * unit ** 2 / ((c1 + cx) * c2)) / TWO_PI
+    return pole, pole_q, zero
+
+
+def _drive_gm(inputs, counts):
+    """gmd for the drive gain at the carrier, rounded to 0.1 mS. Node D's capacitance depends on gmd."""
+    gmd = np.full(len(counts), 15.0)
+    for _ in range(3):
+        probe = replace(counts, gmd_ms=gmd)
+        unity = replace(build(inputs, probe), gmd=1.0)
+        gain = np.abs(unity.drive_response([measure.CARRIER_HZ]))[..., 0]
+        gmd = np.round(10 ** (inputs.drive_gain_db / 20) / gain * 1e3, 1)
+    return gmd
+
+
+def enumerate_counts(inputs):
+    """Every candidate inside the pruning windows of the ideal biquad."""
+    grids = np.meshgrid(np.arange(inputs.c1_units[0], inputs.c1_units[1] + 1),
+                        np.arange(inputs.c2_units[0], inputs.c2_units[1] + 1),
+                        np.arange(inputs.gm23_units[0], inputs.gm23_units[1] + 1), indexing="ij")
+    c1, c2, gm23 = (grid.ravel() for grid in grids)
+    top = int(2 * gm23.max())
+    rows = []
+    for gm1 in range(1, top + 1):
+        for gm4 in range(1, top + 1):
+            keep = (gm1 <= 2 * gm23) & (gm4 <= gm23)
+            if not keep.any():
+                continue
+            size = int(keep.sum())
+            counts = Counts(np.full(size, gm1), gm23[keep], np.full(size, gm4), c1[keep], c2[keep],
+                            np.zeros(size), np.zeros(size))
+            pole, pole_q, zero = _ideal(inputs, counts)
+            inside = ((pole >= inputs.pole_mhz[0] * 1e6) & (pole <= inputs.pole_mhz[1] * 1e6)
+                      & (zero >= inputs.zero_mhz[0] * 1e6) & (zero <= inputs.zero_mhz[1] * 1e6)
+                      & (pole_q >= inputs.pole_q[0]) & (pole_q <= inputs.pole_q[1]))
+            if inside.any():
+                rows.append(counts.take(np.flatnonzero(inside)))
+    if not rows:
+        raise SynthesisError("no unit counts put the ideal biquad inside the search windows")
+    found = Counts(*(np.concatenate([getattr(row, name) for row in rows]) for name in Counts.__dataclass_fields__))
+
+    # one copy for each load conductance
+    ratios = np.asarray(inputs.load_over_wc2)
+    repeat = len(ratios)
+    found = Counts(*(np.repeat(getattr(found, name), repeat) for name in Counts.__dataclass_fields__))
+    c2_nominal = found.c2 * inputs.unit_ff["nom"] * 1e-15
+    gl = np.round(np.tile(ratios, len(found) // repeat) * TWO_PI * measure.CARRIER_HZ * c2_nominal * 1e3, 1)
+    found = replace(found, gl_ms=gl)
+    return replace(found, gmd_ms=_drive_gm(inputs, found))
+
+
+# FIGURES
+
+def current_ma(inputs, counts):
+    """Supply current at cap_high on its trim, hot; the drive and its load are not trimmed."""
+    factor = trim(inputs, counts, "high") ** (1 / inputs.gm_exponent)
+    filter_units = counts.gm1 + 2 * counts.gm23 + counts.gm4
+    filter_ma = 2 * filter_units * inputs.unit_us * 1e-3 / inputs.gm_id * factor
+    drive_ma = (counts.gmd_ms + counts.gl_ms) / inputs.drive_gm_id
+    return filter_ma + drive_ma + inputs.overhead_ma
+
+
+def noise_nv(inputs, counts, sections=1, corners=("nom", "low")):
+    """Band RMS input noise, hot, the largest over the capacitor corners."""
+    worst = 0
+    for corner in corners:
+        density = build(inputs, counts, corner, sections).input_noise(BAND_POINTS, inputs.temperature_c)
+        worst = np.maximum(worst, measure.band_rms(BAND_POINTS, density))
+    return worst * 1e9
+
+
+def sweep(fine=True):
+    """Sweep points that hold every tolerance step's band and window, finer around the notches."""
+    coarse = np.arange(36e6, 117e6, 0.25e6)
+    if not fine:
+        return coarse
+    return np.unique(np.concatenate([coarse, np.arange(54e6, 82e6, 0.05e6)]))
+
+
+@dataclass(frozen=True)
+class Margins:
+    margin_db: np.ndarray       # worst over corners and tolerance of both rows
+    flatness_db: np.ndarray     # worst flatness
+    depth_db: np.ndarray        # worst notch depth
+    worst_at: list              # (corner, delta) where the margin is worst
+
+    def take(self, index):
+        return Margins(self.margin_db[index], self.flatness_db[index], self.depth_db[index],
+                       [self.worst_at[number] for number in np.atleast_1d(np.arange(len(self.worst_at))[index])])
+
+
+def margins(inputs, counts, sections=1, corners=CAP_CORNERS, deltas=None, fine=True):
+    """Flatness and notch rows at the capacitor corners over the frequency tolerance.
+
+    Every gm/C scaled by 1 + delta moves the response up in frequency by that factor, so one sweep
+    serves every step: the response at f is the swept one at f / (1 + delta).
+    """
+    deltas = inputs.deltas if deltas is None else np.asarray(deltas)
+    grid = sweep(fine)
+    if grid[0] * (1 + deltas.max()) > measure.NOTCH_WINDOW_HZ[0] or grid[-1] * (1 + deltas.min()) < measure.BAND_HZ[1]:
+        raise SynthesisError(f"a tolerance of {inputs.tolerance:g} reaches past the synthesis sweep")
+    flat = np.full(len(counts), -np.inf)
+    depth = np.full(len(counts), np.inf)
+    margin = np.full(len(counts), np.inf)
+    where = [None] * len(counts)
+    for corner in corners:
+        gain = measure.db(build(inputs, counts, corner, sections).response(grid))
+        for delta in deltas:
+            swept = grid * (1 + delta)
+            this_flat = measure.flatness(swept, gain)
+            this_depth = measure.notch(swept, gain).depth_db
+            this_margin = np.minimum(inputs.flatness_max_db - this_flat, this_depth - inputs.notch_min_db)
+            for index in np.flatnonzero(this_margin < margin):
+                where[index] = (corner, float(delta))
+            margin = np.minimum(margin, this_margin)
+            flat = np.maximum(flat, this_flat)
+            depth = np.minimum(depth, this_depth)
+    return Margins(margin, flat, depth, where)
+
+
+# CHOICE
+
+def pick(margin_db, current, noise):
+    """Index of the candidate with the largest margin.
+
+    Margins within MARGIN_RESOLUTION_DB of each other are a tie, which the lower current, then the
+    lower noise, then the exact margin break.
+    """
+    margin_db, current, noise = (np.asarray(value, dtype=float) for value in (margin_db, current, noise))
+    if margin_db.size == 0:
+        raise SynthesisError("no candidate to choose from")
+    rounded = np.round(margin_db / MARGIN_RESOLUTION_DB)
+    order = np.lexsort((np.arange(margin_db.size), -margin_db, noise, current, -rounded))
+    return int(order[0])
+
+
+@dataclass
+class Result:
+    inputs: Inputs
+    sections: int
+    counts: Counts              # the choice, one element
+    margins: Margins
+    noise_nv: float
+    current_ma: float
+    affordable: int             # candidates within the current budget
+    quiet: int                  # and the noise budget
+    shortlisted: int
+    cascades: list              # (sections, margin, flatness, depth, noise, current) of the chosen section
+
+
+def synthesize(inputs, progress=None):
+    say = progress or (lambda text: None)
+    counts = enumerate_counts(inputs)
+    say(f"{len(counts)} candidates inside the search windows")
+    currents = current_ma(inputs, counts)
+    affordable = currents <= inputs.current_budget_ma
+    counts, currents = counts.take(np.flatnonzero(affordable)), currents[affordable]
+    say(f"{len(counts)} within the current budget")
+
+    for sections in (int(number) for number in inputs.sections):
+        noise = noise_nv(inputs, counts, sections, corners=("low",))
+        quiet = np.flatnonzero(noise <= inputs.noise_budget_nv)
+        say(f"{sections} section(s): {quiet.size} within the noise budget at cap_low")
+        if not quiet.size:
+            continue
+
+        # shortlist on the nominal corner and the tolerance ends, then every corner and step
+        ends = [-inputs.tolerance, 0.0, inputs.tolerance]
+        rough = margins(inputs, counts.take(quiet), sections, ("nom",), ends, fine=False)
+        keep = quiet[np.argsort(-rough.margin_db, kind="stable")[:inputs.shortlist]]
+        chosen = counts.take(keep)
+        found = margins(inputs, chosen, sections)
+        noise_all = noise_nv(inputs, chosen, sections)
+        best = pick(found.margin_db, currents[keep], noise_all)
+        say(f"{sections} section(s): best worst-case margin {found.margin_db[best]:.2f} dB of {keep.size} shortlisted")
+        if found.margin_db[best] < 0:
+            continue
+        choice = chosen.take(best)
+        return Result(inputs, sections, choice, found.take([best]), float(noise_all[best]),
+                      float(currents[keep][best]), len(counts), int(quiet.size), int(keep.size),
+                      cascades(inputs, choice))
+    raise SynthesisError(
+        f"no candidate meets the flatness ({inputs.flatness_max_db:g} dB) and notch depth "
+        f"({inputs.notch_min_db:g} dB) rows over a tolerance of {inputs.tolerance * 100:g} % within "
+        f"{inputs.noise_budget_nv:g} nV/sqrt(Hz) and {inputs.current_budget_ma:g} mA, "
+        f"with {', '.join(str(int(n)) for n in inputs.sections)} section(s)")
+
+
+def cascades(inputs, choice, most=3):
+    rows = []
+    units = choice.gm1 + 2 * choice.gm23 + choice.gm4
+    filter_ma = current_ma(inputs, choice) - (choice.gmd_ms + choice.gl_ms) / inputs.drive_gm_id - inputs.overhead_ma
+    for sections in range(1, most + 1):
+        found = margins(inputs, choice, sections)
+        current = current_ma(inputs, choice) + (sections - 1) * filter_ma
+        rows.append((sections, float(found.margin_db[0]), float(found.flatness_db[0]), float(found.depth_db[0]),
+                     float(noise_nv(inputs, choice, sections)[0]), float(current[0]), int(units[0]) * sections))
+    return rows
+
+
+# REPORT
+
+def choice_filter(result, corner="nom", sections=None):
+    return build(result.inputs, result.counts, corner, result.sections if sections is None else sections)
+
+
+def summary(result):
+    """The figures of the choice, plain numbers, for the generated files and the report."""
+    inputs, counts = result.inputs, result.counts
+    c1, c2, cx, c3, cd = (float(value[0]) for value in capacitances(inputs, counts))
+    pole, pole_q, zero = (float(value[0]) for value in _ideal(inputs, counts))
+    chosen = choice_filter(result, sections=1)
+    freq = np.linspace(40e6, 120e6, 801)
+    solution, out = chosen.solve(freq)
+    section = solution.response(out) / solution.response("d")
+    fitted = fitted_biquad(freq, section[0])
+    gain = measure.db(solution.response(out))[0]
+    found = measure.notch(freq, gain)
+    unit = inputs.unit_us
+    return {
+        "gm_us": {"gm1": int(counts.gm1[0]) * unit, "gm2": int(counts.gm23[0]) * unit,
+                  "gm3": int(counts.gm23[0]) * unit, "gm4": int(counts.gm4[0]) * unit},
+        "capacitance_ff": {"c1": c1 * 1e15, "c2": c2 * 1e15, "x": cx * 1e15, "out": c3 * 1e15, "d": cd * 1e15},
+        "ideal": {"zero_mhz": zero / 1e6, "pole_mhz": pole / 1e6, "pole_q": pole_q},
+        "fitted": {"zero_mhz": fitted[2] / 1e6, "zero_q": fitted[3], "pole_mhz": fitted[0] / 1e6,
+                   "pole_q": fitted[1]},
+        "nominal": {"notch_mhz": found.freq_hz / 1e6, "notch_depth_db": found.depth_db,
+                    "flatness_db": measure.flatness(freq, gain),
+                    "gain_db": measure.gain_at(freq, gain, measure.CARRIER_HZ),
+                    "drive_gain_db": float(measure.db(chosen.drive_response([measure.CARRIER_HZ])).ravel()[0]),
+                    "image_rejection_db": measure.image_rejection(freq, gain)},
+    }
+
+
+def noise_shares(result, corner="low"):
+    """Band RMS share of each noise source at a corner, nV/sqrt(Hz), in the order of the network."""
+    shares = choice_filter(result, corner).noise_contributions(BAND_POINTS, result.inputs.temperature_c)
+    return {name.split(".")[0]: measure.band_rms(BAND_POINTS, np.sqrt(psd[0])) * 1e9 for name, psd in shares.items()}
+
+
+def current_shares(result):
+    inputs, counts = result.inputs, result.counts
+    drive = float(counts.gmd_ms[0]) / inputs.drive_gm_id
+    load = float(counts.gl_ms[0]) / inputs.drive_gm_id
+    return {"filter transconductors": result.current_ma - drive - load - inputs.overhead_ma,
+            "drive pairs": drive, "drive load": load, "CMFB, bias and replicas": inputs.overhead_ma}
+
+
+def generated_toml(result):
+    inputs, counts = result.inputs, result.counts
+    figures = summary(result)
+    lines = [
+        f"# Generated by `badger-sizer synthesize` from {inputs.path}. Do not edit: run the command.",
+        "",
+        f"sections = {result.sections}",
+        "",
+        "[units]",
+        f"gm_unit_us = {inputs.unit_us:g}",
+        f"gm1 = {int(counts.gm1[0])}",
+        f"gm2 = {int(counts.gm23[0])}",
+        f"gm3 = {int(counts.gm23[0])}",
+        f"gm4 = {int(counts.gm4[0])}",
+        f"c1 = {int(counts.c1[0])}",
+        f"c2 = {int(counts.c2[0])}",
+        "",
+        "[drive]",
+        f"gmd_ms = {float(counts.gmd_ms[0]):.1f}",
+        f"gl_ms = {float(counts.gl_ms[0]):.1f}",
+        "",
+        "[targets]    # biquad of node D to out, node capacitances included",
+        f"zero_mhz = {figures['ideal']['zero_mhz']:.2f}",
+        f"pole_mhz = {figures['ideal']['pole_mhz']:.2f}",
+        f"pole_q = {figures['ideal']['pole_q']:.3f}",
+        "",
+        "[figures]    # worst over the capacitor corners and the frequency tolerance",
+        f"margin_db = {float(result.margins.margin_db[0]):.2f}",
+        f"flatness_db = {float(result.margins.flatness_db[0]):.2f}",
+        f"notch_depth_db = {float(result.margins.depth_db[0]):.2f}",
+        f"noise_nv = {result.noise_nv:.2f}",
+        f"current_ma = {result.current_ma:.2f}",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def _table(header, rows):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [header] + rows:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {cell}".rstrip() for cell in row[1:]]
+    return lines + [""]
+
+
+def _sections(count):
+    words = {1: "one section", 2: "two sections", 3: "three sections", 4: "four sections"}
+    return words.get(count, f"{count} sections")
+
+
+def why_sections(result):
+    """One sentence on the number of sections, from the cascade figures of the chosen section."""
+    rows = {row[0]: row for row in result.cascades}
+    chosen = rows[result.sections]
+    text = [f"We build {_sections(result.sections)}, the fewest that meet both rows."]
+    following = rows.get(result.sections + 1)
+    if following:
+        text.append(
+            f"{_sections(following[0]).capitalize()} would add {following[3] - chosen[3]:.1f} dB of notch depth, "
+            f"take {following[2] - chosen[2]:.2f} dB off the flatness margin and raise the noise from "
+            f"{chosen[4]:.2f} to {following[4]:.2f} nV/sqrt(Hz) and the current from {chosen[5]:.2f} to "
+            f"{following[5]:.2f} mA.")
+    failing = [row[0] for row in result.cascades if row[1] < 0]
+    if failing:
+        text.append(f"With {_sections(failing[0])} the flatness or notch row fails.")
+    return " ".join(text)
+
+
+def report_rst(result):
+    inputs, counts = result.inputs, result.counts
+    figures = summary(result)
+    corner, delta = result.margins.worst_at[0]
+    lines = [
+        f".. Generated by `badger-sizer synthesize` from {inputs.path}. Do not edit: run the command.",
+        "",
+        f"Of {result.affordable} candidates within the current budget, {result.quiet} were within the noise "
+        f"budget with {_sections(result.sections)}. The {result.shortlisted} best on the nominal corner "
+        f"were run at every capacitor corner and tolerance step. The worst-case margin of the choice is "
+        f"{float(result.margins.margin_db[0]):.2f} dB, at cap_{corner} with every gm/C {delta * 100:+.0f} %.",
+        "",
+        why_sections(result),
+        "",
+    ]
+    lines += _table(["element", "units", "value"], [
+        ["gm1", int(counts.gm1[0]), f"{figures['gm_us']['gm1']:g} uS"],
+        ["gm2, gm3", int(counts.gm23[0]), f"{figures['gm_us']['gm2']:g} uS"],
+        ["gm4", int(counts.gm4[0]), f"{figures['gm_us']['gm4']:g} uS"],
+        ["C1", int(counts.c1[0]), f"{figures['capacitance_ff']['c1']:.1f} fF"],
+        ["C2 with its wiring", int(counts.c2[0]), f"{figures['capacitance_ff']['c2']:.1f} fF"],
+        ["node X, other capacitance", "", f"{figures['capacitance_ff']['x']:.1f} fF"],
+        ["node out (C3), load included", "", f"{figures['capacitance_ff']['out']:.1f} fF"],
+        ["node D, other capacitance", "", f"{figures['capacitance_ff']['d']:.1f} fF"],
+        ["gmd", "", f"{float(counts.gmd_ms[0]):.1f} mS"],
+        ["gL", "", f"{float(counts.gl_ms[0]):.1f} mS"],
+    ])
+    ideal, fitted, nominal = figures["ideal"], figures["fitted"], figures["nominal"]
+    lines += _table(["figure", "value"], [
+        ["zero, ideal biquad with the node capacitances", f"{ideal['zero_mhz']:.2f} MHz"],
+        ["pole, same", f"{ideal['pole_mhz']:.2f} MHz"],
+        ["pole Q, same", f"{ideal['pole_q']:.2f}"],
+        ["zero and its Q, fitted to node D to out", f"{fitted['zero_mhz']:.2f} MHz, {fitted['zero_q']:.1f}"],
+        ["pole and its Q, fitted to node D to out", f"{fitted['pole_mhz']:.2f} MHz, {fitted['pole_q']:.2f}"],
+        ["notch, nominal", f"{nominal['notch_mhz']:.2f} MHz, {nominal['notch_depth_db']:.1f} dB deep"],
+        ["flatness, nominal", f"{nominal['flatness_db']:.2f} dB"],
+        ["image rejection at 68.2 MHz, nominal", f"{nominal['image_rejection_db']:.1f} dB"],
+        ["gain at 98 MHz, input to out", f"{nominal['gain_db']:.2f} dB"],
+        ["gain at 98 MHz, input to node D", f"{nominal['drive_gain_db']:.2f} dB"],
+        ["worst flatness over corners and tolerance", f"{float(result.margins.flatness_db[0]):.2f} dB "
+                                                      f"(row {inputs.flatness_max_db:g} dB)"],
+        ["worst notch depth over corners and tolerance", f"{float(result.margins.depth_db[0]):.2f} dB "
+                                                         f"(row {inputs.notch_min_db:g} dB)"],
+        ["input noise, band RMS, 85 C, worst corner", f"{result.noise_nv:.2f} nV/sqrt(Hz) "
+                                                       f"(budget {inputs.noise_budget_nv:g}, row {inputs.noise_max_nv:g})"],
+        ["supply current, cap_high on its trim", f"{result.current_ma:.2f} mA "
+                                                 f"(budget {inputs.current_budget_ma:g}, row {inputs.current_max_ma:g})"],
+    ])
+    lines += ["Noise shares at cap_low and 85 C, band RMS of each source referred to the input:", ""]
+    lines += _table(["source", "nV/sqrt(Hz)"],
+                    [[name, f"{value:.2f}"] for name, value in noise_shares(result).items()])
+    lines += ["Current estimate:", ""]
+    lines += _table(["part", "mA"], [[name, f"{value:.2f}"] for name, value in current_shares(result).items()])
+    lines += ["The same section cascaded, each after an ideal buffer:", ""]
+    lines += _table(["sections", "margin (dB)", "worst flatness (dB)", "worst notch depth (dB)",
+                     "noise (nV/sqrt(Hz))", "current (mA)", "gm units"],
+                    [[row[0], f"{row[1]:.2f}", f"{row[2]:.2f}", f"{row[3]:.1f}", f"{row[4]:.2f}", f"{row[5]:.2f}",
+                      row[6]] for row in result.cascades])
+    return "\n".join(str(line) for line in lines)
+
+
+def plot(result, out_dir):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    written = []
+    freq = np.linspace(30e6, 130e6, 1001)
+    figure, axis = plt.subplots(figsize=(8, 5), dpi=100)
+    styles = {"nom": "-", "low": "--", "high": ":"}
+    colours = {-result.inputs.tolerance: "tab:blue", 0.0: "black", result.inputs.tolerance: "tab:red"}
+    for corner in CAP_CORNERS:
+        chosen = choice_filter(result, corner)
+        for delta, colour in colours.items():
+            gain = measure.db(chosen.frequency_scaled(1 + delta).response(freq))
+            axis.plot(freq / 1e6, gain[0], styles[corner], color=colour, linewidth=1,
+                      label=f"cap_{corner}, gm/C {delta * 100:+.0f} %")
+    axis.axvspan(*(edge / 1e6 for edge in measure.BAND_HZ), color="tab:green", alpha=0.1, label="band")
+    axis.axvspan(*(edge / 1e6 for edge in measure.NOTCH_WINDOW_HZ), color="tab:orange", alpha=0.08,
+                 label="notch window")
+    axis.set_xlabel("frequency (MHz)")
+    axis.set_ylabel("gain, input to out (dB)")
+    axis.set_ylim(-30, 20)
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=7, ncol=2, loc="lower right")
+    axis.set_title("Synthesised filter over the tolerance (badger-sizer synthesize)", fontsize=10)
+    path = out_dir / "synthesis_response.png"
+    figure.savefig(path, metadata={"Software": None})
+    plt.close(figure)
+    written.append(path)
+
+    figure, axis = plt.subplots(figsize=(8, 5), dpi=100)
+    band = np.linspace(60e6, 130e6, 141)
+    chosen = choice_filter(result, "low")
+    shares = chosen.noise_contributions(band, result.inputs.temperature_c)
+    grouped = {}
+    for name, psd in shares.items():
+        grouped[name.split(".")[0]] = grouped.get(name.split(".")[0], 0) + psd[0]
+    for name, psd in grouped.items():
+        axis.plot(band / 1e6, np.sqrt(psd) * 1e9, linewidth=1, label=name)
+    axis.plot(band / 1e6, chosen.input_noise(band, result.inputs.temperature_c)[0] * 1e9, color="black",
+              linewidth=1.5, label="total")
+    axis.axvspan(*(edge / 1e6 for edge in measure.BAND_HZ), color="tab:green", alpha=0.1)
+    axis.set_xlabel("frequency (MHz)")
+    axis.set_ylabel("input-referred noise (nV/sqrt(Hz))")
+    axis.set_ylim(0, 20)
+    axis.grid(True, alpha=0.3)
+    axis.legend(fontsize=8)
+    axis.set_title("Input noise at cap_low, 85 C (badger-sizer synthesize)", fontsize=10)
+    path = out_dir / "synthesis_noise.png"
+    figure.savefig(path, metadata={"Software": None})
+    plt.close(figure)
+    written.append(path)
+    return written
+
+
+def main(argv):
+    import argparse
+
+    parser = argparse.ArgumentParser(prog="badger-sizer synthesize")
+    parser.add_argument("--inputs", default=str(DEFAULT_PATH))
+    parser.add_argument("--out", default="design/synthesized.toml")
+    parser.add_argument("--report", default="doc/model", help="folder for the report and plots")
+    args = parser.parse_args(argv)
+    try:
+        inputs = load(args.inputs, root=".")
+        result = synthesize(inputs, progress=lambda text: print(f"synthesize: {text}"))
+    except (SynthesisError, designs.DesignError, kits.KitError) as error:
+        print(f"badger-sizer synthesize: {error}")
+        return 2
+    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+    Path(args.out).write_text(generated_toml(result))
+    print(f"wrote {args.out}")
+    report = Path(args.report) / "synthesis.rst"
+    report.parent.mkdir(parents=True, exist_ok=True)
+    report.write_text(report_rst(result))
+    print(f"wrote {report}")
+    for path in plot(result, args.report):
+        print(f"wrote {path}")
+    return 0

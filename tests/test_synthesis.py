@@ -1,0 +1,220 @@
+import math
+from dataclasses import replace
+
+import numpy as np
+import pytest
+
+from badger_sizer import cli, measure, synthesis
+from conftest import ROOT
+
+# the kit's MiM law for 8 x 8 um units, as tests/test_capacitance.py holds it against the kit
+UNIT_FF = {"nom": 132.84, "low": 115.49, "high": 151.60}
+
+
+@pytest.fixture(scope="module")
+def inputs():
+    return synthesis.load(ROOT / "design/synthesis.toml", root=ROOT, unit_ff=UNIT_FF)
+
+
+def narrowed(inputs, c1, c2, gm23):
+    return replace(inputs, c1_units=(c1, c1), c2_units=(c2, c2), gm23_units=(gm23, gm23))
+
+
+def one(gm1=4, gm23=6, gm4=4, c1=4, c2=26, gl_ms=4.3, gmd_ms=16.7):
+    return synthesis.Counts(*(np.array([value]) for value in (gm1, gm23, gm4, c1, c2, gl_ms, gmd_ms)))
+
+
+def join(*batches):
+    return synthesis.Counts(*(np.concatenate([getattr(batch, name) for batch in batches])
+                              for name in synthesis.Counts.__dataclass_fields__))
+
+
+# CHOICE
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_larger_margin_wins_in_both_orders(order):
+    margins = np.array([1.5, 1.6])[list(order)]
+    assert margins[synthesis.pick(margins, [3.0, 3.0], [7.0, 7.0])] == 1.6
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_margins_within_the_resolution_go_to_the_lower_current(order):
+    margins = np.array([1.503, 1.501])[list(order)]
+    currents = np.array([3.1, 3.0])[list(order)]
+    assert currents[synthesis.pick(margins, currents, [7.0, 7.0])] == 3.0
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_a_tie_in_everything_else_goes_to_the_exact_margin(order):
+    margins = np.array([1.501, 1.503])[list(order)]
+    assert margins[synthesis.pick(margins, [3.0, 3.0], [7.0, 7.0])] == 1.503
+
+
+def test_nothing_to_choose_from_fails():
+    with pytest.raises(synthesis.SynthesisError, match="no candidate"):
+        synthesis.pick([], [], [])
+
+
+def test_no_candidate_meeting_the_rows_fails_with_the_rows_named(inputs):
+    strict = replace(narrowed(inputs, 4, 26, 6), flatness_max_db=0.01)
+    with pytest.raises(synthesis.SynthesisError, match=r"no candidate meets the flatness \(0.01 dB\)"):
+        synthesis.synthesize(strict)
+
+
+def test_no_candidate_within_the_budgets_fails(inputs):
+    with pytest.raises(synthesis.SynthesisError, match="within 9 nV/sqrt"):
+        synthesis.synthesize(replace(narrowed(inputs, 4, 26, 6), current_budget_ma=1.0))
+
+
+# MARGINS
+
+def test_margin_just_past_the_flatness_limit(inputs):
+    found = synthesis.margins(inputs, one())
+    flat = float(found.flatness_db[0])
+    loose = replace(inputs, notch_min_db=0.0)
+    above = synthesis.margins(replace(loose, flatness_max_db=flat + 0.01), one())
+    below = synthesis.margins(replace(loose, flatness_max_db=flat - 0.01), one())
+    assert above.margin_db[0] == pytest.approx(0.01, abs=1e-9)
+    assert below.margin_db[0] == pytest.approx(-0.01, abs=1e-9)
+
+
+def test_margin_just_past_the_notch_limit(inputs):
+    found = synthesis.margins(inputs, one())
+    depth = float(found.depth_db[0])
+    loose = replace(inputs, flatness_max_db=100.0)
+    assert synthesis.margins(replace(loose, notch_min_db=depth - 0.01), one()).margin_db[0] == pytest.approx(0.01)
+    assert synthesis.margins(replace(loose, notch_min_db=depth + 0.01), one()).margin_db[0] == pytest.approx(-0.01)
+
+
+def test_worst_case_is_kept_per_candidate_in_both_orders(inputs):
+    first, second = one(), one(gm4=6, c2=20, gl_ms=3.3, gmd_ms=13.0)
+    alone = [synthesis.margins(inputs, batch) for batch in (first, second)]
+    for batch, expected in ((join(first, second), alone), (join(second, first), alone[::-1])):
+        found = synthesis.margins(inputs, batch)
+        assert found.margin_db == pytest.approx([single.margin_db[0] for single in expected])
+        assert found.worst_at == [single.worst_at[0] for single in expected]
+    assert alone[0].margin_db[0] != pytest.approx(alone[1].margin_db[0], abs=0.05)
+
+
+def test_worst_case_matches_the_finder_at_its_corner_and_step(inputs):
+    found = synthesis.margins(inputs, one())
+    corner, delta = found.worst_at[0]
+    chosen = synthesis.build(inputs, one(), corner).frequency_scaled(1 + delta)
+    freq = np.linspace(30e6, 120e6, 9001)
+    gain = measure.db(chosen.response(freq))[0]
+    direct = min(inputs.flatness_max_db - measure.flatness(freq, gain),
+                 measure.notch(freq, gain).depth_db - inputs.notch_min_db)
+    assert found.margin_db[0] == pytest.approx(direct, abs=0.05)
+
+
+# FIGURES AGAINST HAND CALCULATIONS
+
+def bare(inputs):
+    """No wiring and no transistor capacitance, so the trim is the ratio of the MiM units."""
+    return replace(inputs, input_ff=0.0, output_ff=0.0, c1_ground_ff=0.0, c2_series_ff=0.0, c2_out_ff=0.0,
+                   c2_drive_ff=0.0, load_ff=0.0, drive_output_ff_per_ms=0.0, load_ff_per_ms=0.0)
+
+
+def test_current_against_a_hand_calculation(inputs):
+    flat = bare(inputs)
+    trim_factor = (151.60 / 132.84) ** (1 / 0.55)
+    filter_ma = 2 * (4 + 6 + 6 + 4) * 0.125 / 12.0 * trim_factor
+    hand = filter_ma + (16.7 + 4.3) / 10.0 + 0.42
+    assert synthesis.current_ma(flat, one())[0] == pytest.approx(hand, rel=1e-6)
+    assert synthesis.trim(flat, one(), "low")[0] == pytest.approx(115.49 / 132.84)
+
+
+def test_drive_gain_at_the_carrier(inputs):
+    counts = synthesis.enumerate_counts(narrowed(inputs, 4, 26, 6))
+    gain = measure.db(synthesis.build(inputs, counts).drive_response([measure.CARRIER_HZ]))[:, 0]
+    assert gain == pytest.approx(np.full(len(counts), inputs.drive_gain_db), abs=0.05)
+
+
+def test_drive_gain_against_a_hand_calculation():
+    # with no filter current, node D is gmd into gL and its capacitance alone
+    from badger_sizer.model import Filter
+
+    lone = Filter(gm1=1e-9, gm2=1e-3, gm3=1e-3, gm4=1e-3, c1=1e-12, c2=1e-18, cx=0.0, c3=1e-12, cd=0.5e-12,
+                  gmd=15e-3, gl=4.5e-3)
+    hand = 15e-3 / abs(4.5e-3 + 2j * math.pi * 98e6 * 0.5e-12)
+    assert abs(lone.drive_response([98e6])[0]) == pytest.approx(hand, rel=1e-4)
+
+
+def test_noise_shares_add_up_and_cap_low_is_the_larger(inputs):
+    counts = one()
+    nominal = synthesis.noise_nv(inputs, counts, corners=("nom",))[0]
+    low = synthesis.noise_nv(inputs, counts, corners=("low",))[0]
+    assert low > nominal
+    assert synthesis.noise_nv(inputs, counts)[0] == pytest.approx(low)
+    chosen = synthesis.build(inputs, counts, "low")
+    total = chosen.input_noise(synthesis.BAND_POINTS, inputs.temperature_c) ** 2
+    shares = chosen.noise_contributions(synthesis.BAND_POINTS, inputs.temperature_c)
+    assert sum(shares.values()) == pytest.approx(total, rel=1e-9)
+
+
+# INPUTS
+
+def write(tmp_path, root, old, new):
+    text = (root / "design/synthesis.toml").read_text()
+    assert old in text
+    path = tmp_path / "design" / "synthesis.toml"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text.replace(old, new))
+    (tmp_path / "signoff").mkdir(exist_ok=True)
+    (tmp_path / "signoff" / "image_filter.limits.toml").write_text(
+        (root / "signoff/image_filter.limits.toml").read_text())
+    return path
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("a0 = 200.0", "", "missing key transconductor.a0"),
+    ("a0 = 200.0", 'a0 = "high"', "transconductor.a0 must be a number"),
+    ("c1_units = [4, 16]", "c1_units = [16, 4]", "search.c1_units must be [low, high]"),
+    ("c1_units = [4, 16]", "c1_units = [0, 16]", "search.c1_units must be whole numbers from 1"),
+    ("sections = [1, 2, 3]", "sections = [1.5]", "search.sections must hold whole numbers"),
+    ("shortlist = 300", "shortlist = 0", "search.shortlist must be a whole number from 1"),
+    ("[block]", "[blocks]", "missing table [block]"),
+    ("tolerance = 0.06", "tolerance = 0.06 0.07", "not valid TOML"),
+    ('limits = "signoff/image_filter.limits.toml"', 'limits = "signoff/absent.toml"', "cannot read the limits"),
+])
+def test_bad_inputs_fail_with_the_key_named(tmp_path, root, old, new, message):
+    path = write(tmp_path, root, old, new)
+    with pytest.raises(synthesis.SynthesisError, match=message.replace("[", r"\[").replace("]", r"\]")):
+        synthesis.load(path, root=tmp_path, unit_ff=UNIT_FF)
+
+
+def test_a_limits_file_without_the_flatness_row_fails(tmp_path, root):
+    path = write(tmp_path, root, "tolerance = 0.06", "tolerance = 0.06")
+    limits = tmp_path / "signoff" / "image_filter.limits.toml"
+    limits.write_text(limits.read_text().replace('name = "flatness"\n', 'name = "flat"\n'))
+    with pytest.raises(synthesis.SynthesisError, match="no row flatness"):
+        synthesis.load(path, root=tmp_path, unit_ff=UNIT_FF)
+
+
+def test_a_tolerance_past_the_sweep_fails(inputs):
+    with pytest.raises(synthesis.SynthesisError, match="reaches past the synthesis sweep"):
+        synthesis.margins(replace(inputs, tolerance=0.2), one())
+
+
+def test_command_reports_a_missing_inputs_file(tmp_path, capsys):
+    assert cli.main(["synthesize", "--inputs", str(tmp_path / "absent.toml")]) == 2
+    assert "cannot read the synthesis assumptions" in capsys.readouterr().out
+
+
+# COMMITTED RESULT
+
+def test_committed_synthesis_is_the_one_the_command_makes(root, tmp_path, monkeypatch):
+    monkeypatch.chdir(root)
+    out = tmp_path / "synthesized.toml"
+    assert synthesis.main(["--out", str(out), "--report", str(tmp_path)]) == 0
+    assert out.read_text() == (root / "design/synthesized.toml").read_text()
+    assert (tmp_path / "synthesis.rst").read_text() == (root / "doc/model/synthesis.rst").read_text()
+
+
+def test_drive_noise_share_against_a_hand_calculation(inputs):
+    # the drive's own noise meets the signal at node D, so gmd alone refers it to the input
+    chosen = synthesis.build(inputs, one(), "low")
+    shares = chosen.noise_contributions(synthesis.BAND_POINTS, inputs.temperature_c)
+    four_kt = 4 * 1.380649e-23 * (85 + 273.15)
+    hand = 2 * four_kt * inputs.drive_noise_factor / 16.7e-3
+    assert shares["drive"][0] == pytest.approx(np.full(synthesis.BAND_POINTS.size, hand), rel=1e-9)
