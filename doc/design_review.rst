@@ -12,10 +12,11 @@ describe it, and no requirement was eased.
 Findings
 --------
 
-The status gives the state of the project today. So far only the integration
-capacitor arrays (cap_array_c1 and cap_array_c2) are built, with their
-netlister, tiler, ring check and sign-off DRC, LVS and extraction, so most
-covering tests wait for a part that does not exist yet.
+The status gives the state of the project today. So far the behavioural model
+and the synthesis (doc/model.rst) and the integration capacitor arrays
+(cap_array_c1 and cap_array_c2) are built, the arrays with their netlister,
+tiler, ring check and sign-off DRC, LVS and extraction, so most covering tests
+wait for a part that does not exist yet.
 
 .. list-table::
    :header-rows: 1
@@ -32,7 +33,7 @@ covering tests wait for a part that does not exist yet.
      - high
      - The drive becomes a gain stage of about 10 dB with current reuse, a load gL near 2 wC2 and its own CMFB at node D. Node D, with gmd, gL and its parasitic, is part of the synthesis, noise and flatness models.
      - Row noise and noise_agreement at every corner. A test holds the three-node model against an ngspice behavioural deck of the same network.
-     - open: needs the three-node model of the synthesis step and the whole filter
+     - partly covered: the three-node model agrees with a fully differential ngspice deck of the same network (``tests/test_spice_agreement.py``), and the synthesis closes noise and flatness with it. The rows wait for the whole filter
    * - 2
      - The kit's noise factor is 2.3 for the pair at 100 MHz and 85 C (flicker included) plus 0.9 for the shared PMOS load, not 1.75. The first plan's transconductor noise becomes 14.8 nV/sqrt(Hz).
      - high
@@ -56,7 +57,7 @@ covering tests wait for a part that does not exist yet.
      - high
      - The pairs get NMOS cascodes as well as cascoded loads. gX, summed over every device on node X, stays below wz C1/50.
      - The integrator bench prints gX and Qz, checked against the formula for Qz at one point. Row notch_depth.
-     - open: needs the integrator cells and their bench, and the whole filter for notch_depth
+     - open: the model holds Qz = wz C1/gX against a fitted response (``tests/test_model.py``), and the synthesis assumes an A0 of 200. The integrator cells and their bench, and the whole filter for notch_depth, are not built
    * - 6
      - With the body effect the pair VGS is 0.82 to 0.85 V, which leaves the tail 27 mV of margin at ff 85 C. Nothing held the gm1 input common mode. The follower VSG spans 0.62 to 0.95 V, so at ff 85 C gm1 drops 23 % and the notch leaves the image band.
      - medium
@@ -80,7 +81,7 @@ covering tests wait for a part that does not exist yet.
      - high
      - The notch is the minimum inside 40 to 87.5 MHz. A minimum on either edge prints a depth of 0 dB.
      - Tests of the notch finder on analytic AC-coupled responses, the half-C1 response among them. Fault half_units.
-     - open: needs the notch finder of the behavioural model, and the whole filter for half_units
+     - partly covered: the notch finder passes its tests on analytic AC-coupled responses, the half-C1 response among them (``tests/test_measure.py``), and the synthesis measures with it. The fault half_units waits for the whole filter
    * - 10
      - The headroom check pointed at ss 0 C, but at ss_high 85 C on the top code the tail keeps only 7 mV over Vdsat.
      - medium

@@ -6,8 +6,15 @@ FM band, one biquad section after a drive stage of about 10 dB. The tool goes fr
 behavioural model and gm/ID tables to sizing, its own netlister and tiler, Magic layout and
 sign-off.
 
-So far the two integration capacitor arrays are built from source and signed off for DRC, LVS
-and extraction.
+So far the tool has its behavioural model and synthesis, and the two integration capacitor arrays
+are built from source and signed off for DRC, LVS and extraction.
+
+The behavioural model reproduces the biquad of the FM receiver thesis from its gm/C ratios and
+models our filter as the three-node half circuit of the drive node D and the integration nodes X
+and out, with noise. The synthesis chooses the number of sections, the unit counts of gm1 to gm4,
+C1 and C2, and gmd and gL by the worst-case margin of the flatness and notch rows over the
+capacitor corners and a gm/C tolerance of 6 %. doc/model.rst gives the reproduction table and the
+choice.
 
 | cell | ports | contents |
 | --- | --- | --- |
@@ -18,8 +25,8 @@ Each array is made of sky130_fd_pr__cap_mim_m3_1 units of 8 x 8 um drawn by the 
 generator. The + and - units are interleaved about a common centroid inside one ring of dummy
 units whose plates are both on vss. Top plates are routed on met4 through the row channels and
 bottom plates on met3 through the column channels, with the same stubs and track lengths for
-both sides. The unit counts are the first-cut values of design/image_filter.toml until the
-sizing step writes that file.
+both sides. The unit counts are the first-cut values of design/image_filter.toml (8 and 28 per
+side) until the sizing step writes that file from the synthesis, which chose 4 and 26.
 
 ## Commands
 
@@ -32,6 +39,8 @@ environment.
 
 | command | writes |
 | --- | --- |
+| `badger-sizer model` | doc/model/reproduction.rst and the thesis plots, from tests/cases/thesis.toml |
+| `badger-sizer synthesize` | design/synthesized.toml, doc/model/synthesis.rst and its plots, from design/synthesis.toml |
 | `badger-sizer netlist [CELL ...]` | build/netlist/CELL.spice |
 | `badger-sizer layout [CELL ...]` | build/layout/CELL.tcl, .mag and .gds |
 | `badger-sizer check-rings GDS ...` | a pass or the first place where the dummy ring fails |
@@ -54,8 +63,8 @@ step not built yet. tests/misses.md lists the test cases that fail today. CI pri
 
 | path | contents |
 | --- | --- |
-| badger_sizer/ | the package: design file, kit data, netlister, tiler, Magic driver, ring check, ngspice runner |
-| design/ | the design file |
+| badger_sizer/ | the package: behavioural model, network solver, measurements, synthesis, design file, kit data, netlister, tiler, Magic driver, ring check, ngspice runner |
+| design/ | the design file, the synthesis assumptions and the synthesis result (generated) |
 | signoff/ | the sign-off configuration, the locked limits copy and the open items |
-| tests/ | pytest; faults/ holds the planted fault patches |
+| tests/ | pytest; cases/ holds inputs written here (thesis values, an ngspice deck), faults/ the planted fault patches |
 | doc/ | design notes and the project's review table |
