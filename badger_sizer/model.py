@@ -68,28 +68,38 @@ class Biquad:
 
     def network(self, sections=1, a0=None, pole_hz=None):
         """Sections driven as in figure 3.4.5 (Va = Vb = Vc), each after an ideal buffer."""
-        nodes = []
-        for index in range(sections):
-            nodes += [f"b{index}", f"x{index}", f"out{index}"] if index else ["x0", "out0"]
-        network = Network(nodes)
-        source = INPUT
-        for index in range(sections):
-            if index:
-                source = f"b{index}"
-                network.vccs(source, f"out{index - 1}", BUFFER_S)
-                network.conductance(source, GROUND, BUFFER_S)
-            x, out = f"x{index}", f"out{index}"
-            part = dict(a0=a0, pole_hz=pole_hz)
-            network.capacitor(x, GROUND, self.c1)
-            network.transconductor(f"gm1.{index}", x, source, self.gm1, **part)
-            network.transconductor(f"gm2.{index}", x, out, self.gm2, sign=-1, **part)
-            network.capacitor(out, source, self.c2)
-            network.capacitor(out, GROUND, self.c3)
-            network.transconductor(f"gm3.{index}", out, x, self.gm3, **part)
-            network.transconductor(f"gm4.{index}", out, out, self.gm4, sign=-1, **part)
-            if self.gm5:
-                network.transconductor(f"gm5.{index}", out, source, self.gm5, sign=-1, **part)
-        return network, f"out{sections - 1}"
+        network = Network(section_nodes(sections))
+        values = dict(gm1=self.gm1, gm2=self.gm2, gm3=self.gm3, gm4=self.gm4, gm5=self.gm5)
+        out = add_sections(network, INPUT, sections, values, self.c1, self.c2, self.c3,
+                           dict(a0=a0, pole_hz=pole_hz))
+        return network, out
+
+
+def section_nodes(sections):
+    nodes = ["x0", "out0"]
+    for index in range(1, sections):
+        nodes += [f"b{index}", f"x{index}", f"out{index}"]
+    return nodes
+
+
+def add_sections(network, source, sections, gm, c1, c2, c3, part):
+    """Cascaded biquads from node source, each after the first behind an ideal buffer; returns the output."""
+    for index in range(sections):
+        if index:
+            source = f"b{index}"
+            network.vccs(source, f"out{index - 1}", BUFFER_S)
+            network.conductance(source, GROUND, BUFFER_S)
+        x, out = f"x{index}", f"out{index}"
+        network.capacitor(x, GROUND, c1)
+        network.transconductor(f"gm1.{index}", x, source, gm["gm1"], **part)
+        network.transconductor(f"gm2.{index}", x, out, gm["gm2"], sign=-1, **part)
+        network.capacitor(out, source, c2)
+        network.capacitor(out, GROUND, c3)
+        network.transconductor(f"gm3.{index}", out, x, gm["gm3"], **part)
+        network.transconductor(f"gm4.{index}", out, out, gm["gm4"], sign=-1, **part)
+        if np.any(np.asarray(gm.get("gm5", 0.0)) != 0):
+            network.transconductor(f"gm5.{index}", out, source, gm["gm5"], sign=-1, **part)
+    return f"out{sections - 1}"
 
 
 def thesis_values(pole_hz, zero_hz, pole_q, zero_q, c):
@@ -211,10 +221,7 @@ class Filter:
         return replace(self, **changes)
 
     def network(self):
-        nodes = ["g"] if self.coupling_hz is not None else []
-        nodes += ["d", "x0", "out0"]
-        for index in range(1, self.sections):
-            nodes += [f"b{index}", f"x{index}", f"out{index}"]
+        nodes = (["g"] if self.coupling_hz is not None else []) + ["d"] + section_nodes(self.sections)
         network = Network(nodes)
 
         gate = INPUT
@@ -229,22 +236,11 @@ class Filter:
         network.transconductor("load", "d", "d", self.gl, sign=-1, noise_factor=self.load_noise_factor)
         network.capacitor("d", GROUND, self.cd)
 
-        source = "d"
-        for index in range(self.sections):
-            if index:
-                source = f"b{index}"
-                network.vccs(source, f"out{index - 1}", BUFFER_S)
-                network.conductance(source, GROUND, BUFFER_S)
-            x, out = f"x{index}", f"out{index}"
-            part = dict(a0=self.a0, pole_hz=self.pole_hz, noise_factor=self.noise_factor)
-            network.capacitor(x, GROUND, np.asarray(self.c1) + np.asarray(self.cx))
-            network.transconductor(f"gm1.{index}", x, source, self.gm1, **part)
-            network.transconductor(f"gm2.{index}", x, out, self.gm2, sign=-1, **part)
-            network.capacitor(out, source, self.c2)
-            network.capacitor(out, GROUND, self.c3)
-            network.transconductor(f"gm3.{index}", out, x, self.gm3, **part)
-            network.transconductor(f"gm4.{index}", out, out, self.gm4, sign=-1, **part)
-        return network, f"out{self.sections - 1}"
+        values = dict(gm1=self.gm1, gm2=self.gm2, gm3=self.gm3, gm4=self.gm4)
+        part = dict(a0=self.a0, pole_hz=self.pole_hz, noise_factor=self.noise_factor)
+        out = add_sections(network, "d", self.sections, values, np.asarray(self.c1) + np.asarray(self.cx),
+                           self.c2, self.c3, part)
+        return network, out
 
     def solve(self, freq):
         network, out = self.network()

@@ -271,7 +271,7 @@ def enumerate_counts(inputs):
     rows = []
     for gm1 in range(1, top + 1):
         for gm4 in range(1, top + 1):
-            keep = (gm1 <= 2 * gm23) & (gm4 <= gm23)
+            keep = (gm1 <= 2 * gm23) & (gm4 <= gm23)    # gm1 up to twice gm2, gm4 up to gm2
             if not keep.any():
                 continue
             size = int(keep.sum())

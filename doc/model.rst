@@ -89,8 +89,9 @@ corner.
 
 The search runs in four steps:
 
-1. every set of unit counts whose ideal biquad, node capacitances included, has its zero in the
-   image band (60.9 to 75.1 MHz), its pole from 66 to 92 MHz and its pole Q from 1.8 to 5, with gL at
+1. every set of unit counts (gm1 up to twice gm2, gm4 up to gm2) whose ideal biquad, node
+   capacitances included, has its zero in the image band (60.9 to 75.1 MHz), its pole from 66 to
+   92 MHz and its pole Q from 1.8 to 5, with gL at
    1.5 to 3 times 2 pi 98 MHz C2 and gmd set for 10 dB from the input to node D at 98 MHz,
 2. the current estimate at cap_high on its trim, and the band noise at cap_low and 85 C, each
    within its budget (3.2 mA and 9 nV/sqrt(Hz), below the rows of 4 mA and 12 nV/sqrt(Hz)),

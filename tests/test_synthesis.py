@@ -218,3 +218,12 @@ def test_drive_noise_share_against_a_hand_calculation(inputs):
     four_kt = 4 * 1.380649e-23 * (85 + 273.15)
     hand = 2 * four_kt * inputs.drive_noise_factor / 16.7e-3
     assert shares["drive"][0] == pytest.approx(np.full(synthesis.BAND_POINTS.size, hand), rel=1e-9)
+
+
+def test_pruning_biquad_matches_the_model_biquad(inputs):
+    pole, pole_q, zero = (float(value[0]) for value in synthesis._ideal(inputs, one()))
+    biquad = synthesis.build(inputs, one()).ideal_biquad
+    scalar = type(biquad)(*(float(np.asarray(value).ravel()[0]) for value in
+                            (biquad.gm1, biquad.gm2, biquad.gm3, biquad.gm4, biquad.gm5, biquad.c1, biquad.c2,
+                             biquad.c3)))
+    assert (pole, pole_q, zero) == pytest.approx((scalar.pole_hz, scalar.pole_q, scalar.zero_hz), rel=1e-12)
