@@ -54,6 +54,19 @@ def _syntax_error(path, text, error):
     return DesignError(f"{path}: not valid TOML{key}: {error}")
 
 
+def read_toml(path, error=DesignError, what="the file"):
+    """Read and parse a TOML file, any failure raised as error with the path."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as failure:
+        raise error(f"{path}: cannot read {what}: {failure.strerror}") from failure
+    try:
+        return tomllib.loads(text)
+    except tomllib.TOMLDecodeError as failure:
+        raise error(f"{path}: not valid TOML: {failure}") from failure
+
+
 def _table(data, key, path):
     table = data.get(key)
     if not isinstance(table, dict):

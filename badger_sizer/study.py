@@ -1,7 +1,6 @@
 import argparse
 import math
 import sys
-import tomllib
 from dataclasses import dataclass, replace
 from functools import lru_cache
 from pathlib import Path
@@ -9,6 +8,7 @@ from pathlib import Path
 import numpy as np
 from matplotlib.figure import Figure
 
+from . import design as designs
 from . import measure, model
 
 COMMAND = "badger-sizer model"
@@ -382,14 +382,7 @@ def _case(table, number, path):
 
 def load_cases(path=DEFAULT_CASES):
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise CaseError(f"{path}: cannot read: {error.strerror}") from error
-    try:
-        data = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as error:
-        raise CaseError(f"{path}: not valid TOML: {error}") from error
+    data = designs.read_toml(path, CaseError, "the thesis cases")
 
     tables = data.get("case")
     if not isinstance(tables, list) or not tables:

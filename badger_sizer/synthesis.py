@@ -1,5 +1,5 @@
+import argparse
 import math
-import tomllib
 from dataclasses import dataclass, replace
 from pathlib import Path
 
@@ -74,15 +74,7 @@ class Inputs:
 
 
 def _read_toml(path, what):
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise SynthesisError(f"{path}: cannot read {what}: {error.strerror}") from error
-    try:
-        return tomllib.loads(text)
-    except tomllib.TOMLDecodeError as error:
-        raise SynthesisError(f"{path}: not valid TOML: {error}") from error
+    return designs.read_toml(path, SynthesisError, what)
 
 
 def _value(table, key, where, path, kind="number"):
@@ -680,8 +672,6 @@ def plot(result, out_dir):
 
 
 def main(argv):
-    import argparse
-
     parser = argparse.ArgumentParser(prog="badger-sizer synthesize")
     parser.add_argument("--inputs", default=str(DEFAULT_PATH))
     parser.add_argument("--out", default="design/synthesized.toml")
