@@ -54,8 +54,11 @@ def _syntax_error(path, text, error):
     return DesignError(f"{path}: not valid TOML{key}: {error}")
 
 
-def read_toml(path, error=DesignError, what="the file"):
-    """Read and parse a TOML file, any failure raised as error with the path."""
+def read_toml(path, error=DesignError, what="the file", syntax_error=None):
+    """Read and parse a TOML file, any failure raised as error with the path.
+
+    syntax_error(path, text, failure), where given, makes the exception for a parse failure.
+    """
     path = Path(path)
     try:
         text = path.read_text()
@@ -64,6 +67,8 @@ def read_toml(path, error=DesignError, what="the file"):
     try:
         return tomllib.loads(text)
     except tomllib.TOMLDecodeError as failure:
+        if syntax_error:
+            raise syntax_error(path, text, failure) from failure
         raise error(f"{path}: not valid TOML: {failure}") from failure
 
 
@@ -76,14 +81,7 @@ def _table(data, key, path):
 
 def load(path=DEFAULT_PATH) -> Design:
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise DesignError(f"{path}: cannot read: {error.strerror}") from error
-    try:
-        data = tomllib.loads(text)
-    except tomllib.TOMLDecodeError as error:
-        raise _syntax_error(path, text, error) from error
+    data = read_toml(path, what="the design file", syntax_error=_syntax_error)
 
     kit = data.get("kit")
     if not isinstance(kit, str):

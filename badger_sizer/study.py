@@ -116,16 +116,16 @@ def _parasitics(inputs, where):
 # MODEL RESPONSES
 
 @lru_cache(maxsize=None)
-def _section_response(biquad, a0, pole_hz, freq=None):
+def _response(biquad, sections, a0, pole_hz, freq=None):
     freq = SWEEP_HZ if freq is None else np.array(freq)
-    network, out = biquad.network(1, a0, pole_hz)
+    network, out = biquad.network(sections, a0, pole_hz)
     return network.solve(freq).response(out)
 
 
 def cascade_response(biquad, sections, a0=None, pole_hz=None, freq=None):
-    """Identical sections behind ideal buffers multiply, so one section is solved and raised to the count."""
+    """Identical sections, each after an ideal buffer."""
     freq = None if freq is None else tuple(np.asarray(freq, dtype=float))
-    return _section_response(biquad, a0, pole_hz, freq) ** sections
+    return _response(biquad, sections, a0, pole_hz, freq)
 
 
 @lru_cache(maxsize=None)

@@ -119,6 +119,9 @@ the report shows the same section cascaded two and three times.
 Open points
 -----------
 
+The figures below are from the run of ``badger-sizer synthesize`` that wrote
+``doc/model/synthesis.rst``.
+
 - The zero of the chosen section lies in the right half-plane (fitted zero Q -54). The excess phase
   of gm1 and gm3 at their 3 GHz second pole outweighs the loss of node X, so the notch depth is set
   by their difference and not by wz C1/gX alone. The integrator bench must measure both.
