@@ -4,10 +4,11 @@ PY := $(VENV)/bin/python
 # the work tree comes first, so a patched copy of the project runs its own sources
 RUN := PYTHONPATH=$(CURDIR) $(PY) -m badger_sizer
 GDS := build/layout/cap_array_c1.gds build/layout/cap_array_c2.gds
+TABLES := build/gmid/tables.stamp
 
-.PHONY: all venv model synthesize netlist layout check-rings extract signoff test clean
+.PHONY: all venv model synthesize sweep study netlist layout check-rings extract signoff test clean
 
-all: netlist layout check-rings signoff
+all: sweep netlist layout check-rings signoff
 
 venv: $(VENV)/stamp
 
@@ -22,6 +23,17 @@ model: | $(VENV)/stamp
 
 synthesize: | $(VENV)/stamp
 	$(RUN) synthesize
+
+# the gm/ID tables, swept again when the sweep's code changes
+sweep: $(TABLES)
+
+$(TABLES): badger_sizer/gmid.py badger_sizer/kit.py badger_sizer/spice.py | $(VENV)/stamp
+	$(RUN) sweep
+	touch $@
+
+# regenerates doc/gmid.rst, which a test compares with a fresh study
+study: $(TABLES)
+	$(RUN) study gmid
 
 netlist: | $(VENV)/stamp
 	$(RUN) netlist
@@ -38,7 +50,7 @@ extract: netlist layout
 signoff:
 	signoff run signoff/image_filter.toml
 
-test: extract | $(VENV)/stamp
+test: extract $(TABLES) | $(VENV)/stamp
 	$(PY) -m pytest -q
 
 clean:

@@ -45,6 +45,14 @@ def main(argv=None):
         from . import study
 
         return study.main(argv[1:])
+    if argv[:1] == ["sweep"]:
+        from . import gmid
+
+        return gmid.main(argv[1:])
+    if argv[:1] == ["study"]:
+        from . import gmid_study
+
+        return gmid_study.main(argv[1:])
     if argv[:1] == ["synthesize"]:
         from . import synthesis
 
@@ -63,6 +71,8 @@ def main(argv=None):
     commands.add_parser("check-rings", help="check the dummy ring of every MiM array in GDS files")
     commands.add_parser("model", help="reproduce the FM receiver thesis with the behavioural model")
     commands.add_parser("synthesize", help="choose the filter's sections, unit counts, gmd and gL")
+    commands.add_parser("sweep", help="sweep the gm/ID tables of nfet_01v8 and pfet_01v8 in ngspice")
+    commands.add_parser("study", help="write a study from the gm/ID tables (study gmid)")
 
     args = parser.parse_args(argv)
     try:

@@ -2,6 +2,8 @@ import re
 import subprocess
 from pathlib import Path
 
+import numpy as np
+
 from . import kit as kits
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
@@ -50,3 +52,56 @@ def run(deck: str, workdir, name="deck", expect=(), timeout=600):
     if missing:
         raise SpiceError(f"{path}: ngspice printed no {', '.join(missing)}")
     return figures
+
+
+# BINARY RAW FILES
+
+def read_raw(path):
+    """Read every plot of an ngspice binary raw file as (plot name, {vector: array})."""
+    path = Path(path)
+    try:
+        data = path.read_bytes()
+    except OSError as error:
+        raise SpiceError(f"cannot read {path}: {error.strerror}") from error
+    plots, position = [], 0
+    while position < len(data):
+        end = data.find(b"Binary:\n", position)
+        if end < 0:
+            raise SpiceError(f"{path}: plot {len(plots) + 1} has no binary section")
+        header = data[position:end].decode("ascii", errors="replace").splitlines()
+        fields, names, listing = {}, [], False
+        for line in header:
+            if listing:
+                parts = line.split()
+                if len(parts) < 3 or not parts[0].isdigit():
+                    raise SpiceError(f"{path}: unreadable variable line {line!r}")
+                names.append(parts[1])
+            elif line.startswith("Variables:"):
+                listing = True
+            elif ":" in line:
+                key, value = line.split(":", 1)
+                fields[key.strip()] = value.strip()
+        try:
+            count = int(fields["No. Variables"])
+            points = int(fields["No. Points"])
+        except (KeyError, ValueError) as error:
+            raise SpiceError(f"{path}: plot {len(plots) + 1} has no variable or point count") from error
+        if len(names) != count:
+            raise SpiceError(f"{path}: plot {len(plots) + 1} lists {len(names)} of {count} variables")
+        width = 2 if "complex" in fields.get("Flags", "") else 1
+        start = end + len(b"Binary:\n")
+        size = 8 * width * count * points
+        if start + size > len(data):
+            raise SpiceError(f"{path}: plot {len(plots) + 1} is cut short")
+        values = np.frombuffer(data, dtype="<f8", count=width * count * points, offset=start)
+        values = values.reshape(points, count, width)
+        if width == 2:
+            values = values[..., 0] + 1j * values[..., 1]
+        else:
+            values = values[..., 0]
+        plots.append((fields.get("Plotname", ""), {name: values[:, index].copy()
+                                                    for index, name in enumerate(names)}))
+        position = start + size
+    if not plots:
+        raise SpiceError(f"{path}: no plots")
+    return plots

@@ -13,10 +13,10 @@ Findings
 --------
 
 The status gives the state of the project today. So far the behavioural model
-and the synthesis (doc/model.rst) and the integration capacitor arrays
-(cap_array_c1 and cap_array_c2) are built, the arrays with their netlister,
-tiler, ring check and sign-off DRC, LVS and extraction, so most covering tests
-wait for a part that does not exist yet.
+and the synthesis (doc/model.rst), the gm/ID tables (doc/gmid.rst) and the
+integration capacitor arrays (cap_array_c1 and cap_array_c2) are built, the
+arrays with their netlister, tiler, ring check and sign-off DRC, LVS and
+extraction, so most covering tests wait for a part that does not exist yet.
 
 .. list-table::
    :header-rows: 1
@@ -39,7 +39,7 @@ wait for a part that does not exist yet.
      - high
      - The budget is redone with 3.2, and the tool reads the factor from its own tables at 85 C and band frequencies.
      - A test compares the tables' noise factor with a direct ngspice .noise of one device at one point.
-     - open: needs the gm/ID tables
+     - covered for the tables: the noise factor of one nfet at 100 MHz and 85 C from the gm/ID tables agrees within 5 % with a direct ngspice noise run of that device (``tests/test_gmid.py``). The tables give 2.3 for an nfet at L 0.5 um and gm/ID 12 (doc/gmid.rst). The sizing step that reads the factor is not built
    * - 3
      - The MiM unit is Ca (W + dw)(L + dw), so an 8 x 8 um unit moves +14.2 % and -13.0 %, not 11 %. At cap_low and 85 C the trim lowers gm by 12.4 % and noise reaches 12.2 to 12.4 nV/sqrt(Hz).
      - high
@@ -51,7 +51,7 @@ wait for a part that does not exist yet.
      - high
      - Only the filter transconductors follow the trim. Currents are budgeted at ss_high and 85 C on that corner's code, where the gain-stage drive of finding 1 brings the total to 3.2 mA.
      - Row supply_current at ss_high and ff_high, 85 C.
-     - open: needs the trim search and the whole filter
+     - open: needs the trim search and the whole filter. The gm/ID study (doc/gmid.rst) gives the inversion level where gm drifts least from 0 to 85 C at a PTAT current
    * - 5
      - With node conductance gX the zero Q is wz C1/gX. An A0 of 100 per transconductor gives a Qz of 25.6 and a notch of 24.7 dB. Uncascoded pairs at L 0.3 to 0.5 um give A0 of 62 to 108 and notches of 20.8 to 25.3 dB.
      - high
@@ -69,7 +69,7 @@ wait for a part that does not exist yet.
      - medium
      - The trim range is stated in gm as plus or minus 25 % in 6 bits, with a step of 1 % of gm. No corner may settle on an end code.
      - A test of the trim search fails when the needed gm lies outside the range. The trim table prints each corner's code.
-     - open: needs the trim search
+     - open: needs the trim search. The gm/ID study (doc/gmid.rst) gives the exponent of gm against drain current at fixed W and the gm change over the trim's current range, held against a direct ngspice sweep (``tests/test_gmid_study.py``)
    * - 8
      - A CMFB loop oscillating at 100 mV leaves the differential output still and the final common-mode error under 1 mV, so both start-up rows pass.
      - high

@@ -6,8 +6,8 @@ FM band, one biquad section after a drive stage of about 10 dB. The tool goes fr
 behavioural model and gm/ID tables to sizing, its own netlister and tiler, Magic layout and
 sign-off.
 
-So far the tool has its behavioural model and synthesis, and the two integration capacitor arrays
-are built from source and signed off for DRC, LVS and extraction.
+So far the tool has its behavioural model and synthesis and its gm/ID tables, and the two
+integration capacitor arrays are built from source and signed off for DRC, LVS and extraction.
 
 The behavioural model reproduces the biquad of the FM receiver thesis from its gm/C ratios and
 models our filter as the three-node half circuit of the drive node D and the integration nodes X
@@ -15,6 +15,12 @@ and out, with noise. The synthesis chooses the number of sections, the unit coun
 C1 and C2, and gmd and gL by the worst-case margin of the flatness and notch rows over the
 capacitor corners and a gm/C tolerance of 6 %. doc/model.rst gives the reproduction table and the
 choice.
+
+The gm/ID tables hold nfet_01v8 and pfet_01v8 at tt, ss and ff and at 0, 27 and 85 C, swept in
+batch ngspice on a pool of workers (one per core) into build/gmid/, and looked up with
+`badger_sizer.gmid.Tables` at any L, VGS or gm/ID, VDS, VSB and temperature inside the grid.
+doc/gmid.rst gives the study made from them: fT and gm/gds, the noise factor at 100 MHz and 85 C,
+the gm drift at a PTAT current and the exponent of gm against drain current.
 
 | cell | ports | contents |
 | --- | --- | --- |
@@ -30,8 +36,9 @@ side) until the sizing step writes that file from the synthesis, which chose 4 a
 
 ## Commands
 
-    make         # builds every netlist and layout from source, checks the dummy rings, runs signoff
-    make test    # runs the tests (builds the netlists, layouts and extraction they read first)
+    make         # sweeps the gm/ID tables, builds every netlist and layout from source,
+                 # checks the dummy rings, runs signoff
+    make test    # runs the tests (builds the tables, netlists, layouts and extraction they read first)
 
 Both create a Python environment in .venv and install what the package imports (numpy, scipy,
 matplotlib, klayout, pytest) from PyPI. `badger-sizer` is the package's command in that
@@ -41,6 +48,8 @@ environment.
 | --- | --- |
 | `badger-sizer model` | doc/model/reproduction.rst and the thesis plots, from tests/cases/thesis.toml |
 | `badger-sizer synthesize` | design/synthesized.toml, doc/model/synthesis.rst and its plots, from design/synthesis.toml |
+| `badger-sizer sweep [--workers N]` | build/gmid/DEVICE_CORNER_TEMPERATURE.npz, from the kit's models |
+| `badger-sizer study gmid` | doc/gmid.rst and its plots, from the tables |
 | `badger-sizer netlist [CELL ...]` | build/netlist/CELL.spice |
 | `badger-sizer layout [CELL ...]` | build/layout/CELL.tcl, .mag and .gds |
 | `badger-sizer check-rings GDS ...` | a pass or the first place where the dummy ring fails |
@@ -63,7 +72,7 @@ step not built yet. tests/misses.md lists the test cases that fail today. CI pri
 
 | path | contents |
 | --- | --- |
-| badger_sizer/ | the package: behavioural model, network solver, measurements, synthesis, design file, kit data, netlister, tiler, Magic driver, ring check, ngspice runner |
+| badger_sizer/ | the package: behavioural model, network solver, measurements, synthesis, gm/ID sweep, lookup and study, design file, kit data, netlister, tiler, Magic driver, ring check, ngspice runner |
 | design/ | the design file, the synthesis assumptions and the synthesis result (generated) |
 | signoff/ | the sign-off configuration, the locked limits copy and the open items |
 | tests/ | pytest; cases/ holds inputs written here (thesis values, an ngspice deck), faults/ the planted fault patches |
