@@ -279,7 +279,7 @@ def report(study):
         "56 C (``tests/test_gmid.py``). In the test run of 2026-12-20 ID and gm agreed within 0.2 % and "
         "gds and cgg within 0.3 % at the swept temperatures, and ID and gm within 0.6 % between them, "
         "against the 1 % and 3 % asked. The noise factor of an nfet at 100 MHz and 85 C is held against "
-        "a direct noise run within 5 %. The drift and the trim range below are held against a direct "
+        "a direct noise run within 5 %. The drift, the exponent and the trim range below are held against a direct "
         "sweep of the pair device (``tests/test_gmid_study.py``).",
         "",
     ]

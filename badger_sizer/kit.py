@@ -54,6 +54,13 @@ class MimLaw:
 _PARAMETER = r"^\.param\s+{name}\s*=\s*\{{\s*([-+0-9.eE]+)\s*\+\s*corner_factor\s*\*\s*([-+0-9.eE]+)\s*\}}"
 
 
+def _read(source: Path) -> str:
+    try:
+        return source.read_text()
+    except OSError as error:
+        raise KitError(f"cannot read {source}: {error.strerror}") from error
+
+
 def _corner_parameter(text: str, name: str, source: Path) -> float:
     match = re.search(_PARAMETER.format(name=name), text, re.MULTILINE)
     if not match:
@@ -65,10 +72,7 @@ def mim_law(corner: str = "nom", kit: str = "sky130") -> MimLaw:
     if corner not in CAP_CORNERS:
         raise KitError(f"unknown capacitor corner {corner!r}; known: {', '.join(CAP_CORNERS)}")
     source = kit_dir(kit) / "libs.tech" / "combined" / "continuous" / f"parameters_cap_{corner}.spice"
-    try:
-        text = source.read_text()
-    except OSError as error:
-        raise KitError(f"cannot read {source}: {error.strerror}") from error
+    text = _read(source)
     ca = _corner_parameter(text, "sw_cap_mim_ca", source)
     dw = _corner_parameter(text, "sw_cap_mim_dw", source)
     return MimLaw(corner, ca * 1e15, dw * 1e6)
@@ -85,10 +89,7 @@ def fet_library(corner: str, kit: str = "sky130") -> list[str]:
     if corner not in FET_CORNERS:
         raise KitError(f"unknown transistor corner {corner!r}; known: {', '.join(FET_CORNERS)}")
     library = model_library(kit)
-    try:
-        text = library.read_text()
-    except OSError as error:
-        raise KitError(f"cannot read {library}: {error.strerror}") from error
+    text = _read(library)
     section = re.search(rf"^\.lib {corner}\s*$(.*?)^\.endl {corner}\s*$", text, re.MULTILINE | re.DOTALL)
     if not section:
         raise KitError(f"{library}: no section {corner}")
@@ -112,10 +113,7 @@ def fet_library(corner: str, kit: str = "sky130") -> list[str]:
 def length_bins(model: str, kit: str = "sky130") -> list[float]:
     """The edges in um of the length bins of one transistor's models, where its slopes in L may jump."""
     source = kit_dir(kit) / "libs.tech" / "combined" / "continuous" / "models_fet.spice"
-    try:
-        text = source.read_text()
-    except OSError as error:
-        raise KitError(f"cannot read {source}: {error.strerror}") from error
+    text = _read(source)
     block = re.search(rf"^\.subckt\s+{re.escape(model)}\s(.*?)^\.ends", text, re.MULTILINE | re.DOTALL)
     if not block:
         raise KitError(f"{source}: no subcircuit {model}")

@@ -35,6 +35,11 @@ POINTS = {
 AC_HZ = 1e6
 
 
+def device_line(name, drain, gate, body, device, length):
+    return (f"{name} {drain} {gate} 0 {body} sky130_fd_pr__{device}_01v8 l={length} w=5 nf=1 ad=1.45 as=1.45 "
+            "pd=10.58 ps=10.58")
+
+
 def direct_deck(corner, temperature, points):
     lines = ["direct operating points", f".lib {kit.model_library()} {corner}", f".temp {temperature:g}"]
     prints = []
@@ -43,8 +48,7 @@ def direct_deck(corner, temperature, points):
         lines += [f"vd_{device} d_{device} 0 {sign * vds}",
                   f"vg_{device} g_{device} 0 {sign * vgs} ac 1",
                   f"vb_{device} b_{device} 0 {-sign * vsb}",
-                  f"x_{device} d_{device} g_{device} 0 b_{device} sky130_fd_pr__{device}_01v8 l={length} w=5 "
-                  "nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58"]
+                  device_line(f"x_{device}", f"d_{device}", f"g_{device}", f"b_{device}", device, length)]
         device_name = f"@m.x_{device}.msky130_fd_pr__{device}_01v8"
         prints += [f"echo {device}_id = $&i(vd_{device})",
                    f"echo {device}_gm = $&{device_name}[gm]",
@@ -77,7 +81,8 @@ def test_lookup_against_direct_operating_point(tables, direct, corner, device):
     simulated = {"id": abs(figures[f"{device}_id"]) / width, "gm": figures[f"{device}_gm"] / width,
                  "gds": figures[f"{device}_gds"] / width,
                  "cgg": abs(figures[f"{device}_gate"]) / (2 * math.pi * AC_HZ) / width}
-    limits = {"id": 0.01, "gm": 0.01, "gds": 0.03, "cgg": 0.03}
+    simulated["ft"] = simulated["gm"] / (2 * math.pi * simulated["cgg"])
+    limits = {"id": 0.01, "gm": 0.01, "gds": 0.03, "cgg": 0.03, "ft": 0.03}
     at = dict(l=length, vgs=vgs, vds=vds, vsb=vsb, corner=corner, temperature=temperature)
     errors = {name: tables.lookup(device, name, **at) / simulated[name] - 1 for name in limits}
     assert all(abs(errors[name]) <= limits[name] for name in limits), errors
@@ -109,7 +114,7 @@ def test_gds_against_the_drain_terminal_conductance(tables, tmp_path):
     deck = "\n".join([
         "drain terminal conductance", f".lib {kit.model_library()} ff", ".temp 0",
         f"vd d 0 {-vds} ac 1", f"vg g 0 {-vgs}", f"vb b 0 {vsb}",
-        f"x1 d g 0 b sky130_fd_pr__pfet_01v8 l={length} w=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58",
+        device_line("x1", "d", "g", "b", "pfet", length),
         ".control", "ac lin 1 1k 1k", "let conductance = real(i(vd))", "echo terminal = $&conductance",
         ".endc", ".end"]) + "\n"
     figures = spice.run(deck, tmp_path, "terminal", expect=["terminal"])
@@ -125,7 +130,7 @@ def test_noise_factor_against_direct_noise_run(tables, tmp_path):
     deck = "\n".join([
         "direct drain noise", f".lib {kit.model_library()} tt", ".temp 85",
         f"vd d 0 {vds}", f"vg g 0 {vgs} ac 1", f"vb b 0 {-vsb}",
-        f"x1 d g 0 b sky130_fd_pr__nfet_01v8 l={length} w=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58",
+        device_line("x1", "d", "g", "b", "nfet", length),
         # the drain current through vd, as a voltage across 1 ohm
         "hsense sense 0 vd 1",
         ".control", "op", "echo gm = $&@m.x1.msky130_fd_pr__nfet_01v8[gm]",

@@ -70,6 +70,17 @@ def test_trim_range_in_gm_against_direct_sweep(tables, sweeps):
     assert table == pytest.approx(direct, abs=0.5), (table, direct)
 
 
+def test_gm_exponent_against_direct_sweep(tables, sweeps):
+    sweep = sweeps[gmid_study.ROOM]
+    current = at_gm_id(sweep, gmid_study.TRIM_GM_ID)
+    slope = np.gradient(np.log(sweep["gm"]), np.log(sweep["id"]))
+    direct = float(np.interp(current, sweep["id"], slope))
+    row = gmid_study.gm_exponent(tables, "tt")
+    order = np.argsort(row["gm_id"])
+    table = float(np.interp(gmid_study.TRIM_GM_ID, row["gm_id"][order], row["exponent"][order]))
+    assert table == pytest.approx(direct, abs=0.02), (table, direct)
+
+
 # COMMITTED REPORT
 
 def test_committed_report_matches_a_fresh_study(tables):
