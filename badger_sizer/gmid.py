@@ -446,6 +446,12 @@ class Tables:
             table = read_table(path)
             key = (table.header["device"], table.header["corner"])
             self.tables.setdefault(key, {})[float(table.header["temperature_c"])] = table
+        for (device, corner), tables in self.tables.items():
+            first = next(iter(tables.values())).header
+            for table in tables.values():
+                if (table.header["grid"], table.header["length_bins_um"]) != (first["grid"], first["length_bins_um"]):
+                    raise GmidError(f"{table.path} and the other {device} {corner} tables were swept on "
+                                    "different grids")
         self._interpolators = {}
         self._positive = {}
 
@@ -490,7 +496,8 @@ class Tables:
             return arrays[quantity][:, :, 1:], (np.array(grid["vgs"]), np.array(grid["vds"][1:]),
                                                 np.array(grid["vsb"]))
         index = int(np.argmin(np.abs(np.array(grid["noise_hz"]) - frequency)))
-        return arrays[quantity][..., index], (np.array(grid["noise_vgs"]), np.array(grid["noise_vds"]), np.array(grid["vsb"]))
+        axes = (np.array(grid["noise_vgs"]), np.array(grid["noise_vds"]), np.array(grid["vsb"]))
+        return arrays[quantity][..., index], axes
 
     def _at_temperature(self, device, corner, quantity, temperature, length, vgs, vds, vsb, frequency):
         """Interpolate at each swept L of the kit's length bin that holds L, then along L inside that bin.

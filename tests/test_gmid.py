@@ -256,6 +256,14 @@ def test_table_with_a_garbled_header_fails(tmp_path):
         gmid.read_table(path)
 
 
+def test_tables_on_different_grids_fail(tmp_path):
+    gmid.write_table(tmp_path / "nfet_tt_27C.npz", small_header(SMALL), small_arrays(SMALL))
+    other = gmid.Grid(lengths=(0.5, 1.0), vgs_step=0.3, vds_step=0.6, vsb=(0.0, 0.4), noise_vds=(0.6, 1.2))
+    gmid.write_table(tmp_path / "nfet_tt_85C.npz", small_header(other, 85.0), small_arrays(other))
+    with pytest.raises(gmid.GmidError, match="different grids"):
+        gmid.Tables(tmp_path)
+
+
 def test_missing_table_folder_fails(tmp_path):
     with pytest.raises(gmid.GmidError, match="no tables"):
         gmid.Tables(tmp_path)
