@@ -491,3 +491,42 @@ def test_model_without_length_bins_fails(tmp_path, monkeypatch):
         kit.length_bins("sky130_fd_pr__nfet_01v8")
     with pytest.raises(kit.KitError, match="no subcircuit sky130_fd_pr__pfet_01v8"):
         kit.length_bins("sky130_fd_pr__pfet_01v8")
+
+
+# RAW FILES
+
+RC_DECK = """rc low-pass
+v1 in 0 dc 0 ac 1
+r1 in out 1k
+c1 out 0 1n
+.control
+op
+write op.raw v(out)
+ac lin 3 100k 300k
+write ac.raw v(out)
+.endc
+.end
+"""
+
+
+def test_raw_reader_against_an_rc_low_pass(tmp_path):
+    spice.run(RC_DECK, tmp_path, "rc")
+    ((_, op),) = spice.read_raw(tmp_path / "op.raw")
+    assert op["v(out)"][0] == 0.0
+    ((name, ac),) = spice.read_raw(tmp_path / "ac.raw")
+    assert name.startswith("AC")
+    frequency = ac["frequency"].real
+    expected = 1 / (1 + 2j * math.pi * frequency * 1e3 * 1e-9)
+    assert np.allclose(frequency, [100e3, 200e3, 300e3])
+    assert np.allclose(ac["v(out)"], expected, rtol=1e-9)
+
+
+def test_raw_file_cut_short_fails(tmp_path):
+    spice.run(RC_DECK, tmp_path, "rc")
+    data = (tmp_path / "ac.raw").read_bytes()
+    (tmp_path / "ac.raw").write_bytes(data[:-8])
+    with pytest.raises(spice.SpiceError, match="cut short"):
+        spice.read_raw(tmp_path / "ac.raw")
+    (tmp_path / "ac.raw").write_bytes(data.replace(b"Binary:\n", b"Values:\n"))
+    with pytest.raises(spice.SpiceError, match="no binary section"):
+        spice.read_raw(tmp_path / "ac.raw")
