@@ -38,8 +38,7 @@ def curves(tables, device, corner="tt", temperature=ROOM, lengths=LENGTHS, vds=V
         vgs = tables.vgs_at(device, corner, temperature, np.full(GM_ID.shape, length), vds, vsb, GM_ID)
         common = dict(l=length, vgs=vgs, vds=vds, vsb=vsb, corner=corner, temperature=temperature)
         rows[length] = {"ft": tables.lookup(device, "ft", **common),
-                        "gm_gds": tables.lookup(device, "gm_gds", **common),
-                        "id": tables.lookup(device, "id", **common)}
+                        "gm_gds": tables.lookup(device, "gm_gds", **common)}
     return rows
 
 
@@ -47,17 +46,13 @@ def noise_curves(tables, device, lengths=PAIR_LENGTHS, corner="tt", frequency=1e
     rows = {}
     for length in lengths:
         vgs = tables.vgs_at(device, corner, HOT, np.full(GM_ID.shape, length), NOISE_VDS, VSB, GM_ID)
-        noise_grid = tables.header(device, corner, HOT)["grid"]["noise_vgs"]
-        inside = (vgs >= noise_grid[0]) & (vgs <= noise_grid[-1])
-        factor = np.full(GM_ID.shape, np.nan)
-        factor[inside] = tables.lookup(device, "noise_factor", l=length, vgs=vgs[inside], vds=NOISE_VDS,
-                                       vsb=VSB, corner=corner, temperature=HOT, frequency=frequency)
-        rows[length] = factor
+        rows[length] = tables.lookup(device, "noise_factor", l=length, vgs=vgs, vds=NOISE_VDS, vsb=VSB,
+                                     corner=corner, temperature=HOT, frequency=frequency)
     return rows
 
 
 def ptat_drift(tables, corner, length=PAIR_L, device="nfet"):
-    """gm at 0 and 85 C against gm at 27 C, with the drain current scaled as absolute temperature."""
+    """gm(85 C) - gm(0 C) over gm(27 C), with the drain current scaled as absolute temperature."""
     vgs = tables.vgs_at(device, corner, ROOM, np.full(GM_ID.shape, length), PAIR_VDS, PAIR_VSB, GM_ID)
     common = dict(l=length, vds=PAIR_VDS, vsb=PAIR_VSB, corner=corner)
     current = tables.lookup(device, "id", vgs=vgs, temperature=ROOM, **common)
@@ -67,8 +62,7 @@ def ptat_drift(tables, corner, length=PAIR_L, device="nfet"):
         at = tables.vgs_for_current(device, corner, temperature, np.full(GM_ID.shape, length), PAIR_VDS,
                                     PAIR_VSB, scaled)
         gm[temperature] = tables.lookup(device, "gm", vgs=at, temperature=temperature, **common)
-    return {"cold": 100 * (gm[COLD] / gm[ROOM] - 1), "hot": 100 * (gm[HOT] / gm[ROOM] - 1),
-            "span": 100 * (gm[HOT] - gm[COLD]) / gm[ROOM]}
+    return {"span": 100 * (gm[HOT] - gm[COLD]) / gm[ROOM]}
 
 
 def gm_exponent(tables, corner, length=PAIR_L, device="nfet", temperature=ROOM):
@@ -97,7 +91,6 @@ def gm_exponent(tables, corner, length=PAIR_L, device="nfet", temperature=ROOM):
 
 @dataclass
 class Study:
-    folder: Path
     headers: dict
     curves: dict
     noise: dict
@@ -110,7 +103,6 @@ def run(folder=gmid.DEFAULT_FOLDER):
     tables = gmid.Tables(folder)
     headers = {key: tables.header(*key, ROOM) for key in (("nfet", "tt"), ("pfet", "tt"))}
     return Study(
-        folder=Path(folder),
         headers=headers,
         curves={device: curves(tables, device) for device in gmid.DEVICES},
         noise={device: noise_curves(tables, device) for device in gmid.DEVICES},
@@ -133,11 +125,17 @@ def smallest_drift(study, corner):
 
 
 def within_budget(study):
-    """The gm/ID range where the 0 to 85 C drift stays inside the budget at every corner."""
+    """The widest gm/ID range where the 0 to 85 C drift stays inside the budget at every corner."""
     inside = np.all([np.abs(study.drift[corner]["span"]) <= DRIFT_BUDGET for corner in gmid.CORNERS], axis=0)
-    if not np.any(inside):
-        return None
-    return GM_ID[inside][0], GM_ID[inside][-1]
+    best, start = None, None
+    for index, flag in enumerate([*inside, False]):
+        if flag and start is None:
+            start = index
+        elif not flag and start is not None:
+            if best is None or index - start > best[1] - best[0] + 1:
+                best = (start, index - 1)
+            start = None
+    return None if best is None else (GM_ID[best[0]], GM_ID[best[1]])
 
 
 def plots(study, out):

@@ -1,7 +1,6 @@
 import math
 import re
 import stat
-from pathlib import Path
 
 import numpy as np
 import pytest
@@ -423,8 +422,7 @@ def test_grid_without_a_bin_edge_fails(tmp_path):
 # STUDY PICKS
 
 def drift_study(spans):
-    study = gmid_study.Study(folder=Path("."), headers={}, curves={}, noise={}, drift={}, drift_lengths={},
-                             exponents={})
+    study = gmid_study.Study(headers={}, curves={}, noise={}, drift={}, drift_lengths={}, exponents={})
     for corner, span in zip(gmid.CORNERS, spans):
         study.drift[corner] = {"span": np.asarray(span, dtype=float)}
     return study
@@ -446,6 +444,13 @@ def test_drift_budget_band_needs_every_corner(monkeypatch):
     assert gmid_study.within_budget(study) == (12.0, 12.0)
     study = drift_study([[3.0] * 4] * 3)
     assert gmid_study.within_budget(study) is None
+
+
+def test_drift_budget_band_is_the_widest_run(monkeypatch):
+    monkeypatch.setattr(gmid_study, "GM_ID", np.array([8.0, 10.0, 12.0, 14.0, 16.0, 18.0]))
+    split = [1.0, 3.0, 1.0, 1.5, 0.5, 2.5]
+    assert gmid_study.within_budget(drift_study([split] * 3)) == (12.0, 16.0)
+    assert gmid_study.within_budget(drift_study([split[::-1]] * 3)) == (10.0, 14.0)
 
 
 # KIT FILES
