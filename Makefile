@@ -6,7 +6,7 @@ RUN := PYTHONPATH=$(CURDIR) $(PY) -m badger_sizer
 GDS := build/layout/cap_array_c1.gds build/layout/cap_array_c2.gds
 TABLES := build/gmid/tables.stamp
 
-.PHONY: all venv model synthesize sweep study netlist layout check-rings extract signoff test clean
+.PHONY: all venv model synthesize sweep study size netlist layout check-rings extract signoff test clean
 
 all: sweep netlist layout check-rings signoff
 
@@ -34,6 +34,10 @@ $(TABLES): badger_sizer/gmid.py badger_sizer/kit.py badger_sizer/spice.py | $(VE
 # regenerates doc/gmid.rst, which a test compares with a fresh study
 study: $(TABLES)
 	$(RUN) study gmid
+
+# regenerates design/image_filter.toml, which a test compares with a fresh run
+size: $(TABLES)
+	$(RUN) size
 
 netlist: | $(VENV)/stamp
 	$(RUN) netlist

@@ -9,17 +9,19 @@ from .tiler import TilerError
 ERRORS = (designs.DesignError, KitError, LayoutError, TilerError)
 
 
-def _cells(args):
-    unknown = [name for name in args.cells if name not in designs.ARRAYS]
+def _cells(args, known=designs.ARRAYS):
+    unknown = [name for name in args.cells if name not in known]
     if unknown:
-        raise designs.DesignError(f"unknown cell {unknown[0]}; cells: {', '.join(designs.ARRAYS)}")
-    return args.cells or designs.ARRAYS
+        raise designs.DesignError(f"unknown cell {unknown[0]}; cells: {', '.join(known)}")
+    return args.cells or known
 
 
 def _netlist(args):
     from . import netlist
 
-    for path in netlist.write(designs.load(args.design), args.out, _cells(args)):
+    design = designs.load(args.design)
+    known = designs.ARRAYS + (netlist.CELLS if design.circuit else ())
+    for path in netlist.write(design, args.out, _cells(args, known)):
         print(f"wrote {path}")
     return 0
 
@@ -53,6 +55,14 @@ def main(argv=None):
         from . import gmid_study
 
         return gmid_study.main(argv[1:])
+    if argv[:1] == ["size"]:
+        from . import sizing
+
+        return sizing.main(argv[1:])
+    if argv[:1] == ["bench"]:
+        from . import bench
+
+        return bench.main(argv[1:])
     if argv[:1] == ["synthesize"]:
         from . import synthesis
 
@@ -72,6 +82,8 @@ def main(argv=None):
     commands.add_parser("model", help="reproduce the FM receiver thesis with the behavioural model")
     commands.add_parser("synthesize", help="choose the filter's sections, unit counts, gmd and gL")
     commands.add_parser("sweep", help="sweep the gm/ID tables of nfet_01v8 and pfet_01v8 in ngspice")
+    commands.add_parser("size", help="size the transconductors from the gm/ID tables and the synthesis")
+    commands.add_parser("bench", help="run a bench of the integrator cells under signoff (integrator, cmfb, op)")
     commands.add_parser("study", help="write a study from the gm/ID tables (study gmid)")
 
     args = parser.parse_args(argv)

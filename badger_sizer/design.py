@@ -20,11 +20,37 @@ class MimUnit:
 
 
 @dataclass(frozen=True)
+class Transistor:
+    device: str
+    l_um: float
+    w_um: float        # each finger
+    fingers: int
+
+
+@dataclass(frozen=True)
+class Circuit:
+    """The transconductors, their loads and common-mode loops, and the biases."""
+    gm_unit: dict       # pair, cascode, tail: Transistor
+    integrators: dict   # gm1 to gm4: gm_unit count
+    load: dict          # source, cascode: Transistor
+    cmfb: dict          # sense, mirror, tail: Transistor; compensation_x, compensation_out: MimUnit
+    cmfb_tail_ua: float
+    bias: dict          # vcm, vcasn, vcasp
+    tail_ua: tuple      # tail current of one gm_unit at 27 C, per trim code
+    codes: dict         # trim code per corner of the specification
+    triode: tuple
+    notch_mhz: float
+    node_ff: dict       # x, out
+    input_ff: float     # gate capacitance of one gm_unit input
+
+
+@dataclass(frozen=True)
 class Design:
     path: Path
     kit: str
     mim_unit: MimUnit
     units_per_side: dict
+    circuit: Circuit = None
 
 
 def _number(table, key, where, path, minimum, maximum=None):
@@ -103,4 +129,69 @@ def load(path=DEFAULT_PATH) -> Design:
             raise DesignError(f"{path}: key {name}.units_per_side must be a whole number, not {count!r}")
         counts[name] = count
 
-    return Design(path, kit, unit, counts)
+    circuit = _circuit(data, path) if "gm_unit" in data else None
+    return Design(path, kit, unit, counts, circuit)
+
+
+def _transistor(table, key, where, path):
+    entry = table.get(key)
+    if not isinstance(entry, dict):
+        raise DesignError(f"{path}: missing key {where}.{key}")
+    kind = entry.get("device")
+    if kind not in ("nfet", "pfet"):
+        raise DesignError(f"{path}: key {where}.{key}.device must be nfet or pfet, not {kind!r}")
+    fingers = _number(entry, "fingers", f"{where}.{key}", path, 1)
+    if not isinstance(fingers, int):
+        raise DesignError(f"{path}: key {where}.{key}.fingers must be a whole number, not {fingers!r}")
+    # the kit's 1.8 V devices are drawn from L 0.15 um and W 0.42 um
+    return Transistor(kind, _number(entry, "l_um", f"{where}.{key}", path, 0.15, 100.0),
+                      _number(entry, "w_um", f"{where}.{key}", path, 0.42, 100.0), fingers)
+
+
+def _mim(table, key, where, path):
+    entry = table.get(key)
+    if not isinstance(entry, dict):
+        raise DesignError(f"{path}: missing key {where}.{key}")
+    return MimUnit(_number(entry, "w_um", f"{where}.{key}", path, 2.0, 30.0),
+                   _number(entry, "l_um", f"{where}.{key}", path, 2.0, 30.0))
+
+
+def _circuit(data, path):
+    unit = _table(data, "gm_unit", path)
+    integrators = _table(data, "integrators", path)
+    counts = {}
+    for key in ("gm1", "gm2", "gm3", "gm4"):
+        counts[key] = _number(integrators, key, "integrators", path, 1)
+        if not isinstance(counts[key], int):
+            raise DesignError(f"{path}: key integrators.{key} must be a whole number, not {counts[key]!r}")
+    load = _table(data, "load", path)
+    cmfb = _table(data, "cmfb", path)
+    bias = _table(data, "bias", path)
+    trim = _table(data, "trim", path)
+    figures = _table(data, "figures", path)
+    tail_ua = trim.get("tail_ua")
+    if not isinstance(tail_ua, list) or len(tail_ua) < 2 or not all(
+            isinstance(value, (int, float)) and not isinstance(value, bool) and value > 0 for value in tail_ua):
+        raise DesignError(f"{path}: key trim.tail_ua must be a list of currents above zero")
+    codes = trim.get("codes")
+    if not isinstance(codes, dict) or not all(isinstance(code, int) and 0 < code < len(tail_ua) - 1
+                                              for code in codes.values()):
+        raise DesignError(f"{path}: key trim.codes must give each corner a code inside the trim range")
+    triode = _table(data, "devices", path).get("triode")
+    if not isinstance(triode, list) or not all(isinstance(name, str) for name in triode):
+        raise DesignError(f"{path}: key devices.triode must be a list of device names")
+    return Circuit(
+        gm_unit={key: _transistor(unit, key, "gm_unit", path) for key in ("pair", "cascode", "tail")},
+        integrators=counts,
+        load={key: _transistor(load, key, "load", path) for key in ("source", "cascode")},
+        cmfb={**{key: _transistor(cmfb, key, "cmfb", path) for key in ("sense", "mirror", "tail")},
+              **{key: _mim(cmfb, key, "cmfb", path) for key in ("compensation_x", "compensation_out")}},
+        cmfb_tail_ua=_number(cmfb, "tail_ua", "cmfb", path, 0.1, 1000.0),
+        bias={key: _number(bias, key, "bias", path, 0.0, 1.8) for key in ("vcm", "vcasn", "vcasp")},
+        tail_ua=tuple(float(value) for value in tail_ua),
+        codes=dict(codes),
+        triode=tuple(triode),
+        notch_mhz=_number(figures, "notch_mhz", "figures", path, 1.0, 1000.0),
+        node_ff={"x": _number(figures, "node_x_ff", "figures", path, 1.0),
+                 "out": _number(figures, "node_out_ff", "figures", path, 1.0)},
+        input_ff=_number(figures, "input_ff", "figures", path, 0.0))

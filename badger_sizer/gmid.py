@@ -23,17 +23,17 @@ DEFAULT_FOLDER = Path("build/gmid")
 DEVICES = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8"}
 CORNERS = ("tt", "ss", "ff")
 TEMPERATURES = (0.0, 27.0, 85.0)
-FORMAT = 1
+FORMAT = 2
 
-# per um of width, except fT
+# per um of width, except fT and vdsat
 QUANTITIES = {
     "id": "A/um", "gm": "S/um", "gds": "S/um", "gmb": "S/um",
-    "cgg": "F/um", "cgs": "F/um", "cgd": "F/um", "cdb": "F/um", "csb": "F/um", "ft": "Hz",
+    "cgg": "F/um", "cgs": "F/um", "cgd": "F/um", "cdb": "F/um", "csb": "F/um", "ft": "Hz", "vdsat": "V",
 }
 NOISE = {"noise": "A2/Hz/um", "noise_factor": ""}
 DERIVED = {"gm_id": "1/V", "gm_gds": "", **NOISE}
 DEVICE_PARAMETERS = ("id", "gm", "gds", "gmbs", "cgg", "cgs", "cgd", "cgso", "cgdo", "cgbo",
-                     "capbd", "capbs")
+                     "capbd", "capbs", "vdsat")
 DIFFUSION_UM = 0.29    # drain and source extension of a single contacted finger
 NOISE_MARK = "gmid-noise"
 
@@ -62,7 +62,7 @@ class Grid:
     noise_vgs_stride: int = 2           # noise at every second VGS point
     noise_vds: tuple = (0.1, 0.3, 0.6, 0.9, 1.2, 1.5, 1.8)
     noise_decades: tuple = (1e6, 1e8)   # 1, 10 and 100 MHz
-    width: float = 5.0
+    width: float = 1.0                  # each finger of the sized devices is this wide
 
     @property
     def vgs(self):
@@ -139,11 +139,13 @@ def deck(job, grid, kit="sky130"):
                          f"pd={2 * (width + DIFFUSION_UM):g} ps={2 * (width + DIFFUSION_UM):g}")
 
     probes = [_probe(job, i, j) for j in range(len(grid.vsb)) for i in range(len(grid.lengths))]
-    saves = " ".join(f"@{probe}[{name}]" for probe in probes for name in DEVICE_PARAMETERS)
+    # one save per instance, because a control command takes at most about 1000 arguments
+    saves = [f"save {' '.join(f'@{probe}[{name}]' for name in DEVICE_PARAMETERS)}" for probe in probes]
     low, high = grid.noise_decades
     lines += [
         ".control",
-        f"save v(g) v(d) {saves}",
+        "save v(g) v(d)",
+        *saves,
         f"dc vg 0 {sign * grid.vmax:g} {sign * grid.vgs_step:g} vd 0 {sign * grid.vmax:g} {sign * grid.vds_step:g}",
         "write dc.raw",
         "delete all",
@@ -171,14 +173,15 @@ def deck(job, grid, kit="sky130"):
 def _ngspice_failure(text):
     for line in text.splitlines():
         lowered = line.lower()
-        if "error" in lowered or "warning from checkvalid" in lowered or "not available" in lowered:
+        if ("error" in lowered or "warning from checkvalid" in lowered or "not available" in lowered
+                or "too many args" in lowered):
             return line.strip()
     return None
 
 
 def _vector(vectors, name, job, source):
-    # ngspice writes a saved current parameter as i(@device[id])
-    for written in (name, f"i({name})"):
+    # ngspice writes a saved current parameter as i(@device[id]) and a voltage as v(@device[vdsat])
+    for written in (name, f"i({name})", f"v({name})"):
         if written in vectors:
             return vectors[written]
     raise GmidError(f"job {job.name}: {source} has no vector {name}")
@@ -222,6 +225,8 @@ def _read_dc(path, job, grid):
         "cdb": raw["capbd"] / width,
         "csb": raw["capbs"] / width,
         "ft": raw["gm"] / (2 * math.pi * (raw["cgg"] + raw["cgso"] + raw["cgdo"] + raw["cgbo"])),
+        # BSIM4 gives the magnitude for both devices
+        "vdsat": raw["vdsat"],
     }
 
 
@@ -375,7 +380,8 @@ def read_table(path):
     if missing:
         raise GmidError(f"{path}: the header has no {', '.join(missing)}")
     if head.get("format") != FORMAT:
-        raise GmidError(f"{path}: table format {head.get('format')}, not {FORMAT}; sweep again")
+        raise GmidError(f"{path}: table format {head.get('format')}, not {FORMAT}; "
+                        "run badger-sizer sweep again")
 
     shape = (len(axes["l_um"]), len(axes["vgs"]), len(axes["vds"]), len(axes["vsb"]))
     noise_shape = (len(axes["l_um"]), len(axes["noise_vgs"]), len(axes["noise_vds"]), len(axes["vsb"]),

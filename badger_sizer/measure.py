@@ -1,4 +1,5 @@
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
 
@@ -127,3 +128,95 @@ def band_rms(freq, density, band=BAND_HZ):
 
 def db(value):
     return 20 * np.log10(np.abs(value))
+
+
+def smallest(results):
+    """The (value, where) pair of least value. Ties go to the lower where, whatever the order of the list."""
+    results = [tuple(pair) for pair in results]
+    if not results:
+        raise MeasureError("smallest: no results to pick from")
+    return min(results)
+
+
+def phase_margin(freq, loop):
+    """180 degrees plus the phase of the loop gain where its magnitude crosses unity, the least over every crossing.
+
+    The loop gain is T = -v(return)/v(injected), near a large positive number at low frequency. Its magnitude and
+    phase, unwrapped from the first sample, are interpolated linearly in log f between the samples around a crossing.
+    """
+    loop = np.asarray(loop, dtype=complex)
+    freq, magnitude = _samples(freq, np.abs(loop), "phase margin")
+    if freq.ndim != 1:
+        raise MeasureError(f"phase margin: one sweep at a time, not sweeps of shape {freq.shape}")
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+
+    # loop sign and a crossing inside the sweep
+    if abs(phase[0]) > 90:
+        raise MeasureError(f"phase margin: T has a phase of {phase[0]:.1f} degrees at {freq[0]:g} Hz, more than 90 "
+                           "degrees from 0. The loop is inverted or not broken at a negative-feedback point.")
+    if not magnitude[0] > 1 or magnitude[-1] > 1:
+        raise MeasureError(f"phase margin: |T| of {magnitude[0]:.3g} at {freq[0]:g} Hz and {magnitude[-1]:.3g} at "
+                           f"{freq[-1]:g} Hz does not fall through unity inside the sweep")
+
+    # every crossing
+    level = np.log10(magnitude)
+    before = np.flatnonzero((level[:-1] > 0) != (level[1:] > 0))
+    weight = level[before] / (level[before] - level[before + 1])
+    crossing = freq[before] * (freq[before + 1] / freq[before]) ** weight
+    margin = 180 + phase[before] + weight * (phase[before + 1] - phase[before])
+    return smallest(zip(margin.tolist(), crossing.tolist()))
+
+
+def _volts(text):
+    try:
+        value = float(text)
+    except ValueError:
+        return None
+    return value if np.isfinite(value) else None
+
+
+def read_operating_point(path):
+    """Devices of the op bench's file, one NAME VDS VDSAT line each, as {name: (vds, vdsat)} in volts."""
+    try:
+        lines = Path(path).read_text(errors="replace").splitlines()
+    except OSError as error:
+        raise MeasureError(f"operating point {path}: {error.strerror}") from error
+
+    devices, first_line = {}, {}
+    for number, line in enumerate(lines, 1):
+        fields = line.split()
+        if not fields or fields[0].startswith("#"):
+            continue
+        where = f"operating point {path}, line {number}"
+        values = [_volts(field) for field in fields[1:]]
+        if len(fields) != 3 or None in values:
+            raise MeasureError(f"{where}: expected NAME VDS VDSAT in volts, read {line.strip()!r}")
+        name, (vds, vdsat) = fields[0], values
+        if vdsat < 0:
+            raise MeasureError(f"{where}: {name} has a negative VDSAT of {vdsat:g} V")
+        if name in devices:
+            raise MeasureError(f"{where}: {name} is given again, first on line {first_line[name]}")
+        devices[name], first_line[name] = (vds, vdsat), number
+
+    if not devices:
+        raise MeasureError(f"operating point {path}: no devices")
+    return devices
+
+
+def saturation_margin(operating_point, devices):
+    """Least VDS - VDSAT over the devices meant to be in saturation, and the device."""
+    devices = list(devices)
+    if not devices:
+        raise MeasureError("saturation margin: no devices listed")
+    missing = [name for name in devices if name not in operating_point]
+    if missing:
+        raise MeasureError(f"saturation margin: {', '.join(missing)} not in the operating point")
+    return smallest([(operating_point[name][0] - operating_point[name][1], name) for name in devices])
+
+
+def check_saturation(operating_point, devices, limit_v=0.050):
+    margin, device = saturation_margin(operating_point, devices)
+    if margin < limit_v:
+        raise MeasureError(f"saturation: {device} is {margin * 1e3:.1f} mV above its VDSAT, under the "
+                           f"{limit_v * 1e3:g} mV limit")
+    return margin, device

@@ -37,12 +37,115 @@ def cap_array(name, design: designs.Design):
     return "\n".join(lines) + "\n"
 
 
+# TRANSCONDUCTORS
+
+MODELS = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8"}
+DIFFUSION_UM = 0.29     # drain and source extension of each finger, as in the gm/ID tables
+CELLS = ("gm_unit", "integrator_x", "integrator_out")
+PORTS = {
+    "gm_unit": ("inp", "inn", "outp", "outn", "vtail", "vcasn", "vss"),
+    "integrator_x": ("d_p", "d_n", "out_p", "out_n", "x_p", "x_n", "sense_p", "sense_n",
+                     "vtail", "vcasn", "vcasp", "vcm", "vcmfb", "vdd", "vss"),
+    "integrator_out": ("x_p", "x_n", "fb_p", "fb_n", "out_p", "out_n", "sense_p", "sense_n",
+                       "vtail", "vcasn", "vcasp", "vcm", "vcmfb", "vdd", "vss"),
+}
+
+
+def transistor(name, drain, gate, source, bulk, device: designs.Transistor):
+    width = device.w_um * device.fingers
+    area = DIFFUSION_UM * width
+    perimeter = 2 * (device.w_um + DIFFUSION_UM) * device.fingers
+    return (f"X{name} {drain} {gate} {source} {bulk} {MODELS[device.device]} l={device.l_um:g} w={width:g} "
+            f"nf={device.fingers} ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g}")
+
+
+def _header(name, design):
+    return [f"* {name}", f"* written by badger-sizer netlist from {design.path}",
+            f".subckt {name} {' '.join(PORTS[name])}"]
+
+
+def gm_unit(design: designs.Design):
+    unit = _circuit(design).gm_unit
+    lines = _header("gm_unit", design)
+    lines += [
+        "* a rise of inp over inn draws current from outn",
+        transistor("M1", "a_n", "inp", "tail", "vss", unit["pair"]),
+        transistor("M2", "a_p", "inn", "tail", "vss", unit["pair"]),
+        transistor("M3", "outn", "vcasn", "a_n", "vss", unit["cascode"]),
+        transistor("M4", "outp", "vcasn", "a_p", "vss", unit["cascode"]),
+        transistor("M5", "tail", "vtail", "vss", "vss", unit["tail"]),
+        ".ends gm_unit",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def _load_and_cmfb(node, circuit):
+    """Cascoded PMOS loads on both sides of a node, and the node's common-mode loop."""
+    load, cmfb = circuit.load, circuit.cmfb
+    capacitor = cmfb[f"compensation_{'x' if node == 'x' else 'out'}"]
+    size = f"w={capacitor.w_um:g} l={capacitor.l_um:g}"
+    return [
+        "* loads",
+        transistor("MLP", "lp", "control", "vdd", "vdd", load["source"]),
+        transistor("MLN", "ln", "control", "vdd", "vdd", load["source"]),
+        transistor("MCP", f"{node}_p", "vcasp", "lp", "vdd", load["cascode"]),
+        transistor("MCN", f"{node}_n", "vcasp", "ln", "vdd", load["cascode"]),
+        "* common-mode feedback: a rise of the sensed common mode raises the load gates",
+        transistor("MSP", "mirror", "sense_p", "sp", "vss", cmfb["sense"]),
+        transistor("MRP", "control", "vcm", "sp", "vss", cmfb["sense"]),
+        transistor("MTP", "sp", "vcmfb", "vss", "vss", cmfb["tail"]),
+        transistor("MSN", "mirror", "sense_n", "sn", "vss", cmfb["sense"]),
+        transistor("MRN", "control", "vcm", "sn", "vss", cmfb["sense"]),
+        transistor("MTN", "sn", "vcmfb", "vss", "vss", cmfb["tail"]),
+        transistor("MMD", "mirror", "mirror", "vdd", "vdd", cmfb["mirror"]),
+        transistor("MMO", "control", "mirror", "vdd", "vdd", cmfb["mirror"]),
+        "* Miller compensation of the common-mode loop",
+        f"XCCP {node}_p control {MIM} {size}",
+        f"XCCN {node}_n control {MIM} {size}",
+    ]
+
+
+def _instances(prefix, count, inputs, outputs):
+    return [f"X{prefix}_{index} {inputs} {outputs} vtail vcasn vss gm_unit" for index in range(count)]
+
+
+def integrator_x(design: designs.Design):
+    circuit = _circuit(design)
+    lines = _header("integrator_x", design)
+    lines += ["* gm1 from node D, gm2 from node out with its outputs crossed"]
+    lines += _instances("G1", circuit.integrators["gm1"], "d_p d_n", "x_p x_n")
+    lines += _instances("G2", circuit.integrators["gm2"], "out_p out_n", "x_n x_p")
+    lines += _load_and_cmfb("x", circuit)
+    lines.append(".ends integrator_x")
+    return "\n".join(lines) + "\n"
+
+
+def integrator_out(design: designs.Design):
+    circuit = _circuit(design)
+    lines = _header("integrator_out", design)
+    lines += ["* gm3 from node X, gm4 from its own node through fb, outputs crossed"]
+    lines += _instances("G3", circuit.integrators["gm3"], "x_p x_n", "out_p out_n")
+    lines += _instances("G4", circuit.integrators["gm4"], "fb_p fb_n", "out_n out_p")
+    lines += _load_and_cmfb("out", circuit)
+    lines.append(".ends integrator_out")
+    return "\n".join(lines) + "\n"
+
+
+def _circuit(design):
+    if design.circuit is None:
+        raise designs.DesignError(f"{design.path}: no transconductors sized yet; run badger-sizer size")
+    return design.circuit
+
+
+WRITERS = {"gm_unit": gm_unit, "integrator_x": integrator_x, "integrator_out": integrator_out}
+
+
 def write(design: designs.Design, out_dir, cells=designs.ARRAYS):
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     written = []
     for name in cells:
         path = out_dir / f"{name}.spice"
-        path.write_text(cap_array(name, design))
+        path.write_text(WRITERS[name](design) if name in WRITERS else cap_array(name, design))
         written.append(path)
     return written

@@ -256,8 +256,9 @@ def route(array: ArrayLayout, unit: UnitShape, nets):
     strip_bottom = (min(spine_bottom[0], bottom4) - SPACE - STRAP, min(spine_bottom[0], bottom4) - SPACE)
     outer_x0, outer_x1 = spine_left[0], spine_right[1]
 
-    signal_rows = range(1, rows - 1)
-    signal_cols = range(1, cols - 1)
+    # rows and columns that hold signal units: all but the outer ones when the ring is there
+    signal_rows = sorted({placed.row for placed in array.units if placed.role in ("+", "-")})
+    signal_cols = sorted({placed.col for placed in array.units if placed.role in ("+", "-")})
 
     for row in signal_rows:
         low, high = row_track(row, "+")

@@ -1,3 +1,5 @@
+import tomllib
+
 import pytest
 
 from badger_sizer import cli, design
@@ -19,11 +21,12 @@ def write(tmp_path, text):
     return path
 
 
-def test_first_cut_design_loads(root):
+def test_design_loads_with_the_synthesized_counts(root):
     loaded = design.load(root / "design/image_filter.toml")
+    units = tomllib.loads((root / "design/synthesized.toml").read_text())["units"]
     assert loaded.kit == "sky130"
     assert (loaded.mim_unit.w_um, loaded.mim_unit.l_um) == (8.0, 8.0)
-    assert loaded.units_per_side == {"cap_array_c1": 8, "cap_array_c2": 28}
+    assert loaded.units_per_side == {"cap_array_c1": units["c1"], "cap_array_c2": units["c2"]}
 
 
 @pytest.mark.parametrize("old, new, key", [

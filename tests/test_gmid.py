@@ -51,7 +51,8 @@ def direct_deck(corner, temperature, points):
         device_name = f"@m.x_{device}.msky130_fd_pr__{device}_01v8"
         prints += [f"echo {device}_id = $&i(vd_{device})",
                    f"echo {device}_gm = $&{device_name}[gm]",
-                   f"echo {device}_gds = $&{device_name}[gds]"]
+                   f"echo {device}_gds = $&{device_name}[gds]",
+                   f"echo {device}_vdsat = $&{device_name}[vdsat]"]
     lines += [".control", "op", *prints, f"ac lin 1 {AC_HZ:g} {AC_HZ:g}"]
     for device in points:
         lines += [f"let gate_{device} = imag(i(vg_{device}))", f"echo {device}_gate = $&gate_{device}"]
@@ -66,7 +67,7 @@ def direct(tmp_path_factory):
     for corner, (temperature, points) in POINTS.items():
         figures[corner] = spice.run(direct_deck(corner, temperature, points), folder / corner, "direct",
                                     expect=[f"{device}_{name}" for device in points
-                                            for name in ("id", "gm", "gds", "gate")])
+                                            for name in ("id", "gm", "gds", "gate", "vdsat")])
     return figures
 
 
@@ -81,7 +82,9 @@ def test_lookup_against_direct_operating_point(tables, direct, corner, device):
                  "gds": figures[f"{device}_gds"] / width,
                  "cgg": abs(figures[f"{device}_gate"]) / (2 * math.pi * AC_HZ) / width}
     simulated["ft"] = simulated["gm"] / (2 * math.pi * simulated["cgg"])
-    limits = {"id": 0.01, "gm": 0.01, "gds": 0.03, "cgg": 0.03, "ft": 0.03}
+    # vdsat belongs to the device and is not scaled by the width
+    simulated["vdsat"] = figures[f"{device}_vdsat"]
+    limits = {"id": 0.01, "gm": 0.01, "gds": 0.03, "cgg": 0.03, "ft": 0.03, "vdsat": 0.02}
     at = dict(l=length, vgs=vgs, vds=vds, vsb=vsb, corner=corner, temperature=temperature)
     errors = {name: tables.lookup(device, name, **at) / simulated[name] - 1 for name in limits}
     assert all(abs(errors[name]) <= limits[name] for name in limits), errors
@@ -239,6 +242,28 @@ def test_table_without_header_fails(tmp_path):
         gmid.read_table(path)
 
 
+@pytest.mark.parametrize("version", [1, 3])
+def test_table_of_another_format_fails(tmp_path, version):
+    path = tmp_path / "nfet_tt_27C.npz"
+    head = {**small_header(SMALL), "format": version}
+    arrays = small_arrays(SMALL)
+    if version == 1:
+        del arrays["vdsat"]
+        head["units"] = {name: unit for name, unit in head["units"].items() if name != "vdsat"}
+    gmid.write_table(path, head, arrays)
+    with pytest.raises(gmid.GmidError, match=f"table format {version}, not 2; run badger-sizer sweep again"):
+        gmid.read_table(path)
+
+
+def test_table_without_vdsat_fails(tmp_path):
+    path = tmp_path / "nfet_tt_27C.npz"
+    arrays = small_arrays(SMALL)
+    del arrays["vdsat"]
+    gmid.write_table(path, small_header(SMALL), arrays)
+    with pytest.raises(gmid.GmidError, match="no array vdsat"):
+        gmid.read_table(path)
+
+
 def test_table_with_a_short_array_fails(tmp_path):
     path = tmp_path / "nfet_tt_27C.npz"
     arrays = small_arrays(SMALL)
@@ -269,7 +294,8 @@ def test_missing_table_folder_fails(tmp_path):
 
 
 # LOOKUP AGAINST A HAND CALCULATION
-# ID = (VGS + 0.1)^2 L^-1 (1 + VDS/10) exp(-VSB) has gm/ID = 2/(VGS + 0.1) everywhere.
+# ID = (VGS + 0.1)^2 L^-1 (1 + VDS/10) exp(-VSB) has gm/ID = 2/(VGS + 0.1) everywhere, and its
+# vdsat is the overdrive VGS + 0.1.
 
 def analytic_table(folder, temperature, scale=1.0):
     grid = gmid.Grid(lengths=(0.5, 0.75, 1.0), vgs_step=0.1, vds_step=0.1, vsb=(0.0, 0.2, 0.4, 0.6),
@@ -280,6 +306,7 @@ def analytic_table(folder, temperature, scale=1.0):
     arrays["id"] = current
     arrays["gm"] = 2 * current / (vgs + 0.1)
     arrays["gds"] = current / (10 + vds)
+    arrays["vdsat"] = vgs + 0.1
     path = folder / f"nfet_tt_{temperature:g}C.npz"
     gmid.write_table(path, small_header(grid, temperature), arrays)
     return grid
@@ -293,6 +320,8 @@ def test_lookup_reproduces_an_analytic_device(tmp_path):
     assert tables.lookup("nfet", "id", vgs=0.65, **at) == pytest.approx(expected, rel=2e-3)
     assert tables.lookup("nfet", "vgs", gm_id=4.0, **at) == pytest.approx(0.4, abs=1e-4)
     assert tables.lookup("nfet", "gm_id", vgs=0.9, **at) == pytest.approx(2.0, rel=1e-3)
+    assert tables.lookup("nfet", "vdsat", gm_id=4.0, **at) == pytest.approx(0.5, rel=1e-3)
+    assert tables.lookup("nfet", "vdsat", vgs=0.65, **at) == pytest.approx(0.75, rel=1e-3)
 
 
 def test_current_is_solved_for_vgs(tmp_path):
@@ -376,6 +405,14 @@ def test_job_that_leaves_a_vector_out_fails_and_is_named(tmp_path, monkeypatch):
     monkeypatch.setattr(gmid, "deck", short)
     with pytest.raises(gmid.GmidError, match=re.escape(f"job pfet_tt_27C: dc.raw has no vector {dropped}")):
         gmid.sweep([gmid.Job("pfet", "tt", 27.0)], SMALL, tmp_path / "out", workers=1)
+
+
+def test_job_whose_saves_are_refused_fails_and_is_named(tmp_path):
+    # ngspice then saves its default vectors and goes on
+    body = "echo 'save: too many args.'\ntouch dc.raw\n"
+    with pytest.raises(gmid.GmidError, match="job nfet_tt_27C: ngspice said 'save: too many args.'"):
+        gmid.sweep([gmid.Job("nfet", "tt", 27.0)], SMALL, tmp_path / "out", workers=1,
+                   ngspice=fake_ngspice(tmp_path, body))
 
 
 def test_job_with_an_empty_raw_file_fails_and_is_named(tmp_path):

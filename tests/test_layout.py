@@ -1,10 +1,12 @@
+import re
+
 import klayout.db as kdb
 import pytest
 
 from badger_sizer import design, layout, rings
 from conftest import built
 
-PAIRS = {"cap_array_c1": ("x_p", "x_n", 8), "cap_array_c2": ("out_p", "out_n", 28)}
+PAIRS = {"cap_array_c1": ("x_p", "x_n"), "cap_array_c2": ("out_p", "out_n")}
 
 
 def units_by_net(path):
@@ -28,8 +30,9 @@ def test_built_array_keeps_its_ring(cell):
 
 
 @pytest.mark.parametrize("cell", sorted(PAIRS))
-def test_built_centroids_coincide(cell):
-    plus, minus, count = PAIRS[cell]
+def test_built_centroids_coincide(root, cell):
+    plus, minus = PAIRS[cell]
+    count = design.load(root / "design/image_filter.toml").units_per_side[cell]
     dbu, units = units_by_net(built(f"build/layout/{cell}.gds"))
     x_plus, y_plus, found_plus = centroid(units, plus, dbu)
     x_minus, y_minus, found_minus = centroid(units, minus, dbu)
@@ -39,14 +42,15 @@ def test_built_centroids_coincide(cell):
 
 def test_odd_counts_build_with_interior_dummies(root, tmp_path):
     text = (root / "design/image_filter.toml").read_text()
-    text = text.replace("units_per_side = 8 ", "units_per_side = 7 ").replace("units_per_side = 28 ", "units_per_side = 9 ")
+    text = re.sub(r"(\[cap_array_c1\]\nunits_per_side = )\d+", r"\g<1>7", text)
+    text = re.sub(r"(\[cap_array_c2\]\nunits_per_side = )\d+", r"\g<1>9", text)
     path = tmp_path / "odd.toml"
     path.write_text(text)
     odd = design.load(path)
     assert odd.units_per_side == {"cap_array_c1": 7, "cap_array_c2": 9}
 
     layout.build(odd, tmp_path / "layout")
-    for cell, (plus, minus, _) in PAIRS.items():
+    for cell, (plus, minus) in PAIRS.items():
         gds = tmp_path / "layout" / f"{cell}.gds"
         report = rings.check_layout(gds)
         assert report.passed, report.failures

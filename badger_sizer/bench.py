@@ -1,0 +1,274 @@
+import argparse
+import math
+import os
+import re
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import design as designs
+from . import kit as kits
+from . import measure
+from . import netlist
+from . import spice
+from .sizing import ptat
+
+BENCHES = ("integrator", "cmfb", "op")
+FOLDER = Path("benches")
+TRIM = Path("design/trim.toml")
+MIXER_FF = 150.0                # load of each output side
+INTEGRATOR_HZ = (70e6, 100e6)   # as thesis table 3.4.7 at the ends of our range
+CAP_CORNERS = {"typ": "nom", "high": "high", "low": "low"}    # signoff's names, the kit's law
+PLACEHOLDER = re.compile(r"\{\{(\w+)\}\}")
+PRINTED = re.compile(r"^\s*(\S+)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+class BenchError(Exception):
+    pass
+
+
+@dataclass(frozen=True)
+class Setting:
+    corner: str
+    cap: str            # nom, high or low
+    temperature: float
+    vdd: float
+    header: Path
+    netlist: Path
+    folder: Path
+
+
+def from_environment(environment=os.environ):
+    """The corner and files that signoff gives a command bench."""
+    names = ("SIGNOFF_CORNER", "SIGNOFF_TEMP", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+    missing = [name for name in names if not environment.get(name)]
+    if missing:
+        raise BenchError(f"{', '.join(missing)} not set; signoff runs the benches")
+    try:
+        temperature, vdd = float(environment["SIGNOFF_TEMP"]), float(environment["SIGNOFF_VDD"])
+    except ValueError as error:
+        raise BenchError(f"SIGNOFF_TEMP or SIGNOFF_VDD is not a number: {error}") from error
+    cap = environment.get("SIGNOFF_CAP") or "typ"
+    if cap not in CAP_CORNERS:
+        raise BenchError(f"SIGNOFF_CAP {cap!r} is none of {', '.join(CAP_CORNERS)}")
+    return Setting(environment["SIGNOFF_CORNER"], CAP_CORNERS[cap], temperature, vdd,
+                   Path(environment["SIGNOFF_HEADER"]), Path(environment["SIGNOFF_NETLIST"]),
+                   Path(environment["SIGNOFF_DIR"]))
+
+
+def fill(template, values, name="deck"):
+    """Put the values into a deck's {{name}} marks. A mark with no value, or a value with no mark, fails."""
+    marks = set(PLACEHOLDER.findall(template))
+    if marks - set(values):
+        raise BenchError(f"{name}: no value for {', '.join(sorted(marks - set(values)))}")
+    if set(values) - marks:
+        raise BenchError(f"{name}: no mark for {', '.join(sorted(set(values) - marks))}")
+    return PLACEHOLDER.sub(lambda match: str(values[match.group(1)]), template)
+
+
+def trim_code(design, corner, trim_path=TRIM):
+    """The corner's code from the trim table, or the sizing's code from the tables until there is one."""
+    codes = design.circuit.codes
+    if Path(trim_path).is_file():
+        codes = designs.read_toml(trim_path, BenchError, "the trim table").get("codes", {})
+    if corner not in codes:
+        raise BenchError(f"no trim code for corner {corner}")
+    return codes[corner]
+
+
+def bias_values(design, setting, code):
+    circuit = design.circuit
+    scale = ptat(setting.temperature)
+    return {
+        "vdd": f"{setting.vdd:g}",
+        "vcm": f"{circuit.bias['vcm']:g}",
+        "vcasn": f"{circuit.bias['vcasn']:g}",
+        "vcasp": f"{circuit.bias['vcasp']:g}",
+        "tail_a": f"{circuit.tail_ua[code] * scale * 1e-6:.6e}",
+        "cmfb_a": f"{circuit.cmfb_tail_ua * scale * 1e-6:.6e}",
+        "tail_copy": netlist.transistor("BT", "vtail", "vtail", "vss", "vss", circuit.gm_unit["tail"]),
+        "cmfb_copy": netlist.transistor("BC", "vcmfb", "vcmfb", "vss", "vss", circuit.cmfb["tail"]),
+    }
+
+
+def node_loads(design):
+    """Gate capacitance that the other transconductors put on each node, and the mixer on out, per side."""
+    circuit = design.circuit
+    gates = circuit.input_ff
+    return {"x_gates_ff": f"{circuit.integrators['gm3'] * gates:.2f}",
+            "out_gates_ff": f"{(circuit.integrators['gm2'] + circuit.integrators['gm4']) * gates + MIXER_FF:.2f}"}
+
+
+def deck(name, design, setting, folder=FOLDER):
+    code = trim_code(design, setting.corner)
+    path = Path(folder)
+    bias = setting.folder / "bias.inc"
+    bias.write_text(fill((path / "bias.inc").read_text(), bias_values(design, setting, code), "bias.inc"))
+    values = {"header": setting.header, "netlist": setting.netlist, "bias": bias,
+              "vcm": f"{design.circuit.bias['vcm']:g}", **node_loads(design)}
+    if name == "op":
+        values["prints"] = "\n".join(f"print @m.{device}[vds] @m.{device}[vdsat]" for device in saturated(design))
+        values["vdd"] = f"{setting.vdd:g}"
+        del values["x_gates_ff"], values["out_gates_ff"]
+    return fill((path / f"{name}.sp").read_text(), values, f"{name}.sp")
+
+
+# DEVICES OF THE CELLS
+
+def devices(design):
+    """Every transistor of the two integrator cells as ngspice names it in the op bench, by cell."""
+    circuit = design.circuit
+    unit = ("m1", "m2", "m3", "m4", "m5")
+    own = ("mlp", "mln", "mcp", "mcn", "msp", "mrp", "mtp", "msn", "mrn", "mtn", "mmd", "mmo")
+    found = {}
+    for cell, instance, transconductors in (("integrator_x", "xx", ("g1", "g2")),
+                                           ("integrator_out", "xo", ("g3", "g4"))):
+        names = []
+        for prefix in transconductors:
+            count = circuit.integrators[f"gm{prefix[1]}"]
+            names += [f"{instance}.x{prefix}_{index}.x{device}" for index in range(count) for device in unit]
+        names += [f"{instance}.x{device}" for device in own]
+        found[cell] = names
+    return found
+
+
+def model_name(design, path):
+    """ngspice's name of the kit model instance inside a device subcircuit."""
+    leaf = path.rsplit(".", 1)[-1][1:]
+    kind = "pfet" if leaf.startswith(("ml", "mc", "mm")) else "nfet"
+    return f"{path}.m{netlist.MODELS[kind]}"
+
+
+def saturated(design):
+    triode = set(design.circuit.triode)
+    return [model_name(design, path) for names in devices(design).values() for path in names
+            if path.rsplit(".", 1)[-1][1:] not in triode and path not in triode]
+
+
+# FIGURES
+
+def _response(raw, plus, minus):
+    plots = spice.read_raw(raw)
+    vectors = plots[-1][1]
+    try:
+        return np.real(vectors["frequency"]), vectors[plus] - vectors[minus]
+    except KeyError as error:
+        raise BenchError(f"{raw} has no vector {error}") from error
+
+
+def _at(freq, values, at_hz):
+    if not freq[0] <= at_hz <= freq[-1]:
+        raise BenchError(f"the sweep {freq[0]:g} to {freq[-1]:g} Hz misses {at_hz:g} Hz")
+    return np.interp(at_hz, freq, np.real(values)) + 1j * np.interp(at_hz, freq, np.imag(values))
+
+
+def integrator_figures(folder, design, setting):
+    figures = {}
+    runs = {1: ("gm1", "gm3"), 2: ("gm2", "gm4")}
+    for run, (on_x, on_out) in runs.items():
+        raw = folder / f"integrator_{run}.raw"
+        for name, plus, minus, sign in ((on_x, "v(x_p)", "v(x_n)", 1), (on_out, "v(out_p)", "v(out_n)", 1)):
+            if name in ("gm2", "gm4"):
+                sign = -1      # crossed outputs: the integrator's own sign taken out
+            freq, response = _response(raw, plus, minus)
+            phase = np.degrees(np.unwrap(np.angle(sign * response)))
+            for at_hz in INTEGRATOR_HZ:
+                label = f"{at_hz / 1e6:.0f}"
+                figures[f"{name}_gain_{label}_db"] = float(measure.db(_at(freq, sign * response, at_hz)))
+                figures[f"{name}_phase_{label}_deg"] = float(np.interp(at_hz, freq, phase))
+
+    # node admittance per side: one ampere into each side in antiphase
+    notch_hz = design.circuit.notch_mhz * 1e6
+    omega = 2 * math.pi * notch_hz
+    raw = folder / "integrator_3.raw"
+    for node, plus, minus in (("x", "v(x_p)", "v(x_n)"), ("out", "v(out_p)", "v(out_n)")):
+        freq, difference = _response(raw, plus, minus)
+        admittance = _at(freq, 2 / difference, notch_hz)
+        figures[f"g{node}_us"] = float(np.real(admittance)) * 1e6
+        figures[f"c{node}_ff"] = float(np.imag(admittance)) / omega * 1e15
+    unit = design.mim_unit
+    c1_ff = design.units_per_side["cap_array_c1"] * kits.mim_law(setting.cap).unit_ff(unit.w_um, unit.l_um)
+    if figures["gx_us"] <= 0:
+        raise BenchError(f"node X conductance is {figures['gx_us']:.4g} uS at the notch, not above zero")
+    figures["qz"] = omega * c1_ff * 1e-15 / (figures["gx_us"] * 1e-6)
+    return figures
+
+
+def cmfb_figures(folder):
+    figures, margins = {}, []
+    for node, plus, minus, sense_plus, sense_minus in (("x", "v(x_p)", "v(x_n)", "v(sx_p)", "v(sx_n)"),
+                                                        ("out", "v(out_p)", "v(out_n)", "v(so_p)", "v(so_n)")):
+        vectors = spice.read_raw(folder / f"cmfb_{node}.raw")[-1][1]
+        try:
+            freq = np.real(vectors["frequency"])
+            loop = -(vectors[plus] + vectors[minus]) / (vectors[sense_plus] + vectors[sense_minus])
+        except KeyError as error:
+            raise BenchError(f"cmfb_{node}.raw has no vector {error}") from error
+        margin, crossing = measure.phase_margin(freq, loop)
+        figures[f"pm_{node}_deg"] = margin
+        figures[f"crossing_{node}_mhz"] = crossing / 1e6
+        figures[f"loop_{node}_db"] = float(measure.db(loop[0]))
+        margins.append(margin)
+    return figures, margins
+
+
+def op_figures(folder, design, log):
+    printed = {}
+    for line in log.splitlines():
+        match = PRINTED.match(line)
+        if match:
+            printed[match.group(1).lower()] = float(match.group(2))
+    rows = []
+    for device in saturated(design):
+        try:
+            rows.append(f"{device} {printed[f'@m.{device}[vds]']:.6e} {printed[f'@m.{device}[vdsat]']:.6e}")
+        except KeyError as error:
+            raise BenchError(f"ngspice printed no {error} in the op bench") from error
+    path = folder / "op.txt"
+    path.write_text("\n".join(rows) + "\n")
+    point = measure.read_operating_point(path)
+    margin, where = measure.saturation_margin(point, saturated(design))
+    tails = [device for device in saturated(design) if ".xg1_" in device and ".xm5." in device]
+    tail_margin, _ = measure.saturation_margin(point, tails)
+    try:
+        currents = {cell: -printed[f"i({source})"] for cell, source in (("x", "vddx"), ("out", "vddo"))}
+    except KeyError as error:
+        raise BenchError(f"ngspice printed no supply current {error}") from error
+    return {"sat_margin_mv": margin * 1e3, "gm1_tail_margin_mv": tail_margin * 1e3,
+            "idd_x_ua": currents["x"] * 1e6, "idd_out_ua": currents["out"] * 1e6}, where
+
+
+def run(name, design, setting, folder=FOLDER):
+    setting.folder.mkdir(parents=True, exist_ok=True)
+    text = deck(name, design, setting, folder)
+    spice.run(text, setting.folder, name=name)
+    if name == "integrator":
+        return integrator_figures(setting.folder, design, setting), []
+    if name == "cmfb":
+        figures, margins = cmfb_figures(setting.folder)
+        return figures, [("phase_margin_deg", margin) for margin in margins]
+    log = (setting.folder / f"{name}.log").read_text()
+    figures, _ = op_figures(setting.folder, design, log)
+    return figures, []
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(prog="badger-sizer bench")
+    parser.add_argument("name", choices=BENCHES)
+    parser.add_argument("--design", default=str(designs.DEFAULT_PATH))
+    args = parser.parse_args(argv)
+    try:
+        design = designs.load(args.design)
+        if design.circuit is None:
+            raise BenchError(f"{args.design}: no transconductors sized yet; run badger-sizer size")
+        figures, repeated = run(args.name, design, from_environment())
+    except (BenchError, designs.DesignError, measure.MeasureError, spice.SpiceError, kits.KitError) as error:
+        print(f"badger-sizer bench {args.name}: {error}", file=sys.stderr)
+        return 1
+    for key, value in figures.items():
+        print(f"{key} = {value:.6g}")
+    for key, value in repeated:
+        print(f"{key} = {value:.6g}")
+    return 0

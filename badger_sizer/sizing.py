@@ -1,0 +1,859 @@
+import argparse
+import math
+import sys
+import tomllib
+from dataclasses import dataclass, field, replace
+from pathlib import Path
+
+import numpy as np
+from scipy import constants
+from scipy.optimize import brentq
+
+from . import design as designs
+from . import gmid
+from . import kit as kits
+from . import synthesis
+
+COMMAND = "badger-sizer size"
+SYNTHESIZED = Path("design/synthesized.toml")
+ROOM = 27.0
+TEMPERATURES = (0.0, 85.0)          # the rows of the specification table
+PROCESS_CORNERS = ("tt", "ss", "ff")
+VDD = 1.8
+
+# pair
+PAIR_LENGTH = 0.5                   # preferred, as in the gm/ID study
+GM_ID_CHOICES = np.arange(10.0, 16.01, 0.5)    # then refined by a quarter about the best
+PAIR_FINGERS = (2, 4, 6, 8)         # even, for a common-centroid pair
+# trim
+CODES = 64
+TRIM_GM = (0.75, 1.25)              # gm range about the unit, at tt 27 C
+# headroom
+SATURATION_MARGIN = 0.050
+TAIL_VDSAT = 0.150
+# lengths of the other devices
+CASCODE_LENGTHS = (0.5, 0.4, 0.35, 0.3, 0.25, 0.21, 0.18, 0.15)
+CASCODE_LAG_DEG = 2.0               # excess phase of the cascode node at 100 MHz
+TAIL_LENGTH = 1.0
+LOAD_LENGTH = 0.5                   # short, so that the CMFB drives little gate capacitance
+LOAD_GM_ID = 10.0
+LOAD_CASCODE_LENGTH = 0.5
+LOAD_CASCODE_GM_ID = 12.0
+# common-mode feedback
+CMFB_TAIL_UA = 2.0                  # per sense pair at 27 C, untrimmed PTAT
+CMFB_SENSE_LENGTH = 0.5
+CMFB_MIRROR_LENGTH = 0.5
+CMFB_MIRROR_GM_ID = 10.0
+CMFB_TAIL_LENGTH = 1.0
+COMPENSATION_FACTOR = 2.5           # second pole of a common-mode loop over its crossing
+# common mode and bias search
+VCM_CHOICES = (1.05, 1.25)
+QZ_MIN = 50.0
+
+
+class SizingError(Exception):
+    pass
+
+
+def kelvin(celsius):
+    return celsius + constants.zero_Celsius
+
+
+def ptat(temperature):
+    return kelvin(temperature) / kelvin(ROOM)
+
+
+# DEVICES
+
+@dataclass(frozen=True)
+class Device:
+    kind: str           # nfet or pfet
+    length: float       # um
+    fingers: int
+    finger_width: float
+
+    @property
+    def width(self):
+        return self.fingers * self.finger_width
+
+    def toml(self):
+        return (f'{{device = "{self.kind}", l_um = {self.length:.3f}, w_um = {self.finger_width:g}, '
+                f"fingers = {self.fingers}}}")
+
+
+@dataclass(frozen=True)
+class Bias:
+    vcm: float
+    vcasn: float
+    vcasp: float
+
+
+@dataclass
+class Point:
+    """One device at one operating point. Voltages are magnitudes."""
+    vgs: float
+    vds: float
+    vsb: float
+    current: float
+    gm: float = 0.0
+    gds: float = 0.0
+    gmb: float = 0.0
+    vdsat: float = 0.0
+    cgg: float = 0.0
+
+    @property
+    def margin(self):
+        return self.vds - self.vdsat
+
+
+class Lookup:
+    """Table lookups of whole devices, at one process corner and temperature."""
+
+    def __init__(self, tables, corner, temperature):
+        self.tables, self.corner, self.temperature = tables, corner, temperature
+
+    def get(self, device, quantity, vgs, vds, vsb):
+        value = self.tables.lookup(device.kind, quantity, l=device.length, vgs=vgs, vds=vds, vsb=vsb,
+                                   corner=self.corner, temperature=self.temperature)
+        return value if quantity == "vdsat" else value * device.width
+
+    def vgs(self, device, current, vds, vsb):
+        return self.tables.vgs_for_current(device.kind, self.corner, self.temperature, device.length,
+                                           vds, vsb, current / device.width)
+
+    def point(self, device, current, vds, vsb, vgs=None):
+        vds = float(np.clip(vds, 0.05, VDD))
+        vsb = float(np.clip(vsb, 0.0, 0.8))
+        vgs = self.vgs(device, current, vds, vsb) if vgs is None else vgs
+        found = Point(vgs, vds, vsb, current)
+        for name in ("gm", "gds", "gmb", "vdsat", "cgg"):
+            setattr(found, name, float(self.get(device, name, vgs, vds, vsb)))
+        return found
+
+
+# THE TRANSCONDUCTOR
+
+@dataclass
+class Sizes:
+    unit_us: float
+    gm_id: float
+    unit_current: float             # per pair device at 27 C on the nominal code, A
+    pair: Device
+    cascode: Device
+    tail: Device
+    load: Device
+    load_cascode: Device
+    cmfb_sense: Device
+    cmfb_mirror: Device
+    cmfb_tail: Device
+    units_per_node: dict            # node: gm_unit count on it
+    trim_factor: tuple = ()         # tail current over the nominal, per code
+    nominal_code: int = 0
+    bias: Bias = None
+    drift: dict = field(default_factory=dict)
+
+
+def _pair_vsb(look, device, current, vcm, vds=0.3):
+    vsb = 0.35
+    for _ in range(3):
+        vsb = vcm - look.vgs(device, current, vds, vsb)
+    return vsb
+
+
+def pair_length(tables, unit_us, gm_id, vcm, width):
+    """L of a pair device of this width giving the unit gm at gm/ID, tt 27 C."""
+    vsb = 0.35
+    for _ in range(3):
+        length = brentq(lambda l: width * tables.lookup("nfet", "gm", l=l, vds=0.3, vsb=vsb, gm_id=gm_id)
+                        - unit_us * 1e-6, 0.15, 2.0, xtol=1e-4)
+        vsb = vcm - tables.lookup("nfet", "vgs", l=length, vds=0.3, vsb=vsb, gm_id=gm_id)
+    return round(length, 3)
+
+
+def pair_fingers(tables, unit_us, gm_id, vcm, finger_width):
+    """The even finger count whose L lies closest to the preferred L."""
+    choices = []
+    for fingers in PAIR_FINGERS:
+        try:
+            length = pair_length(tables, unit_us, gm_id, vcm, fingers * finger_width)
+        except (ValueError, gmid.GmidError):
+            continue
+        choices.append((abs(math.log(length / PAIR_LENGTH)), fingers))
+    if not choices:
+        raise SizingError(f"no pair of {PAIR_FINGERS} fingers gives {unit_us:g} uS at gm/ID {gm_id:g}")
+    return min(choices)[1]
+
+
+def ptat_drift(tables, device, current, vcm):
+    """gm(85 C) - gm(0 C) over gm(27 C) with the current proportional to absolute temperature, per corner."""
+    drift = {}
+    for corner in PROCESS_CORNERS:
+        gm = {}
+        for temperature in (0.0, ROOM, 85.0):
+            look = Lookup(tables, corner, temperature)
+            flowing = current * ptat(temperature)
+            vsb = _pair_vsb(look, device, flowing, vcm)
+            gm[temperature] = look.point(device, flowing, 0.3, vsb).gm
+        drift[corner] = (gm[85.0] - gm[0.0]) / gm[ROOM]
+    return drift
+
+
+def choose_pair(tables, unit_us, vcm, finger_width):
+    """The gm/ID whose worst PTAT drift over tt, ss and ff is smallest, and the pair device there."""
+    fingers = pair_fingers(tables, unit_us, 13.0, vcm, finger_width)
+    tried = {}
+
+    def trial(gm_id):
+        if gm_id not in tried:
+            try:
+                device = Device("nfet", pair_length(tables, unit_us, gm_id, vcm, fingers * finger_width),
+                                fingers, finger_width)
+                current = unit_us * 1e-6 / gm_id
+                drift = ptat_drift(tables, device, current, vcm)
+                tried[gm_id] = (max(abs(value) for value in drift.values()), gm_id, device, current, drift)
+            except (ValueError, gmid.GmidError):
+                tried[gm_id] = None
+        return tried[gm_id]
+
+    found = [trial(float(gm_id)) for gm_id in GM_ID_CHOICES]
+    found = [one for one in found if one]
+    if not found:
+        raise SizingError(f"no gm/ID from {GM_ID_CHOICES[0]:g} to {GM_ID_CHOICES[-1]:g} sizes the pair")
+    best = min(found, key=lambda one: one[0])
+    refined = [one for one in (trial(best[1] - 0.25), trial(best[1] + 0.25)) if one]
+    return min([best, *refined], key=lambda one: one[0])[1:]
+
+
+def _fingers_for(tables, kind, length, current, gm_id, finger_width, vds, vsb=0.0):
+    per_um = tables.lookup(kind, "id", l=length, vds=vds, vsb=vsb, gm_id=gm_id)
+    return max(1, int(round(current / (per_um * finger_width))))
+
+
+# OPERATING POINT
+
+def operating_point(tables, sizes, corner, temperature, code, bias, units):
+    """Every device of one integrator cell, as the tables give it, at one corner, temperature and code."""
+    look = Lookup(tables, corner, temperature)
+    scale = ptat(temperature)
+    half = sizes.unit_current * sizes.trim_factor[code] * scale
+    vcm = bias.vcm
+
+    # NMOS stack, solved from the pair source up
+    source, middle = 0.35, 0.6
+    for _ in range(4):
+        pair = look.point(sizes.pair, half, middle - source, source)
+        source = vcm - pair.vgs
+        cascode_vgs = look.vgs(sizes.cascode, half, vcm - middle, middle)
+        middle = bias.vcasn - cascode_vgs
+    pair = look.point(sizes.pair, half, middle - source, source)
+    cascode = look.point(sizes.cascode, half, vcm - middle, middle)
+    tail = look.point(sizes.tail, 2 * half, source, 0.0)
+
+    # PMOS load, its current set by the common-mode loop
+    load_current = units * half
+    upper = VDD - 0.3
+    for _ in range(4):
+        upper = bias.vcasp + look.vgs(sizes.load_cascode, load_current, upper - vcm, VDD - upper)
+    load_cascode = look.point(sizes.load_cascode, load_current, upper - vcm, VDD - upper)
+    load = look.point(sizes.load, load_current, VDD - upper, 0.0)
+    control = VDD - load.vgs
+
+    # common-mode sense pairs, their mirror and tails
+    sense_current = CMFB_TAIL_UA * 1e-6 * scale / 2
+    sense_source = 0.4
+    for _ in range(3):
+        sense_source = vcm - look.vgs(sizes.cmfb_sense, sense_current, 0.3, sense_source)
+    mirror_gate = VDD - look.vgs(sizes.cmfb_mirror, 2 * sense_current, 1.0, 0.0)
+    mirror_gate = VDD - look.vgs(sizes.cmfb_mirror, 2 * sense_current, VDD - mirror_gate, 0.0)
+    points = {
+        "pair": pair, "cascode": cascode, "tail": tail, "load": load, "load_cascode": load_cascode,
+        "cmfb_sense_node": look.point(sizes.cmfb_sense, sense_current, mirror_gate - sense_source, sense_source),
+        "cmfb_sense_reference": look.point(sizes.cmfb_sense, sense_current, control - sense_source, sense_source),
+        "cmfb_mirror": look.point(sizes.cmfb_mirror, 2 * sense_current, VDD - control, 0.0),
+        "cmfb_tail": look.point(sizes.cmfb_tail, 2 * sense_current, sense_source, 0.0),
+    }
+    return points, {"pair_source": source, "cascode_source": middle, "load_drain": upper, "control": control,
+                    "cmfb_source": sense_source, "cmfb_mirror_gate": mirror_gate}
+
+
+def node_conductance(points, units):
+    """Conductance into one side of an integration node from its pairs and load, S."""
+    def stacked(lower, upper):
+        return lower.gds * upper.gds / (upper.gm + upper.gmb + upper.gds + lower.gds)
+
+    return units * stacked(points["pair"], points["cascode"]) + stacked(points["load"], points["load_cascode"])
+
+
+# TRIM
+
+def trim_factors(tables, sizes, bias):
+    """Tail current over the nominal at each code: a straight line in current from -25 % to +25 % of gm."""
+    look = Lookup(tables, "tt", ROOM)
+    nominal = sizes.unit_current
+
+    def gm_ratio(factor):
+        source = _pair_vsb(look, sizes.pair, nominal * factor, bias.vcm)
+        return look.point(sizes.pair, nominal * factor, 0.3, source).gm / (sizes.unit_us * 1e-6)
+
+    low = brentq(lambda factor: gm_ratio(factor) - TRIM_GM[0], 0.2, 1.0, xtol=1e-5)
+    high = brentq(lambda factor: gm_ratio(factor) - TRIM_GM[1], 1.0, 3.0, xtol=1e-5)
+    factors = tuple(low + (high - low) * code / (CODES - 1) for code in range(CODES))
+    return factors, int(np.argmin([abs(factor - 1) for factor in factors]))
+
+
+def unit_gm(tables, sizes, corner, temperature, factor, bias):
+    look = Lookup(tables, corner, temperature)
+    current = sizes.unit_current * factor * ptat(temperature)
+    source = _pair_vsb(look, sizes.pair, current, bias.vcm)
+    return look.point(sizes.pair, current, 0.3, source).gm
+
+
+def trim_code(name, gm_of_code, needed):
+    """The code whose gm is nearest the gm needed. An end code, or a need outside the range, fails."""
+    gm_of_code = np.asarray(gm_of_code, dtype=float)
+    if np.any(np.diff(gm_of_code) <= 0):
+        raise SizingError(f"corner {name}: gm does not rise with the trim code")
+    if not gm_of_code[0] <= needed <= gm_of_code[-1]:
+        raise SizingError(f"corner {name} needs gm {needed * 1e6:.1f} uS, outside the trim range "
+                          f"{gm_of_code[0] * 1e6:.1f} to {gm_of_code[-1] * 1e6:.1f} uS")
+    code = int(np.argmin(np.abs(gm_of_code - needed)))
+    if code in (0, len(gm_of_code) - 1):
+        raise SizingError(f"corner {name} settles on the end code {code}")
+    return code
+
+
+def corner_codes(tables, sizes, bias, corners, needed_factor, sampled=9):
+    """One code per corner of the specification, the same at 0 and 85 C: the mean gm of both on target.
+
+    The mean gm is computed at a few codes and interpolated between them, as it is smooth in the code.
+    """
+    codes = {}
+    every = np.arange(CODES)
+    samples = np.unique(np.round(np.linspace(0, CODES - 1, sampled)).astype(int))
+    for corner in corners:
+        process = corner["process"]
+        target = sizes.unit_us * 1e-6 * needed_factor[corner.get("cap", "nom")]
+        gm = [np.mean([unit_gm(tables, sizes, process, temperature, sizes.trim_factor[code], bias)
+                       for temperature in TEMPERATURES]) for code in samples]
+        codes[corner["name"]] = trim_code(corner["name"], np.interp(every, samples, gm), target)
+    return codes
+
+
+# BIASES
+
+def all_points(tables, sizes, bias, codes, corners):
+    found = []
+    for corner in corners:
+        for temperature in TEMPERATURES:
+            for node, units in sizes.units_per_node.items():
+                points, nodes = operating_point(tables, sizes, corner["process"], temperature,
+                                                codes[corner["name"]], bias, units)
+                found.append((corner["name"], temperature, node, points, nodes))
+    return found
+
+
+def worst_margin(found, names=None):
+    worst = (math.inf, "")
+    for corner, temperature, node, points, _ in found:
+        for name, point in points.items():
+            if names is None or name in names:
+                if point.margin < worst[0]:
+                    worst = (point.margin, f"{name} of node {node} at {corner} {temperature:g} C")
+    return worst
+
+
+def _condition(tables, sizes, process, temperature, code, units, vcm):
+    """Gate and saturation voltages of every device at one condition and a trial common mode."""
+    look = Lookup(tables, process, temperature)
+    scale = ptat(temperature)
+    half = sizes.unit_current * sizes.trim_factor[code] * scale
+    source = _pair_vsb(look, sizes.pair, half, vcm)
+    sense_current = CMFB_TAIL_UA * 1e-6 * scale / 2
+    sense_source = vcm - look.vgs(sizes.cmfb_sense, sense_current, 0.3, 0.4)
+    sense_source = vcm - look.vgs(sizes.cmfb_sense, sense_current, 0.3, sense_source)
+    return {
+        "source": source, "sense_source": sense_source,
+        "pair": look.point(sizes.pair, half, 0.3, source),
+        "cascode": look.point(sizes.cascode, half, 0.5, source + 0.3),
+        "tail": look.point(sizes.tail, 2 * half, source, 0.0),
+        "load": look.point(sizes.load, units * half, 0.3, 0.0),
+        "load_cascode": look.point(sizes.load_cascode, units * half, 0.35, 0.3),
+        "sense": look.point(sizes.cmfb_sense, sense_current, 0.3, sense_source),
+        "mirror": look.point(sizes.cmfb_mirror, 2 * sense_current, 0.5, 0.0),
+        "cmfb_tail": look.point(sizes.cmfb_tail, 2 * sense_current, sense_source, 0.0),
+    }
+
+
+def _linear_margins(conditions, shift, vcasn, vcasp, vcm):
+    """Every margin of every condition with the gate voltages held, the common mode moved by shift."""
+    margins = []
+    for one in conditions:
+        source, sense_source = one["source"] + shift, one["sense_source"] + shift
+        control = VDD - one["load"].vgs
+        margins += [
+            source - one["tail"].vdsat,
+            vcasn - one["cascode"].vgs - source - one["pair"].vdsat,
+            vcm - vcasn + one["cascode"].vgs - one["cascode"].vdsat,
+            VDD - vcasp - one["load_cascode"].vgs - one["load"].vdsat,
+            vcasp + one["load_cascode"].vgs - vcm - one["load_cascode"].vdsat,
+            control - sense_source - one["sense"].vdsat,
+            VDD - one["mirror"].vgs - sense_source - one["sense"].vdsat,
+            sense_source - one["cmfb_tail"].vdsat,
+            one["load"].vgs - one["mirror"].vdsat,
+        ]
+    return min(margins)
+
+
+def choose_bias(tables, sizes, codes, corners, start=1.15):
+    """Vcm and the two cascode gates that give the largest smallest saturation margin.
+
+    The gate voltages are taken at a trial common mode and held, which makes every margin a straight
+    line in Vcm and the cascode gates. Each cascode gate then sits where the worst margins of the
+    devices below and above it are equal, and Vcm is searched on a 5 mV grid.
+    """
+    conditions = [_condition(tables, sizes, corner["process"], temperature, codes[corner["name"]], units, start)
+                  for corner in corners for temperature in TEMPERATURES for units in set(sizes.units_per_node.values())]
+    best = None
+    for vcm in np.round(np.arange(VCM_CHOICES[0], VCM_CHOICES[-1] + 1e-9, 0.005), 3):
+        shift = vcm - start
+        lower = max(one["cascode"].vgs + one["source"] + shift + one["pair"].vdsat for one in conditions)
+        upper = min(vcm + one["cascode"].vgs - one["cascode"].vdsat for one in conditions)
+        vcasn = round((lower + upper) / 2 / 0.005) * 0.005
+        lower = max(vcm - one["load_cascode"].vgs + one["load_cascode"].vdsat for one in conditions)
+        upper = min(VDD - one["load_cascode"].vgs - one["load"].vdsat for one in conditions)
+        vcasp = round((lower + upper) / 2 / 0.005) * 0.005
+        margin = _linear_margins(conditions, shift, vcasn, vcasp, vcm)
+        if best is None or margin > best[0]:
+            best = (margin, Bias(float(vcm), round(vcasn, 3), round(vcasp, 3)))
+    return best[1]
+
+
+# COMMON-MODE FEEDBACK
+
+def compensation_ff(tables, sizes, node_ff):
+    """Miller capacitance from each side of a node to its common-mode amplifier's output, fF.
+
+    The amplifier drives the load gates (Cg) through gs, the loads drive the node (C) through gm.
+    The loop crosses unity at gs/Cc and its second pole is gm Cc/(Cg C + Cc (Cg + C)), so Cc solves
+    gm Cc^2 = k gs ((Cg + C) Cc + Cg C) for a second pole k times the crossing.
+    """
+    look = Lookup(tables, "tt", ROOM)
+    units = max(sizes.units_per_node.values())
+    half = sizes.unit_current * sizes.trim_factor[sizes.nominal_code]
+    sense = look.point(sizes.cmfb_sense, CMFB_TAIL_UA * 1e-6 / 2, 0.3, 0.4)
+    load = look.point(sizes.load, units * half, 0.3, 0.0)
+    mirror = look.point(sizes.cmfb_mirror, CMFB_TAIL_UA * 1e-6, 0.5, 0.0)
+    gates = 2 * load.cgg + mirror.cgg
+    found = {}
+    for node, capacitance_ff in node_ff.items():
+        capacitance = capacitance_ff * 1e-15
+        k = COMPENSATION_FACTOR * sense.gm
+        a, b, c = load.gm, -k * (gates + capacitance), -k * gates * capacitance
+        found[node] = (-b + math.sqrt(b * b - 4 * a * c)) / (2 * a) * 1e15
+    return found
+
+
+def mim_side_um(capacitance_ff):
+    """Side of a square MiM capacitor of the kit's nominal law."""
+    law = kits.mim_law("nom")
+    return round(math.sqrt(capacitance_ff / law.ca_ff_um2) - law.dw_um, 2)
+
+
+# NOISE
+
+def noise_factor(tables, sizes, bias, code, units, frequency=1e8, corner="tt", temperature=85.0):
+    """Drain noise of a pair device and its share of the node's load, over 4kT gm of the pair."""
+    points, _ = operating_point(tables, sizes, corner, temperature, code, bias, units)
+    four_kt = 4 * constants.k * kelvin(temperature)
+
+    def density(device, point):
+        return tables.lookup(device.kind, "noise", l=device.length, vgs=point.vgs, vds=point.vds, vsb=point.vsb,
+                             corner=corner, temperature=temperature, frequency=frequency) * device.width
+
+    pair = points["pair"]
+    own = density(sizes.pair, pair) / (four_kt * pair.gm)
+    load = density(sizes.load, points["load"]) / units / (four_kt * pair.gm)
+    return own, load
+
+
+# SIZING
+
+@dataclass
+class Result:
+    sizes: Sizes
+    bias: Bias
+    codes: dict
+    compensation_um: dict
+    node_ff: dict
+    notch_hz: float
+    c1_ff: float
+    found: list
+    conductance: dict
+    noise: tuple
+    input_ff: float
+
+
+def _synthesized(path):
+    data = designs.read_toml(path, SizingError, "the synthesis result")
+    try:
+        units = {key: int(data["units"][key]) for key in ("gm1", "gm2", "gm3", "gm4", "c1", "c2")}
+        return units, float(data["units"]["gm_unit_us"]), float(data["targets"]["zero_mhz"]) * 1e6, data
+    except (KeyError, TypeError, ValueError) as error:
+        raise SizingError(f"{path}: missing or garbled key {error}") from error
+
+
+def _needed_gm(inputs, units):
+    """gm over the unit that puts the pole back at each capacitor corner, as the synthesis trims."""
+    counts = _counts(units)
+    return {corner: float(synthesis.trim(inputs, counts, corner)[0]) for corner in synthesis.CAP_CORNERS}
+
+
+def size(tables, inputs, synthesized=SYNTHESIZED, corners=None):
+    units, unit_us, notch_hz, _ = _synthesized(synthesized)
+    corners = corners or _corners(inputs)
+    finger = float(next(iter(next(iter(tables.tables.values())).values())).header["width_um"])
+    per_node = {"x": units["gm1"] + units["gm2"], "out": units["gm3"] + units["gm4"]}
+
+    # pair at the inversion level of least PTAT drift
+    gm_id, pair, current, drift = choose_pair(tables, unit_us, 1.15, finger)
+
+    # cascode: the longest whose node lags at most CASCODE_LAG_DEG at 100 MHz
+    look = Lookup(tables, "tt", ROOM)
+    for length in CASCODE_LENGTHS:
+        cascode = Device("nfet", length, pair.fingers, finger)
+        upper = look.point(cascode, current, 0.5, 0.6)
+        lower = look.point(pair, current, 0.3, 0.35)
+        node_f = sum(tables.lookup("nfet", name, l=pair.length, vgs=lower.vgs, vds=0.3, vsb=0.35) for name in ("cdb", "cgd")) * pair.width
+        node_f += sum(tables.lookup("nfet", name, l=length, vgs=upper.vgs, vds=0.5, vsb=0.6) for name in ("cgs", "csb")) * cascode.width
+        lag = math.degrees(math.atan(1e8 * 2 * math.pi * node_f / (upper.gm + upper.gmb)))
+        if lag <= CASCODE_LAG_DEG:
+            break
+    else:
+        raise SizingError(f"no cascode length keeps the lag of its node within {CASCODE_LAG_DEG} degrees")
+
+    # tail: fingers for Vdsat at most TAIL_VDSAT at 85 C on the top code, filled in below
+    top = TRIM_GM[1]
+    load_current = max(per_node.values()) * current
+    sizes = Sizes(
+        unit_us=unit_us, gm_id=gm_id, unit_current=current, pair=pair, cascode=cascode,
+        tail=Device("nfet", TAIL_LENGTH, 1, finger),
+        load=Device("pfet", LOAD_LENGTH, _fingers_for(tables, "pfet", LOAD_LENGTH, load_current, LOAD_GM_ID, finger, 0.3), finger),
+        load_cascode=Device("pfet", LOAD_CASCODE_LENGTH, _fingers_for(tables, "pfet", LOAD_CASCODE_LENGTH, load_current,
+                                                                      LOAD_CASCODE_GM_ID, finger, 0.35, 0.3), finger),
+        cmfb_sense=Device("nfet", CMFB_SENSE_LENGTH, 2, finger),
+        cmfb_mirror=Device("pfet", CMFB_MIRROR_LENGTH, _fingers_for(tables, "pfet", CMFB_MIRROR_LENGTH, CMFB_TAIL_UA * 1e-6,
+                                                                    CMFB_MIRROR_GM_ID, finger, 0.9), finger),
+        cmfb_tail=Device("nfet", CMFB_TAIL_LENGTH, 1, finger),
+        units_per_node=per_node, drift=drift)
+    bias = Bias(1.15, 0.0, 0.0)
+    sizes.trim_factor, sizes.nominal_code = trim_factors(tables, sizes, bias)
+    sizes.tail = _tail_fingers(tables, sizes, sizes.tail, 2 * current * sizes.trim_factor[-1])
+    sizes.cmfb_tail = _tail_fingers(tables, sizes, sizes.cmfb_tail, CMFB_TAIL_UA * 1e-6)
+
+    # codes, biases, then the codes again at the chosen common mode
+    needed = _needed_gm(inputs, units)
+    codes = corner_codes(tables, sizes, bias, corners, needed)
+    bias = choose_bias(tables, sizes, codes, corners)
+    sizes.trim_factor, sizes.nominal_code = trim_factors(tables, sizes, bias)
+    codes = corner_codes(tables, sizes, bias, corners, needed)
+    sizes.bias = bias
+
+    # checks from the tables at every corner and both temperatures
+    found = all_points(tables, sizes, bias, codes, corners)
+    margin, where = worst_margin(found)
+    if margin < SATURATION_MARGIN:
+        raise SizingError(f"the smallest saturation margin is {margin * 1e3:.0f} mV, {where}")
+    c1_ff = units["c1"] * inputs.unit_ff["nom"]
+    budget = 2 * math.pi * notch_hz * c1_ff * 1e-15 / QZ_MIN
+    conductance = {}
+    for corner, temperature, node, points, _ in found:
+        value = node_conductance(points, per_node[node])
+        conductance[(corner, temperature, node)] = value
+        if node == "x" and value >= budget:
+            raise SizingError(f"node X conductance {value * 1e6:.2f} uS at {corner} {temperature:g} C is not "
+                              f"below wz C1/{QZ_MIN:g} = {budget * 1e6:.2f} uS")
+
+    # compensation of the common-mode loops on each node's capacitance
+    capacitance = synthesis.capacitances(inputs, _counts(units))
+    node_ff = {"x": float((capacitance[0] + capacitance[2])[0]) * 1e15,
+               "out": float((capacitance[1] + capacitance[3])[0]) * 1e15}
+    compensation = {node: mim_side_um(value) for node, value in compensation_ff(tables, sizes, node_ff).items()}
+    noise = noise_factor(tables, sizes, bias, codes[corners[0]["name"]], per_node["x"])
+    pair_point = operating_point(tables, sizes, "tt", ROOM, sizes.nominal_code, bias, per_node["x"])[0]["pair"]
+    return Result(sizes, bias, codes, compensation, node_ff, notch_hz, c1_ff, found, conductance, noise,
+                  pair_point.cgg * 1e15)
+
+
+def _counts(units):
+    return synthesis.Counts(*(np.atleast_1d(float(value)) for value in (
+        units["gm1"], units["gm2"], units["gm4"], units["c1"], units["c2"], 0.0, 0.0)))
+
+
+def _tail_fingers(tables, sizes, device, current_27):
+    """The fewest fingers that keep Vdsat at most TAIL_VDSAT at 85 C at every process corner."""
+    hot = current_27 * ptat(85.0)
+    for fingers in range(1, 200):
+        trial = replace(device, fingers=fingers)
+        worst = max(Lookup(tables, corner, 85.0).point(trial, hot, 0.3, 0.0).vdsat for corner in PROCESS_CORNERS)
+        if worst <= TAIL_VDSAT:
+            return trial
+    raise SizingError(f"no tail of up to 200 fingers keeps Vdsat within {TAIL_VDSAT} V")
+
+
+def _corners(inputs):
+    data = designs.read_toml(inputs.path.parent.parent / "signoff/image_filter.limits.toml", SizingError, "the limits")
+    return [corner for corner in data.get("corner", [])]
+
+
+# DESIGN FILE
+
+def _number_list(values, digits):
+    rows = [", ".join(f"{value:.{digits}f}" for value in values[start:start + 8]) for start in range(0, len(values), 8)]
+    return "[\n    " + ",\n    ".join(rows) + ",\n]"
+
+
+def design_toml(result, inputs, design, synthesized=SYNTHESIZED):
+    sizes, bias = result.sizes, result.bias
+    units, _, _, _ = _synthesized(synthesized)
+    worst_margin_v, where = worst_margin(result.found)
+    worst_x = max(value for (corner, temperature, node), value in result.conductance.items() if node == "x")
+    tail_ua = [sizes.unit_current * 2 * factor * 1e6 for factor in sizes.trim_factor]
+    lines = [
+        f"# Generated by `{COMMAND}` from {synthesized}, {inputs.path} and the gm/ID tables. "
+        "Do not edit: run the command.",
+        "",
+        f'kit = "{design.kit}"',
+        "",
+        "[mim_unit]",
+        f"w_um = {design.mim_unit.w_um:g}",
+        f"l_um = {design.mim_unit.l_um:g}",
+        "",
+        "[cap_array_c1]",
+        f"units_per_side = {units['c1']}",
+        "",
+        "[cap_array_c2]",
+        f"units_per_side = {units['c2']}",
+        "",
+        "[gm_unit]    # NMOS pair, NMOS cascodes, NMOS tail",
+        f"gm_us = {sizes.unit_us:g}           # each pair device, tt 27 C, nominal code",
+        f"gm_id = {sizes.gm_id:g}",
+        f"current_ua = {sizes.unit_current * 1e6:.3f}    # each pair device at 27 C on the nominal code",
+        f"pair = {sizes.pair.toml()}",
+        f"cascode = {sizes.cascode.toml()}",
+        f"tail = {sizes.tail.toml()}",
+        "",
+        "[integrators]    # gm_unit instances",
+        f"gm1 = {units['gm1']}",
+        f"gm2 = {units['gm2']}",
+        f"gm3 = {units['gm3']}",
+        f"gm4 = {units['gm4']}",
+        "",
+        "[load]    # each side of node X and node out, gate driven by the node's CMFB",
+        f"source = {sizes.load.toml()}",
+        f"cascode = {sizes.load_cascode.toml()}",
+        "",
+        "[cmfb]    # two NMOS sense pairs against vcm, PMOS mirror, Miller capacitors to the amplifier output",
+        f"tail_ua = {CMFB_TAIL_UA:g}           # each sense pair at 27 C, untrimmed PTAT",
+        f"sense = {sizes.cmfb_sense.toml()}",
+        f"mirror = {sizes.cmfb_mirror.toml()}",
+        f"tail = {sizes.cmfb_tail.toml()}",
+        f"compensation_x = {{w_um = {result.compensation_um['x']:g}, l_um = {result.compensation_um['x']:g}}}",
+        f"compensation_out = {{w_um = {result.compensation_um['out']:g}, l_um = {result.compensation_um['out']:g}}}",
+        "",
+        "[bias]    # the tail and CMFB tail gates come from diode-connected copies of the tails",
+        f"vcm = {bias.vcm:.3f}",
+        f"vcasn = {bias.vcasn:.3f}",
+        f"vcasp = {bias.vcasp:.3f}",
+        "",
+        "[trim]    # one code per corner, the same at 0 and 85 C; currents at 27 C, PTAT",
+        f"nominal_code = {sizes.nominal_code}",
+        "codes = {" + ", ".join(f"{name} = {code}" for name, code in result.codes.items()) + "}    # from the tables",
+        f"tail_ua = {_number_list(tail_ua, 3)}",
+        "",
+        "[devices]",
+        "triode = []    # none in the integrator cells",
+        "",
+        "[figures]    # from the tables, every corner of the specification at 0 and 85 C on its code",
+        f"notch_mhz = {result.notch_hz / 1e6:.2f}      # design notch, from the synthesis",
+        f"node_x_ff = {result.node_ff['x']:.1f}     # C1 and the rest of node X, nominal",
+        f"node_out_ff = {result.node_ff['out']:.1f}  # C2, C3 and the load, nominal",
+        f"input_ff = {result.input_ff:.2f}        # gate capacitance of one gm_unit input, tt 27 C",
+        f"drift_pct = {{{', '.join(f'{corner} = {100 * value:.2f}' for corner, value in sizes.drift.items())}}}"
+        "    # gm, 0 to 85 C, PTAT current",
+        f"node_x_us = {worst_x * 1e6:.3f}       # largest conductance of node X",
+        f"qz = {2 * math.pi * result.notch_hz * result.c1_ff * 1e-15 / worst_x:.1f}",
+        f"saturation_margin_mv = {worst_margin_v * 1e3:.0f}    # {where}",
+        f"noise_factor = {{pair = {result.noise[0]:.2f}, load = {result.noise[1]:.2f}}}    # 100 MHz, 85 C, tt",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+# REPORT
+
+BENCH_COLUMNS = (
+    ("integrator_qz", "Qz", "{:.0f}"),
+    ("integrator_gx", "gX (uS)", "{:.2f}"),
+    ("gm1_phase_100", "gm1 phase, 100 MHz (deg)", "{:.1f}"),
+    ("gm3_phase_100", "gm3 phase, 100 MHz (deg)", "{:.1f}"),
+    ("cmfb_margin_x", "CMFB X margin (deg)", "{:.1f}"),
+    ("cmfb_margin_out", "CMFB out margin (deg)", "{:.1f}"),
+    ("saturation_margin", "saturation margin (mV)", "{:.0f}"),
+    ("integrator_x_current", "integrator_x (uA)", "{:.0f}"),
+)
+REPORTED = (("tt", ROOM), ("ss", 0.0), ("ss", 85.0), ("ff", 0.0), ("ff", 85.0))
+
+
+def _rst_table(header, rows):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [header, *rows]:
+        lines.append("   * - " + str(row[0]))
+        lines += [f"     - {cell}" for cell in row[1:]]
+    return lines + [""]
+
+
+def bench_values(path):
+    """{row: {(corner, temperature): value}} from the values.csv of a signoff run."""
+    import csv
+
+    found = {}
+    try:
+        with open(path, newline="") as handle:
+            for line in csv.DictReader(handle):
+                corner, _, temperature = line["where"].partition(" temp=")
+                key = (corner, float(temperature) if temperature else math.nan)
+                found.setdefault(line["row"], {}).setdefault(key, []).append(float(line["value"]))
+    except (OSError, KeyError, ValueError) as error:
+        raise SizingError(f"{path}: cannot read the bench values: {error}") from error
+    return found
+
+
+def report_rst(result, tables, benches=None, run=""):
+    sizes, bias = result.sizes, result.bias
+    code = result.codes["tt"]
+    steps = [unit_gm(tables, sizes, "tt", ROOM, sizes.trim_factor[index], bias) for index in (0, 1, CODES - 2, CODES - 1)]
+    step = 100 * max(steps[1] - steps[0], steps[3] - steps[2]) / (sizes.unit_us * 1e-6)
+    lines = [
+        f".. Generated by `{COMMAND} --report` from the sizing"
+        + (" and the bench values of the signoff run named below" if benches else "") + ". Do not edit: run the command.",
+        "",
+        "Transconductor sizing",
+        "=====================",
+        "",
+        "Each transconductance of the filter is a whole number of gm_unit cells. A gm_unit is an NMOS "
+        "pair with NMOS cascodes and an NMOS tail. The cells of one integration node share a cascoded "
+        "PMOS load on each side, whose gates are driven by the node's common-mode feedback (CMFB). The "
+        "CMFB senses both sides of the node with two NMOS pairs against vcm, folds the difference into a "
+        "PMOS mirror and drives the load gates. Its loop is compensated by a MiM capacitor from each side "
+        "of the node to the amplifier output, because the node and the load gates are both high-impedance "
+        "nodes. Every figure below comes from the gm/ID tables unless it names a bench run.",
+        "",
+        "Sizes",
+        "-----",
+        "",
+    ]
+    rows = []
+    for name, device in (("pair", sizes.pair), ("pair cascode", sizes.cascode), ("tail", sizes.tail),
+                         ("load", sizes.load), ("load cascode", sizes.load_cascode),
+                         ("CMFB sense", sizes.cmfb_sense), ("CMFB mirror", sizes.cmfb_mirror),
+                         ("CMFB tail", sizes.cmfb_tail)):
+        rows.append([name, device.kind, f"{device.length:g}", device.fingers, f"{device.width:g}"])
+    lines += _rst_table(["device", "type", "L (um)", "fingers of 1 um", "W (um)"], rows)
+    lines += [
+        f"The pair runs at gm/ID {sizes.gm_id:g}, {sizes.unit_current * 1e6:.2f} uA per device at 27 C on "
+        f"the nominal code {sizes.nominal_code}, for {sizes.unit_us:g} uS. The tails follow a PTAT reference "
+        f"through a 6-bit trim from {2 * sizes.unit_current * sizes.trim_factor[0] * 1e6:.2f} to "
+        f"{2 * sizes.unit_current * sizes.trim_factor[-1] * 1e6:.2f} uA at 27 C, which moves gm from "
+        f"{TRIM_GM[0]:g} to {TRIM_GM[1]:g} of the unit at tt 27 C in steps of at most {step:.2f} % of it. "
+        f"Node X holds {sizes.units_per_node['x']} units (gm1 and gm2) and node out "
+        f"{sizes.units_per_node['out']} (gm3 and gm4). The Miller capacitors are "
+        f"{result.compensation_um['x']:g} um squares on node X and {result.compensation_um['out']:g} um "
+        "squares on node out.",
+        "",
+        f"The biases are vcm {bias.vcm:.3f} V, vcasn {bias.vcasn:.3f} V and vcasp {bias.vcasp:.3f} V. The "
+        "trim codes from the tables are "
+        + ", ".join(f"{name} {value}" for name, value in result.codes.items()) + ".",
+        "",
+        "Inversion level",
+        "---------------",
+        "",
+        "The pair's gm/ID is the one whose gm drift from 0 to 85 C at a PTAT current is smallest at tt, "
+        "ss and ff, with the pair's L chosen again at each gm/ID for the unit gm. At the chosen level:",
+        "",
+    ]
+    lines += _rst_table(["corner", "gm(85 C) - gm(0 C) over gm(27 C)"],
+                        [[corner, f"{100 * value:+.2f} %"] for corner, value in sizes.drift.items()])
+    lines += ["Operating point", "---------------", "",
+              f"Node X at tt 27 C on code {code}, and at the ends of the process and temperature range "
+              "on the codes of the corners ss_high and ff_low. Margins are Vds minus Vdsat.", ""]
+    rows = []
+    for process, temperature in REPORTED:
+        name = {"tt": "tt", "ss": "ss_high", "ff": "ff_low"}[process]
+        points, nodes = operating_point(tables, sizes, process, temperature, result.codes[name], bias,
+                                        sizes.units_per_node["x"])
+        rows.append([f"{name} {temperature:g} C", f"{nodes['pair_source']:.3f}", f"{nodes['cascode_source']:.3f}",
+                     f"{nodes['load_drain']:.3f}", f"{nodes['control']:.3f}",
+                     *(f"{points[device].margin * 1e3:.0f}" for device in
+                       ("tail", "pair", "cascode", "load_cascode", "load", "cmfb_sense_reference"))])
+    lines += _rst_table(["condition", "pair source (V)", "cascode source (V)", "load drain (V)", "load gate (V)",
+                         "tail (mV)", "pair (mV)", "cascode (mV)", "load cascode (mV)", "load (mV)",
+                         "CMFB sense (mV)"], rows)
+    worst_x = max(value for (_, _, node), value in result.conductance.items() if node == "x")
+    lines += [
+        f"Over every corner of the specification at 0 and 85 C the smallest margin is "
+        f"{worst_margin(result.found)[0] * 1e3:.0f} mV ({worst_margin(result.found)[1]}). Node X conductance "
+        f"is at most {worst_x * 1e6:.2f} uS, a Qz of "
+        f"{2 * math.pi * result.notch_hz * result.c1_ff * 1e-15 / worst_x:.0f} at the design notch of "
+        f"{result.notch_hz / 1e6:.2f} MHz.",
+        "",
+        "Noise factor",
+        "------------",
+        "",
+        f"At 100 MHz, 85 C and tt the drain noise of a pair device is {result.noise[0]:.2f} times 4kT gm, "
+        f"and each unit's share of the node's load adds {result.noise[1]:.2f}, "
+        f"{result.noise[0] + result.noise[1]:.2f} in all, against the 3.2 that the synthesis assumes.",
+        "",
+    ]
+    if benches:
+        lines += ["Benches", "-------", "",
+                  f"The integrator, cmfb and op benches on the schematic of both cells, {run}. Each "
+                  "corner runs on its trim code from the tables.", ""]
+        corners = sorted({key for values in benches.values() for key in values},
+                         key=lambda key: (["tt", "ss_high", "ss_low", "ff_low", "ff_high"].index(key[0])
+                                          if key[0] in ("tt", "ss_high", "ss_low", "ff_low", "ff_high") else 9, key[1]))
+        rows = []
+        for key in corners:
+            cells = []
+            for row, _, form in BENCH_COLUMNS:
+                values = benches.get(row, {}).get(key)
+                cells.append(form.format(min(values)) if values else "")
+            rows.append([f"{key[0]} {key[1]:g} C", *cells])
+        lines += _rst_table(["corner", *(title for _, title, _ in BENCH_COLUMNS)], rows)
+    return "\n".join(lines)
+
+
+def main(argv):
+    parser = argparse.ArgumentParser(prog=COMMAND)
+    parser.add_argument("--inputs", default=str(synthesis.DEFAULT_PATH))
+    parser.add_argument("--synthesized", default=str(SYNTHESIZED))
+    parser.add_argument("--tables", default=str(gmid.DEFAULT_FOLDER))
+    parser.add_argument("--out", default=str(designs.DEFAULT_PATH))
+    parser.add_argument("--report", help="also write the sizing notes, such as doc/sizing.rst")
+    parser.add_argument("--benches", help="values.csv of a signoff run, for the notes")
+    parser.add_argument("--run", default="", help="words that name the signoff run")
+    args = parser.parse_args(argv)
+    try:
+        inputs = synthesis.load(args.inputs, root=".")
+        design = designs.load(inputs.path.parent.parent / "design/image_filter.toml")
+        result = size(gmid.Tables(args.tables), inputs, Path(args.synthesized))
+        text = design_toml(result, inputs, design, Path(args.synthesized))
+        report = args.report and report_rst(result, gmid.Tables(args.tables),
+                                            bench_values(args.benches) if args.benches else None, args.run)
+    except (SizingError, synthesis.SynthesisError, designs.DesignError, gmid.GmidError, kits.KitError) as error:
+        print(f"{COMMAND}: {error}", file=sys.stderr)
+        return 2
+    Path(args.out).write_text(text)
+    print(f"wrote {args.out}")
+    if report:
+        Path(args.report).write_text(report + "\n")
+        print(f"wrote {args.report}")
+    return 0

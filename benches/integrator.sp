@@ -1,0 +1,63 @@
+* integrator bench: gain and phase of gm1 to gm4 into their design capacitance, node X conductance
+.include {{header}}
+.include {{netlist}}
+.include {{bias}}
+
+* node X: gm1 from D, gm2 from out, C1 and the gates of gm3
+xx d_p d_n o_p o_n x_p x_n x_p x_n vtail vcasn vcasp vcm vcmfb vdd vss integrator_x
+xc1 x_p x_n vss cap_array_c1
+cxp x_p vss {{x_gates_ff}}f
+cxn x_n vss {{x_gates_ff}}f
+vdp d_p 0 dc {{vcm}} ac 0
+vdn d_n 0 dc {{vcm}} ac 0 180
+vop o_p 0 dc {{vcm}} ac 0
+von o_n 0 dc {{vcm}} ac 0 180
+ixp 0 x_p dc 0 ac 0
+ixn 0 x_n dc 0 ac 0 180
+
+* node out: gm3 from X, gm4 from fb, C2 to a quiet node D, the gates of gm2 and gm4 and the mixer
+xo i_p i_n f_p f_n out_p out_n out_p out_n vtail vcasn vcasp vcm vcmfb vdd vss integrator_out
+xc2 out_p out_n dq dq vss cap_array_c2
+vdq dq 0 {{vcm}}
+cop out_p vss {{out_gates_ff}}f
+con out_n vss {{out_gates_ff}}f
+vip i_p 0 dc {{vcm}} ac 0
+vin i_n 0 dc {{vcm}} ac 0 180
+vfp f_p 0 dc {{vcm}} ac 0
+vfn f_n 0 dc {{vcm}} ac 0 180
+iop 0 out_p dc 0 ac 0
+ion 0 out_n dc 0 ac 0 180
+
+.control
+op
+* gm1 and gm3
+alter @vdp[acmag] = 0.5
+alter @vdn[acmag] = 0.5
+alter @vip[acmag] = 0.5
+alter @vin[acmag] = 0.5
+ac dec 100 10meg 1g
+write integrator_1.raw v(x_p) v(x_n) v(out_p) v(out_n)
+* gm2 and gm4
+alter @vdp[acmag] = 0
+alter @vdn[acmag] = 0
+alter @vip[acmag] = 0
+alter @vin[acmag] = 0
+alter @vop[acmag] = 0.5
+alter @von[acmag] = 0.5
+alter @vfp[acmag] = 0.5
+alter @vfn[acmag] = 0.5
+ac dec 100 10meg 1g
+write integrator_2.raw v(x_p) v(x_n) v(out_p) v(out_n)
+* node admittances, one ampere into each side in antiphase
+alter @vop[acmag] = 0
+alter @von[acmag] = 0
+alter @vfp[acmag] = 0
+alter @vfn[acmag] = 0
+alter @ixp[acmag] = 1
+alter @ixn[acmag] = 1
+alter @iop[acmag] = 1
+alter @ion[acmag] = 1
+ac dec 100 10meg 1g
+write integrator_3.raw v(x_p) v(x_n) v(out_p) v(out_n)
+.endc
+.end
