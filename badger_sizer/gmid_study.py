@@ -11,7 +11,7 @@ from . import gmid
 COMMAND = "badger-sizer study gmid"
 LENGTHS = (0.15, 0.25, 0.5, 1.0, 2.0)
 CORNER_COLOURS = {"tt": "black", "ss": "tab:blue", "ff": "tab:red"}
-GM_ID = np.linspace(5.0, 22.0, 35)
+GM_ID = np.linspace(5.0, 21.0, 33)
 
 # bias of the curves: mid-supply drain, source on the bulk
 VDS, VSB = 0.9, 0.0
