@@ -3,7 +3,7 @@ import math
 import os
 import re
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 import numpy as np
@@ -88,9 +88,15 @@ def bias_values(design, setting, code):
         "vcasp": f"{circuit.bias['vcasp']:g}",
         "tail_a": f"{circuit.tail_ua[code] * scale * 1e-6:.6e}",
         "cmfb_a": f"{circuit.cmfb_tail_ua * scale * 1e-6:.6e}",
-        "tail_copy": netlist.transistor("BT", "vtail", "vtail", "vss", "vss", circuit.gm_unit["tail"]),
-        "cmfb_copy": netlist.transistor("BC", "vcmfb", "vcmfb", "vss", "vss", circuit.cmfb["tail"]),
+        "tail_input_copy": netlist.transistor("BP", "vtail", "vcm", "tail_copy", "vss", _doubled(circuit.gm_unit["pair"])),
+        "tail_copy": netlist.transistor("BT", "tail_copy", "vtail", "vss", "vss", circuit.gm_unit["tail"]),
+        "cmfb_input_copy": netlist.transistor("BS", "vcmfb", "vcm", "cmfb_copy", "vss", _doubled(circuit.cmfb["sense"])),
+        "cmfb_copy": netlist.transistor("BC", "cmfb_copy", "vcmfb", "vss", "vss", circuit.cmfb["tail"]),
     }
+
+
+def _doubled(device):
+    return replace(device, fingers=2 * device.fingers)
 
 
 def node_loads(design):

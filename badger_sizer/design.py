@@ -37,6 +37,7 @@ class Circuit:
     cmfb_tail_ua: float
     bias: dict          # vcm, vcasn, vcasp
     tail_ua: tuple      # tail current of one gm_unit at 27 C, per trim code
+    nominal_code: int
     codes: dict         # trim code per corner of the specification
     triode: tuple
     notch_mhz: float
@@ -173,6 +174,11 @@ def _circuit(data, path):
     if not isinstance(tail_ua, list) or len(tail_ua) < 2 or not all(
             isinstance(value, (int, float)) and not isinstance(value, bool) and value > 0 for value in tail_ua):
         raise DesignError(f"{path}: key trim.tail_ua must be a list of currents above zero")
+    if any(later <= earlier for earlier, later in zip(tail_ua, tail_ua[1:])):
+        raise DesignError(f"{path}: key trim.tail_ua must rise with the code")
+    nominal = trim.get("nominal_code")
+    if not isinstance(nominal, int) or isinstance(nominal, bool) or not 0 <= nominal < len(tail_ua):
+        raise DesignError(f"{path}: key trim.nominal_code must be a code of the trim table")
     codes = trim.get("codes")
     if not isinstance(codes, dict) or not all(isinstance(code, int) and 0 < code < len(tail_ua) - 1
                                               for code in codes.values()):
@@ -189,6 +195,7 @@ def _circuit(data, path):
         cmfb_tail_ua=_number(cmfb, "tail_ua", "cmfb", path, 0.1, 1000.0),
         bias={key: _number(bias, key, "bias", path, 0.0, 1.8) for key in ("vcm", "vcasn", "vcasp")},
         tail_ua=tuple(float(value) for value in tail_ua),
+        nominal_code=nominal,
         codes=dict(codes),
         triode=tuple(triode),
         notch_mhz=_number(figures, "notch_mhz", "figures", path, 1.0, 1000.0),

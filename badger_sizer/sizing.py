@@ -137,7 +137,7 @@ class Lookup:
 class Sizes:
     unit_us: float
     gm_id: float
-    unit_current: float             # per pair device at 27 C on the nominal code, A
+    unit_current: float             # per pair device at 27 C for the unit gm, A
     pair: Device
     cascode: Device
     tail: Device
@@ -147,7 +147,7 @@ class Sizes:
     cmfb_mirror: Device
     cmfb_tail: Device
     units_per_node: dict            # node: gm_unit count on it
-    trim_factor: tuple = ()         # tail current over the nominal, per code
+    trim_factor: tuple = ()         # tail current over twice unit_current, per code
     nominal_code: int = 0
     bias: Bias = None
     drift: dict = field(default_factory=dict)
@@ -287,7 +287,8 @@ def node_conductance(points, units):
 # TRIM
 
 def trim_factors(tables, sizes, bias):
-    """Tail current over the nominal at each code: a straight line in current from -25 % to +25 % of gm."""
+    """Tail current over twice the unit current at each code: a straight line in current from -25 % to
+    +25 % of the unit gm. The nominal code is the one nearest the unit current."""
     look = Lookup(tables, "tt", ROOM)
     nominal = sizes.unit_current
 
@@ -635,9 +636,9 @@ def design_toml(result, inputs, design, synthesized=SYNTHESIZED):
         f"units_per_side = {units['c2']}",
         "",
         "[gm_unit]    # NMOS pair, NMOS cascodes, NMOS tail",
-        f"gm_us = {sizes.unit_us:g}           # each pair device, tt 27 C, nominal code",
+        f"gm_us = {sizes.unit_us:g}           # each pair device, tt 27 C, at current_ua",
         f"gm_id = {sizes.gm_id:g}",
-        f"current_ua = {sizes.unit_current * 1e6:.3f}    # each pair device at 27 C on the nominal code",
+        f"current_ua = {sizes.unit_current * 1e6:.3f}    # each pair device at 27 C for the unit gm",
         f"pair = {sizes.pair.toml()}",
         f"cascode = {sizes.cascode.toml()}",
         f"tail = {sizes.tail.toml()}",
@@ -760,8 +761,8 @@ def report_rst(result, tables, benches=None, run=""):
         rows.append([name, device.kind, f"{device.length:g}", device.fingers, f"{device.width:g}"])
     lines += _rst_table(["device", "type", "L (um)", "fingers of 1 um", "W (um)"], rows)
     lines += [
-        f"The pair runs at gm/ID {sizes.gm_id:g}, {sizes.unit_current * 1e6:.2f} uA per device at 27 C on "
-        f"the nominal code {sizes.nominal_code}, for {sizes.unit_us:g} uS. The tails follow a PTAT reference "
+        f"The pair runs at gm/ID {sizes.gm_id:g}, {sizes.unit_current * 1e6:.2f} uA per device at 27 C for "
+        f"{sizes.unit_us:g} uS, nearest to code {sizes.nominal_code}. The tails follow a PTAT reference "
         f"through a 6-bit trim from {2 * sizes.unit_current * sizes.trim_factor[0] * 1e6:.2f} to "
         f"{2 * sizes.unit_current * sizes.trim_factor[-1] * 1e6:.2f} uA at 27 C, which moves gm from "
         f"{TRIM_GM[0]:g} to {TRIM_GM[1]:g} of the unit at tt 27 C. The current steps are equal, so the gm "

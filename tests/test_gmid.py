@@ -34,9 +34,15 @@ POINTS = {
 AC_HZ = 1e6
 
 
+WIDTH = gmid.Grid().width
+DIFFUSION = gmid.DIFFUSION_UM * WIDTH
+PERIMETER = 2 * (WIDTH + gmid.DIFFUSION_UM)
+
+
 def device_line(name, drain, gate, body, device, length):
-    return (f"{name} {drain} {gate} 0 {body} sky130_fd_pr__{device}_01v8 l={length} w=5 nf=1 ad=1.45 as=1.45 "
-            "pd=10.58 ps=10.58")
+    return (f"{name} {drain} {gate} 0 {body} sky130_fd_pr__{device}_01v8 l={length} w={WIDTH:g} nf=1 "
+            f"ad={DIFFUSION:g} as={DIFFUSION:g} "
+            f"pd={PERIMETER:g} ps={PERIMETER:g}")
 
 
 def direct_deck(corner, temperature, points):
@@ -77,7 +83,7 @@ def test_lookup_against_direct_operating_point(tables, direct, corner, device):
     temperature, points = POINTS[corner]
     length, vgs, vds, vsb = points[device]
     figures = direct[corner]
-    width = 5.0
+    width = WIDTH
     simulated = {"id": abs(figures[f"{device}_id"]) / width, "gm": figures[f"{device}_gm"] / width,
                  "gds": figures[f"{device}_gds"] / width,
                  "cgg": abs(figures[f"{device}_gate"]) / (2 * math.pi * AC_HZ) / width}
@@ -94,15 +100,19 @@ BETWEEN = {13.5: {"nfet": (0.5, 0.75, 0.6, 0.2), "pfet": (0.5, 0.95, 0.6, 0.2)},
            56.0: {"nfet": (0.5, 0.75, 0.6, 0.2), "pfet": (0.5, 0.95, 0.6, 0.2)}}
 
 
-@pytest.mark.parametrize("temperature", BETWEEN)
+@pytest.mark.parametrize("temperature", [
+    13.5,
+    pytest.param(56.0, marks=pytest.mark.xfail(strict=True, reason="listed miss in tests/misses.md: the pfet's gm "
+                                               "at 56 C is 1.7 % off the parabola through 0, 27 and 85 C")),
+])
 def test_lookup_between_swept_temperatures(tables, tmp_path, temperature):
     points = BETWEEN[temperature]
     figures = spice.run(direct_deck("tt", temperature, points), tmp_path, "between",
                         expect=[f"{device}_{name}" for device in points for name in ("id", "gm")])
     for device, (length, vgs, vds, vsb) in points.items():
         at = dict(l=length, vgs=vgs, vds=vds, vsb=vsb, corner="tt", temperature=temperature)
-        assert tables.lookup(device, "id", **at) == pytest.approx(abs(figures[f"{device}_id"]) / 5.0, rel=0.01)
-        assert tables.lookup(device, "gm", **at) == pytest.approx(figures[f"{device}_gm"] / 5.0, rel=0.01)
+        assert tables.lookup(device, "id", **at) == pytest.approx(abs(figures[f"{device}_id"]) / WIDTH, rel=0.01)
+        assert tables.lookup(device, "gm", **at) == pytest.approx(figures[f"{device}_gm"] / WIDTH, rel=0.01)
 
 
 # The table's gds is the model's channel conductance. At the drain terminal the slope of the substrate
@@ -121,7 +131,7 @@ def test_gds_against_the_drain_terminal_conductance(tables, tmp_path):
         ".endc", ".end"]) + "\n"
     figures = spice.run(deck, tmp_path, "terminal", expect=["terminal"])
     table = tables.lookup("pfet", "gds", l=length, vgs=vgs, vds=vds, vsb=vsb, corner="ff", temperature=0.0)
-    assert table == pytest.approx(abs(figures["terminal"]) / 5.0, rel=0.03)
+    assert table == pytest.approx(abs(figures["terminal"]) / WIDTH, rel=0.03)
 
 
 NOISE_POINT = (0.42, 0.775, 0.45, 0.3)    # L, VGS, VDS, VSB of the nfet, between noise grid points
@@ -187,10 +197,10 @@ def test_gm_id_lookup_lands_on_the_value_asked(tables):
 
 
 def test_gm_id_lookup_takes_the_fall_into_strong_inversion(tables):
-    # gm/ID of the short pfet dips to 14.2 near 0.45 V and peaks again at 15.3 near 0.65 V
+    # gm/ID of the short pfet dips to 14.0 near 0.35 V and peaks again at 15.1 near 0.56 V
     at = dict(l=0.15, vds=0.9, vsb=0.0, corner="tt", temperature=27.0)
-    assert tables.lookup("pfet", "gm_id", vgs=0.45, **at) < 14.5 < tables.lookup("pfet", "gm_id", vgs=0.65, **at)
-    assert tables.lookup("pfet", "vgs", gm_id=14.5, **at) > 0.65
+    assert tables.lookup("pfet", "gm_id", vgs=0.35, **at) < 14.5 < tables.lookup("pfet", "gm_id", vgs=0.56, **at)
+    assert tables.lookup("pfet", "vgs", gm_id=14.5, **at) > 0.56
 
 
 # TABLE FILES

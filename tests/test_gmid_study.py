@@ -5,6 +5,9 @@ from badger_sizer import gmid, gmid_study, kit, spice
 from conftest import ROOT
 
 TABLES = ROOT / "build" / "gmid"
+WIDTH = gmid.Grid().width
+AREA = gmid.DIFFUSION_UM * WIDTH
+PERIMETER = 2 * (WIDTH + gmid.DIFFUSION_UM)
 
 
 @pytest.fixture(scope="module")
@@ -29,7 +32,8 @@ def sweeps(tmp_path_factory):
         deck = "\n".join([
             "pair device over temperature", f".lib {kit.model_library()} tt", f".temp {temperature:g}",
             f"vd d 0 {gmid_study.PAIR_VDS}", "vg g 0 0.8", f"vb b 0 {-gmid_study.PAIR_VSB}",
-            f"x1 d g 0 b sky130_fd_pr__nfet_01v8 l={gmid_study.PAIR_L} w=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58",
+            f"x1 d g 0 b sky130_fd_pr__nfet_01v8 l={gmid_study.PAIR_L} w={WIDTH:g} nf=1 ad={AREA:g} as={AREA:g} "
+            f"pd={PERIMETER:g} ps={PERIMETER:g}",
             ".control", "save @m.x1.msky130_fd_pr__nfet_01v8[id] @m.x1.msky130_fd_pr__nfet_01v8[gm]",
             f"dc vg 0.4 1.2 {STEP}", "wrdata sweep.txt @m.x1.msky130_fd_pr__nfet_01v8[id] "
             "@m.x1.msky130_fd_pr__nfet_01v8[gm]", ".endc", ".end"]) + "\n"

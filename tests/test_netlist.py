@@ -1,4 +1,17 @@
-from badger_sizer import design, netlist
+from collections import namedtuple
+
+import pytest
+
+from badger_sizer import design, kit, netlist, spice
+
+Element = namedtuple("Element", "nodes model parameters")
+TEMPERATURE = 27.0
+STEP_V = 0.010
+
+
+@pytest.fixture
+def filter_design(root):
+    return design.load(root / "design/image_filter.toml")
 
 
 def devices(text):
@@ -6,21 +19,188 @@ def devices(text):
     return [(row[1], row[2], row[3], row[4:]) for row in rows]
 
 
-def test_c1_ports_and_units(root):
-    text = netlist.cap_array("cap_array_c1", design.load(root / "design/image_filter.toml"))
+def elements(text):
+    """Instance lines by name, their nodes, model or subcircuit and parameters."""
+    found = {}
+    for line in text.splitlines():
+        if not line.startswith("X"):
+            continue
+        fields = line.split()
+        words = [field for field in fields[1:] if "=" not in field]
+        parameters = dict(field.split("=", 1) for field in fields[1:] if "=" in field)
+        found[fields[0]] = Element(tuple(words[:-1]), words[-1], parameters)
+    return found
+
+
+def ports(text, cell):
+    [line] = [line for line in text.splitlines() if line.startswith(f".subckt {cell} ")]
+    return tuple(line.split()[2:])
+
+
+# CAP ARRAYS
+
+def test_c1_ports_and_units(filter_design):
+    count = filter_design.units_per_side["cap_array_c1"]
+    text = netlist.cap_array("cap_array_c1", filter_design)
     assert ".subckt cap_array_c1 x_p x_n vss" in text
     found = devices(text)
-    assert sum(top == "x_p" and bottom == "vss" for top, bottom, _, _ in found) == 8
-    assert sum(top == "x_n" and bottom == "vss" for top, bottom, _, _ in found) == 8
-    assert sum(top == bottom == "vss" for top, bottom, _, _ in found) == 20
+    assert sum(top == "x_p" and bottom == "vss" for top, bottom, _, _ in found) == count
+    assert sum(top == "x_n" and bottom == "vss" for top, bottom, _, _ in found) == count
+    assert sum(top == bottom == "vss" for top, bottom, _, _ in found) == netlist.dummy_count(count)
     assert {model for _, _, model, _ in found} == {"sky130_fd_pr__cap_mim_m3_1"}
-    assert {tuple(size) for _, _, _, size in found} == {("w=8", "l=8")}
+    unit = filter_design.mim_unit
+    assert {tuple(size) for _, _, _, size in found} == {(f"w={unit.w_um:g}", f"l={unit.l_um:g}")}
 
 
-def test_c2_bottom_plates_face_the_drive_node(root):
-    text = netlist.cap_array("cap_array_c2", design.load(root / "design/image_filter.toml"))
+def test_c2_bottom_plates_face_the_drive_node(filter_design):
+    count = filter_design.units_per_side["cap_array_c2"]
+    text = netlist.cap_array("cap_array_c2", filter_design)
     assert ".subckt cap_array_c2 out_p out_n d_p d_n vss" in text
     found = devices(text)
-    assert sum((top, bottom) == ("out_p", "d_p") for top, bottom, _, _ in found) == 28
-    assert sum((top, bottom) == ("out_n", "d_n") for top, bottom, _, _ in found) == 28
-    assert sum(top == bottom == "vss" for top, bottom, _, _ in found) == netlist.dummy_count(28) == 34
+    assert sum((top, bottom) == ("out_p", "d_p") for top, bottom, _, _ in found) == count
+    assert sum((top, bottom) == ("out_n", "d_n") for top, bottom, _, _ in found) == count
+    assert sum(top == bottom == "vss" for top, bottom, _, _ in found) == netlist.dummy_count(count)
+
+
+# a full ring round the interleaved core, 2 x 4 for 4 units, 4 x 13 for 26
+@pytest.mark.parametrize("count, dummies", [(4, 16), (8, 20), (26, 38), (28, 34)])
+def test_dummy_count(count, dummies):
+    assert netlist.dummy_count(count) == dummies
+
+
+# TRANSCONDUCTORS
+
+def drain_through_cascode(found, gate):
+    """Output that the device gated by this node drives through its cascode."""
+    [pair] = [element for element in found.values() if element.nodes[1] == gate]
+    [cascode] = [element for element in found.values() if element.nodes[2] == pair.nodes[0]]
+    return cascode.nodes[0]
+
+
+def test_gm_unit_ports_and_devices(filter_design):
+    text = netlist.gm_unit(filter_design)
+    assert ports(text, "gm_unit") == netlist.PORTS["gm_unit"]
+    found = elements(text)
+    assert sorted(found) == ["XM1", "XM2", "XM3", "XM4", "XM5"]
+    assert found["XM1"].nodes == ("a_n", "inp", "tail", "vss")
+    assert found["XM2"].nodes == ("a_p", "inn", "tail", "vss")
+    assert found["XM3"].nodes == ("outn", "vcasn", "a_n", "vss")
+    assert found["XM4"].nodes == ("outp", "vcasn", "a_p", "vss")
+    assert found["XM5"].nodes == ("tail", "vtail", "vss", "vss")
+
+    # a rise of inp draws current from outn
+    assert drain_through_cascode(found, "inp") == "outn"
+    assert drain_through_cascode(found, "inn") == "outp"
+
+
+def unit_instances(found, prefix):
+    """gm_unit instances of one transconductor, each as {gm_unit port: node}."""
+    chosen = [element for name, element in found.items() if name.startswith(f"X{prefix}_")]
+    assert {element.model for element in chosen} == {"gm_unit"}
+    return [dict(zip(netlist.PORTS["gm_unit"], element.nodes)) for element in chosen]
+
+
+def connected(inputs, outputs):
+    return {"inp": inputs[0], "inn": inputs[1], "outp": outputs[0], "outn": outputs[1],
+            "vtail": "vtail", "vcasn": "vcasn", "vss": "vss"}
+
+
+@pytest.mark.parametrize("cell, node, transconductors", [
+    ("integrator_x", "x", {"G1": ("gm1", ("d_p", "d_n"), ("x_p", "x_n")),
+                           "G2": ("gm2", ("out_p", "out_n"), ("x_n", "x_p"))}),
+    ("integrator_out", "out", {"G3": ("gm3", ("x_p", "x_n"), ("out_p", "out_n")),
+                               "G4": ("gm4", ("fb_p", "fb_n"), ("out_n", "out_p"))}),
+])
+def test_integrator_transconductors_and_miller_capacitors(filter_design, cell, node, transconductors):
+    text = netlist.WRITERS[cell](filter_design)
+    assert ports(text, cell) == netlist.PORTS[cell]
+    found = elements(text)
+    for prefix, (name, inputs, outputs) in transconductors.items():
+        instances = unit_instances(found, prefix)
+        assert len(instances) == filter_design.circuit.integrators[name]
+        assert all(instance == connected(inputs, outputs) for instance in instances), name
+
+    capacitor = filter_design.circuit.cmfb[f"compensation_{node}"]
+    miller = sorted(element.nodes for element in found.values() if element.model == netlist.MIM)
+    assert miller == [(f"{node}_n", "control"), (f"{node}_p", "control")]
+    for element in found.values():
+        if element.model == netlist.MIM:
+            assert element.parameters == {"w": f"{capacitor.w_um:g}", "l": f"{capacitor.l_um:g}"}
+
+    assert found["XMCP"].nodes[0] == f"{node}_p"
+    assert found["XMCN"].nodes[0] == f"{node}_n"
+
+
+SIZES = {
+    "gm_unit": {"XM1": "pair", "XM2": "pair", "XM3": "cascode", "XM4": "cascode", "XM5": "tail"},
+    "loads": {"XMLP": "source", "XMLN": "source", "XMCP": "cascode", "XMCN": "cascode"},
+    "cmfb": {"XMSP": "sense", "XMRP": "sense", "XMSN": "sense", "XMRN": "sense", "XMTP": "tail", "XMTN": "tail",
+             "XMMD": "mirror", "XMMO": "mirror"},
+}
+
+
+@pytest.mark.parametrize("cell", netlist.CELLS)
+def test_widths_are_fingers_by_finger_width(filter_design, cell):
+    circuit = filter_design.circuit
+    tables = {"gm_unit": circuit.gm_unit, "loads": circuit.load, "cmfb": circuit.cmfb}
+    groups = ["gm_unit"] if cell == "gm_unit" else ["loads", "cmfb"]
+    found = elements(netlist.WRITERS[cell](filter_design))
+    transistors = {name for name, element in found.items() if element.model in netlist.MODELS.values()}
+    assert transistors == {name for group in groups for name in SIZES[group]}
+
+    for group in groups:
+        for name, role in SIZES[group].items():
+            device = tables[group][role]
+            element = found[name]
+            assert element.model == f"sky130_fd_pr__{device.device}_01v8", name
+            assert float(element.parameters["w"]) == pytest.approx(device.w_um * device.fingers), name
+            assert float(element.parameters["l"]) == pytest.approx(device.l_um), name
+            assert int(element.parameters["nf"]) == device.fingers, name
+
+
+def sign_deck(loaded):
+    circuit = loaded.circuit
+    vcm = circuit.bias["vcm"]
+    tail_a = circuit.tail_ua[circuit.codes["tt"]] * 1e-6
+    lines = [
+        "* gm_unit with its outputs held at vcm, inp stepped over inn",
+        *kit.fet_library("tt"), f".temp {TEMPERATURE:g}",
+        netlist.gm_unit(loaded),
+        "vdd vdd 0 1.8",
+        f"vcasn vcasn 0 {circuit.bias['vcasn']:g}",
+        f"itail vdd vtail {tail_a:.6e}",
+        netlist.transistor("BT", "vtail", "vtail", "0", "0", circuit.gm_unit["tail"]),
+        f"vinp inp 0 {vcm:g}",
+        f"vinn inn 0 {vcm:g}",
+        f"voutp outp 0 {vcm:g}",
+        f"voutn outn 0 {vcm:g}",
+        "x1 inp inn outp outn vtail vcasn 0 gm_unit",
+        ".control",
+        "op",
+        "let outp_even_ua = -i(voutp) * 1e6",
+        "let outn_even_ua = -i(voutn) * 1e6",
+        "echo outp_even_ua = $&outp_even_ua",
+        "echo outn_even_ua = $&outn_even_ua",
+        f"alter @vinp[dc] = {vcm + STEP_V:g}",
+        "op",
+        "let outp_step_ua = -i(voutp) * 1e6",
+        "let outn_step_ua = -i(voutn) * 1e6",
+        "echo outp_step_ua = $&outp_step_ua",
+        "echo outn_step_ua = $&outn_step_ua",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def test_rise_of_inp_draws_current_from_outn(root, filter_design, tmp_path):
+    names = ["outp_even_ua", "outn_even_ua", "outp_step_ua", "outn_step_ua"]
+    figures = spice.run(sign_deck(filter_design), tmp_path, "sign", expect=names)
+    outn = figures["outn_step_ua"] - figures["outn_even_ua"]
+    outp = figures["outp_step_ua"] - figures["outp_even_ua"]
+    assert outn > 0
+    assert outp == pytest.approx(-outn, rel=0.05)
+
+    # each pair device sees half of the step
+    gm_us = design.read_toml(root / "design/image_filter.toml")["gm_unit"]["gm_us"]
+    assert (outn - outp) / 2 / (STEP_V / 2) == pytest.approx(gm_us, rel=0.1)

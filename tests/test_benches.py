@@ -1,0 +1,299 @@
+import math
+import re
+from pathlib import Path
+
+import pytest
+
+from badger_sizer import bench, design, kit, netlist, spice
+from badger_sizer.bench import BenchError
+from conftest import ROOT, built
+
+BENCHES = ROOT / "benches"
+TEMPERATURE = 27.0
+VDD = 1.8
+GAIN_HZ = 100e6
+LOW_HZ = 1e3
+PRINTED = re.compile(r"^@m\.(\S+)\[(\w+)\]\s*=\s*(\S+)\s*$")
+
+# pair and cascode under each gm_unit output
+STACKS = {"outp": ("xm2", "xm4"), "outn": ("xm1", "xm3")}
+OTHER = {"outp": "outn", "outn": "outp"}
+
+
+@pytest.fixture(scope="module")
+def filter_design():
+    return design.load(ROOT / "design/image_filter.toml")
+
+
+def write_header(path, corner="tt", temperature=TEMPERATURE):
+    """The kit's lines for one corner and temperature, as signoff gives them to a bench."""
+    continuous = kit.model_library().parent / "continuous"
+    lines = [f"* {corner} temp={temperature:g}", *kit.fet_library(corner),
+             f".include {continuous / 'models_capacitors.spice'}", f".temp {temperature:g}"]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def write_cells(path, loaded):
+    arrays = [built(f"build/netlist/{name}.spice").read_text() for name in design.ARRAYS]
+    texts = [netlist.gm_unit(loaded), netlist.integrator_x(loaded), netlist.integrator_out(loaded), *arrays]
+    path.write_text("\n".join(texts))
+    return path
+
+
+def setting(folder):
+    return bench.Setting("tt", "nom", TEMPERATURE, VDD, folder / "header.spice", folder / "cells.spice",
+                         folder / "run")
+
+
+# INTEGRATOR BENCH AGAINST ITS OPERATING POINT
+
+def model(loaded, path):
+    return bench.model_name(loaded, path)
+
+
+def x_side_stacks(loaded):
+    """Pair and cascode model names of every stack on x_p and on x_n of integrator_x."""
+    sides = {"x_p": [], "x_n": []}
+    for prefix, on_plus in (("g1", "outp"), ("g2", "outn")):
+        for index in range(loaded.circuit.integrators[f"gm{prefix[1]}"]):
+            for side, output in (("x_p", on_plus), ("x_n", OTHER[on_plus])):
+                pair, cascode = STACKS[output]
+                sides[side].append((model(loaded, f"xx.x{prefix}_{index}.{pair}"),
+                                    model(loaded, f"xx.x{prefix}_{index}.{cascode}")))
+    sides["x_p"].append((model(loaded, "xx.xmlp"), model(loaded, "xx.xmcp")))
+    sides["x_n"].append((model(loaded, "xx.xmln"), model(loaded, "xx.xmcn")))
+    return sides
+
+
+def operating_point_deck(text, loaded):
+    """The bench's own circuit with an op, device prints and a low-frequency admittance in place of its control."""
+    devices = sorted({name for stacks in x_side_stacks(loaded).values() for stack in stacks for name in stack})
+    lines = [text[:text.index(".control")], ".control", "op"]
+    lines += [f"print @m.{device}[gm] @m.{device}[gds] @m.{device}[gmbs]" for device in devices]
+    lines += ["alter @ixp[acmag] = 1", "alter @ixn[acmag] = 1", f"ac lin 1 {LOW_HZ:g} {LOW_HZ:g}",
+              "let gx_low_us = real(2 / (v(x_p) - v(x_n))) * 1e6", "echo gx_low_us = $&gx_low_us",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+@pytest.fixture(scope="module")
+def integrator(filter_design, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("integrator")
+    write_header(folder / "header.spice")
+    write_cells(folder / "cells.spice", filter_design)
+    chosen = setting(folder)
+    figures, repeated = bench.run("integrator", filter_design, chosen, BENCHES)
+
+    text = bench.deck("integrator", filter_design, chosen, BENCHES)
+    low = spice.run(operating_point_deck(text, filter_design), folder / "op", "op", expect=["gx_low_us"])
+    values = {}
+    for line in (folder / "op" / "op.log").read_text().splitlines():
+        match = PRINTED.match(line.strip())
+        if match:
+            values[match.group(1), match.group(2)] = float(match.group(3))
+    return figures, repeated, values, low["gx_low_us"]
+
+
+def stack_us(values, pair, cascode):
+    """Conductance at the drain of a cascode whose source device has its gate at AC ground."""
+    return 1e6 * values[pair, "gds"] * values[cascode, "gds"] / (
+        values[cascode, "gm"] + values[cascode, "gmbs"] + values[cascode, "gds"] + values[pair, "gds"])
+
+
+def hand_gx_us(loaded, values):
+    # CMFB sense gates and Miller capacitors add no conductance
+    sides = {side: sum(stack_us(values, *stack) for stack in stacks)
+             for side, stacks in x_side_stacks(loaded).items()}
+
+    # the bench drives the sides in antiphase and reads 2 / (v(x_p) - v(x_n))
+    return 2 / (1 / sides["x_p"] + 1 / sides["x_n"])
+
+
+def hand_c1_ff(loaded):
+    unit = loaded.mim_unit
+    return loaded.units_per_side["cap_array_c1"] * kit.mim_law("nom").unit_ff(unit.w_um, unit.l_um)
+
+
+def hand_qz(loaded, gx_us):
+    omega = 2 * math.pi * loaded.circuit.notch_mhz * 1e6
+    return omega * hand_c1_ff(loaded) * 1e-15 / (gx_us * 1e-6)
+
+
+def test_integrator_bench_prints_no_repeated_figure(integrator):
+    figures, repeated, _, _ = integrator
+    assert repeated == []
+    assert {"gx_us", "cx_ff", "gout_us", "cout_ff", "qz"} <= set(figures)
+
+
+def test_hand_gx_against_node_x_at_low_frequency(filter_design, integrator):
+    _, _, values, low_us = integrator
+    assert hand_gx_us(filter_design, values) == pytest.approx(low_us, rel=0.05)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss in tests/misses.md: node X conductance at the notch "
+                                       "against the operating-point hand formula")
+def test_gx_and_qz_against_hand_formula(filter_design, integrator):
+    figures, _, values, _ = integrator
+    gx = hand_gx_us(filter_design, values)
+    assert (figures["gx_us"], figures["qz"]) == pytest.approx((gx, hand_qz(filter_design, gx)), rel=0.05)
+
+
+# The case above is a listed miss. This wider limit still catches a factor of 2 or a lost side of node X.
+def test_gx_and_qz_near_hand_formula(filter_design, integrator):
+    figures, _, values, _ = integrator
+    gx = hand_gx_us(filter_design, values)
+    assert (figures["gx_us"], figures["qz"]) == pytest.approx((gx, hand_qz(filter_design, gx)), rel=0.2)
+
+
+def test_gm1_integrator_at_100_mhz_against_hand_calculation(filter_design, integrator):
+    figures, _, values, _ = integrator
+    count = filter_design.circuit.integrators["gm1"]
+    gm1 = sum(values[model(filter_design, f"xx.xg1_{index}.xm1"), "gm"] for index in range(count))
+    hand_db = 20 * math.log10(gm1 / (2 * math.pi * GAIN_HZ * figures["cx_ff"] * 1e-15))
+
+    assert figures["gm1_gain_100_db"] == pytest.approx(hand_db, abs=0.5)
+    assert figures["gm1_phase_100_deg"] == pytest.approx(-90, abs=5)
+
+
+# DECK FILLING
+
+def test_fill_names_a_mark_with_no_value():
+    with pytest.raises(BenchError, match=r"bias.inc: no value for vcasp"):
+        bench.fill("vcm vcm 0 {{vcm}}\nvcasp vcasp 0 {{vcasp}}\n", {"vcm": "1.1"}, "bias.inc")
+
+
+def test_fill_names_a_value_with_no_mark():
+    with pytest.raises(BenchError, match=r"bias.inc: no mark for vcasn"):
+        bench.fill("vcm vcm 0 {{vcm}}\n", {"vcm": "1.1", "vcasn": "1.5"}, "bias.inc")
+
+
+def test_fill_puts_every_value_in():
+    text = bench.fill("vcm vcm 0 {{vcm}}\nvdq dq 0 {{vcm}}\n", {"vcm": 1.105})
+    assert text == "vcm vcm 0 1.105\nvdq dq 0 1.105\n"
+
+
+@pytest.mark.parametrize("name", bench.BENCHES)
+def test_bench_decks_are_filled(filter_design, tmp_path, name):
+    chosen = setting(tmp_path)
+    chosen.folder.mkdir()
+    text = bench.deck(name, filter_design, chosen, BENCHES)
+    bias = (chosen.folder / "bias.inc").read_text()
+    assert "{{" not in text and "}}" not in text
+    assert "{{" not in bias and "}}" not in bias
+    assert f".include {chosen.header}" in text
+    assert f".include {chosen.netlist}" in text
+
+
+# ENVIRONMENT
+
+ENVIRONMENT = {"SIGNOFF_CORNER": "ss_high", "SIGNOFF_TEMP": "85", "SIGNOFF_VDD": "1.62",
+               "SIGNOFF_HEADER": "run/header.spice", "SIGNOFF_NETLIST": "run/cells.spice", "SIGNOFF_DIR": "run"}
+
+
+def test_environment_gives_the_setting():
+    assert bench.from_environment(ENVIRONMENT) == bench.Setting(
+        "ss_high", "nom", 85.0, 1.62, Path("run/header.spice"), Path("run/cells.spice"), Path("run"))
+
+
+@pytest.mark.parametrize("name", sorted(ENVIRONMENT))
+def test_missing_variable_is_named(name):
+    environment = {key: value for key, value in ENVIRONMENT.items() if key != name}
+    with pytest.raises(BenchError, match=rf"^{name} not set"):
+        bench.from_environment(environment)
+
+
+def test_empty_variable_counts_as_missing():
+    with pytest.raises(BenchError, match=r"^SIGNOFF_DIR not set"):
+        bench.from_environment({**ENVIRONMENT, "SIGNOFF_DIR": ""})
+
+
+def test_temperature_must_be_a_number():
+    with pytest.raises(BenchError, match=r"SIGNOFF_TEMP .*'abc'"):
+        bench.from_environment({**ENVIRONMENT, "SIGNOFF_TEMP": "abc"})
+
+
+@pytest.mark.parametrize("given, law", [("typ", "nom"), ("high", "high"), ("low", "low")])
+def test_cap_corner_maps_to_the_kit_law(given, law):
+    assert bench.from_environment({**ENVIRONMENT, "SIGNOFF_CAP": given}).cap == law
+
+
+def test_unknown_cap_corner_fails():
+    with pytest.raises(BenchError, match=r"SIGNOFF_CAP 'nocap'"):
+        bench.from_environment({**ENVIRONMENT, "SIGNOFF_CAP": "nocap"})
+
+
+# TRIM CODE
+
+def test_trim_table_overrides_the_design(filter_design, tmp_path):
+    table = tmp_path / "trim.toml"
+    table.write_text("[codes]\ntt = 31\nss_high = 50\n")
+    assert filter_design.circuit.codes["tt"] != 31
+    assert bench.trim_code(filter_design, "tt", table) == 31
+    assert bench.trim_code(filter_design, "ss_high", table) == 50
+
+
+def test_trim_falls_back_to_the_design_codes(filter_design, tmp_path):
+    for corner, code in filter_design.circuit.codes.items():
+        assert bench.trim_code(filter_design, corner, tmp_path / "trim.toml") == code
+
+
+def test_unknown_corner_is_named(filter_design, tmp_path):
+    with pytest.raises(BenchError, match=r"no trim code for corner sf_high"):
+        bench.trim_code(filter_design, "sf_high", tmp_path / "trim.toml")
+
+    # a trim table replaces the design codes as a whole
+    table = tmp_path / "trim.toml"
+    table.write_text("[codes]\ntt = 31\n")
+    with pytest.raises(BenchError, match=r"no trim code for corner ff_low"):
+        bench.trim_code(filter_design, "ff_low", table)
+
+
+# OPERATING-POINT FIGURES
+
+VDSAT = 0.150
+WIDE = 0.300     # margin of every device not under test
+
+
+def op_log(loaded, margins, dropped=None):
+    lines = ["i(vddx) = -2.500000e-04", "i(vddo) = -3.000000e-04"]
+    for device in bench.saturated(loaded):
+        vds = VDSAT + margins.get(device, WIDE)
+        lines += [f"@m.{device}[vds] = {vds:.6e}", f"@m.{device}[vdsat] = {VDSAT:.6e}"]
+    return "\n".join(line for line in lines if line.split(" = ")[0] != dropped) + "\n"
+
+
+def gm1_tail(loaded):
+    return model(loaded, "xx.xg1_0.xm5")
+
+
+@pytest.mark.parametrize("margin_mv", [49, 51])
+def test_margin_just_either_side_of_50_mv(filter_design, tmp_path, margin_mv):
+    tail = gm1_tail(filter_design)
+    figures, where = bench.op_figures(tmp_path, filter_design, op_log(filter_design, {tail: margin_mv / 1e3}))
+    assert figures["sat_margin_mv"] == pytest.approx(margin_mv, abs=1e-3)
+    assert figures["gm1_tail_margin_mv"] == pytest.approx(margin_mv, abs=1e-3)
+    assert where == tail
+    assert (figures["idd_x_ua"], figures["idd_out_ua"]) == pytest.approx((250, 300))
+
+
+def test_smallest_margin_in_both_orders(filter_design, tmp_path):
+    devices = bench.saturated(filter_design)
+    first, last = devices[0], devices[-1]
+    for low, high in ((first, last), (last, first)):
+        log = op_log(filter_design, {low: 0.060, high: 0.070})
+        figures, where = bench.op_figures(tmp_path, filter_design, log)
+        assert figures["sat_margin_mv"] == pytest.approx(60, abs=1e-3)
+        assert where == low
+        assert figures["gm1_tail_margin_mv"] == pytest.approx(WIDE * 1e3, abs=1e-3)
+
+
+def test_missing_device_line_is_named(filter_design, tmp_path):
+    device = model(filter_design, "xo.xmcn")
+    with pytest.raises(BenchError, match=re.escape(f"@m.{device}[vdsat]")):
+        bench.op_figures(tmp_path, filter_design, op_log(filter_design, {}, dropped=f"@m.{device}[vdsat]"))
+
+
+def test_missing_supply_current_fails(filter_design, tmp_path):
+    with pytest.raises(BenchError, match=r"i\(vddo\)"):
+        bench.op_figures(tmp_path, filter_design, op_log(filter_design, {}, dropped="i(vddo)"))

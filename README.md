@@ -6,8 +6,10 @@ FM band, one biquad section after a drive stage of about 10 dB. The tool goes fr
 behavioural model and gm/ID tables to sizing, its own netlister and tiler, Magic layout and
 sign-off.
 
-So far the tool has its behavioural model and synthesis and its gm/ID tables, and the two
-integration capacitor arrays are built from source and signed off for DRC, LVS and extraction.
+So far the tool has its behavioural model and synthesis, its gm/ID tables and the sizing of the
+transconductors. The two integration capacitor arrays are built from source and signed off for
+DRC, LVS and extraction. The transconductor and the two integrator cells are netlisted and
+characterised on the schematic over the corners of the specification, with no layout yet.
 
 The behavioural model reproduces the biquad of the FM receiver thesis from its gm/C ratios and
 models our filter as the three-node half circuit of the drive node D and the integration nodes X
@@ -20,19 +22,33 @@ The gm/ID tables hold nfet_01v8 and pfet_01v8 at tt, ss and ff and at 0, 27 and 
 batch ngspice on a pool of workers (one per core) into build/gmid/, and looked up with
 `badger_sizer.gmid.Tables` at any L, VGS or gm/ID, VDS, VSB and temperature inside the grid.
 doc/gmid.rst gives the study made from them: fT and gm/gds, the noise factor at 100 MHz and 85 C,
-the gm drift at a PTAT current and the exponent of gm against drain current.
+the gm drift at a PTAT current and the exponent of gm against drain current. Each table device is
+one finger of 1 um, the finger width of every sized transistor, because the kit's models bin by
+finger width.
+
+The sizing step writes design/image_filter.toml from the synthesis and the tables: the pair's
+inversion level where its gm drifts least from 0 to 85 C at a PTAT current, every W, L and finger
+count, the biases, the trim table of tail currents and a trim code per corner. doc/sizing.rst
+gives the sizes, the operating points and the bench results per corner and temperature.
 
 | cell | ports | contents |
 | --- | --- | --- |
-| cap_array_c1 | x_p, x_n, vss | C1+ and C1-, 8 units each, bottom plates on vss |
-| cap_array_c2 | out_p, out_n, d_p, d_n, vss | C2+ and C2-, 28 units each, bottom plates on d_p and d_n |
+| cap_array_c1 | x_p, x_n, vss | C1+ and C1-, 4 units each, bottom plates on vss |
+| cap_array_c2 | out_p, out_n, d_p, d_n, vss | C2+ and C2-, 26 units each, bottom plates on d_p and d_n |
+| gm_unit | inp, inn, outp, outn, vtail, vcasn, vss | NMOS pair with NMOS cascodes and tail; a rise of inp over inn draws current from outn |
+| integrator_x | d_p, d_n, out_p, out_n, x_p, x_n, sense_p, sense_n, vtail, vcasn, vcasp, vcm, vcmfb, vdd, vss | gm1 from node D and gm2 from node out into node X, cascoded PMOS loads, CMFB of node X |
+| integrator_out | x_p, x_n, fb_p, fb_n, out_p, out_n, sense_p, sense_n, vtail, vcasn, vcasp, vcm, vcmfb, vdd, vss | gm3 from node X and gm4 from fb into node out, loads and CMFB of node out |
+
+The integrator cells bring out the CMFB sense inputs (sense_p, sense_n) and, on integrator_out,
+the gm4 inputs (fb_p, fb_n). The filter ties them to their node. The benches break the
+common-mode loop at the sense inputs and drive gm4 on its own.
 
 Each array is made of sky130_fd_pr__cap_mim_m3_1 units of 8 x 8 um drawn by the kit's Magic
 generator. The + and - units are interleaved about a common centroid inside one ring of dummy
 units whose plates are both on vss. Top plates are routed on met4 through the row channels and
 bottom plates on met3 through the column channels, with the same stubs and track lengths for
-both sides. The unit counts are the first-cut values of design/image_filter.toml (8 and 28 per
-side) until the sizing step writes that file from the synthesis, which chose 4 and 26.
+both sides. The unit counts are the synthesis's, carried into design/image_filter.toml by the
+sizing step.
 
 ## Commands
 
@@ -50,7 +66,9 @@ environment.
 | `badger-sizer synthesize` | design/synthesized.toml, doc/model/synthesis.rst and its plots, from design/synthesis.toml |
 | `badger-sizer sweep [--workers N]` | build/gmid/DEVICE_CORNER_TEMPERATURE.npz, from the kit's models |
 | `badger-sizer study gmid` | doc/gmid.rst and its plots, from the tables |
+| `badger-sizer size [--report doc/sizing.rst --benches values.csv --run WORDS]` | design/image_filter.toml from design/synthesized.toml and the tables, and the sizing notes |
 | `badger-sizer netlist [CELL ...]` | build/netlist/CELL.spice |
+| `badger-sizer bench integrator\|cmfb\|op` | the figures of one bench, run by signoff with its SIGNOFF_ variables |
 | `badger-sizer layout [CELL ...]` | build/layout/CELL.tcl, .mag and .gds |
 | `badger-sizer check-rings GDS ...` | a pass or the first place where the dummy ring fails |
 
@@ -68,6 +86,13 @@ environment.
 signoff/pending lists every row of the specification that is not met and every cell, fault and
 step not built yet. tests/misses.md lists the test cases that fail today. CI prints both.
 
+The integrator cells have no layout, so signoff holds their rows on the schematic only (items
+ROW/schematic). The lock's cmfb_margin and saturation_margin rows pass there. The project's own
+rows for the cells (Qz, gX, and the gains and phases of thesis table 3.4.7) are stretch rows,
+because an extracted item of a project row would need a pending row that the locked list does
+not hold. Two goals in signoff/image_filter.toml hold Qz at 50 or more and gX at 4.18 uS or less
+on the schematic.
+
 ## Repository
 
 | path | contents |
@@ -75,5 +100,6 @@ step not built yet. tests/misses.md lists the test cases that fail today. CI pri
 | badger_sizer/ | the package: behavioural model, network solver, measurements, synthesis, gm/ID sweep, lookup and study, design file, kit data, netlister, tiler, Magic driver, ring check, ngspice runner |
 | design/ | the design file, the synthesis assumptions and the synthesis result (generated) |
 | signoff/ | the sign-off configuration, the locked limits copy and the open items |
+| benches/ | the ngspice decks of the integrator, cmfb and op benches and their bias, filled in by `badger-sizer bench` |
 | tests/ | pytest; cases/ holds inputs written here (thesis values, an ngspice deck), faults/ the planted fault patches |
 | doc/ | design notes and the project's review table |
