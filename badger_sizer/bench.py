@@ -123,34 +123,38 @@ def deck(name, design, setting, folder=FOLDER):
 
 # DEVICES OF THE CELLS
 
+INSTANCES = {"integrator_x": "xx", "integrator_out": "xo"}    # as the op bench places the cells
+
+
 def devices(design):
-    """Every transistor of the two integrator cells as ngspice names it in the op bench, by cell."""
-    circuit = design.circuit
-    unit = ("m1", "m2", "m3", "m4", "m5")
-    own = ("mlp", "mln", "mcp", "mcn", "msp", "mrp", "mtp", "msn", "mrn", "mtn", "mmd", "mmo")
-    found = {}
-    for cell, instance, transconductors in (("integrator_x", "xx", ("g1", "g2")),
-                                           ("integrator_out", "xo", ("g3", "g4"))):
-        names = []
-        for prefix in transconductors:
-            count = circuit.integrators[f"gm{prefix[1]}"]
-            names += [f"{instance}.x{prefix}_{index}.x{device}" for index in range(count) for device in unit]
-        names += [f"{instance}.x{device}" for device in own]
-        found[cell] = names
-    return found
+    """Every transistor of the integrator cells: (cell.path, ngspice's model instance in the op bench).
 
+    The list is read from the netlister's own text, so it follows every cell as it is written.
+    """
+    texts = {name: netlist.WRITERS[name](design) for name in netlist.CELLS}
 
-def model_name(design, path):
-    """ngspice's name of the kit model instance inside a device subcircuit."""
-    leaf = path.rsplit(".", 1)[-1][1:]
-    kind = "pfet" if leaf.startswith(("ml", "mc", "mm")) else "nfet"
-    return f"{path}.m{netlist.MODELS[kind]}"
+    def walk(cell, inner, outer):
+        found = []
+        for line in texts[cell].splitlines():
+            words = line.split()
+            if not words or not words[0].upper().startswith("X"):
+                continue
+            model = [word for word in words[1:] if "=" not in word][-1]
+            name = words[0].lower()
+            if model in texts:
+                found += walk(model, f"{inner}.{name}", f"{outer}.{name}")
+            elif model in netlist.MODELS.values():
+                found.append((f"{inner}.{name}"[1:], f"{outer}.{name}.m{model}"))
+        return found
+
+    return [(f"{cell}.{path}", probe) for cell, instance in INSTANCES.items()
+            for path, probe in walk(cell, "", instance)]
 
 
 def saturated(design):
-    triode = set(design.circuit.triode)
-    return [model_name(design, path) for names in devices(design).values() for path in names
-            if path.rsplit(".", 1)[-1][1:] not in triode and path not in triode]
+    """ngspice's names of the devices meant to be saturated: all but the design's triode list."""
+    triode = {name.lower() for name in design.circuit.triode}
+    return [probe for name, probe in devices(design) if name not in triode]
 
 
 # FIGURES

@@ -492,6 +492,7 @@ class Result:
     conductance: dict
     noise: tuple
     input_ff: float
+    load_gate: float
 
 
 def _synthesized(path):
@@ -580,9 +581,9 @@ def size(tables, inputs, synthesized=SYNTHESIZED, corners=None):
                "out": float((capacitance[1] + capacitance[3])[0]) * 1e15}
     compensation = {node: mim_side_um(value) for node, value in compensation_ff(tables, sizes, node_ff).items()}
     noise = noise_factor(tables, sizes, bias, codes[corners[0]["name"]], per_node["x"])
-    pair_point = operating_point(tables, sizes, "tt", ROOM, sizes.nominal_code, bias, per_node["x"])[0]["pair"]
+    points, nodes = operating_point(tables, sizes, "tt", ROOM, sizes.nominal_code, bias, per_node["x"])
     return Result(sizes, bias, codes, compensation, node_ff, notch_hz, c1_ff, found, conductance, noise,
-                  pair_point.cgg * 1e15)
+                  points["pair"].cgg * 1e15, nodes["control"])
 
 
 def _counts(units):
@@ -672,7 +673,7 @@ def design_toml(result, inputs, design, synthesized=SYNTHESIZED):
         f"tail_ua = {_number_list(tail_ua, 3)}",
         "",
         "[devices]",
-        "triode = []    # none in the integrator cells",
+        "triode = []    # CELL.DEVICE, such as integrator_x.xg1_0.xm5; none in the integrator cells",
         "",
         "[figures]    # from the tables, every corner of the specification at 0 and 85 C on its code",
         f"notch_mhz = {result.notch_hz / 1e6:.2f}      # design notch, from the synthesis",
@@ -684,6 +685,7 @@ def design_toml(result, inputs, design, synthesized=SYNTHESIZED):
         f"node_x_us = {worst_x * 1e6:.3f}       # largest conductance of node X",
         f"qz = {2 * math.pi * result.notch_hz * result.c1_ff * 1e-15 / worst_x:.1f}",
         f"saturation_margin_mv = {worst_margin_v * 1e3:.0f}    # {where}",
+        f"load_gate_v = {result.load_gate:.3f}    # tt 27 C, set by the CMFB",
         f"noise_factor = {{pair = {result.noise[0]:.2f}, load = {result.noise[1]:.2f}}}    # 100 MHz, 85 C, tt",
     ]
     return "\n".join(lines) + "\n"
@@ -694,6 +696,7 @@ def design_toml(result, inputs, design, synthesized=SYNTHESIZED):
 BENCH_COLUMNS = (
     ("integrator_qz", "Qz", "{:.0f}"),
     ("integrator_gx", "gX (uS)", "{:.2f}"),
+    ("integrator_cx", "node X (fF)", "{:.0f}"),
     ("gm1_phase_100", "gm1 phase, 100 MHz (deg)", "{:.1f}"),
     ("gm3_phase_100", "gm3 phase, 100 MHz (deg)", "{:.1f}"),
     ("cmfb_margin_x", "CMFB X margin (deg)", "{:.1f}"),

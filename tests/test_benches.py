@@ -1,3 +1,4 @@
+import dataclasses
 import math
 import re
 from pathlib import Path
@@ -49,7 +50,10 @@ def setting(folder):
 # INTEGRATOR BENCH AGAINST ITS OPERATING POINT
 
 def model(loaded, path):
-    return bench.model_name(loaded, path)
+    """ngspice's model instance of the device at an op-bench path such as xx.xmlp."""
+    probes = [probe for _, probe in bench.devices(loaded) if probe.rsplit(".", 1)[0] == path]
+    assert len(probes) == 1, path
+    return probes[0]
 
 
 def x_side_stacks(loaded):
@@ -297,3 +301,10 @@ def test_missing_device_line_is_named(filter_design, tmp_path):
 def test_missing_supply_current_fails(filter_design, tmp_path):
     with pytest.raises(BenchError, match=r"i\(vddo\)"):
         bench.op_figures(tmp_path, filter_design, op_log(filter_design, {}, dropped="i(vddo)"))
+
+
+def test_a_device_listed_in_triode_is_left_out_of_the_margin(filter_design):
+    listed = dataclasses.replace(filter_design.circuit, triode=("integrator_x.xmlp",))
+    loaded = dataclasses.replace(filter_design, circuit=listed)
+    left = set(bench.saturated(filter_design)) - set(bench.saturated(loaded))
+    assert left == {model(filter_design, "xx.xmlp")}
