@@ -105,30 +105,33 @@ def _load_and_cmfb(node, circuit):
     ]
 
 
-def _instances(prefix, count, inputs, outputs):
-    return [f"X{prefix}_{index} {inputs} {outputs} vtail vcasn vss gm_unit" for index in range(count)]
+# each integrator: its node, then (gm, its inputs, its outputs), the second one crossed
+INTEGRATORS = {
+    "integrator_x": ("x", "gm1 from node D, gm2 from node out with its outputs crossed",
+                     (("gm1", "d_p d_n", "x_p x_n"), ("gm2", "out_p out_n", "x_n x_p"))),
+    "integrator_out": ("out", "gm3 from node X, gm4 from its own node through fb, outputs crossed",
+                       (("gm3", "x_p x_n", "out_p out_n"), ("gm4", "fb_p fb_n", "out_n out_p"))),
+}
+
+
+def integrator(name, design: designs.Design):
+    circuit = _circuit(design)
+    node, about, transconductors = INTEGRATORS[name]
+    lines = _header(name, design) + [f"* {about}"]
+    for gm, inputs, outputs in transconductors:
+        lines += [f"XG{gm[2]}_{index} {inputs} {outputs} vtail vcasn vss gm_unit"
+                  for index in range(circuit.integrators[gm])]
+    lines += _load_and_cmfb(node, circuit)
+    lines.append(f".ends {name}")
+    return "\n".join(lines) + "\n"
 
 
 def integrator_x(design: designs.Design):
-    circuit = _circuit(design)
-    lines = _header("integrator_x", design)
-    lines += ["* gm1 from node D, gm2 from node out with its outputs crossed"]
-    lines += _instances("G1", circuit.integrators["gm1"], "d_p d_n", "x_p x_n")
-    lines += _instances("G2", circuit.integrators["gm2"], "out_p out_n", "x_n x_p")
-    lines += _load_and_cmfb("x", circuit)
-    lines.append(".ends integrator_x")
-    return "\n".join(lines) + "\n"
+    return integrator("integrator_x", design)
 
 
 def integrator_out(design: designs.Design):
-    circuit = _circuit(design)
-    lines = _header("integrator_out", design)
-    lines += ["* gm3 from node X, gm4 from its own node through fb, outputs crossed"]
-    lines += _instances("G3", circuit.integrators["gm3"], "x_p x_n", "out_p out_n")
-    lines += _instances("G4", circuit.integrators["gm4"], "fb_p fb_n", "out_n out_p")
-    lines += _load_and_cmfb("out", circuit)
-    lines.append(".ends integrator_out")
-    return "\n".join(lines) + "\n"
+    return integrator("integrator_out", design)
 
 
 def _circuit(design):

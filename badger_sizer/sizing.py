@@ -1,7 +1,6 @@
 import argparse
 import math
 import sys
-import tomllib
 from dataclasses import dataclass, field, replace
 from pathlib import Path
 
@@ -47,7 +46,7 @@ CMFB_MIRROR_GM_ID = 10.0
 CMFB_TAIL_LENGTH = 1.0
 COMPENSATION_FACTOR = 2.5           # second pole of a common-mode loop over its crossing
 # common mode and bias search
-VCM_CHOICES = (1.05, 1.25)
+VCM_RANGE = (1.05, 1.25)
 QZ_MIN = 50.0
 
 
@@ -122,12 +121,12 @@ class Lookup:
                                            vds, vsb, current / device.width)
 
     def point(self, device, current, vds, vsb, vgs=None):
-        vds = float(np.clip(vds, 0.05, VDD))
-        vsb = float(np.clip(vsb, 0.0, 0.8))
-        vgs = self.vgs(device, current, vds, vsb) if vgs is None else vgs
-        found = Point(vgs, vds, vsb, current)
+        # the tables start at a VDS of 50 mV; a device below it keeps its own VDS, so its margin fails
+        table_vds = max(float(vds), 0.05)
+        vgs = self.vgs(device, current, table_vds, vsb) if vgs is None else vgs
+        found = Point(vgs, float(vds), float(vsb), current)
         for name in ("gm", "gds", "gmb", "vdsat", "cgg"):
-            setattr(found, name, float(self.get(device, name, vgs, vds, vsb)))
+            setattr(found, name, float(self.get(device, name, vgs, table_vds, vsb)))
         return found
 
 
@@ -353,13 +352,13 @@ def all_points(tables, sizes, bias, codes, corners):
     return found
 
 
-def worst_margin(found, names=None):
+def worst_margin(found):
+    """The smallest saturation margin of every device at every condition, and where it is."""
     worst = (math.inf, "")
     for corner, temperature, node, points, _ in found:
         for name, point in points.items():
-            if names is None or name in names:
-                if point.margin < worst[0]:
-                    worst = (point.margin, f"{name} of node {node} at {corner} {temperature:g} C")
+            if point.margin < worst[0]:
+                worst = (point.margin, f"{name} of node {node} at {corner} {temperature:g} C")
     return worst
 
 
@@ -415,7 +414,7 @@ def choose_bias(tables, sizes, codes, corners, start=1.15):
     conditions = [_condition(tables, sizes, corner["process"], temperature, codes[corner["name"]], units, start)
                   for corner in corners for temperature in TEMPERATURES for units in set(sizes.units_per_node.values())]
     best = None
-    for vcm in np.round(np.arange(VCM_CHOICES[0], VCM_CHOICES[-1] + 1e-9, 0.005), 3):
+    for vcm in np.round(np.arange(VCM_RANGE[0], VCM_RANGE[-1] + 1e-9, 0.005), 3):
         shift = vcm - start
         lower = max(one["cascode"].vgs + one["source"] + shift + one["pair"].vdsat for one in conditions)
         upper = min(vcm + one["cascode"].vgs - one["cascode"].vdsat for one in conditions)
@@ -836,6 +835,24 @@ def report_rst(result, tables, benches=None, run=""):
                 cells.append(form.format(min(values)) if values else "")
             rows.append([f"{key[0]} {key[1]:g} C", *cells])
         lines += _rst_table(["corner", *(title for _, title, _ in BENCH_COLUMNS)], rows)
+        measured = benches.get("integrator_cx", {})
+        typical = [value for (corner, _), values in measured.items() if corner == "tt" for value in values]
+        law = kits.mim_law("nom")
+        miller = law.unit_ff(result.compensation_um["x"], result.compensation_um["x"])
+        if typical:
+            lines += [
+                f"At tt the bench measures node X at {min(typical):.0f} to {max(typical):.0f} fF per side, "
+                f"against the {result.node_ff['x']:.0f} fF that the synthesis assumed for C1 and the rest of "
+                f"the node. The Miller capacitor of the CMFB adds {miller:.0f} fF of it, because the CMFB "
+                "output is a virtual ground for the differential signal. The synthesis has to take the "
+                "cells' figures before the filter is built.",
+                "",
+                "gX is the real part of the node admittance at the design notch. It lies above the "
+                "conductance of the operating point, because the source node of each PMOS load cascode "
+                "carries about 0.2 pF, and the test that holds it against the hand formula at 5 % is a "
+                "listed miss (tests/misses.md).",
+                "",
+            ]
     return "\n".join(lines)
 
 

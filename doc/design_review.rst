@@ -13,10 +13,15 @@ Findings
 --------
 
 The status gives the state of the project today. So far the behavioural model
-and the synthesis (doc/model.rst), the gm/ID tables (doc/gmid.rst) and the
-integration capacitor arrays (cap_array_c1 and cap_array_c2) are built, the
-arrays with their netlister, tiler, ring check and sign-off DRC, LVS and
-extraction, so most covering tests wait for a part that does not exist yet.
+and the synthesis (doc/model.rst), the gm/ID tables (doc/gmid.rst), the sizing
+of the transconductors (doc/sizing.rst) and the integration capacitor arrays
+(cap_array_c1 and cap_array_c2) are built. The arrays have their netlister,
+tiler, ring check and sign-off DRC, LVS and extraction. gm_unit and the two
+integrator cells are netlisted and run through the integrator, cmfb and op
+benches on the schematic at every corner of the specification, at 0 and 85 C.
+The figures below of those benches come from the signoff run of 2026-12-20 at
+commit 7e52969 (``--only spec,goals``) that doc/sizing.rst tabulates. Most
+covering tests of the whole filter wait for parts that do not exist yet.
 
 .. list-table::
    :header-rows: 1
@@ -39,7 +44,7 @@ extraction, so most covering tests wait for a part that does not exist yet.
      - high
      - The budget is redone with 3.2, and the tool reads the factor from its own tables at 85 C and band frequencies.
      - A test compares the tables' noise factor with a direct ngspice .noise of one device at one point.
-     - covered for the tables: the noise factor of one nfet at 100 MHz and 85 C from the gm/ID tables agrees within 5 % with a direct ngspice noise run of that device (``tests/test_gmid.py``). The tables give 2.3 for an nfet at L 0.5 um and gm/ID 12 (doc/gmid.rst). The sizing step that reads the factor is not built
+     - covered for the tables and the sizing: the noise factor of one nfet at 100 MHz and 85 C from the gm/ID tables agrees within 5 % with a direct ngspice noise run of that device (``tests/test_gmid.py``). The sizing reads 2.42 for the pair at its operating point and 0.79 for its share of the PMOS load, at 100 MHz, 85 C and tt, 3.21 in all (doc/sizing.rst). The noise rows wait for the whole filter
    * - 3
      - The MiM unit is Ca (W + dw)(L + dw), so an 8 x 8 um unit moves +14.2 % and -13.0 %, not 11 %. At cap_low and 85 C the trim lowers gm by 12.4 % and noise reaches 12.2 to 12.4 nV/sqrt(Hz).
      - high
@@ -51,31 +56,31 @@ extraction, so most covering tests wait for a part that does not exist yet.
      - high
      - Only the filter transconductors follow the trim. Currents are budgeted at ss_high and 85 C on that corner's code, where the gain-stage drive of finding 1 brings the total to 3.2 mA.
      - Row supply_current at ss_high and ff_high, 85 C.
-     - open: needs the trim search and the whole filter. The gm/ID study (doc/gmid.rst) gives the inversion level where gm drifts least from 0 to 85 C at a PTAT current
+     - open: needs the trim on the extracted netlist and the whole filter. The sizing picks the inversion level where gm drifts least from 0 to 85 C at a PTAT current (doc/sizing.rst), and the integrator cells draw 153 to 318 uA each on the schematic, the most at ss_high 85 C
    * - 5
      - With node conductance gX the zero Q is wz C1/gX. An A0 of 100 per transconductor gives a Qz of 25.6 and a notch of 24.7 dB. Uncascoded pairs at L 0.3 to 0.5 um give A0 of 62 to 108 and notches of 20.8 to 25.3 dB.
      - high
      - The pairs get NMOS cascodes as well as cascoded loads. gX, summed over every device on node X, stays below wz C1/50.
      - The integrator bench prints gX and Qz, checked against the formula for Qz at one point. Row notch_depth.
-     - open: the model holds Qz = wz C1/gX against a fitted response (``tests/test_model.py``), and the synthesis assumes an A0 of 200. The integrator cells and their bench, and the whole filter for notch_depth, are not built
+     - partly covered: the pairs and loads are cascoded, the sizing holds node X below wz C1/50 from the tables at every corner and both temperatures, and the integrator bench prints gX and Qz at the design notch. On the schematic the smallest Qz is 185 and the largest gX 1.29 uS, both at ss_high 85 C, and a goal holds each. Against the hand formula from the operating-point conductances the bench's gX is 12.5 % high at tt 27 C, a listed miss (tests/misses.md). notch_depth waits for the whole filter
    * - 6
      - With the body effect the pair VGS is 0.82 to 0.85 V, which leaves the tail 27 mV of margin at ff 85 C. Nothing held the gm1 input common mode. The follower VSG spans 0.62 to 0.95 V, so at ff 85 C gm1 drops 23 % and the notch leaves the image band.
      - medium
      - Node D has its own CMFB at Vcm, which is near 1.15 V. Tails are sized for a Vdsat of 0.15 V or less at 85 C on the top code, and the operating-point table is corrected.
      - Row saturation_margin at every corner and temperature. The op bench prints the gm1 tail margin.
-     - open: needs the drive and CMFB cells and the whole filter with its op bench
+     - partly covered: the tails are sized for a Vdsat of 0.15 V or less at 85 C on the top code at ss and ff. The op bench prints the gm1 tail margin, 95 mV at least (ss_high 85 C), and the saturation margin of every device of the integrator cells, 93 mV at least (ss_high 0 C), on the schematic. Node D's CMFB waits for the drive cell
    * - 7
      - The trim is a current trim and gm follows I^0.52 to I^0.6. The +30 % current range gives +14.6 % gm, while ss_high alone needs +13.3 %.
      - medium
      - The trim range is stated in gm as plus or minus 25 % in 6 bits, with a step of 1 % of gm. No corner may settle on an end code.
      - A test of the trim search fails when the needed gm lies outside the range. The trim table prints each corner's code.
-     - open: needs the trim search. The gm/ID study (doc/gmid.rst) gives the exponent of gm against drain current at fixed W and the gm change over the trim's current range, held against a direct ngspice sweep (``tests/test_gmid_study.py``)
+     - partly covered: the sizing states the trim in gm, 0.75 to 1.25 of the unit in 64 equal current steps, and its search fails naming a corner whose gm lies outside the range or on an end code (``tests/test_sizing.py``). The codes from the tables are 12 to 49. The gm step is 0.79 % on average and at most 1 % from code 4 up, but 1.04 % at code 0, as equal current steps give. The trim on the extracted netlist waits for ``badger-sizer trim``
    * - 8
      - A CMFB loop oscillating at 100 mV leaves the differential output still and the final common-mode error under 1 mV, so both start-up rows pass.
      - high
      - The start-up bench prints the common-mode peak-to-peak of X, out and D and the largest common-mode error over the window. The new binding rows are startup_cm_ring and cmfb_margin (60 degrees). A planted unstable-CMFB fault comes with the CMFB cells.
      - Rows startup_cm_ring, startup_settled and cmfb_margin. Fault unstable_cmfb.
-     - open: needs the CMFB cells and the start-up bench
+     - partly covered: each integration node has its CMFB with Miller compensation, and the cmfb bench breaks each loop at its sense inputs with the real node load. The smallest phase margin is 69.0 degrees (node out, ff_low 85 C) on the schematic. The planted unstable_cmfb, which leaves out the Miller capacitors of node X, fails cmfb_margin with -14.6 degrees. The start-up bench and the startup rows wait for the whole filter
    * - 9
      - The input is AC-coupled, so a notch taken as the minimum below 87.5 MHz lands on the sweep start. With a start at 1 to 15 kHz the half-C1 array still prints 24 to 48 dB and the planted fault passes.
      - high
@@ -87,7 +92,7 @@ extraction, so most covering tests wait for a part that does not exist yet.
      - medium
      - Headroom is checked at every corner and both temperatures with each corner's trim code, and a binding row holds it.
      - Row saturation_margin.
-     - open: needs the trim search and the whole filter
+     - partly covered: the sizing checks the headroom from its tables at every corner of the specification at 0 and 85 C on the corner's code (91 mV at least), and the op bench holds saturation_margin on the schematic at the same conditions (93 mV at least, ss_high 0 C). The extracted row waits for the layout and the trim of ``badger-sizer trim``
 
 Flow time
 ---------

@@ -290,3 +290,13 @@ def test_tail_has_the_fewest_fingers(tables, sizes, committed):
     top = committed[0].circuit.tail_ua[-1] * 1e-6
     narrower = dataclasses.replace(sizes.tail, fingers=sizes.tail.fingers - 1)
     assert max(tail_vdsat(tables, narrower, top, corner) for corner in sizing.PROCESS_CORNERS) > sizing.TAIL_VDSAT
+
+
+def test_worst_margin_takes_the_smallest_in_either_order():
+    low = {"pair": sizing.Point(0.8, 0.30, 0.3, 1e-5, vdsat=0.20), "tail": sizing.Point(0.6, 0.30, 0.0, 2e-5, vdsat=0.10)}
+    high = {"pair": sizing.Point(0.8, 0.40, 0.3, 1e-5, vdsat=0.20), "tail": sizing.Point(0.6, 0.35, 0.0, 2e-5, vdsat=0.10)}
+    one, other = ("ss_high", 0.0, "x", low, {}), ("ff_low", 85.0, "out", high, {})
+    for found in ([one, other], [other, one]):
+        margin, where = sizing.worst_margin(found)
+        assert margin == pytest.approx(0.10)
+        assert where == "pair of node x at ss_high 0 C"
