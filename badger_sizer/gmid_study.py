@@ -256,8 +256,9 @@ def report(study):
         "model's intrinsic cgg plus the three overlap capacitances, cgs and cgd add the source and drain "
         "overlaps to the intrinsic terms, and cdb and csb are the junction capacitances. fT is "
         "gm/(2 pi cgg). gds is the channel output conductance of the model. It leaves out the slope of "
-        "the substrate current, which adds up to 8 % at the drain terminal in weak inversion above 1 V "
-        "of |VDS| (a listed miss).",
+        "the substrate current. At four pfet points in weak inversion above 1 V of |VDS| (ff, 0 C), "
+        "that slope added 0.7 to 2.6 % at the drain terminal in runs of 2026-12-20, and a test holds "
+        "one of them within 3 %.",
         "",
         "Lookup",
         "------",

@@ -116,11 +116,10 @@ def test_lookup_between_swept_temperatures(tables, tmp_path, temperature):
 
 
 # The table's gds is the model's channel conductance. At the drain terminal the slope of the substrate
-# current adds to it, which matters in weak inversion at high VDS.
+# current adds to it, most in weak inversion at high VDS, as at this point.
 TERMINAL_POINT = (1.25, 0.85, 1.2, 0.0)    # pfet at ff, 0 C, on grid points
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: gds leaves out the substrate current slope")
 def test_gds_against_the_drain_terminal_conductance(tables, tmp_path):
     length, vgs, vds, vsb = TERMINAL_POINT
     deck = "\n".join([
