@@ -179,9 +179,8 @@ def integrator_figures(folder, design, setting):
     runs = {1: ("gm1", "gm3"), 2: ("gm2", "gm4")}
     for run, (on_x, on_out) in runs.items():
         raw = folder / f"integrator_{run}.raw"
-        for name, plus, minus, sign in ((on_x, "v(x_p)", "v(x_n)", 1), (on_out, "v(out_p)", "v(out_n)", 1)):
-            if name in ("gm2", "gm4"):
-                sign = -1      # crossed outputs: the integrator's own sign taken out
+        for name, plus, minus in ((on_x, "v(x_p)", "v(x_n)"), (on_out, "v(out_p)", "v(out_n)")):
+            sign = -1 if name in ("gm2", "gm4") else 1    # crossed outputs: the integrator's own sign taken out
             freq, response = _response(raw, plus, minus)
             phase = np.degrees(np.unwrap(np.angle(sign * response)))
             for at_hz in INTEGRATOR_HZ:

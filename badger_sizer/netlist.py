@@ -82,7 +82,7 @@ def gm_unit(design: designs.Design):
 def _load_and_cmfb(node, circuit):
     """Cascoded PMOS loads on both sides of a node, and the node's common-mode loop."""
     load, cmfb = circuit.load, circuit.cmfb
-    capacitor = cmfb[f"compensation_{'x' if node == 'x' else 'out'}"]
+    capacitor = cmfb[f"compensation_{node}"]
     size = f"w={capacitor.w_um:g} l={capacitor.l_um:g}"
     return [
         "* loads",

@@ -11,6 +11,7 @@ from scipy.optimize import brentq
 from . import design as designs
 from . import gmid
 from . import kit as kits
+from . import measure
 from . import synthesis
 
 COMMAND = "badger-sizer size"
@@ -352,14 +353,16 @@ def all_points(tables, sizes, bias, codes, corners):
     return found
 
 
+def headroom(found):
+    """Every device at every condition as an operating point: {where: (VDS, Vdsat)}."""
+    return {f"{name} of node {node} at {corner} {temperature:g} C": (point.vds, point.vdsat)
+            for corner, temperature, node, points, _ in found for name, point in points.items()}
+
+
 def worst_margin(found):
     """The smallest saturation margin of every device at every condition, and where it is."""
-    worst = (math.inf, "")
-    for corner, temperature, node, points, _ in found:
-        for name, point in points.items():
-            if point.margin < worst[0]:
-                worst = (point.margin, f"{name} of node {node} at {corner} {temperature:g} C")
-    return worst
+    table = headroom(found)
+    return measure.saturation_margin(table, table)
 
 
 def _condition(tables, sizes, process, temperature, code, units, vcm):
@@ -561,9 +564,11 @@ def size(tables, inputs, synthesized=SYNTHESIZED, corners=None):
 
     # checks from the tables at every corner and both temperatures
     found = all_points(tables, sizes, bias, codes, corners)
-    margin, where = worst_margin(found)
-    if margin < SATURATION_MARGIN:
-        raise SizingError(f"the smallest saturation margin is {margin * 1e3:.0f} mV, {where}")
+    table = headroom(found)
+    try:
+        measure.check_saturation(table, table, SATURATION_MARGIN)
+    except measure.MeasureError as error:
+        raise SizingError(str(error)) from error
     c1_ff = units["c1"] * inputs.unit_ff["nom"]
     budget = 2 * math.pi * notch_hz * c1_ff * 1e-15 / QZ_MIN
     conductance = {}

@@ -5,8 +5,9 @@ C1 and C2 are built from sky130_fd_pr__cap_mim_m3_1 units of 8 x 8 um, drawn by 
 Magic generator. The + and - units of one capacitor are interleaved about a common centroid
 and surrounded by one ring of dummy units whose plates are both on vss, as in the third
 layout iteration of the FM receiver thesis (section 3.5.6). The unit counts are the
-first-cut values of the design file, 8 per side for C1 and 28 per side for C2, until the
-sizing step writes that file.
+synthesis's, 4 per side for C1 and 26 per side for C2, which the sizing step writes into the
+design file. The first cut had 8 and 28, and the extraction figures further down were made on
+those arrays unless they say otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -19,19 +20,20 @@ sizing step writes that file.
      - area (um2)
    * - cap_array_c1
      - x_p, x_n, vss
-     - 6 x 6
+     - 4 x 6
+     - 8
      - 16
-     - 20
-     - 7371
+     - 5029.8
    * - cap_array_c2
      - out_p, out_n, d_p, d_n, vss
-     - 9 x 10
-     - 56
-     - 34
-     - 17770
+     - 6 x 15
+     - 52
+     - 38
+     - 17867
 
-The areas are the figures line of ``signoff run signoff/image_filter.toml`` on 2026-12-20
-with the pitch of 13.74 x 13.48 um written below.
+The areas are the figures line of ``signoff run signoff/image_filter.toml --only
+drc,lvs,pex,lock`` on 2026-12-20 at commit 5fa3f17, with the pitch of 13.74 x 13.48 um
+written below. The first-cut arrays took 7371 and 17770 um2.
 
 Pattern
 -------
@@ -130,9 +132,10 @@ with the channels above).
      - d_p to substrate, d_n to substrate
      - 86.9, 86.7
 
-Seen from x_p with x_n and vss at AC ground, the extracted cap_array_c1 is 1125.7 fF in
-ngspice at tt, 5.9 % above the 1062.8 fF of 8 units by the law. The test asks for 2 % and is a
-listed miss. The attempts so far, each measured the same way on 2026-12-20:
+Seen from x_p with x_n and vss at AC ground, the extracted first-cut cap_array_c1 is 1125.7 fF
+in ngspice at tt, 5.9 % above the 1062.8 fF of 8 units by the law. The array of 4 units gives
+561.2 fF against 531.4 fF, 5.6 % above (test run of 2026-12-20). The test asks for 2 % and is a
+listed miss. The attempts so far, each measured the same way on 2026-12-20 on the first cut:
 
 .. list-table::
    :header-rows: 1

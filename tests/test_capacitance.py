@@ -31,12 +31,12 @@ V1 x_p 0 dc 0 ac 1
 """ + MEASURE
 
 
-def first_cut(root):
+def committed_design(root):
     return design.load(root / "design/image_filter.toml")
 
 
 def hand_c1_ff(root, law):
-    loaded = first_cut(root)
+    loaded = committed_design(root)
     size = loaded.mim_unit
     return loaded.units_per_side["cap_array_c1"] * law.unit_ff(size.w_um, size.l_um)
 
@@ -84,7 +84,7 @@ def simulate_unit(corner, size, workdir):
 
 
 def test_unit_against_kit_law_at_cap_corners(root, tmp_path):
-    size = first_cut(root).mim_unit
+    size = committed_design(root).mim_unit
     corners = ("nom", "high", "low")
     with ThreadPoolExecutor(len(corners)) as pool:
         simulated = dict(zip(corners, pool.map(lambda corner: simulate_unit(corner, size, tmp_path), corners)))
