@@ -1,11 +1,14 @@
 import dataclasses
 import math
 import re
+import shutil
+import tomllib
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from badger_sizer import bench, design, kit, netlist, spice
+from badger_sizer import bench, design, gmid, kit, measure, netlist, sizing, spice
 from badger_sizer.bench import BenchError
 from conftest import ROOT, built
 
@@ -160,6 +163,75 @@ def test_gm1_integrator_at_100_mhz_against_hand_calculation(filter_design, integ
     assert figures["gm1_phase_100_deg"] == pytest.approx(-90, abs=5)
 
 
+# C1 is 531.4 fF, the Miller capacitor of node X 130.9 fF and the gates of gm3 33.8 fF, 696.1 fF in all.
+# The bench reads 765.4 fF at tt 27 C. The rest is the drains of the cascodes and of the PMOS load cascode.
+def test_node_x_capacitance_against_hand_sum(filter_design, integrator):
+    figures, _, _, _ = integrator
+    miller = filter_design.circuit.cmfb["compensation_x"]
+    hand_ff = (hand_c1_ff(filter_design) + kit.mim_law("nom").unit_ff(miller.w_um, miller.l_um)
+               + float(bench.node_loads(filter_design)["x_gates_ff"]))
+    assert hand_ff <= figures["cx_ff"] <= 1.3 * hand_ff
+
+
+# COMMON-MODE LOOPS BY MIDDLEBROOK'S VOLTAGE INJECTION
+
+LOOPS = (("x", "sx"), ("out", "so"))     # node and its sense inputs in the cmfb bench
+BREAK = "* the break:"
+
+
+def injection_template(text):
+    """The cmfb bench with a 0 V source in series with each sense input in place of its break."""
+    assert text.count(BREAK) == 1
+    sweep = re.search(r"^ac .*$", text, re.MULTILINE).group(0)
+    lines = [text[:text.index(BREAK)].rstrip(), "",
+             "* the injection: one source in series with each sense input, both sides in the same sense"]
+    lines += [f"vi{node}_{side} {sense}_{side} {node}_{side} dc 0 ac 0" for node, sense in LOOPS for side in "pn"]
+
+    # one loop at a time, as in the bench
+    lines += ["", ".control", "op"]
+    for node, sense in LOOPS:
+        sources = [f"vi{node}_{side}" for side in "pn"]
+        lines += [f"alter @{source}[acmag] = 1" for source in sources]
+        lines += [sweep, f"write injection_{node}.raw v({node}_p) v({node}_n) v({sense}_p) v({sense}_n)"]
+        lines += [f"alter @{source}[acmag] = 0" for source in sources]
+    return "\n".join(lines + [".endc", ".end"]) + "\n"
+
+
+@pytest.fixture(scope="module")
+def common_mode(filter_design, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("cmfb")
+    write_header(folder / "header.spice")
+    write_cells(folder / "cells.spice", filter_design)
+    chosen = setting(folder)
+    figures, _ = bench.run("cmfb", filter_design, chosen, BENCHES)
+
+    templates = folder / "templates"
+    templates.mkdir()
+    shutil.copy(BENCHES / "bias.inc", templates)
+    (templates / "cmfb.sp").write_text(injection_template((BENCHES / "cmfb.sp").read_text()))
+    injected = dataclasses.replace(chosen, folder=folder / "injection")
+    injected.folder.mkdir()
+    spice.run(bench.deck("cmfb", filter_design, injected, templates), injected.folder, "injection")
+    return figures, injected.folder
+
+
+@pytest.mark.parametrize("node, sense", LOOPS)
+def test_cmfb_loop_against_voltage_injection(common_mode, node, sense):
+    figures, folder = common_mode
+    vectors = spice.read_raw(folder / f"injection_{node}.raw")[-1][1]
+    freq = np.real(vectors["frequency"])
+
+    # the sense inputs are gates and draw no signal current, so T is the voltage ratio alone
+    node_mode = (vectors[f"v({node}_p)"] + vectors[f"v({node}_n)"]) / 2
+    sense_mode = (vectors[f"v({sense}_p)"] + vectors[f"v({sense}_n)"]) / 2
+    loop = -node_mode / sense_mode
+    margin, crossing = measure.phase_margin(freq, loop)
+
+    assert float(measure.db(loop[0])) == pytest.approx(figures[f"loop_{node}_db"], abs=0.5)
+    assert margin == pytest.approx(figures[f"pm_{node}_deg"], abs=1)
+    assert crossing / 1e6 == pytest.approx(figures[f"crossing_{node}_mhz"], rel=0.02)
+
+
 # DECK FILLING
 
 def test_fill_names_a_mark_with_no_value():
@@ -308,3 +380,76 @@ def test_a_device_listed_in_triode_is_left_out_of_the_margin(filter_design):
     loaded = dataclasses.replace(filter_design, circuit=listed)
     left = set(bench.saturated(filter_design)) - set(bench.saturated(loaded))
     assert left == {model(filter_design, "xx.xmlp")}
+
+
+# OPERATING-POINT BENCH AGAINST HAND CALCULATION AND THE TABLES
+
+# sizing's devices and their paths in the op bench
+TABLE_DEVICES = {
+    "pair": "xx.xg1_0.xm1", "cascode": "xx.xg1_0.xm3", "tail": "xx.xg1_0.xm5",
+    "load": "xx.xmlp", "load_cascode": "xx.xmcp",
+    "cmfb_sense_node": "xx.xmsp", "cmfb_sense_reference": "xx.xmrp",
+    "cmfb_mirror": "xx.xmmo", "cmfb_tail": "xx.xmtp",
+}
+
+
+@pytest.fixture(scope="module")
+def op_bench(filter_design, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("op_bench")
+    write_header(folder / "header.spice")
+    write_cells(folder / "cells.spice", filter_design)
+    chosen = setting(folder)
+    figures, _ = bench.run("op", filter_design, chosen, BENCHES)
+    return figures, measure.read_operating_point(chosen.folder / "op.txt")
+
+
+def sizing_device(transistor):
+    return sizing.Device(transistor.device, transistor.l_um, transistor.fingers, transistor.w_um)
+
+
+@pytest.fixture(scope="module")
+def sizes(filter_design):
+    data = tomllib.loads(filter_design.path.read_text())
+    circuit, unit = filter_design.circuit, data["gm_unit"]
+    current = unit["current_ua"] * 1e-6
+    integrators = circuit.integrators
+    return sizing.Sizes(
+        unit_us=unit["gm_us"], gm_id=unit["gm_id"], unit_current=current,
+        pair=sizing_device(circuit.gm_unit["pair"]), cascode=sizing_device(circuit.gm_unit["cascode"]),
+        tail=sizing_device(circuit.gm_unit["tail"]), load=sizing_device(circuit.load["source"]),
+        load_cascode=sizing_device(circuit.load["cascode"]), cmfb_sense=sizing_device(circuit.cmfb["sense"]),
+        cmfb_mirror=sizing_device(circuit.cmfb["mirror"]), cmfb_tail=sizing_device(circuit.cmfb["tail"]),
+        units_per_node={"x": integrators["gm1"] + integrators["gm2"], "out": integrators["gm3"] + integrators["gm4"]},
+        trim_factor=tuple(tail * 1e-6 / (2 * current) for tail in circuit.tail_ua),
+        nominal_code=data["trim"]["nominal_code"], bias=sizing.Bias(**circuit.bias))
+
+
+# Each cell sinks its gm_unit tails and its two sense-pair tails, and every current it draws from its
+# own supply leaves through them. The bench sets the tails through mirror copies, whose error counts
+# against the limit.
+def test_supply_current_against_hand_calculation(filter_design, op_bench):
+    figures, _ = op_bench
+    circuit = filter_design.circuit
+    scale = sizing.ptat(TEMPERATURE)
+    tail_ua = circuit.tail_ua[bench.trim_code(filter_design, "tt")] * scale
+    units = {"x": circuit.integrators["gm1"] + circuit.integrators["gm2"],
+             "out": circuit.integrators["gm3"] + circuit.integrators["gm4"]}
+    hand = {f"idd_{node}_ua": count * tail_ua + 2 * circuit.cmfb_tail_ua * scale for node, count in units.items()}
+    assert {name: figures[name] for name in hand} == pytest.approx(hand, rel=0.03)
+
+
+def test_saturation_margins_against_the_tables(filter_design, sizes, op_bench):
+    figures, point = op_bench
+    tables = gmid.Tables(ROOT / "build/gmid")
+    code = bench.trim_code(filter_design, "tt")
+    points, _ = sizing.operating_point(tables, sizes, "tt", TEMPERATURE, code, sizes.bias, sizes.units_per_node["x"])
+    predicted = {name: points[name].margin for name in TABLE_DEVICES}
+    simulated = {}
+    for name, path in TABLE_DEVICES.items():
+        vds, vdsat = point[model(filter_design, path)]
+        simulated[name] = vds - vdsat
+
+    assert simulated == pytest.approx(predicted, abs=0.025)
+    assert min(simulated.values()) == pytest.approx(min(predicted.values()), abs=0.025)
+    assert figures["sat_margin_mv"] == pytest.approx(min(predicted.values()) * 1e3, abs=25)
+    assert figures["gm1_tail_margin_mv"] == pytest.approx(predicted["tail"] * 1e3, abs=25)
