@@ -547,11 +547,14 @@ class Tables:
         flat = [np.ravel(value) for value in coordinates]
         swept = np.array(self.temperatures(device, corner))
         result, logarithmic = np.zeros(flat[0].shape), False
+        # Lagrange weights in the logarithm of absolute temperature: mobility and the thermal voltage
+        # go as powers of it, and a parabola in celsius left the pfet's gm 1.7 % off at 56 C
+        kelvin = np.log(swept + constants.zero_Celsius)
+        asked = np.log(flat[0] + constants.zero_Celsius)
         for index, value in enumerate(swept):
-            # Lagrange weights: the logarithm of a current is near quadratic in temperature
             weight = np.ones(flat[0].shape)
-            for other in np.delete(swept, index):
-                weight = weight * (flat[0] - other) / (value - other)
+            for other in np.delete(kelvin, index):
+                weight = weight * (asked - other) / (kelvin[index] - other)
             if not np.any(weight):
                 continue
             values, logarithmic = self._at_temperature(device, corner, quantity, float(value), *flat[1:],

@@ -269,8 +269,8 @@ def report(study):
         "interpolation is cubic in VGS, VDS and VSB at each swept length, then runs along log L with a "
         "spline through the lengths of the kit's length bin that holds L. The models change slope in L "
         "at the bin edges (0.18, 0.25, 0.5, 1 and 2 um), so every edge is a point of the grid and no "
-        "spline crosses one. Between the swept temperatures the logarithm follows a parabola through "
-        "all three. A point outside the grid is refused, and so is |VDS| below the first step, where ID "
+        "spline crosses one. Between the swept temperatures the logarithm follows a parabola in the "
+        "logarithm of absolute temperature through all three. A point outside the grid is refused, and so is |VDS| below the first step, where ID "
         "and gm vanish. A gm/ID is solved for the highest VGS that reaches it, because the pfet's gm/ID "
         "rises again after a hump in weak inversion at short L.",
         "",

@@ -100,11 +100,7 @@ BETWEEN = {13.5: {"nfet": (0.5, 0.75, 0.6, 0.2), "pfet": (0.5, 0.95, 0.6, 0.2)},
            56.0: {"nfet": (0.5, 0.75, 0.6, 0.2), "pfet": (0.5, 0.95, 0.6, 0.2)}}
 
 
-@pytest.mark.parametrize("temperature", [
-    13.5,
-    pytest.param(56.0, marks=pytest.mark.xfail(strict=True, reason="listed miss in tests/misses.md: the pfet's gm "
-                                               "at 56 C is 1.7 % off the parabola through 0, 27 and 85 C")),
-])
+@pytest.mark.parametrize("temperature", BETWEEN)
 def test_lookup_between_swept_temperatures(tables, tmp_path, temperature):
     points = BETWEEN[temperature]
     figures = spice.run(direct_deck("tt", temperature, points), tmp_path, "between",
@@ -349,12 +345,19 @@ def test_temperature_is_interpolated_through_the_logarithms(tmp_path):
     tables = gmid.Tables(tmp_path)
     at = dict(l=0.75, vgs=0.5, vds=0.8, vsb=0.2, corner="tt")
     cold = tables.lookup("nfet", "id", temperature=0.0, **at)
-    assert tables.lookup("nfet", "id", temperature=20.0, **at) == pytest.approx(3 ** 0.25 * cold, rel=1e-6)
+    # a straight line in ln T (kelvin) through log 1 and log 3
+    share = math.log(293.15 / 273.15) / math.log(353.15 / 273.15)
+    assert tables.lookup("nfet", "id", temperature=20.0, **at) == pytest.approx(3 ** share * cold, rel=1e-6)
     assert tables.lookup("nfet", "id", temperature=80.0, **at) == pytest.approx(3.0 * cold, rel=1e-6)
     analytic_table(tmp_path, 40.0, scale=2.0)
     tables = gmid.Tables(tmp_path)
-    # a parabola in temperature through log 1, log 2 and log 3
-    expected = math.exp(0.375 * math.log(1) + 0.75 * math.log(2) - 0.125 * math.log(3))
+    # a parabola in ln T through log 1, log 2 and log 3 at 0, 40 and 80 C
+    x = [math.log(celsius + 273.15) for celsius in (0.0, 40.0, 80.0)]
+    at_20 = math.log(293.15)
+    weights = [math.prod((at_20 - x[other]) / (x[index] - x[other]) for other in range(3) if other != index)
+               for index in range(3)]
+    expected = math.exp(sum(weight * math.log(value) for weight, value in zip(weights, (1, 2, 3))))
+    assert 0.3 < weights[1] < 0.9 and weights[2] < 0
     assert tables.lookup("nfet", "id", temperature=20.0, **at) == pytest.approx(expected * cold, rel=1e-6)
 
 

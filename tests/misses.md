@@ -6,7 +6,6 @@ it does not fail CI, and is dropped from this list when it passes.
 | test | what it asks | what we measure | why it misses |
 | --- | --- | --- | --- |
 | tests/test_capacitance.py::test_extracted_c1_with_wiring_against_kit_law | cap_array_c1 seen from x_p after Magic's extraction, within 2 % of its units by the kit's law (4 units, 531.4 fF at nominal) | 561.2 fF, 5.6 % high (ngspice on `signoff extract` of the 4-unit layout, test run of 2026-12-20; the first-cut layout of 8 units gave 1125.7 fF, 5.9 % high) | Magic counts met4 over the capm as coupling to the met3 plate, about 2 fF per unit with the contact over a fifth of the plate, and the full-width met4 tracks fringe onto the met3 plate edges and the substrate. The device part alone agrees exactly. Seven attempts are recorded in doc/cap_arrays.rst, section Capacitance. |
-| tests/test_gmid.py::test_lookup_between_swept_temperatures[56.0] | ID and gm looked up at 56 C, between the swept temperatures, within 1 % of a direct op of the kit's whole tt section, for an nfet and a pfet at L 0.5 um, VDS 0.6 V, VSB 0.2 V | the pfet's gm (VGS 0.95 V) 1.68 % high and its ID 0.88 % high; the nfet within 0.54 % (test run of 2026-12-20, tables of 1 um fingers) | The lookup puts a parabola in temperature through the logarithms at 0, 27 and 85 C. The tables of 5 um fingers met the bound, and the narrower finger moves the pfet's gm off the parabola between 27 and 85 C. The benches and the sizing use only the swept temperatures. |
 | tests/test_benches.py::test_gx_and_qz_against_hand_formula | gx_us and qz of the integrator bench at tt, 27 C, within 5 % of the hand formula Qz = wz C1/gX, with gX from the operating-point conductances of the cascode stacks and the PMOS load on node X and C1 as 4 units of the kit's nominal law | gx_us 0.573 uS against 0.509 uS (12.5 % high), qz 365 against 411 (test run of 2026-12-20) | The bench takes the real part of the node X admittance at the design notch, 62.68 MHz. At 1 kHz the same node gives 0.506 uS, 0.6 % from the hand value. Above 1 MHz the real part rises with the square of frequency, mostly through the 0.2 pF on the source node of the 86-finger PMOS load cascode: each stack's conductance becomes gds_c (g_s G + w^2 C^2)/(G^2 + w^2 C^2), 0.556 uS at the notch. |
 
 The thesis misses below are cases of `tests/test_thesis.py::test_thesis_value`, named by their id
