@@ -31,6 +31,7 @@ class Transistor:
 class Circuit:
     """The transconductors, their loads and common-mode loops, and the biases."""
     gm_unit: dict       # pair, cascode, tail: Transistor
+    unit: dict          # gm_us, gm_id and current_ua of a pair device
     integrators: dict   # gm1 to gm4: gm_unit count
     load: dict          # source, cascode: Transistor
     cmfb: dict          # sense, mirror, tail: Transistor; compensation_x, compensation_out: MimUnit
@@ -188,6 +189,9 @@ def _circuit(data, path):
         raise DesignError(f"{path}: key devices.triode must be a list of device names")
     return Circuit(
         gm_unit={key: _transistor(unit, key, "gm_unit", path) for key in ("pair", "cascode", "tail")},
+        unit={"gm_us": _number(unit, "gm_us", "gm_unit", path, 1.0),
+              "gm_id": _number(unit, "gm_id", "gm_unit", path, 1.0, 40.0),
+              "current_ua": _number(unit, "current_ua", "gm_unit", path, 0.01)},
         integrators=counts,
         load={key: _transistor(load, key, "load", path) for key in ("source", "cascode")},
         cmfb={**{key: _transistor(cmfb, key, "cmfb", path) for key in ("sense", "mirror", "tail")},

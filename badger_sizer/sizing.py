@@ -153,6 +153,24 @@ class Sizes:
     drift: dict = field(default_factory=dict)
 
 
+def sizes_from_design(circuit):
+    """The sizes as a design file states them, for lookups of a committed design."""
+    def device(transistor):
+        return Device(transistor.device, transistor.l_um, transistor.fingers, transistor.w_um)
+
+    current = circuit.unit["current_ua"] * 1e-6
+    integrators = circuit.integrators
+    return Sizes(
+        unit_us=circuit.unit["gm_us"], gm_id=circuit.unit["gm_id"], unit_current=current,
+        pair=device(circuit.gm_unit["pair"]), cascode=device(circuit.gm_unit["cascode"]),
+        tail=device(circuit.gm_unit["tail"]), load=device(circuit.load["source"]),
+        load_cascode=device(circuit.load["cascode"]), cmfb_sense=device(circuit.cmfb["sense"]),
+        cmfb_mirror=device(circuit.cmfb["mirror"]), cmfb_tail=device(circuit.cmfb["tail"]),
+        units_per_node={"x": integrators["gm1"] + integrators["gm2"], "out": integrators["gm3"] + integrators["gm4"]},
+        trim_factor=tuple(tail * 1e-6 / (2 * current) for tail in circuit.tail_ua),
+        nominal_code=circuit.nominal_code, bias=Bias(**circuit.bias))
+
+
 def _pair_vsb(look, device, current, vcm, vds=0.3):
     vsb = 0.35
     for _ in range(3):

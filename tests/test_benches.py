@@ -2,7 +2,6 @@ import dataclasses
 import math
 import re
 import shutil
-import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -403,25 +402,9 @@ def op_bench(filter_design, tmp_path_factory):
     return figures, measure.read_operating_point(chosen.folder / "op.txt")
 
 
-def sizing_device(transistor):
-    return sizing.Device(transistor.device, transistor.l_um, transistor.fingers, transistor.w_um)
-
-
 @pytest.fixture(scope="module")
 def sizes(filter_design):
-    data = tomllib.loads(filter_design.path.read_text())
-    circuit, unit = filter_design.circuit, data["gm_unit"]
-    current = unit["current_ua"] * 1e-6
-    integrators = circuit.integrators
-    return sizing.Sizes(
-        unit_us=unit["gm_us"], gm_id=unit["gm_id"], unit_current=current,
-        pair=sizing_device(circuit.gm_unit["pair"]), cascode=sizing_device(circuit.gm_unit["cascode"]),
-        tail=sizing_device(circuit.gm_unit["tail"]), load=sizing_device(circuit.load["source"]),
-        load_cascode=sizing_device(circuit.load["cascode"]), cmfb_sense=sizing_device(circuit.cmfb["sense"]),
-        cmfb_mirror=sizing_device(circuit.cmfb["mirror"]), cmfb_tail=sizing_device(circuit.cmfb["tail"]),
-        units_per_node={"x": integrators["gm1"] + integrators["gm2"], "out": integrators["gm3"] + integrators["gm4"]},
-        trim_factor=tuple(tail * 1e-6 / (2 * current) for tail in circuit.tail_ua),
-        nominal_code=data["trim"]["nominal_code"], bias=sizing.Bias(**circuit.bias))
+    return sizing.sizes_from_design(filter_design.circuit)
 
 
 # Each cell sinks its gm_unit tails and its two sense-pair tails, and every current it draws from its

@@ -24,26 +24,10 @@ def committed():
     return design.load(DESIGN), tomllib.loads(DESIGN.read_text())
 
 
-def device(transistor):
-    return sizing.Device(transistor.device, transistor.l_um, transistor.fingers, transistor.w_um)
-
-
 @pytest.fixture(scope="module")
 def sizes(committed):
-    loaded, data = committed
-    circuit, unit = loaded.circuit, data["gm_unit"]
-    current = unit["current_ua"] * 1e-6
-    integrators = circuit.integrators
     # current_ua gives the unit gm at VDS 0.3 V, so the nominal code's factor is close to 1, not exactly 1
-    return sizing.Sizes(
-        unit_us=unit["gm_us"], gm_id=unit["gm_id"], unit_current=current,
-        pair=device(circuit.gm_unit["pair"]), cascode=device(circuit.gm_unit["cascode"]),
-        tail=device(circuit.gm_unit["tail"]), load=device(circuit.load["source"]),
-        load_cascode=device(circuit.load["cascode"]), cmfb_sense=device(circuit.cmfb["sense"]),
-        cmfb_mirror=device(circuit.cmfb["mirror"]), cmfb_tail=device(circuit.cmfb["tail"]),
-        units_per_node={"x": integrators["gm1"] + integrators["gm2"], "out": integrators["gm3"] + integrators["gm4"]},
-        trim_factor=tuple(tail * 1e-6 / (2 * current) for tail in circuit.tail_ua),
-        nominal_code=data["trim"]["nominal_code"], bias=sizing.Bias(**circuit.bias))
+    return sizing.sizes_from_design(committed[0].circuit)
 
 
 @pytest.fixture(scope="module")
@@ -194,8 +178,12 @@ def edited(root, tmp_path, pattern, replacement):
     (r"^codes = .*", 'codes = "tt 28"', "trim.codes"),
     (r"^codes = \{tt = \d+", 'codes = {tt = "28"', "trim.codes"),
     (r"^triode = .*", 'triode = "none"', "devices.triode"),
+    (r"^current_ua = .*\n", "", "gm_unit.current_ua"),
+    (r"^(tail_ua = \[\n    )[\d.]+", r"\g<1>99.000", "trim.tail_ua"),
+    (r"^nominal_code = \d+", "nominal_code = 64", "trim.nominal_code"),
 ], ids=["no pair", "half finger", "unknown device", "short pair", "zero tail", "last code", "first code",
-        "no codes", "codes string", "code string", "triode string"])
+        "no codes", "codes string", "code string", "triode string", "no unit current", "falling tail",
+        "nominal code outside"])
 def test_bad_circuit_names_file_and_key(root, tmp_path, pattern, replacement, key):
     path = edited(root, tmp_path, pattern, replacement)
     with pytest.raises(design.DesignError) as error:
