@@ -554,7 +554,6 @@ def size(tables, inputs, synthesized=SYNTHESIZED, corners=None):
         raise SizingError(f"no cascode length keeps the lag of its node within {CASCODE_LAG_DEG} degrees")
 
     # tail: fingers for Vdsat at most TAIL_VDSAT at 85 C on the top code, filled in below
-    top = TRIM_GM[1]
     load_current = max(per_node.values()) * current
     sizes = Sizes(
         unit_us=unit_us, gm_id=gm_id, unit_current=current, pair=pair, cascode=cascode,
@@ -569,8 +568,8 @@ def size(tables, inputs, synthesized=SYNTHESIZED, corners=None):
         units_per_node=per_node, drift=drift)
     bias = Bias(1.15, 0.0, 0.0)
     sizes.trim_factor, sizes.nominal_code = trim_factors(tables, sizes, bias)
-    sizes.tail = _tail_fingers(tables, sizes, sizes.tail, 2 * current * sizes.trim_factor[-1])
-    sizes.cmfb_tail = _tail_fingers(tables, sizes, sizes.cmfb_tail, CMFB_TAIL_UA * 1e-6)
+    sizes.tail = _tail_fingers(tables, sizes.tail, 2 * current * sizes.trim_factor[-1])
+    sizes.cmfb_tail = _tail_fingers(tables, sizes.cmfb_tail, CMFB_TAIL_UA * 1e-6)
 
     # codes, biases, then the codes again at the chosen common mode
     needed = _needed_gm(inputs, units)
@@ -602,7 +601,7 @@ def size(tables, inputs, synthesized=SYNTHESIZED, corners=None):
     node_ff = {"x": float((capacitance[0] + capacitance[2])[0]) * 1e15,
                "out": float((capacitance[1] + capacitance[3])[0]) * 1e15}
     compensation = {node: mim_side_um(value) for node, value in compensation_ff(tables, sizes, node_ff).items()}
-    noise = noise_factor(tables, sizes, bias, codes[corners[0]["name"]], per_node["x"])
+    noise = noise_factor(tables, sizes, bias, codes["tt"], per_node["x"])
     points, nodes = operating_point(tables, sizes, "tt", ROOM, sizes.nominal_code, bias, per_node["x"])
     return Result(sizes, bias, codes, compensation, node_ff, notch_hz, c1_ff, found, conductance, noise,
                   points["pair"].cgg * 1e15, nodes["control"])
@@ -613,7 +612,7 @@ def _counts(units):
         units["gm1"], units["gm2"], units["gm4"], units["c1"], units["c2"], 0.0, 0.0)))
 
 
-def _tail_fingers(tables, sizes, device, current_27):
+def _tail_fingers(tables, device, current_27):
     """The fewest fingers that keep Vdsat at most TAIL_VDSAT at 85 C at every process corner."""
     hot = current_27 * ptat(85.0)
     for fingers in range(1, 200):
@@ -626,7 +625,7 @@ def _tail_fingers(tables, sizes, device, current_27):
 
 def _corners(inputs):
     data = designs.read_toml(inputs.path.parent.parent / "signoff/image_filter.limits.toml", SizingError, "the limits")
-    return [corner for corner in data.get("corner", [])]
+    return list(data.get("corner", []))
 
 
 # DESIGN FILE
@@ -684,7 +683,7 @@ def design_toml(result, inputs, design, synthesized=SYNTHESIZED):
         f"compensation_x = {{w_um = {result.compensation_um['x']:g}, l_um = {result.compensation_um['x']:g}}}",
         f"compensation_out = {{w_um = {result.compensation_um['out']:g}, l_um = {result.compensation_um['out']:g}}}",
         "",
-        "[bias]    # the tail and CMFB tail gates come from diode-connected copies of the tails",
+        "[bias]    # the tail and CMFB tail gates come from copies of the tails fed with PTAT currents",
         f"vcm = {bias.vcm:.3f}",
         f"vcasn = {bias.vcasn:.3f}",
         f"vcasp = {bias.vcasp:.3f}",

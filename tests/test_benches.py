@@ -44,6 +44,13 @@ def write_cells(path, loaded):
     return path
 
 
+def prepared(loaded, folder):
+    """A setting whose header and cells are written in the folder, as signoff gives them to a bench."""
+    write_header(folder / "header.spice")
+    write_cells(folder / "cells.spice", loaded)
+    return setting(folder)
+
+
 def setting(folder):
     return bench.Setting("tt", "nom", TEMPERATURE, VDD, folder / "header.spice", folder / "cells.spice",
                          folder / "run")
@@ -86,9 +93,7 @@ def operating_point_deck(text, loaded):
 @pytest.fixture(scope="module")
 def integrator(filter_design, tmp_path_factory):
     folder = tmp_path_factory.mktemp("integrator")
-    write_header(folder / "header.spice")
-    write_cells(folder / "cells.spice", filter_design)
-    chosen = setting(folder)
+    chosen = prepared(filter_design, folder)
     figures, repeated = bench.run("integrator", filter_design, chosen, BENCHES)
 
     text = bench.deck("integrator", filter_design, chosen, BENCHES)
@@ -199,9 +204,7 @@ def injection_template(text):
 @pytest.fixture(scope="module")
 def common_mode(filter_design, tmp_path_factory):
     folder = tmp_path_factory.mktemp("cmfb")
-    write_header(folder / "header.spice")
-    write_cells(folder / "cells.spice", filter_design)
-    chosen = setting(folder)
+    chosen = prepared(filter_design, folder)
     figures, _ = bench.run("cmfb", filter_design, chosen, BENCHES)
 
     templates = folder / "templates"
@@ -395,9 +398,7 @@ TABLE_DEVICES = {
 @pytest.fixture(scope="module")
 def op_bench(filter_design, tmp_path_factory):
     folder = tmp_path_factory.mktemp("op_bench")
-    write_header(folder / "header.spice")
-    write_cells(folder / "cells.spice", filter_design)
-    chosen = setting(folder)
+    chosen = prepared(filter_design, folder)
     figures, _ = bench.run("op", filter_design, chosen, BENCHES)
     return figures, measure.read_operating_point(chosen.folder / "op.txt")
 
