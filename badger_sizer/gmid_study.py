@@ -7,6 +7,7 @@ import numpy as np
 from scipy import constants
 
 from . import gmid
+from .printing import fixed, significant
 
 COMMAND = "badger-sizer study gmid"
 LENGTHS = (0.15, 0.25, 0.5, 1.0, 2.0)
@@ -158,7 +159,7 @@ def plots(study, out):
         figure, axes = plt.subplots(1, 2, figsize=(10, 4.2), dpi=100, sharey=True)
         for axis, device in zip(axes, gmid.DEVICES):
             for length, row in study.curves[device].items():
-                axis.plot(GM_ID, row[key] * scale, linewidth=1.2, label=f"L {length:g} um")
+                axis.plot(GM_ID, row[key] * scale, linewidth=1.2, label=f"L {significant(length)} um")
             axis.set_title(f"{device}_01v8, tt 27 C, |VDS| {VDS} V, VSB {VSB} V", fontsize=9)
             axis.set_xlabel("gm/ID (1/V)")
             axis.grid(True, alpha=0.3)
@@ -172,25 +173,26 @@ def plots(study, out):
     figure, axis = plt.subplots(figsize=(7, 4.2), dpi=100)
     for device, style in zip(gmid.DEVICES, ("-", "--")):
         for length, factor in study.noise[device].items():
-            axis.plot(GM_ID, factor, style, linewidth=1.2, label=f"{device} L {length:g} um")
+            axis.plot(GM_ID, factor, style, linewidth=1.2, label=f"{device} L {significant(length)} um")
     axis.set_xlabel("gm/ID (1/V)")
     axis.set_ylabel("drain noise / (4kT gm)")
-    axis.set_title(f"Noise factor at 100 MHz, 85 C, tt, |VDS| {NOISE_VDS} V ({caption})", fontsize=9)
+    axis.set_title(f"Noise factor at 100 MHz, 85 C, tt, |VDS| {significant(NOISE_VDS)} V ({caption})", fontsize=9)
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=8)
     save(figure, "noise_factor.png")
 
     figure, axis = plt.subplots(figsize=(7, 4.2), dpi=100)
     for corner, colour in CORNER_COLOURS.items():
-        axis.plot(GM_ID, study.drift[corner]["span"], color=colour, linewidth=1.4, label=f"{corner}, L {PAIR_L} um")
+        axis.plot(GM_ID, study.drift[corner]["span"], color=colour, linewidth=1.4,
+                  label=f"{corner}, L {significant(PAIR_L)} um")
     for length, drift in study.drift_lengths.items():
         if length != PAIR_L:
-            axis.plot(GM_ID, drift["span"], ":", color="black", linewidth=1, label=f"tt, L {length:g} um")
+            axis.plot(GM_ID, drift["span"], ":", color="black", linewidth=1, label=f"tt, L {significant(length)} um")
     axis.axhspan(-DRIFT_BUDGET, DRIFT_BUDGET, color="tab:green", alpha=0.1, label="budget")
     axis.set_xlabel("gm/ID at 27 C (1/V)")
     axis.set_ylabel("gm(85 C) - gm(0 C), % of gm(27 C)")
-    axis.set_title(f"nfet gm drift at a PTAT current, VDS {PAIR_VDS} V, VSB {PAIR_VSB} V ({caption})",
-                   fontsize=9)
+    axis.set_title(f"nfet gm drift at a PTAT current, VDS {significant(PAIR_VDS)} V, "
+                   f"VSB {significant(PAIR_VSB)} V ({caption})", fontsize=9)
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=8)
     save(figure, "ptat_drift.png")
@@ -209,7 +211,7 @@ def plots(study, out):
     for axis in axes:
         axis.grid(True, alpha=0.3)
         axis.legend(fontsize=8)
-    figure.suptitle(f"nfet gm against ID at fixed W, L {PAIR_L} um, 27 C ({caption})", fontsize=10)
+    figure.suptitle(f"nfet gm against ID at fixed W, L {significant(PAIR_L)} um, 27 C ({caption})", fontsize=10)
     save(figure, "gm_exponent.png")
     return written
 
@@ -235,13 +237,14 @@ def report(study):
         "",
         f"The tables hold nfet_01v8 and pfet_01v8 of the {nfet['kit']} kit, swept in batch ngspice "
         f"({nfet['ngspice']}) by ``badger-sizer sweep`` at the corners tt, ss and ff and at 0, 27 and 85 C. "
-        f"Each device is {nfet['width_um']:g} um wide with one finger and {nfet['diffusion_um']} um of "
-        "diffusion on either side, the finger width of every sized device. Currents, conductances, "
-        "capacitances and the noise are stored per um of width, fT and Vdsat as they are. The sweep covers "
-        f"{len(grid['l_um'])} lengths from {grid['l_um'][0]:g} to {grid['l_um'][-1]:g} um, |VGS| and |VDS| "
-        f"from 0 to 1.8 V in steps of {grid['vgs'][1]:g} and {grid['vds'][1]:g} V, and VSB "
-        f"{', '.join(f'{value:g}' for value in grid['vsb'])} V. The drain noise is swept at every second "
-        f"VGS point, at |VDS| {', '.join(f'{value:g}' for value in grid['noise_vds'])} V and at 1, 10 and "
+        f"Each device is {significant(nfet['width_um'])} um wide with one finger and "
+        f"{significant(nfet['diffusion_um'])} um of diffusion on either side, the finger width of every sized "
+        "device. Currents, conductances, capacitances and the noise are stored per um of width, fT and Vdsat "
+        f"as they are. The sweep covers {len(grid['l_um'])} lengths from {significant(grid['l_um'][0])} to "
+        f"{significant(grid['l_um'][-1])} um, |VGS| and |VDS| from 0 to 1.8 V in steps of "
+        f"{significant(grid['vgs'][1])} and {significant(grid['vds'][1])} V, and VSB "
+        f"{', '.join(significant(value) for value in grid['vsb'])} V. The drain noise is swept at every second "
+        f"VGS point, at |VDS| {', '.join(significant(value) for value in grid['noise_vds'])} V and at 1, 10 and "
         "100 MHz, thermal and flicker noise together.",
         "",
         "Each corner and temperature of a device is one ngspice job. All the lengths and VSB values of a "
@@ -290,55 +293,58 @@ def report(study):
     rows = []
     for device in gmid.DEVICES:
         for length, row in study.curves[device].items():
-            rows.append([device, f"{length:g}", *(f"{_at(row['ft'], value) / 1e9:.3g}" for value in (8, 12, 16)),
-                         *(f"{_at(row['gm_gds'], value):.0f}" for value in (8, 12, 16))])
+            rows.append([device, significant(length),
+                         *(significant(_at(row['ft'], value) / 1e9, 3) for value in (8, 12, 16)),
+                         *(fixed(_at(row['gm_gds'], value), 0) for value in (8, 12, 16))])
     lines += [_table(["device", "L (um)", "fT at 8 (GHz)", "at 12", "at 16", "gm/gds at 8", "at 12", "at 16"],
                      rows), ""]
 
     lines += ["Noise", "-----", "",
               f"The noise factor is the drain current noise density over 4kT gm, at 100 MHz, 85 C, tt, "
-              f"|VDS| {NOISE_VDS} V and VSB 0 V. At band frequencies it still holds some flicker noise at "
+              f"|VDS| {significant(NOISE_VDS)} V and VSB 0 V. At band frequencies it still holds some flicker noise at "
               "short lengths.", "", ".. image:: gmid/noise_factor.png", ""]
     rows = []
     for device in gmid.DEVICES:
         for length, factor in study.noise[device].items():
-            rows.append([device, f"{length:g}", *(f"{_at(factor, value):.2f}" for value in (8, 12, 16))])
+            rows.append([device, significant(length), *(fixed(_at(factor, value), 2) for value in (8, 12, 16))])
     lines += [_table(["device", "L (um)", "at gm/ID 8", "at 12", "at 16"], rows), ""]
 
     band = within_budget(study)
     lines += ["Temperature drift at a PTAT current", "-----------------------------------", "",
               f"The filter's tails carry a current proportional to absolute temperature. For an nfet at "
-              f"L {PAIR_L} um, VDS {PAIR_VDS} V and VSB {PAIR_VSB} V, the pair's operating point, the "
-              "current at 27 C is set by gm/ID and scaled by T/300.15 K to 0 and 85 C, and gm is read at "
-              "the VGS that carries it. The figure gives gm(85 C) - gm(0 C) as a share of gm(27 C).", "",
+              f"L {significant(PAIR_L)} um, VDS {significant(PAIR_VDS)} V and VSB {significant(PAIR_VSB)} V, the "
+              "pair's operating point, the current at 27 C is set by gm/ID and scaled by T/300.15 K to 0 and "
+              "85 C, and gm is read at the VGS that carries it. The figure gives gm(85 C) - gm(0 C) as a share "
+              "of gm(27 C).", "",
               ".. image:: gmid/ptat_drift.png", ""]
     rows = []
     for corner in gmid.CORNERS:
         drift = study.drift[corner]
         best, span = smallest_drift(study, corner)
-        rows.append([corner, f"{best:.1f}", f"{span:+.2f}",
-                     *(f"{_at(drift['span'], value):+.2f}" for value in (8, 12, 16))])
+        rows.append([corner, fixed(best, 1), fixed(span, 2, sign=True),
+                     *(fixed(_at(drift['span'], value), 2, sign=True) for value in (8, 12, 16))])
     lines += [_table(["corner", "smallest at gm/ID", "drift (%)", "at 8 (%)", "at 12 (%)", "at 16 (%)"], rows), ""]
     if band:
-        lines += [f"The drift stays within the budget of plus or minus {DRIFT_BUDGET:g} % at all three corners "
-                  f"from gm/ID {band[0]:.1f} to {band[1]:.1f}.", ""]
+        lines += [f"The drift stays within the budget of plus or minus {significant(DRIFT_BUDGET)} % at all three "
+                  f"corners from gm/ID {fixed(band[0], 1)} to {fixed(band[1], 1)}.", ""]
     else:
-        lines += [f"No gm/ID keeps the drift within plus or minus {DRIFT_BUDGET:g} % at all three corners.", ""]
+        lines += [f"No gm/ID keeps the drift within plus or minus {significant(DRIFT_BUDGET)} % at all three "
+                  "corners.", ""]
 
     lines += ["gm against drain current", "------------------------", "",
               "The trim moves the tail current at fixed W, so its range in gm follows the local exponent "
-              f"d ln gm / d ln ID. For the pair at L {PAIR_L} um, 27 C, the table gives the exponent and "
-              f"the gm change at {TRIM_CURRENT[0]:g} and {TRIM_CURRENT[1]:g} times the current of gm/ID "
-              f"{TRIM_GM_ID:g}.", "", ".. image:: gmid/gm_exponent.png", ""]
+              f"d ln gm / d ln ID. For the pair at L {significant(PAIR_L)} um, 27 C, the table gives the exponent and "
+              f"the gm change at {significant(TRIM_CURRENT[0])} and {significant(TRIM_CURRENT[1])} times the "
+              f"current of gm/ID {significant(TRIM_GM_ID)}.", "", ".. image:: gmid/gm_exponent.png", ""]
     rows = []
     for corner in gmid.CORNERS:
         row = study.exponents[corner]
         order = np.argsort(row["gm_id"])
         exponent = lambda value: float(np.interp(value, row["gm_id"][order], row["exponent"][order]))
-        rows.append([corner, *(f"{exponent(value):.2f}" for value in (8, 12, 16)),
-                     *(f"{value:+.1f}" for value in row["trim_gm"])])
+        rows.append([corner, *(fixed(exponent(value), 2) for value in (8, 12, 16)),
+                     *(fixed(value, 1, sign=True) for value in row["trim_gm"])])
     lines += [_table(["corner", "exponent at 8", "at 12", "at 16",
-                      f"gm at x{TRIM_CURRENT[0]:g} (%)", f"gm at x{TRIM_CURRENT[1]:g} (%)"], rows), ""]
+                      *(f"gm at x{significant(factor)} (%)" for factor in TRIM_CURRENT)], rows), ""]
     return "\n".join(lines)
 
 

@@ -9,7 +9,7 @@ import numpy as np
 from matplotlib.figure import Figure
 
 from . import design as designs
-from . import measure, model
+from . import measure, model, printing
 
 COMMAND = "badger-sizer model"
 DEFAULT_CASES = Path("tests/cases/thesis.toml")
@@ -436,11 +436,7 @@ def _number_text(value):
         return "unstable"
     if math.isinf(value):
         return "infinite" if value > 0 else "minus infinite"
-    if value == 0:
-        return "0"
-    digits = max(0, 5 - int(math.floor(math.log10(abs(value)))) - 1)
-    text = f"{value:.{min(digits, 6)}f}"
-    return text.rstrip("0").rstrip(".") if "." in text else text
+    return printing.significant(value, digits=5, decimals=6)
 
 
 def _with_unit(text, unit):
@@ -484,8 +480,8 @@ def _label(biquad, a0, pole):
         return "ideal integrators"
     parts = []
     if a0 is not None:
-        parts.append(f"A0 {a0:g}")
-    parts.append(f"second pole {pole / 1e9:g} GHz" if pole is not None else "no excess phase")
+        parts.append(f"A0 {printing.significant(a0)}")
+    parts.append(f"second pole {printing.significant(pole / 1e9)} GHz" if pole is not None else "no excess phase")
     label = ", ".join(parts)
     return label if stable(biquad, a0, pole) else f"{label}, unstable"
 

@@ -8,6 +8,7 @@ import numpy as np
 from . import design as designs
 from . import kit as kits
 from . import measure
+from .printing import fixed, significant
 from .model import TWO_PI, Filter, fitted_biquad
 
 DEFAULT_PATH = Path("design/synthesis.toml")
@@ -495,7 +496,7 @@ def generated_toml(result):
         f"sections = {result.sections}",
         "",
         "[units]",
-        f"gm_unit_us = {inputs.unit_us:g}",
+        f"gm_unit_us = {significant(inputs.unit_us)}",
         f"gm1 = {int(counts.gm1[0])}",
         f"gm2 = {int(counts.gm23[0])}",
         f"gm3 = {int(counts.gm23[0])}",
@@ -504,20 +505,20 @@ def generated_toml(result):
         f"c2 = {int(counts.c2[0])}",
         "",
         "[drive]",
-        f"gmd_ms = {float(counts.gmd_ms[0]):.1f}",
-        f"gl_ms = {float(counts.gl_ms[0]):.1f}",
+        f"gmd_ms = {fixed(float(counts.gmd_ms[0]), 1)}",
+        f"gl_ms = {fixed(float(counts.gl_ms[0]), 1)}",
         "",
         "[targets]    # biquad of node D to out, node capacitances included",
-        f"zero_mhz = {figures['ideal']['zero_mhz']:.2f}",
-        f"pole_mhz = {figures['ideal']['pole_mhz']:.2f}",
-        f"pole_q = {figures['ideal']['pole_q']:.3f}",
+        f"zero_mhz = {fixed(figures['ideal']['zero_mhz'], 2)}",
+        f"pole_mhz = {fixed(figures['ideal']['pole_mhz'], 2)}",
+        f"pole_q = {fixed(figures['ideal']['pole_q'], 3)}",
         "",
         "[figures]    # worst over the capacitor corners and the frequency tolerance",
-        f"margin_db = {float(result.margins.margin_db[0]):.2f}",
-        f"flatness_db = {float(result.margins.flatness_db[0]):.2f}",
-        f"notch_depth_db = {float(result.margins.depth_db[0]):.2f}",
-        f"noise_nv = {result.noise_nv:.2f}",
-        f"current_ma = {result.current_ma:.2f}",
+        f"margin_db = {fixed(float(result.margins.margin_db[0]), 2)}",
+        f"flatness_db = {fixed(float(result.margins.flatness_db[0]), 2)}",
+        f"notch_depth_db = {fixed(float(result.margins.depth_db[0]), 2)}",
+        f"noise_nv = {fixed(result.noise_nv, 2)}",
+        f"current_ma = {fixed(result.current_ma, 2)}",
     ]
     return "\n".join(lines) + "\n"
 
@@ -543,10 +544,10 @@ def why_sections(result):
     following = rows.get(result.sections + 1)
     if following:
         text.append(
-            f"{_sections(following[0]).capitalize()} would add {following[3] - chosen[3]:.1f} dB of notch depth, "
-            f"take {following[2] - chosen[2]:.2f} dB off the flatness margin and raise the noise from "
-            f"{chosen[4]:.2f} to {following[4]:.2f} nV/sqrt(Hz) and the current from {chosen[5]:.2f} to "
-            f"{following[5]:.2f} mA.")
+            f"{_sections(following[0]).capitalize()} would add {fixed(following[3] - chosen[3], 1)} dB of notch "
+            f"depth, take {fixed(following[2] - chosen[2], 2)} dB off the flatness margin and raise the noise from "
+            f"{fixed(chosen[4], 2)} to {fixed(following[4], 2)} nV/sqrt(Hz) and the current from "
+            f"{fixed(chosen[5], 2)} to {fixed(following[5], 2)} mA.")
     failing = [row[0] for row in result.cascades if row[1] < 0]
     if failing:
         text.append(f"With {_sections(failing[0])} the flatness or notch row fails.")
@@ -563,53 +564,58 @@ def report_rst(result):
         f"Of {result.affordable} candidates within the current budget, {result.quiet} were within the noise "
         f"budget with {_sections(result.sections)}. The {result.shortlisted} best on the nominal corner "
         f"were run at every capacitor corner and tolerance step. The worst-case margin of the choice is "
-        f"{float(result.margins.margin_db[0]):.2f} dB, at cap_{corner} with every gm/C {delta * 100:+.0f} %.",
+        f"{fixed(float(result.margins.margin_db[0]), 2)} dB, at cap_{corner} with every gm/C "
+        f"{fixed(delta * 100, 0, sign=True)} %.",
         "",
         why_sections(result),
         "",
     ]
     lines += _table(["element", "units", "value"], [
-        ["gm1", int(counts.gm1[0]), f"{figures['gm_us']['gm1']:g} uS"],
-        ["gm2, gm3", int(counts.gm23[0]), f"{figures['gm_us']['gm2']:g} uS"],
-        ["gm4", int(counts.gm4[0]), f"{figures['gm_us']['gm4']:g} uS"],
-        ["C1", int(counts.c1[0]), f"{figures['capacitance_ff']['c1']:.1f} fF"],
-        ["C2 with its wiring", int(counts.c2[0]), f"{figures['capacitance_ff']['c2']:.1f} fF"],
-        ["node X, other capacitance", "", f"{figures['capacitance_ff']['x']:.1f} fF"],
-        ["node out (C3), load included", "", f"{figures['capacitance_ff']['out']:.1f} fF"],
-        ["node D, other capacitance", "", f"{figures['capacitance_ff']['d']:.1f} fF"],
-        ["gmd", "", f"{float(counts.gmd_ms[0]):.1f} mS"],
-        ["gL", "", f"{float(counts.gl_ms[0]):.1f} mS"],
+        ["gm1", int(counts.gm1[0]), f"{significant(figures['gm_us']['gm1'])} uS"],
+        ["gm2, gm3", int(counts.gm23[0]), f"{significant(figures['gm_us']['gm2'])} uS"],
+        ["gm4", int(counts.gm4[0]), f"{significant(figures['gm_us']['gm4'])} uS"],
+        ["C1", int(counts.c1[0]), f"{fixed(figures['capacitance_ff']['c1'], 1)} fF"],
+        ["C2 with its wiring", int(counts.c2[0]), f"{fixed(figures['capacitance_ff']['c2'], 1)} fF"],
+        ["node X, other capacitance", "", f"{fixed(figures['capacitance_ff']['x'], 1)} fF"],
+        ["node out (C3), load included", "", f"{fixed(figures['capacitance_ff']['out'], 1)} fF"],
+        ["node D, other capacitance", "", f"{fixed(figures['capacitance_ff']['d'], 1)} fF"],
+        ["gmd", "", f"{fixed(float(counts.gmd_ms[0]), 1)} mS"],
+        ["gL", "", f"{fixed(float(counts.gl_ms[0]), 1)} mS"],
     ])
     ideal, fitted, nominal = figures["ideal"], figures["fitted"], figures["nominal"]
     lines += _table(["figure", "value"], [
-        ["zero, ideal biquad with the node capacitances", f"{ideal['zero_mhz']:.2f} MHz"],
-        ["pole, same", f"{ideal['pole_mhz']:.2f} MHz"],
-        ["pole Q, same", f"{ideal['pole_q']:.2f}"],
-        ["zero and its Q, fitted to node D to out", f"{fitted['zero_mhz']:.2f} MHz, {fitted['zero_q']:.1f}"],
-        ["pole and its Q, fitted to node D to out", f"{fitted['pole_mhz']:.2f} MHz, {fitted['pole_q']:.2f}"],
-        ["notch, nominal", f"{nominal['notch_mhz']:.2f} MHz, {nominal['notch_depth_db']:.1f} dB deep"],
-        ["flatness, nominal", f"{nominal['flatness_db']:.2f} dB"],
-        ["image rejection at 68.2 MHz, nominal", f"{nominal['image_rejection_db']:.1f} dB"],
-        ["gain at 98 MHz, input to out", f"{nominal['gain_db']:.2f} dB"],
-        ["gain at 98 MHz, input to node D", f"{nominal['drive_gain_db']:.2f} dB"],
-        ["worst flatness over corners and tolerance", f"{float(result.margins.flatness_db[0]):.2f} dB "
-                                                      f"(row {inputs.flatness_max_db:g} dB)"],
-        ["worst notch depth over corners and tolerance", f"{float(result.margins.depth_db[0]):.2f} dB "
-                                                         f"(row {inputs.notch_min_db:g} dB)"],
-        ["input noise, band RMS, 85 C, worst corner", f"{result.noise_nv:.2f} nV/sqrt(Hz) "
-                                                       f"(budget {inputs.noise_budget_nv:g}, row {inputs.noise_max_nv:g})"],
-        ["supply current, cap_high on its trim", f"{result.current_ma:.2f} mA "
-                                                 f"(budget {inputs.current_budget_ma:g}, row {inputs.current_max_ma:g})"],
+        ["zero, ideal biquad with the node capacitances", f"{fixed(ideal['zero_mhz'], 2)} MHz"],
+        ["pole, same", f"{fixed(ideal['pole_mhz'], 2)} MHz"],
+        ["pole Q, same", f"{fixed(ideal['pole_q'], 2)}"],
+        ["zero and its Q, fitted to node D to out",
+         f"{fixed(fitted['zero_mhz'], 2)} MHz, {fixed(fitted['zero_q'], 1)}"],
+        ["pole and its Q, fitted to node D to out",
+         f"{fixed(fitted['pole_mhz'], 2)} MHz, {fixed(fitted['pole_q'], 2)}"],
+        ["notch, nominal", f"{fixed(nominal['notch_mhz'], 2)} MHz, {fixed(nominal['notch_depth_db'], 1)} dB deep"],
+        ["flatness, nominal", f"{fixed(nominal['flatness_db'], 2)} dB"],
+        ["image rejection at 68.2 MHz, nominal", f"{fixed(nominal['image_rejection_db'], 1)} dB"],
+        ["gain at 98 MHz, input to out", f"{fixed(nominal['gain_db'], 2)} dB"],
+        ["gain at 98 MHz, input to node D", f"{fixed(nominal['drive_gain_db'], 2)} dB"],
+        ["worst flatness over corners and tolerance", f"{fixed(float(result.margins.flatness_db[0]), 2)} dB "
+                                                      f"(row {significant(inputs.flatness_max_db)} dB)"],
+        ["worst notch depth over corners and tolerance", f"{fixed(float(result.margins.depth_db[0]), 2)} dB "
+                                                         f"(row {significant(inputs.notch_min_db)} dB)"],
+        ["input noise, band RMS, 85 C, worst corner",
+         f"{fixed(result.noise_nv, 2)} nV/sqrt(Hz) (budget {significant(inputs.noise_budget_nv)}, "
+         f"row {significant(inputs.noise_max_nv)})"],
+        ["supply current, cap_high on its trim",
+         f"{fixed(result.current_ma, 2)} mA (budget {significant(inputs.current_budget_ma)}, "
+         f"row {significant(inputs.current_max_ma)})"],
     ])
     lines += ["Noise shares at cap_low and 85 C, band RMS of each source referred to the input:", ""]
     lines += _table(["source", "nV/sqrt(Hz)"],
-                    [[name, f"{value:.2f}"] for name, value in noise_shares(result).items()])
+                    [[name, fixed(value, 2)] for name, value in noise_shares(result).items()])
     lines += ["Current estimate:", ""]
-    lines += _table(["part", "mA"], [[name, f"{value:.2f}"] for name, value in current_shares(result).items()])
+    lines += _table(["part", "mA"], [[name, fixed(value, 2)] for name, value in current_shares(result).items()])
     lines += ["The same section cascaded, each after an ideal buffer:", ""]
     lines += _table(["sections", "margin (dB)", "worst flatness (dB)", "worst notch depth (dB)",
                      "noise (nV/sqrt(Hz))", "current (mA)", "gm units"],
-                    [[row[0], f"{row[1]:.2f}", f"{row[2]:.2f}", f"{row[3]:.1f}", f"{row[4]:.2f}", f"{row[5]:.2f}",
+                    [[row[0], fixed(row[1], 2), fixed(row[2], 2), fixed(row[3], 1), fixed(row[4], 2), fixed(row[5], 2),
                       row[6]] for row in result.cascades])
     return "\n".join(str(line) for line in lines)
 
@@ -631,7 +637,7 @@ def plot(result, out_dir):
         for delta, colour in colours.items():
             gain = measure.db(chosen.frequency_scaled(1 + delta).response(freq))
             axis.plot(freq / 1e6, gain[0], styles[corner], color=colour, linewidth=1,
-                      label=f"cap_{corner}, gm/C {delta * 100:+.0f} %")
+                      label=f"cap_{corner}, gm/C {fixed(delta * 100, 0, sign=True)} %")
     axis.axvspan(*(edge / 1e6 for edge in measure.BAND_HZ), color="tab:green", alpha=0.1, label="band")
     axis.axvspan(*(edge / 1e6 for edge in measure.NOTCH_WINDOW_HZ), color="tab:orange", alpha=0.08,
                  label="notch window")

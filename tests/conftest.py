@@ -17,6 +17,14 @@ def root():
     return ROOT
 
 
+def matches_committed(relative, fresh, command):
+    """fresh against the committed file, with one unit of the last printed digit allowed on each figure"""
+    from badger_sizer import printing
+
+    found = printing.difference_text((ROOT / relative).read_text(), fresh)
+    assert not found, f"{relative} is not what a fresh `{command}` writes:\n{found}"
+
+
 def built(path):
     path = ROOT / path
     if not path.is_file():

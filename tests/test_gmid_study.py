@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from badger_sizer import gmid, gmid_study, kit, spice
-from conftest import ROOT
+from conftest import ROOT, matches_committed
 
 TABLES = ROOT / "build" / "gmid"
 WIDTH = gmid.Grid().width
@@ -88,6 +88,4 @@ def test_gm_exponent_against_direct_sweep(tables, sweeps):
 # COMMITTED REPORT
 
 def test_committed_report_matches_a_fresh_study(tables):
-    committed = (ROOT / "doc" / "gmid.rst").read_text()
-    fresh = gmid_study.report(gmid_study.run(TABLES))
-    assert fresh == committed, "doc/gmid.rst is stale; run badger-sizer study gmid"
+    matches_committed("doc/gmid.rst", gmid_study.report(gmid_study.run(TABLES)), "badger-sizer study gmid")

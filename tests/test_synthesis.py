@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 from badger_sizer import cli, measure, synthesis
-from conftest import ROOT
+from conftest import ROOT, matches_committed
 
 # the kit's MiM law for 8 x 8 um units, as tests/test_capacitance.py holds it against the kit
 UNIT_FF = {"nom": 132.84, "low": 115.49, "high": 151.60}
@@ -207,8 +207,8 @@ def test_committed_synthesis_is_the_one_the_command_makes(root, tmp_path, monkey
     monkeypatch.chdir(root)
     out = tmp_path / "synthesized.toml"
     assert synthesis.main(["--out", str(out), "--report", str(tmp_path)]) == 0
-    assert out.read_text() == (root / "design/synthesized.toml").read_text()
-    assert (tmp_path / "synthesis.rst").read_text() == (root / "doc/model/synthesis.rst").read_text()
+    matches_committed("design/synthesized.toml", out.read_text(), "badger-sizer synthesize")
+    matches_committed("doc/model/synthesis.rst", (tmp_path / "synthesis.rst").read_text(), "badger-sizer synthesize")
 
 
 def test_drive_noise_share_against_a_hand_calculation(inputs):

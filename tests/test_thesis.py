@@ -1,11 +1,13 @@
+import dataclasses
 import math
+import random
 import struct
 
 import numpy as np
 import pytest
 
 from badger_sizer import measure, model, study
-from conftest import ROOT
+from conftest import ROOT, matches_committed
 
 CASES_PATH = ROOT / study.DEFAULT_CASES
 CASES = study.load_cases(CASES_PATH)
@@ -278,4 +280,23 @@ def test_command_writes_every_case(tmp_path):
         assert (second / path.name).read_bytes() == path.read_bytes(), path.name
 
     # the committed table is the one the command makes
-    assert table == (ROOT / "doc/model" / study.TABLE_NAME).read_text()
+    matches_committed(f"doc/model/{study.TABLE_NAME}", table, study.COMMAND)
+
+
+def test_committed_table_survives_other_last_digits():
+    # another host's last digits, as a few ulps on every model value and 1e-15 on every zero
+    results = [study.evaluate(case) for case in CASES]
+    figures = {name: ROOT / "doc/model" / f"{name}.png" for name in study.FIGURES}
+    committed = (ROOT / "doc/model" / study.TABLE_NAME).read_text()
+    for seed in range(5):
+        draw = random.Random(seed)
+        moved = []
+        for result in results:
+            if not math.isfinite(result.value):
+                moved.append(result)
+                continue
+            value = result.value * (1 + draw.choice((-1, 1)) * draw.randint(1, 8) * 2.2e-16)
+            value += draw.choice((-1, 1)) * 1e-15
+            difference, passed = study.check(result.case, value)
+            moved.append(dataclasses.replace(result, value=value, difference=difference, passed=passed))
+        matches_committed(f"doc/model/{study.TABLE_NAME}", study.table_text(moved, figures), study.COMMAND)

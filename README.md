@@ -72,6 +72,15 @@ environment.
 | `badger-sizer layout [CELL ...]` | build/layout/CELL.tcl, .mag and .gds |
 | `badger-sizer check-rings GDS ...` | a pass or the first place where the dummy ring fails |
 
+The generated files that are committed (the design file, design/synthesized.toml, doc/gmid.rst,
+doc/sizing.rst and the reports under doc/model/) print every figure through
+badger_sizer/printing.py. It rounds to the printed precision and prints a figure that rounds to
+zero without a sign, because a result that is zero on one host can be -1e-15 on another. The tests
+compare each of these files with a fresh run. Words and integers must match exactly, and a number
+with a decimal point or an exponent may differ by one unit of its last printed digit. The bench
+table of doc/sizing.rst comes from a signoff run that no test repeats, so the comparison stops at
+that table.
+
 ## Tools the project needs
 
 - `signoff`, the team's sign-off command. It judges DRC (the kit's KLayout deck and Magic's full
@@ -97,7 +106,7 @@ on the schematic.
 
 | path | contents |
 | --- | --- |
-| badger_sizer/ | the package: behavioural model, network solver, measurements, synthesis, gm/ID sweep, lookup and study, design file, kit data, netlister, tiler, Magic driver, ring check, ngspice runner |
+| badger_sizer/ | the package: behavioural model, network solver, measurements, synthesis, gm/ID sweep, lookup and study, design file, kit data, netlister, tiler, Magic driver, ring check, ngspice runner, printing of generated files |
 | design/ | the design file, the synthesis assumptions and the synthesis result (generated) |
 | signoff/ | the sign-off configuration, the locked limits copy and the open items |
 | benches/ | the ngspice decks of the integrator, cmfb and op benches and their bias, filled in by `badger-sizer bench` |
