@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from badger_sizer.printing import differences, fixed, difference_text, significant
+from badger_sizer.printing import difference_text, differences, fixed, significant
 
 
 # FORMATTER

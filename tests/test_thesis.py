@@ -284,10 +284,9 @@ def test_command_writes_every_case(tmp_path):
 
 
 def test_committed_table_survives_other_last_digits():
-    # another host's last digits, as a few ulps on every model value and 1e-15 on every zero
+    # another host's last digits, as a few ulps and 1e-15 added to every model value
     results = [study.evaluate(case) for case in CASES]
     figures = {name: ROOT / "doc/model" / f"{name}.png" for name in study.FIGURES}
-    committed = (ROOT / "doc/model" / study.TABLE_NAME).read_text()
     for seed in range(5):
         draw = random.Random(seed)
         moved = []
