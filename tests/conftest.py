@@ -17,11 +17,11 @@ def root():
     return ROOT
 
 
-def matches_committed(relative, fresh, command):
+def matches_committed(relative, fresh, command, part=lambda text: text):
     """fresh against the committed file, with one unit of the last printed digit allowed on each figure"""
     from badger_sizer import printing
 
-    found = printing.difference_text((ROOT / relative).read_text(), fresh)
+    found = printing.difference_text(part((ROOT / relative).read_text()), part(fresh))
     assert not found, f"{relative} is not what a fresh `{command}` writes:\n{found}"
 
 

@@ -6,7 +6,7 @@ import tomllib
 import numpy as np
 import pytest
 
-from badger_sizer import bench, design, gmid, kit, netlist, printing, sizing, spice
+from badger_sizer import bench, design, gmid, kit, netlist, sizing, spice
 from conftest import ROOT, matches_committed
 
 SETTING = bench.Setting("tt", "nom", 27.0, 1.8, None, None, None)
@@ -167,11 +167,9 @@ def before_benches(text):
 
 
 def test_committed_notes_are_a_fresh_sizing_up_to_the_benches(fresh):
-    committed = (ROOT / "doc/sizing.rst").read_text()
-    assert "\nBenches\n" in committed
-    fresh_text = before_benches((fresh / "sizing.rst").read_text())
-    found = printing.difference_text(before_benches(committed), fresh_text)
-    assert not found, f"doc/sizing.rst is not what a fresh `{sizing.COMMAND} --report` writes:\n{found}"
+    assert "\nBenches\n" in (ROOT / "doc/sizing.rst").read_text()
+    matches_committed("doc/sizing.rst", (fresh / "sizing.rst").read_text(), f"{sizing.COMMAND} --report",
+                      before_benches)
 
 
 def test_committed_design_carries_the_synthesized_counts(root):
