@@ -6,7 +6,7 @@ RUN := PYTHONPATH=$(CURDIR) $(PY) -m badger_sizer
 GDS := build/layout/cap_array_c1.gds build/layout/cap_array_c2.gds
 TABLES := build/gmid/tables.stamp
 
-.PHONY: all venv model synthesize sweep study size netlist layout check-rings extract signoff test clean
+.PHONY: all venv model synthesize sweep study size netlist layout check-rings extract measured signoff test clean
 
 all: sweep netlist layout check-rings signoff
 
@@ -38,6 +38,11 @@ study: $(TABLES)
 # regenerates design/image_filter.toml, which a test compares with a fresh run
 size: $(TABLES)
 	$(RUN) size
+
+# regenerates design/measured.toml from the integrator bench at every corner, arrays extracted
+measured: netlist layout
+	signoff sim signoff/image_filter.toml integrator
+	$(RUN) measured build/signoff/image_filter.sim.integrator/spec/values.csv
 
 netlist: | $(VENV)/stamp
 	$(RUN) netlist

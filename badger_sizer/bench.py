@@ -11,16 +11,20 @@ import numpy as np
 from . import design as designs
 from . import kit as kits
 from . import measure
+from . import model
 from . import netlist
 from . import spice
 from .sizing import ptat
 
-BENCHES = ("integrator", "cmfb", "op")
+BENCHES = ("integrator", "cmfb", "op", "core")
 FOLDER = Path("benches")
 TRIM = Path("design/trim.toml")
 MIXER_FF = 150.0                # load of each output side
 INTEGRATOR_HZ = (70e6, 100e6)   # as thesis table 3.4.7 at the ends of our range
+CORE_SWEEP = (6001, 30e6, 150e6)   # points, start and stop of the core bench's linear sweep
+FIT_HZ = (40e6, 120e6)          # the zero and pole are fitted over this span
 CAP_CORNERS = {"typ": "nom", "high": "high", "low": "low"}    # signoff's names, the kit's law
+QZ_PRINTED = 1e6                # a zero Q beyond this prints as this, with its sign
 PLACEHOLDER = re.compile(r"\{\{(\w+)\}\}")
 PRINTED = re.compile(r"^\s*(\S+)\s*=\s*([-+0-9.eE]+)\s*$")
 
@@ -114,6 +118,10 @@ def deck(name, design, setting, folder=FOLDER):
     bias.write_text(fill((path / "bias.inc").read_text(), bias_values(design, setting, code), "bias.inc"))
     values = {"header": setting.header, "netlist": setting.netlist, "bias": bias,
               "vcm": f"{design.circuit.bias['vcm']:g}", **node_loads(design)}
+    if name == "core":
+        points, start, stop = CORE_SWEEP
+        values.update(mixer_ff=f"{MIXER_FF:g}", points=points, start_hz=f"{start:g}", stop_hz=f"{stop:g}")
+        del values["x_gates_ff"], values["out_gates_ff"]
     if name == "op":
         values["prints"] = "\n".join(f"print @m.{device}[vds] @m.{device}[vdsat]" for device in saturated(design))
         values["vdd"] = f"{setting.vdd:g}"
@@ -168,6 +176,10 @@ def _response(raw, plus, minus):
         raise BenchError(f"{raw} has no vector {error}") from error
 
 
+def _vectors(raw):
+    return spice.read_raw(raw)[-1][1]
+
+
 def _at(freq, values, at_hz):
     if not freq[0] <= at_hz <= freq[-1]:
         raise BenchError(f"the sweep {freq[0]:g} to {freq[-1]:g} Hz misses {at_hz:g} Hz")
@@ -176,9 +188,15 @@ def _at(freq, values, at_hz):
 
 def integrator_figures(folder, design, setting):
     figures = {}
+    notch_hz = design.circuit.notch_mhz * 1e6
     runs = {1: ("gm1", "gm3"), 2: ("gm2", "gm4")}
+    drives = {"gm1": ("v(d_p)", "v(d_n)"), "gm2": ("v(o_p)", "v(o_n)"),
+              "gm3": ("v(i_p)", "v(i_n)"), "gm4": ("v(f_p)", "v(f_n)")}
+    shorts = {"gm1": ("i(vxs_p)", "i(vxs_n)"), "gm2": ("i(vxs_p)", "i(vxs_n)"),
+              "gm3": ("i(vos_p)", "i(vos_n)"), "gm4": ("i(vos_p)", "i(vos_n)")}
     for run, (on_x, on_out) in runs.items():
         raw = folder / f"integrator_{run}.raw"
+        vectors = _vectors(raw)
         for name, plus, minus in ((on_x, "v(x_p)", "v(x_n)"), (on_out, "v(out_p)", "v(out_n)")):
             sign = -1 if name in ("gm2", "gm4") else 1    # crossed outputs: the integrator's own sign taken out
             freq, response = _response(raw, plus, minus)
@@ -188,8 +206,16 @@ def integrator_figures(folder, design, setting):
                 figures[f"{name}_gain_{label}_db"] = float(measure.db(_at(freq, sign * response, at_hz)))
                 figures[f"{name}_phase_{label}_deg"] = float(np.interp(at_hz, freq, phase))
 
+            # the same transconductor into an AC short
+            try:
+                current = vectors[shorts[name][0]] - vectors[shorts[name][1]]
+                drive = vectors[drives[name][0]] - vectors[drives[name][1]]
+            except KeyError as error:
+                raise BenchError(f"{raw} has no vector {error}") from error
+            for label, at_hz in (("notch", notch_hz), *((f"{at / 1e6:.0f}", at) for at in INTEGRATOR_HZ)):
+                figures[f"{name}_lag_{label}_deg"] = measure.lag_deg(freq, current, drive, at_hz, sign)
+
     # node admittance per side: one ampere into each side in antiphase
-    notch_hz = design.circuit.notch_mhz * 1e6
     omega = 2 * math.pi * notch_hz
     raw = folder / "integrator_3.raw"
     for node, plus, minus in (("x", "v(x_p)", "v(x_n)"), ("out", "v(out_p)", "v(out_n)")):
@@ -201,8 +227,30 @@ def integrator_figures(folder, design, setting):
     c1_ff = design.units_per_side["cap_array_c1"] * kits.mim_law(setting.cap).unit_ff(unit.w_um, unit.l_um)
     if figures["gx_us"] <= 0:
         raise BenchError(f"node X conductance is {figures['gx_us']:.4g} uS at the notch, not above zero")
-    figures["qz"] = omega * c1_ff * 1e-15 / (figures["gx_us"] * 1e-6)
+    figures["qz_loss"] = omega * c1_ff * 1e-15 / (figures["gx_us"] * 1e-6)
+    effective = measure.effective_zero_q(figures["gx_us"] * 1e-6, figures["cx_ff"] * 1e-15, notch_hz,
+                                         (figures["gm1_lag_notch_deg"], figures["gm3_lag_notch_deg"]))
+    figures["qz_effective"] = min(max(effective, -QZ_PRINTED), QZ_PRINTED)
+    figures["qz_magnitude"] = abs(figures["qz_effective"])
     return figures
+
+
+def core_figures(folder, design):
+    raw = folder / "core.raw"
+    freq, out = _response(raw, "v(out_p)", "v(out_n)")
+    _, drive = _response(raw, "v(d_p)", "v(d_n)")
+    response = out / drive
+    gain = measure.db(response)
+    found = measure.notch(freq, gain, measure.notch_window(design.circuit.notch_mhz * 1e6))
+    span = (freq >= FIT_HZ[0]) & (freq <= FIT_HZ[1])
+    try:
+        pole, pole_q, zero, zero_q, _ = model.fitted_biquad(freq[span], response[span])
+    except model.ModelError as error:
+        raise BenchError(f"core: {error}") from error
+    return {"notch_depth_db": found.depth_db, "notch_mhz": found.freq_hz / 1e6,
+            "flatness_db": measure.flatness(freq, gain), "gain_98_db": measure.gain_at(freq, gain, measure.CARRIER_HZ),
+            "zero_mhz": zero / 1e6, "zero_q": min(max(zero_q, -QZ_PRINTED), QZ_PRINTED),
+            "pole_mhz": pole / 1e6, "pole_q": pole_q}
 
 
 def cmfb_figures(folder):
@@ -255,6 +303,8 @@ def run(name, design, setting, folder=FOLDER):
     spice.run(text, setting.folder, name=name)
     if name == "integrator":
         return integrator_figures(setting.folder, design, setting), []
+    if name == "core":
+        return core_figures(setting.folder, design), []
     if name == "cmfb":
         figures, margins = cmfb_figures(setting.folder)
         return figures, [("phase_margin_deg", margin) for margin in margins]
@@ -273,7 +323,8 @@ def main(argv):
         if design.circuit is None:
             raise BenchError(f"{args.design}: no transconductors sized yet; run badger-sizer size")
         figures, repeated = run(args.name, design, from_environment())
-    except (BenchError, designs.DesignError, measure.MeasureError, spice.SpiceError, kits.KitError) as error:
+    except (BenchError, designs.DesignError, measure.MeasureError, spice.SpiceError, kits.KitError,
+            model.ModelError) as error:
         print(f"badger-sizer bench {args.name}: {error}", file=sys.stderr)
         return 1
     for key, value in figures.items():

@@ -63,6 +63,10 @@ def main(argv=None):
         from . import bench
 
         return bench.main(argv[1:])
+    if argv[:1] == ["measured"]:
+        from . import measured
+
+        return measured.main(argv[1:])
     if argv[:1] == ["synthesize"]:
         from . import synthesis
 
@@ -80,10 +84,11 @@ def main(argv=None):
         command.set_defaults(run=run)
     commands.add_parser("check-rings", help="check the dummy ring of every MiM array in GDS files")
     commands.add_parser("model", help="reproduce the FM receiver thesis with the behavioural model")
+    commands.add_parser("measured", help="write design/measured.toml from the integrator bench of a signoff run")
     commands.add_parser("synthesize", help="choose the filter's sections, unit counts, gmd and gL")
     commands.add_parser("sweep", help="sweep the gm/ID tables of nfet_01v8 and pfet_01v8 in ngspice")
     commands.add_parser("size", help="size the transconductors from the gm/ID tables and the synthesis")
-    commands.add_parser("bench", help="run a bench of the integrator cells under signoff (integrator, cmfb, op)")
+    commands.add_parser("bench", help="run a bench of the integrator cells under signoff (integrator, core, cmfb, op)")
     commands.add_parser("study", help="write a study from the gm/ID tables (study gmid)")
 
     args = parser.parse_args(argv)

@@ -44,6 +44,12 @@ class Circuit:
     notch_mhz: float
     node_ff: dict       # x, out
     input_ff: float     # gate capacitance of one gm_unit input
+    lead: MimUnit = None    # MiM from each side of node D to the same side of node X
+
+    @property
+    def lead_ff(self):
+        """Nominal capacitance of the lead capacitor of one side, 0 without one."""
+        return 0.0 if self.lead is None else kits.mim_law("nom").unit_ff(self.lead.w_um, self.lead.l_um)
 
 
 @dataclass(frozen=True)
@@ -205,4 +211,5 @@ def _circuit(data, path):
         notch_mhz=_number(figures, "notch_mhz", "figures", path, 1.0, 1000.0),
         node_ff={"x": _number(figures, "node_x_ff", "figures", path, 1.0),
                  "out": _number(figures, "node_out_ff", "figures", path, 1.0)},
-        input_ff=_number(figures, "input_ff", "figures", path, 0.0))
+        input_ff=_number(figures, "input_ff", "figures", path, 0.0),
+        lead=_mim(_table(data, "lead", path), "capacitor", "lead", path) if "lead" in data else None)

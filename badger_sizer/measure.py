@@ -1,3 +1,4 @@
+import math
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -5,7 +6,7 @@ import numpy as np
 
 # the ac and noise benches of the specification table measure on these
 BAND_HZ = (87.5e6, 108e6)
-NOTCH_WINDOW_HZ = (40e6, 87.5e6)
+NOTCH_TOLERANCE = 0.06      # either side of the design notch, the frequency tolerance after trim
 CARRIER_HZ = 98e6
 IMAGE_HZ = 68.2e6
 
@@ -71,15 +72,29 @@ def gain_at(freq, gain_db, at_hz):
     return _number(_interpolate(freq, gain_db, at_hz))
 
 
-def notch(freq, gain_db, window=NOTCH_WINDOW_HZ, carrier=CARRIER_HZ):
-    """The gain minimum inside the window. A minimum on either edge of the window is no notch."""
+def notch_window(notch_hz, tolerance=NOTCH_TOLERANCE):
+    """The window of the notch rows about a design notch, one or one per sweep."""
+    notch_hz = np.asarray(notch_hz, dtype=float)
+    if np.any(~np.isfinite(notch_hz)) or np.any(notch_hz <= 0):
+        raise MeasureError(f"notch window: a design notch of {notch_hz} Hz")
+    return _number(notch_hz * (1 - tolerance)), _number(notch_hz * (1 + tolerance))
+
+
+def notch(freq, gain_db, window, carrier=CARRIER_HZ):
+    """The gain minimum inside the window. A minimum on either edge of the window is no notch.
+
+    The window's ends may be numbers or one per sweep of a batch.
+    """
     freq, gain_db = _samples(freq, gain_db, "notch")
-    low, high = window
-    _covers(freq, min(low, carrier), max(high, carrier), "notch")
+    low, high = (np.asarray(edge, dtype=float)[..., None] for edge in window)
+    if np.any(low >= high):
+        raise MeasureError("notch: the window's low end is not below its high end")
+    _covers(freq, min(np.min(low), carrier), max(np.max(high), carrier), "notch")
     inside = (freq >= low) & (freq <= high)
     counts = inside.sum(axis=-1)
     if np.any(counts < 3):
-        raise MeasureError(f"notch: only {counts.min()} samples inside {low / 1e6:g} to {high / 1e6:g} MHz")
+        raise MeasureError(f"notch: only {counts.min()} samples inside {np.min(low) / 1e6:g} to "
+                           f"{np.max(high) / 1e6:g} MHz")
     lowest = np.argmin(np.where(inside, gain_db, np.inf), axis=-1)
     first = np.argmax(inside, axis=-1)
     last = inside.shape[-1] - 1 - np.argmax(inside[..., ::-1], axis=-1)
@@ -124,6 +139,42 @@ def band_rms(freq, density, band=BAND_HZ):
     points = np.concatenate([np.full(freq.shape[:-1] + (1,), low), clipped, np.full(freq.shape[:-1] + (1,), high)], -1)
     power = np.concatenate([edges[..., :1], power, edges[..., 1:]], -1)
     return _number(np.sqrt(np.trapezoid(power, points, axis=-1) / (high - low)))
+
+
+def lag_deg(freq, current, drive, at_hz, sign=1):
+    """How far a transconductor's output current lags its ideal phase at one frequency, degrees.
+
+    current is the output current into an AC short and drive the input voltage, both complex; sign is -1
+    for a transconductor whose outputs are crossed. A lead reads negative.
+    """
+    freq = np.asarray(freq, dtype=float)
+    current, drive = np.asarray(current, dtype=complex), np.asarray(drive, dtype=complex)
+    if freq.ndim != 1 or current.shape != freq.shape or drive.shape != freq.shape:
+        raise MeasureError(f"lag: {freq.size} frequencies against {current.size} currents and {drive.size} drives")
+    with np.errstate(divide="ignore", invalid="ignore"):
+        ratio = sign * current / drive
+    _samples(freq, np.abs(ratio), "lag")
+    _covers(freq, at_hz, at_hz, "lag")
+    at = _interpolate(freq, ratio.real, at_hz) + 1j * _interpolate(freq, ratio.imag, at_hz)
+    phase = math.degrees(math.atan2(at.imag, at.real))
+    if abs(phase) > 45:
+        raise MeasureError(f"lag: the output current is {phase:.1f} degrees from its ideal phase at "
+                           f"{at_hz / 1e6:g} MHz; the sign or the short is wrong")
+    return -phase
+
+
+def effective_zero_q(conductance, capacitance, notch_hz, lags_deg):
+    """Zero Q from the loss of node X against the lag of gm1 and gm3: 1/Qz = G/(wz C) - (lag1 + lag3).
+
+    Negative for a zero in the right half-plane.
+    """
+    values = [conductance, capacitance, notch_hz, *lags_deg]
+    if not all(np.isfinite(value) for value in values):
+        raise MeasureError(f"effective zero Q: a figure is not a finite number ({values})")
+    if capacitance <= 0 or notch_hz <= 0:
+        raise MeasureError(f"effective zero Q: node capacitance {capacitance:g} F at {notch_hz:g} Hz")
+    inverse = conductance / (2 * math.pi * notch_hz * capacitance) - sum(math.radians(lag) for lag in lags_deg)
+    return math.inf if inverse == 0 else 1 / inverse
 
 
 def db(value):

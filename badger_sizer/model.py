@@ -82,8 +82,17 @@ def section_nodes(sections):
     return nodes
 
 
-def add_sections(network, source, sections, gm, c1, c2, c3, part):
-    """Cascaded biquads from node source, each after the first behind an ideal buffer; returns the output."""
+def add_sections(network, source, sections, gm, c1, c2, c3, part, poles_hz=None, gx=None, gout=None):
+    """Cascaded biquads from node source, each after the first behind an ideal buffer; returns the output.
+
+    poles_hz gives a transconductor its own second pole in place of the common one, negative for a lead.
+    gx and gout are conductances of nodes X and out besides those of the transconductors.
+    """
+    poles_hz = poles_hz or {}
+
+    def own(name):
+        return {**part, "pole_hz": poles_hz[name]} if name in poles_hz else part
+
     for index in range(sections):
         if index:
             source = f"b{index}"
@@ -91,12 +100,16 @@ def add_sections(network, source, sections, gm, c1, c2, c3, part):
             network.conductance(source, GROUND, BUFFER_S)
         x, out = f"x{index}", f"out{index}"
         network.capacitor(x, GROUND, c1)
-        network.transconductor(f"gm1.{index}", x, source, gm["gm1"], **part)
-        network.transconductor(f"gm2.{index}", x, out, gm["gm2"], sign=-1, **part)
+        network.transconductor(f"gm1.{index}", x, source, gm["gm1"], **own("gm1"))
+        network.transconductor(f"gm2.{index}", x, out, gm["gm2"], sign=-1, **own("gm2"))
         network.capacitor(out, source, c2)
         network.capacitor(out, GROUND, c3)
-        network.transconductor(f"gm3.{index}", out, x, gm["gm3"], **part)
-        network.transconductor(f"gm4.{index}", out, out, gm["gm4"], sign=-1, **part)
+        network.transconductor(f"gm3.{index}", out, x, gm["gm3"], **own("gm3"))
+        network.transconductor(f"gm4.{index}", out, out, gm["gm4"], sign=-1, **own("gm4"))
+        if gx is not None:
+            network.conductance(x, GROUND, gx)
+        if gout is not None:
+            network.conductance(out, GROUND, gout)
         if np.any(np.asarray(gm.get("gm5", 0.0)) != 0):
             network.transconductor(f"gm5.{index}", out, source, gm["gm5"], sign=-1, **part)
     return f"out{sections - 1}"
@@ -206,6 +219,9 @@ class Filter:
     coupling_c: object = 2e-12      # coupling capacitor, its bias conductance sets the corner
     gate_c: object = 0.0            # drive input capacitance behind the coupling capacitor
     sections: int = 1
+    poles_hz: dict = None           # second pole of each filter transconductor by name, negative for a lead
+    gx: object = None               # conductance of node X besides gm / a0, measured
+    gout: object = None             # conductance of node out likewise
 
     def scaled(self, **factors):
         return replace(self, **{name: getattr(self, name) * factor for name, factor in factors.items()})
@@ -216,6 +232,11 @@ class Filter:
         changes = {name: getattr(self, name) * factor for name in conductances}
         if self.pole_hz is not None:
             changes["pole_hz"] = self.pole_hz * factor
+        if self.poles_hz is not None:
+            changes["poles_hz"] = {name: pole * factor for name, pole in self.poles_hz.items()}
+        for name in ("gx", "gout"):
+            if getattr(self, name) is not None:
+                changes[name] = getattr(self, name) * factor
         if self.coupling_hz is not None:
             changes["coupling_hz"] = self.coupling_hz * factor
         return replace(self, **changes)
@@ -239,7 +260,7 @@ class Filter:
         values = dict(gm1=self.gm1, gm2=self.gm2, gm3=self.gm3, gm4=self.gm4)
         part = dict(a0=self.a0, pole_hz=self.pole_hz, noise_factor=self.noise_factor)
         out = add_sections(network, "d", self.sections, values, np.asarray(self.c1) + np.asarray(self.cx),
-                           self.c2, self.c3, part)
+                           self.c2, self.c3, part, self.poles_hz, self.gx, self.gout)
         return network, out
 
     def solve(self, freq):

@@ -121,6 +121,10 @@ def integrator(name, design: designs.Design):
     for gm, inputs, outputs in transconductors:
         lines += [f"XG{gm[2]}_{index} {inputs} {outputs} vtail vcasn vss gm_unit"
                   for index in range(circuit.integrators[gm])]
+    if node == "x" and circuit.lead is not None:
+        size = f"w={circuit.lead.w_um:g} l={circuit.lead.l_um:g}"
+        lines += ["* phase lead beside gm1: node D to node X, bottom plate on D",
+                  f"XCFP x_p d_p {MIM} {size}", f"XCFN x_n d_n {MIM} {size}"]
     lines += _load_and_cmfb(node, circuit)
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"

@@ -12,6 +12,7 @@ from . import design as designs
 from . import gmid
 from . import kit as kits
 from . import measure
+from . import measured as measureds
 from . import synthesis
 from .printing import fixed, significant
 
@@ -34,7 +35,11 @@ SATURATION_MARGIN = 0.050
 TAIL_VDSAT = 0.150
 # lengths of the other devices
 CASCODE_LENGTHS = (0.5, 0.4, 0.35, 0.3, 0.25, 0.21, 0.18, 0.15)
-CASCODE_LAG_DEG = 2.0               # excess phase of the cascode node at 100 MHz
+CASCODE_LAG_DEG = 1.1               # excess phase of the cascode node at 100 MHz, from the tables
+LEAD_SIDE_UM = 2.0                  # smallest MiM side of the kit's generator
+# A lead within this of the measured cells' own is kept, so that the passes of synthesis, sizing and
+# benches settle. It is about 2 % of the lead and below the wiring that extraction adds to it.
+LEAD_HOLD_FF = 1.0
 TAIL_LENGTH = 1.0
 LOAD_LENGTH = 0.5                   # short, so that the CMFB drives little gate capacitance
 LOAD_GM_ID = 10.0
@@ -475,6 +480,20 @@ def compensation_ff(tables, sizes, node_ff):
     return found
 
 
+def lead_ff(cells, unit_s, gm1_units, notch_hz):
+    """Lead capacitor per side, nominal fF, that puts the effective 1/Qz of the measured cells midway
+    between its extremes over the corners.
+
+    The lead adds w Cf/gm1 to 1/Qz. The cells were measured with their own lead, gm1 count and notch.
+    """
+    inverse = list(cells.inverse_zero_q.values())
+    middle = (max(inverse) + min(inverse)) / 2
+    measured = 2 * math.pi * cells.notch_mhz * 1e6 * cells.lead_ff * 1e-15 / (cells.units["gm1"] * unit_s)
+    found = max(measured - middle, 0.0) * gm1_units * unit_s / (2 * math.pi * notch_hz) * 1e15
+    held = cells.units["gm1"] == gm1_units and abs(found - cells.lead_ff) < LEAD_HOLD_FF
+    return cells.lead_ff if held else found
+
+
 def mim_side_um(capacitance_ff):
     """Side of a square MiM capacitor of the kit's nominal law."""
     law = kits.mim_law("nom")
@@ -514,6 +533,8 @@ class Result:
     noise: tuple
     input_ff: float
     load_gate: float
+    lead_um: float = None       # side of the lead capacitor, None for no lead
+    lead_ff: float = 0.0        # its nominal capacitance
 
 
 def _synthesized(path):
@@ -604,8 +625,22 @@ def size(tables, inputs, synthesized=SYNTHESIZED, corners=None):
     compensation = {node: mim_side_um(value) for node, value in compensation_ff(tables, sizes, node_ff).items()}
     noise = noise_factor(tables, sizes, bias, codes["tt"], per_node["x"])
     points, nodes = operating_point(tables, sizes, "tt", ROOM, sizes.nominal_code, bias, per_node["x"])
+
+    # phase lead beside gm1, from the effective zero Q measured on the cells
+    try:
+        cells = measureds.load(inputs.measured_path)
+    except measureds.MeasuredError as error:
+        raise SizingError(str(error)) from error
+    lead = lead_ff(cells, unit_us * 1e-6, units["gm1"], notch_hz)
+    lead_um = None
+    if lead > 0:
+        lead_um = mim_side_um(lead)
+        if lead_um < LEAD_SIDE_UM:
+            raise SizingError(f"a lead of {lead:.1f} fF needs a MiM side of {lead_um:g} um, below the "
+                              f"kit generator's {LEAD_SIDE_UM:g} um")
+        lead = kits.mim_law("nom").unit_ff(lead_um, lead_um)
     return Result(sizes, bias, codes, compensation, node_ff, notch_hz, c1_ff, found, conductance, noise,
-                  points["pair"].cgg * 1e15, nodes["control"])
+                  points["pair"].cgg * 1e15, nodes["control"], lead_um, lead)
 
 
 def _counts(units):
@@ -674,6 +709,11 @@ def design_toml(result, inputs, design, synthesized=SYNTHESIZED):
         f"gm3 = {units['gm3']}",
         f"gm4 = {units['gm4']}",
         "",
+        *(["[lead]    # MiM from each side of node D to the same side of node X, beside gm1, "
+           "centred on the measured zero Q",
+           f"capacitor = {{w_um = {fixed(result.lead_um, 2)}, l_um = {fixed(result.lead_um, 2)}}}    "
+           f"# {fixed(result.lead_ff, 1)} fF nominal",
+           ""] if result.lead_um is not None else []),
         "[load]    # each side of node X and node out, gate driven by the node's CMFB",
         f"source = {sizes.load.toml()}",
         f"cascode = {sizes.load_cascode.toml()}",
@@ -706,7 +746,7 @@ def design_toml(result, inputs, design, synthesized=SYNTHESIZED):
         f"input_ff = {fixed(result.input_ff, 2)}        # gate capacitance of one gm_unit input, tt 27 C",
         f"drift_pct = {{{drift}}}    # gm, 0 to 85 C, PTAT current",
         f"node_x_us = {fixed(worst_x * 1e6, 3)}       # largest conductance of node X",
-        f"qz = {fixed(2 * math.pi * result.notch_hz * result.c1_ff * 1e-15 / worst_x, 1)}",
+        f"qz_loss = {fixed(2 * math.pi * result.notch_hz * result.c1_ff * 1e-15 / worst_x, 1)}    # wz C1 over it, no lag",
         f"saturation_margin_mv = {fixed(worst_margin_v * 1e3, 0)}    # {where}",
         f"load_gate_v = {fixed(result.load_gate, 3)}    # tt 27 C, set by the CMFB",
         f"noise_factor = {{pair = {fixed(result.noise[0], 2)}, load = {fixed(result.noise[1], 2)}}}"
@@ -718,11 +758,14 @@ def design_toml(result, inputs, design, synthesized=SYNTHESIZED):
 # REPORT
 
 BENCH_COLUMNS = (
-    ("integrator_qz", "Qz", 0),
+    ("integrator_qz_effective", "effective Qz", 0),
+    ("gm1_lag_notch", "gm1 lag (deg)", 2),
+    ("gm3_lag_notch", "gm3 lag (deg)", 2),
     ("integrator_gx", "gX (uS)", 2),
     ("integrator_cx", "node X (fF)", 0),
-    ("gm1_phase_100", "gm1 phase, 100 MHz (deg)", 1),
-    ("gm3_phase_100", "gm3 phase, 100 MHz (deg)", 1),
+    ("core_notch_depth", "core notch (dB)", 1),
+    ("core_notch_frequency", "core notch (MHz)", 2),
+    ("core_flatness", "core flatness (dB)", 2),
     ("cmfb_margin_x", "CMFB X margin (deg)", 1),
     ("cmfb_margin_out", "CMFB out margin (deg)", 1),
     ("saturation_margin", "saturation margin (mV)", 0),
@@ -801,6 +844,16 @@ def report_rst(result, tables, benches=None, run=""):
         f"{significant(result.compensation_um['x'])} um squares on node X and "
         f"{significant(result.compensation_um['out'])} um squares on node out.",
         "",
+        f"The pair cascode is the longest whose node lags at most {significant(CASCODE_LAG_DEG)} degrees at "
+        "100 MHz by the tables. The cells lag more than the tables say, and a MiM capacitor from each side of "
+        "node D to the same side of node X, beside gm1, gives the lead that balances the rest "
+        + (f"({significant(result.lead_um)} um squares, {fixed(result.lead_ff, 1)} fF at nominal). "
+           if result.lead_um is not None else "(none at this pass). ")
+        + "The sizing makes it the lead that puts the effective 1/Qz that the integrator bench measured "
+        "(design/measured.toml) midway between its extremes over the corners, and keeps the measured cells' "
+        f"own lead when the two differ by less than {significant(LEAD_HOLD_FF)} fF. doc/integrator_phase.rst "
+        "gives the study.",
+        "",
         f"The biases are vcm {fixed(bias.vcm, 3)} V, vcasn {fixed(bias.vcasn, 3)} V and vcasp "
         f"{fixed(bias.vcasp, 3)} V. The trim codes from the tables are "
         + ", ".join(f"{name} {value}" for name, value in result.codes.items()) + ".",
@@ -833,7 +886,7 @@ def report_rst(result, tables, benches=None, run=""):
     lines += [
         f"Over every corner of the specification at 0 and 85 C the smallest margin is "
         f"{fixed(worst_margin(result.found)[0] * 1e3, 0)} mV ({worst_margin(result.found)[1]}). Node X "
-        f"conductance is at most {fixed(worst_x * 1e6, 2)} uS, a Qz of "
+        f"conductance is at most {fixed(worst_x * 1e6, 2)} uS, a loss-only Qz of "
         f"{fixed(2 * math.pi * result.notch_hz * result.c1_ff * 1e-15 / worst_x, 0)} at the design notch of "
         f"{fixed(result.notch_hz / 1e6, 2)} MHz.",
         "",
@@ -847,8 +900,8 @@ def report_rst(result, tables, benches=None, run=""):
     ]
     if benches:
         lines += ["Benches", "-------", "",
-                  f"The integrator, cmfb and op benches on the schematic of both cells, {run}. Each "
-                  "corner runs on its trim code from the tables.", ""]
+                  f"The integrator, core, cmfb and op benches on the schematic of both cells with the extracted "
+                  f"arrays, {run}. Each corner runs on its trim code from the tables.", ""]
         corners = sorted({key for values in benches.values() for key in values},
                          key=lambda key: (["tt", "ss_high", "ss_low", "ff_low", "ff_high"].index(key[0])
                                           if key[0] in ("tt", "ss_high", "ss_low", "ff_low", "ff_high") else 9, key[1]))
@@ -867,10 +920,10 @@ def report_rst(result, tables, benches=None, run=""):
         if typical:
             lines += [
                 f"At tt the bench measures node X at {fixed(min(typical), 0)} to {fixed(max(typical), 0)} fF per "
-                f"side, against the {fixed(result.node_ff['x'], 0)} fF that the synthesis assumed for C1 and the "
-                f"rest of the node. The Miller capacitor of the CMFB adds {fixed(miller, 0)} fF of it, because the "
-                "CMFB output is a virtual ground for the differential signal. The synthesis has to take the "
-                "cells' figures before the filter is built.",
+                f"side, against the {fixed(result.node_ff['x'], 0)} fF of the synthesis, which takes the node from "
+                f"design/measured.toml. The Miller capacitor of the CMFB adds {fixed(miller, 0)} fF of it, because "
+                "the CMFB output is a virtual ground for the differential signal, and the lead capacitor counts "
+                "whole, because node D is driven.",
                 "",
                 "gX is the real part of the node admittance at the design notch. It lies above the "
                 "conductance of the operating point, because the source node of each PMOS load cascode "

@@ -17,6 +17,7 @@ DEFAULT_OUT = Path("doc/model")
 TABLE_NAME = "reproduction.rst"
 
 SWEEP_HZ = np.linspace(30e6, 200e6, 17001)     # 10 kHz steps, fine enough for the notch
+THESIS_WINDOW_HZ = (40e6, 87.5e6)  # the notch below the thesis carrier of 100 MHz
 FIT_HZ = np.linspace(50e6, 150e6, 201)
 FIGURES = {
     "first_version": "First version, three sections, table 3.4.2 with the table 3.4.4 parasitics",
@@ -196,7 +197,7 @@ def _notch(case, biquad):
     if gain is None:
         return math.nan
     carrier = _number(case.inputs, "carrier_hz", case.id)
-    return measure.notch(SWEEP_HZ, gain, measure.NOTCH_WINDOW_HZ, carrier).freq_hz / 1e6
+    return measure.notch(SWEEP_HZ, gain, THESIS_WINDOW_HZ, carrier).freq_hz / 1e6
 
 
 def _rejection(case, biquad):

@@ -8,6 +8,7 @@ import numpy as np
 from . import design as designs
 from . import kit as kits
 from . import measure
+from . import measured as measureds
 from .printing import fixed, significant
 from .model import TWO_PI, Filter, fitted_biquad
 
@@ -15,6 +16,9 @@ DEFAULT_PATH = Path("design/synthesis.toml")
 CAP_CORNERS = ("nom", "low", "high")
 BAND_POINTS = np.linspace(*measure.BAND_HZ, 21)
 MARGIN_RESOLUTION_DB = 0.01
+# The cells' figures hold exactly only for the unit counts they were measured with, so those counts
+# stay chosen unless another candidate's worst-case margin is larger by more than this.
+HOLD_DB = 0.1
 
 
 class SynthesisError(Exception):
@@ -32,13 +36,21 @@ class Inputs:
     current_max_ma: float
     unit_ff: dict               # MiM unit at each capacitor corner
     unit_us: float
-    a0: float
-    second_pole_ghz: float
     noise_factor: float
     gm_id: float
     gm_exponent: float
-    input_ff: float
-    output_ff: float
+    measured_path: Path         # the cells' figures, design/measured.toml
+    notch_hz: float             # where the cells were measured
+    poles_hz: dict              # second pole of each transconductor from its lag there, negative for a lead
+    gx_unit_us: float           # conductance of node X per gm_unit on it (gm1, gm2)
+    gout_unit_us: float         # node out likewise (gm3, gm4)
+    input_ff: float             # gate of one gm_unit input
+    rest_x_ff: float            # node X beyond C1 and its wiring, per gm_unit on it (gm1 to gm3)
+    rest_out_ff: float          # node out beyond C2, its wiring and the load, per gm_unit on it (gm2 to gm4)
+    mim_ff: dict                # the cells' own MiM capacitors on x and out at each cap corner
+    measured_units: dict        # unit counts of the cells measured
+    lags_deg: dict              # the lags the poles come from
+    zero_spreads: tuple         # 0 and the lowest and highest 1/Qz of the corners less the typical one
     drive_gain_db: float
     drive_noise_factor: float
     load_noise_factor: float
@@ -122,7 +134,7 @@ def load(path=DEFAULT_PATH, root=None, unit_ff=None):
             raise SynthesisError(f"{path}: missing table [{name}]")
         tables[name] = table
 
-    for key in ("limits", "design"):
+    for key in ("limits", "design", "measured"):
         if not isinstance(data.get(key), str):
             raise SynthesisError(f"{path}: missing key {key}")
     limits_path = root / data["limits"]
@@ -134,8 +146,7 @@ def load(path=DEFAULT_PATH, root=None, unit_ff=None):
 
     numbers = {}
     layout = {
-        "transconductor": ("unit_us", "a0", "second_pole_ghz", "noise_factor", "gm_id", "gm_exponent",
-                           "input_ff", "output_ff"),
+        "transconductor": ("unit_us", "noise_factor", "gm_id", "gm_exponent"),
         "drive": ("gain_db", "noise_factor", "load_noise_factor", "gm_id", "output_ff_per_ms",
                   "load_ff_per_ms", "coupling_mhz", "coupling_pf"),
         "arrays": ("c1_ground_ff", "c2_series_ff", "c2_out_ff", "c2_drive_ff"),
@@ -153,6 +164,10 @@ def load(path=DEFAULT_PATH, root=None, unit_ff=None):
     for key in ("sections", "load_over_wc2"):
         numbers[key] = _value(search, key, "search.", path, "list")
 
+    try:
+        cells = measured_figures(measureds.load(root / data["measured"]), unit_ff["nom"], numbers)
+    except measureds.MeasuredError as error:
+        raise SynthesisError(str(error)) from error
     inputs = Inputs(
         path=path,
         flatness_max_db=_limit(specs, "flatness", "max", limits_path),
@@ -160,6 +175,8 @@ def load(path=DEFAULT_PATH, root=None, unit_ff=None):
         noise_max_nv=_limit(specs, "noise", "max", limits_path),
         current_max_ma=_limit(specs, "supply_current", "max", limits_path),
         unit_ff=dict(unit_ff),
+        measured_path=root / data["measured"],
+        **cells,
         **numbers)
     if int(inputs.shortlist) != inputs.shortlist or inputs.shortlist < 1:
         raise SynthesisError(f"{path}: key search.shortlist must be a whole number from 1")
@@ -173,6 +190,41 @@ def load(path=DEFAULT_PATH, root=None, unit_ff=None):
         if int(low) != low or int(high) != high or low < 1:
             raise SynthesisError(f"{path}: key search.{key} must be whole numbers from 1")
     return inputs
+
+
+def poles_hz(lags_deg, notch_hz):
+    """The second pole of each transconductor that gives its lag at the notch, negative for a lead."""
+    return {name: math.inf if lag == 0 else notch_hz / math.tan(math.radians(lag)) for name, lag in lags_deg.items()}
+
+
+def measured_figures(cells, unit_ff, numbers):
+    """The cells' lags, node conductances and node capacitances, per gm_unit where they scale with the count.
+
+    The node capacitances beyond the arrays' own units and wiring are spread over the gm_unit instances
+    whose drains or gates sit on the node, so that the measured counts give back the measured node.
+    """
+    units = cells.units
+    notch_hz = cells.notch_mhz * 1e6
+    poles = poles_hz(cells.lags_deg, notch_hz)
+    # the corners' 1/Qz about the typical one, which the lag of gm1 is moved by to reach them
+    inverse = cells.inverse_zero_q
+    typical = [value for where, value in inverse.items() if where.split()[0] == measureds.TYPICAL]
+    if not typical:
+        raise SynthesisError(f"{cells.path}: no effective zero Q at {measureds.TYPICAL}")
+    middle = sum(typical) / len(typical)
+    spreads = (0.0, min(inverse.values()) - middle, max(inverse.values()) - middle)
+    rest_x = cells.cx_ff - units["c1"] * (unit_ff + numbers["c1_ground_ff"]) - cells.mim_ff["x"]["nom"]
+    rest_out = (cells.cout_ff - units["c2"] * (unit_ff + numbers["c2_series_ff"] + numbers["c2_out_ff"])
+                - numbers["load_ff"] - cells.mim_ff["out"]["nom"])
+    if rest_x <= 0 or rest_out <= 0:
+        raise SynthesisError(f"{cells.path}: nodes X ({cells.cx_ff:g} fF) and out ({cells.cout_ff:g} fF) must "
+                             "hold more than their arrays and the load")
+    return dict(notch_hz=notch_hz, poles_hz=poles, lags_deg=dict(cells.lags_deg), zero_spreads=spreads,
+                input_ff=cells.input_ff, mim_ff=cells.mim_ff, measured_units=dict(units),
+                gx_unit_us=cells.gx_us / (units["gm1"] + units["gm2"]),
+                gout_unit_us=cells.gout_us / (units["gm3"] + units["gm4"]),
+                rest_x_ff=rest_x / (units["gm1"] + units["gm2"] + units["gm3"]),
+                rest_out_ff=rest_out / (units["gm2"] + units["gm3"] + units["gm4"]))
 
 
 # CANDIDATES
@@ -201,10 +253,10 @@ def capacitances(inputs, counts, corner="nom"):
     unit = inputs.unit_ff[corner] * femto
     c1 = counts.c1 * unit
     c2 = counts.c2 * (unit + inputs.c2_series_ff * femto)
-    cx = (counts.c1 * inputs.c1_ground_ff + (counts.gm1 + counts.gm23) * inputs.output_ff
-          + counts.gm23 * inputs.input_ff) * femto
-    c3 = (counts.c2 * inputs.c2_out_ff + (counts.gm23 + counts.gm4) * inputs.output_ff
-          + (counts.gm23 + counts.gm4) * inputs.input_ff + inputs.load_ff) * femto
+    cx = (counts.c1 * inputs.c1_ground_ff + (counts.gm1 + 2 * counts.gm23) * inputs.rest_x_ff
+          + inputs.mim_ff["x"][corner]) * femto
+    c3 = (counts.c2 * inputs.c2_out_ff + (2 * counts.gm23 + counts.gm4) * inputs.rest_out_ff
+          + inputs.mim_ff["out"][corner] + inputs.load_ff) * femto
     cd = (counts.c2 * inputs.c2_drive_ff + counts.gm1 * inputs.input_ff
           + counts.gmd_ms * inputs.drive_output_ff_per_ms + counts.gl_ms * inputs.load_ff_per_ms) * femto
     return c1, c2, cx, c3, cd
@@ -219,14 +271,20 @@ def trim(inputs, counts, corner):
     return np.sqrt((k1 + kx) * (k2 + k3) / ((c1 + cx) * (c2 + c3)))
 
 
-def build(inputs, counts, corner="nom", sections=1):
+def build(inputs, counts, corner="nom", sections=1, spread=0.0):
+    """The filter at a capacitor corner, its zero's 1/Qz moved by spread through the lag of gm1."""
     c1, c2, cx, c3, cd = capacitances(inputs, counts, corner)
+    poles = inputs.poles_hz
+    if spread:
+        poles = poles_hz({**inputs.lags_deg, "gm1": inputs.lags_deg["gm1"] - math.degrees(spread)}, inputs.notch_hz)
     unit = inputs.unit_us * 1e-6 * trim(inputs, counts, corner)
     return Filter(
         gm1=counts.gm1 * unit, gm2=counts.gm23 * unit, gm3=counts.gm23 * unit, gm4=counts.gm4 * unit,
         c1=c1, c2=c2, cx=cx, c3=c3, cd=cd,
         gmd=counts.gmd_ms * 1e-3, gl=counts.gl_ms * 1e-3,
-        a0=inputs.a0, pole_hz=inputs.second_pole_ghz * 1e9,
+        poles_hz=poles,
+        gx=(counts.gm1 + counts.gm23) * inputs.gx_unit_us * 1e-6,
+        gout=(counts.gm23 + counts.gm4) * inputs.gout_unit_us * 1e-6,
         noise_factor=inputs.noise_factor, drive_noise_factor=inputs.drive_noise_factor,
         load_noise_factor=inputs.load_noise_factor,
         coupling_hz=inputs.coupling_mhz * 1e6, coupling_c=inputs.coupling_pf * 1e-12,
@@ -323,43 +381,68 @@ class Margins:
     margin_db: np.ndarray       # worst over corners and tolerance of both rows
     flatness_db: np.ndarray     # worst flatness
     depth_db: np.ndarray        # worst notch depth
-    worst_at: list              # (corner, delta) where the margin is worst
+    worst_at: list              # (corner, delta, spread) where the margin is worst
 
     def take(self, index):
         return Margins(self.margin_db[index], self.flatness_db[index], self.depth_db[index],
                        [self.worst_at[number] for number in np.atleast_1d(np.arange(len(self.worst_at))[index])])
 
 
-def margins(inputs, counts, sections=1, corners=CAP_CORNERS, deltas=None, fine=True):
-    """Flatness and notch rows at the capacitor corners over the frequency tolerance.
+def margins(inputs, counts, sections=1, corners=CAP_CORNERS, deltas=None, fine=True, spreads=None):
+    """Flatness and notch rows at the capacitor corners over the frequency tolerance and the zero Q spread.
 
     Every gm/C scaled by 1 + delta moves the response up in frequency by that factor, so one sweep
-    serves every step: the response at f is the swept one at f / (1 + delta).
+    serves every step: the response at f is the swept one at f / (1 + delta). Each corner also runs with
+    the effective 1/Qz at the lowest and highest that the integrator bench measured over the corners.
     """
     deltas = inputs.deltas if deltas is None else np.asarray(deltas)
+    spreads = inputs.zero_spreads if spreads is None else spreads
     grid = sweep(fine)
-    if grid[0] * (1 + deltas.max()) > measure.NOTCH_WINDOW_HZ[0] or grid[-1] * (1 + deltas.min()) < measure.BAND_HZ[1]:
+    design = _ideal(inputs, counts)[2]
+    low, high = measure.notch_window(design)
+    if grid[0] > np.min(low) or grid[-1] * (1 + deltas.min()) < measure.BAND_HZ[1] or grid[-1] < np.max(high):
         raise SynthesisError(f"a tolerance of {inputs.tolerance:g} reaches past the synthesis sweep")
     flat = np.full(len(counts), -np.inf)
     depth = np.full(len(counts), np.inf)
     margin = np.full(len(counts), np.inf)
     where = [None] * len(counts)
     for corner in corners:
-        gain = measure.db(build(inputs, counts, corner, sections).response(grid))
-        for delta in deltas:
-            swept = grid * (1 + delta)
-            this_flat = measure.flatness(swept, gain)
-            this_depth = measure.notch(swept, gain).depth_db
-            this_margin = np.minimum(inputs.flatness_max_db - this_flat, this_depth - inputs.notch_min_db)
-            for index in np.flatnonzero(this_margin < margin):
-                where[index] = (corner, float(delta))
-            margin = np.minimum(margin, this_margin)
-            flat = np.maximum(flat, this_flat)
-            depth = np.minimum(depth, this_depth)
+        for spread in spreads:
+            gain = measure.db(build(inputs, counts, corner, sections, spread).response(grid))
+            for delta in deltas:
+                swept = grid * (1 + delta)
+                this_flat = measure.flatness(swept, gain)
+                # the design notch moves with the whole response, and the window with it
+                this_depth = measure.notch(swept, gain, (low * (1 + delta), high * (1 + delta))).depth_db
+                this_margin = np.minimum(inputs.flatness_max_db - this_flat, this_depth - inputs.notch_min_db)
+                for index in np.flatnonzero(this_margin < margin):
+                    where[index] = (corner, float(delta), float(spread))
+                margin = np.minimum(margin, this_margin)
+                flat = np.maximum(flat, this_flat)
+                depth = np.minimum(depth, this_depth)
     return Margins(margin, flat, depth, where)
 
 
 # CHOICE
+
+def choose(margin_db, current, noise, measured):
+    """pick, except that a candidate with the measured counts stays within HOLD_DB of the best margin."""
+    margin_db = np.asarray(margin_db, dtype=float)
+    best = pick(margin_db, current, noise)
+    held = np.flatnonzero(measured)
+    if held.size:
+        own = held[pick(margin_db[held], np.asarray(current)[held], np.asarray(noise)[held])]
+        if margin_db[own] >= margin_db[best] - HOLD_DB:
+            return int(own)
+    return best
+
+
+def measured_counts(inputs, counts):
+    """Which candidates have the unit counts of the measured cells."""
+    units = inputs.measured_units
+    return ((counts.gm1 == units["gm1"]) & (counts.gm23 == units["gm2"]) & (counts.gm23 == units["gm3"])
+            & (counts.gm4 == units["gm4"]) & (counts.c1 == units["c1"]) & (counts.c2 == units["c2"]))
+
 
 def pick(margin_db, current, noise):
     """Index of the candidate with the largest margin.
@@ -407,12 +490,13 @@ def synthesize(inputs, progress=None):
 
         # shortlist on the nominal corner and the tolerance ends, then every corner and step
         ends = [-inputs.tolerance, 0.0, inputs.tolerance]
-        rough = margins(inputs, counts.take(quiet), sections, ("nom",), ends, fine=False)
+        rough = margins(inputs, counts.take(quiet), sections, ("nom",), ends, fine=False, spreads=(0.0,))
         keep = quiet[np.argsort(-rough.margin_db, kind="stable")[:inputs.shortlist]]
+        keep = np.concatenate([keep, np.setdiff1d(quiet[measured_counts(inputs, counts.take(quiet))], keep)])
         chosen = counts.take(keep)
         found = margins(inputs, chosen, sections)
         noise_all = noise_nv(inputs, chosen, sections)
-        best = pick(found.margin_db, currents[keep], noise_all)
+        best = choose(found.margin_db, currents[keep], noise_all, measured_counts(inputs, chosen))
         say(f"{sections} section(s): best worst-case margin {found.margin_db[best]:.2f} dB of {keep.size} shortlisted")
         if found.margin_db[best] < 0:
             continue
@@ -456,7 +540,7 @@ def summary(result):
     section = solution.response(out) / solution.response("d")
     fitted = fitted_biquad(freq, section[0])
     gain = measure.db(solution.response(out))[0]
-    found = measure.notch(freq, gain)
+    found = measure.notch(freq, gain, measure.notch_window(zero))
     unit = inputs.unit_us
     return {
         "gm_us": {"gm1": int(counts.gm1[0]) * unit, "gm2": int(counts.gm23[0]) * unit,
@@ -523,6 +607,19 @@ def generated_toml(result):
     return "\n".join(lines) + "\n"
 
 
+def measured_text(inputs):
+    units = inputs.measured_units
+    lags = ", ".join(f"{name} {fixed(math.degrees(math.atan(inputs.notch_hz / pole)), 2)}"
+                     for name, pole in inputs.poles_hz.items())
+    counts = ", ".join(f"{name} {units[name]}" for name in ("gm1", "gm2", "gm3", "gm4", "c1", "c2"))
+    return (f"The transconductors are those that the integrator bench measured ({Path(*inputs.measured_path.parts[-2:])}, "
+            f"at tt and {fixed(inputs.notch_hz / 1e6, 2)} MHz): their lags into an AC short are {lags} degrees, "
+            "a negative lag being the lead of the capacitor beside gm1, and their node conductances and "
+            f"capacitances scale with the units on each node. The cells measured have the counts {counts}, "
+            f"which stay chosen unless another candidate's worst-case margin is larger by more than "
+            f"{significant(HOLD_DB)} dB.")
+
+
 def _table(header, rows):
     lines = [".. list-table::", "   :header-rows: 1", ""]
     for row in [header] + rows:
@@ -557,7 +654,7 @@ def why_sections(result):
 def report_rst(result):
     inputs, counts = result.inputs, result.counts
     figures = summary(result)
-    corner, delta = result.margins.worst_at[0]
+    corner, delta, spread = result.margins.worst_at[0]
     lines = [
         f".. Generated by `badger-sizer synthesize` from {inputs.path}. Do not edit: run the command.",
         "",
@@ -565,9 +662,11 @@ def report_rst(result):
         f"budget with {_sections(result.sections)}. The {result.shortlisted} best on the nominal corner "
         f"were run at every capacitor corner and tolerance step. The worst-case margin of the choice is "
         f"{fixed(float(result.margins.margin_db[0]), 2)} dB, at cap_{corner} with every gm/C "
-        f"{fixed(delta * 100, 0, sign=True)} %.",
+        f"{fixed(delta * 100, 0, sign=True)} % and 1000/Qz moved by {fixed(spread * 1e3, 2, sign=True)}.",
         "",
         why_sections(result),
+        "",
+        measured_text(inputs),
         "",
     ]
     lines += _table(["element", "units", "value"], [
@@ -639,7 +738,8 @@ def plot(result, out_dir):
             axis.plot(freq / 1e6, gain[0], styles[corner], color=colour, linewidth=1,
                       label=f"cap_{corner}, gm/C {fixed(delta * 100, 0, sign=True)} %")
     axis.axvspan(*(edge / 1e6 for edge in measure.BAND_HZ), color="tab:green", alpha=0.1, label="band")
-    axis.axvspan(*(edge / 1e6 for edge in measure.NOTCH_WINDOW_HZ), color="tab:orange", alpha=0.08,
+    design = float(_ideal(result.inputs, result.counts)[2][0])
+    axis.axvspan(*(edge / 1e6 for edge in measure.notch_window(design)), color="tab:orange", alpha=0.08,
                  label="notch window")
     axis.set_xlabel("frequency (MHz)")
     axis.set_ylabel("gain, input to out (dB)")

@@ -1,4 +1,4 @@
-* integrator bench: gain and phase of gm1 to gm4 into their design capacitance, node X conductance
+* integrator bench: gain and phase of gm1 to gm4 into their nodes and into an AC short, node admittances
 .include {{header}}
 .include {{netlist}}
 .include {{bias}}
@@ -28,6 +28,14 @@ vfn f_n 0 dc {{vcm}} ac 0 180
 iop 0 out_p dc 0 ac 0
 ion 0 out_n dc 0 ac 0 180
 
+* copies of both cells with their outputs held at vcm: the current of each transconductor into an AC short
+xxs d_p d_n o_p o_n xs_p xs_n vcm vcm vtail vcasn vcasp vcm vcmfb vdd vss integrator_x
+vxs_p xs_p 0 {{vcm}}
+vxs_n xs_n 0 {{vcm}}
+xos i_p i_n f_p f_n os_p os_n vcm vcm vtail vcasn vcasp vcm vcmfb vdd vss integrator_out
+vos_p os_p 0 {{vcm}}
+vos_n os_n 0 {{vcm}}
+
 .control
 op
 * gm1 and gm3
@@ -36,7 +44,7 @@ alter @vdn[acmag] = 0.5
 alter @vip[acmag] = 0.5
 alter @vin[acmag] = 0.5
 ac dec 100 10meg 1g
-write integrator_1.raw v(x_p) v(x_n) v(out_p) v(out_n)
+write integrator_1.raw v(x_p) v(x_n) v(out_p) v(out_n) v(d_p) v(d_n) v(o_p) v(o_n) v(i_p) v(i_n) v(f_p) v(f_n) i(vxs_p) i(vxs_n) i(vos_p) i(vos_n)
 * gm2 and gm4
 alter @vdp[acmag] = 0
 alter @vdn[acmag] = 0
@@ -47,7 +55,7 @@ alter @von[acmag] = 0.5
 alter @vfp[acmag] = 0.5
 alter @vfn[acmag] = 0.5
 ac dec 100 10meg 1g
-write integrator_2.raw v(x_p) v(x_n) v(out_p) v(out_n)
+write integrator_2.raw v(x_p) v(x_n) v(out_p) v(out_n) v(d_p) v(d_n) v(o_p) v(o_n) v(i_p) v(i_n) v(f_p) v(f_n) i(vxs_p) i(vxs_n) i(vos_p) i(vos_n)
 * node admittances, one ampere into each side in antiphase
 alter @vop[acmag] = 0
 alter @von[acmag] = 0

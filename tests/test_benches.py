@@ -134,7 +134,7 @@ def hand_qz(loaded, gx_us):
 def test_integrator_bench_prints_no_repeated_figure(integrator):
     figures, repeated, _, _ = integrator
     assert repeated == []
-    assert {"gx_us", "cx_ff", "gout_us", "cout_ff", "qz"} <= set(figures)
+    assert {"gx_us", "cx_ff", "gout_us", "cout_ff", "qz_loss", "qz_effective", "gm1_lag_notch_deg"} <= set(figures)
 
 
 def test_hand_gx_against_node_x_at_low_frequency(filter_design, integrator):
@@ -147,14 +147,14 @@ def test_hand_gx_against_node_x_at_low_frequency(filter_design, integrator):
 def test_gx_and_qz_against_hand_formula(filter_design, integrator):
     figures, _, values, _ = integrator
     gx = hand_gx_us(filter_design, values)
-    assert (figures["gx_us"], figures["qz"]) == pytest.approx((gx, hand_qz(filter_design, gx)), rel=0.05)
+    assert (figures["gx_us"], figures["qz_loss"]) == pytest.approx((gx, hand_qz(filter_design, gx)), rel=0.05)
 
 
 # The case above is a listed miss. This wider limit still catches a factor of 2 or a lost side of node X.
 def test_gx_and_qz_near_hand_formula(filter_design, integrator):
     figures, _, values, _ = integrator
     gx = hand_gx_us(filter_design, values)
-    assert (figures["gx_us"], figures["qz"]) == pytest.approx((gx, hand_qz(filter_design, gx)), rel=0.2)
+    assert (figures["gx_us"], figures["qz_loss"]) == pytest.approx((gx, hand_qz(filter_design, gx)), rel=0.2)
 
 
 def test_gm1_integrator_at_100_mhz_against_hand_calculation(filter_design, integrator):

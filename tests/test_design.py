@@ -64,3 +64,18 @@ def test_command_reports_the_bad_key(tmp_path, capsys):
     message = capsys.readouterr().err
     assert str(path) in message and "key kit" in message and "nokit" in message
     assert not (tmp_path / "out").exists()
+
+
+def test_lead_capacitance_against_the_kit_law(root):
+    lead = design.load(root / "design/image_filter.toml").circuit.lead
+    # Ca (W + dw)(L + dw) with Ca 2.0 fF/um2 and dw 0.15 um at nominal
+    hand = 2.0 * (lead.w_um + 0.15) * (lead.l_um + 0.15)
+    assert design.load(root / "design/image_filter.toml").circuit.lead_ff == pytest.approx(hand, rel=1e-9)
+
+
+def test_lead_below_the_generator_size_is_named(root, tmp_path):
+    text = (root / "design/image_filter.toml").read_text()
+    old = text[text.index("capacitor = {w_um = "):].split("}", 1)[0] + "}"
+    path = write(tmp_path, text.replace(old, "capacitor = {w_um = 1.5, l_um = 1.5}"))
+    with pytest.raises(design.DesignError, match="lead.capacitor.w_um"):
+        design.load(path)

@@ -38,10 +38,33 @@ def linear_sweep(start_mhz, stop_mhz, step_mhz):
 
 # NOTCH FINDER
 
+DESIGN_HZ = 62e6
+WINDOW = measure.notch_window(DESIGN_HZ)      # 58.28 to 65.72 MHz
+WIDE = (40e6, 87.5e6)                          # for the finder's edge and sample-count logic
+
+
+def test_window_is_six_percent_either_side_of_the_design_notch():
+    assert WINDOW == pytest.approx((58.28e6, 65.72e6), abs=1.0)
+    low, high = measure.notch_window(np.array([50e6, 70e6]))
+    assert low == pytest.approx([47e6, 65.8e6]) and high == pytest.approx([53e6, 74.2e6])
+
+
+@pytest.mark.parametrize("bad", [0.0, -62e6, math.nan, math.inf])
+def test_window_of_a_garbled_design_notch_fails(bad):
+    with pytest.raises(MeasureError, match="design notch"):
+        measure.notch_window(bad)
+
+
+def test_window_upside_down_fails():
+    freq = linear_sweep(30, 120, 0.1)
+    with pytest.raises(MeasureError, match="low end"):
+        measure.notch(freq, measure.db(notch_response(freq, zero_q=300)), (65e6, 60e6))
+
+
 def test_ideal_notch_found_at_62_mhz():
     freq = decade_sweep(10e6, 200e6, PER_DECADE)
     gain = measure.db(notch_response(freq))
-    found = measure.notch(freq, gain)
+    found = measure.notch(freq, gain, WINDOW)
 
     step = 10 ** (1 / PER_DECADE) - 1
     assert abs(found.freq_hz / 62e6 - 1) <= step
@@ -54,7 +77,7 @@ def test_coupled_notch_ignores_the_low_frequency_roll_off():
     per_decade = 100
     freq = decade_sweep(1e3, 200e6, per_decade)
     gain = measure.db(notch_response(freq) * coupling_response(freq, 1e6))
-    found = measure.notch(freq, gain)
+    found = measure.notch(freq, gain, WINDOW)
 
     # the roll-off at 1 kHz is far below the sampled notch
     assert np.argmin(gain) == 0
@@ -65,23 +88,58 @@ def test_coupled_notch_ignores_the_low_frequency_roll_off():
     assert found.depth_db > 25
 
 
-def test_half_c1_puts_the_minimum_on_the_upper_edge():
+def test_half_c1_without_node_parasitics_leaves_the_window():
     gm23 = 2 * math.pi * 1e-12 * 80e6
     values = dict(gm1=gm23 * (62 / 80) ** 2, gm2=gm23, gm3=gm23, gm4=gm23 / 3.5, c2=1e-12)
     freq = decade_sweep(10e6, 200e6, PER_DECADE)
-    full = measure.notch(freq, measure.db(gm_c_response(freq, c1=1e-12, **values)))
-    half = measure.notch(freq, measure.db(gm_c_response(freq, c1=0.5e-12, **values)))
+    full = measure.notch(freq, measure.db(gm_c_response(freq, c1=1e-12, **values)), WINDOW)
+    half = measure.notch(freq, measure.db(gm_c_response(freq, c1=0.5e-12, **values)), WINDOW)
 
     assert full.freq_hz == pytest.approx(62e6, rel=3e-3)
     assert not full.on_edge and full.depth_db > 40
     assert half.on_edge
     assert half.depth_db == 0.0
-    assert 87.5e6 / 10 ** (1 / PER_DECADE) < half.freq_hz <= 87.5e6
+    assert WINDOW[1] / 10 ** (1 / PER_DECADE) < half.freq_hz <= WINDOW[1]
+
+
+def test_half_c1_with_the_array_as_70_percent_of_node_x_reads_no_notch():
+    # Half the C1 units take node X from 797 to 514.5 fF (the array is 565 fF of it), so the
+    # notch moves up about 1.22 times and stays as deep as the healthy one.
+    freq = linear_sweep(30, 150, 0.02)
+    healthy = measure.notch(freq, measure.db(notch_response(freq, zero_hz=62e6, pole_hz=72e6, zero_q=300)), WINDOW)
+    moved = notch_response(freq, zero_hz=62e6 * 1.22, pole_hz=72e6 * 1.22, zero_q=300)
+    half = measure.notch(freq, measure.db(moved), WINDOW)
+    wide = measure.notch(freq, measure.db(moved), WIDE)
+
+    assert not healthy.on_edge and healthy.depth_db > 30
+    assert not wide.on_edge and wide.depth_db > 30     # the old wide window passes the fault
+    assert half.on_edge and half.depth_db == 0.0
+    assert half.freq_hz == pytest.approx(WINDOW[1], abs=0.02e6)
+
+
+@pytest.mark.parametrize("edge, factor", [(0, 0.99), (1, 1.01)])
+def test_notch_just_outside_each_edge_reads_zero(edge, factor):
+    zero = WINDOW[edge] * factor
+    freq = linear_sweep(30, 150, 0.02)
+    found = measure.notch(freq, measure.db(notch_response(freq, zero_hz=zero, pole_hz=75e6, zero_q=300)), WINDOW)
+    assert found.on_edge
+    assert found.depth_db == 0.0
+    assert found.freq_hz == pytest.approx(WINDOW[edge], abs=0.02e6)
+
+
+@pytest.mark.parametrize("edge, factor", [(0, 1.01), (1, 0.99)])
+def test_notch_just_inside_each_edge_is_a_notch(edge, factor):
+    zero = WINDOW[edge] * factor
+    freq = linear_sweep(30, 150, 0.02)
+    found = measure.notch(freq, measure.db(notch_response(freq, zero_hz=zero, pole_hz=75e6, zero_q=300)), WINDOW)
+    assert not found.on_edge
+    assert found.freq_hz == pytest.approx(zero, abs=0.02e6)
+    assert found.depth_db > 30
 
 
 def test_zero_just_inside_the_upper_edge_is_a_notch():
     freq = linear_sweep(30, 120, 0.05)
-    found = measure.notch(freq, measure.db(notch_response(freq, zero_hz=87.3e6, pole_hz=113e6, zero_q=100)))
+    found = measure.notch(freq, measure.db(notch_response(freq, zero_hz=87.3e6, pole_hz=113e6, zero_q=100)), WIDE)
     assert not found.on_edge
     assert found.freq_hz == pytest.approx(87.3e6, abs=0.1e6)
     assert found.depth_db > 20
@@ -92,7 +150,7 @@ def test_deeper_of_two_notches_is_found(low_q, high_q):
     freq = linear_sweep(30, 120, 0.05)
     response = notch_response(freq, zero_hz=50e6, zero_q=low_q) * notch_response(freq, zero_hz=75e6, zero_q=high_q)
     gain = measure.db(response)
-    found = measure.notch(freq, gain)
+    found = measure.notch(freq, gain, WIDE)
 
     deeper = 50e6 if low_q > high_q else 75e6
     other = 75e6 if deeper == 50e6 else 50e6
@@ -105,7 +163,7 @@ def test_deeper_of_two_notches_is_found(low_q, high_q):
 def test_minimum_exactly_on_the_lower_edge_is_no_notch():
     freq = linear_sweep(30, 120, 0.1)
     assert 40e6 in freq
-    found = measure.notch(freq, measure.db(notch_response(freq, zero_hz=40e6, zero_q=20)))
+    found = measure.notch(freq, measure.db(notch_response(freq, zero_hz=40e6, zero_q=20)), WIDE)
     assert found.on_edge
     assert found.freq_hz == 40e6
     assert found.depth_db == 0.0
@@ -113,7 +171,7 @@ def test_minimum_exactly_on_the_lower_edge_is_no_notch():
 
 def test_minimum_one_sample_inside_the_lower_edge_is_a_notch():
     freq = linear_sweep(30, 120, 0.1)
-    found = measure.notch(freq, measure.db(notch_response(freq, zero_hz=40.2e6, zero_q=20)))
+    found = measure.notch(freq, measure.db(notch_response(freq, zero_hz=40.2e6, zero_q=20)), WIDE)
     assert not found.on_edge
     assert 40e6 < found.freq_hz <= 40.2e6
     assert found.depth_db > 20
@@ -123,7 +181,7 @@ def test_depth_of_a_finite_q_notch_against_hand_calculation():
     # 62 and 98 MHz are samples, and the 1 MHz neighbours of 62 MHz are higher
     freq = linear_sweep(30, 120, 1.0)
     gain = measure.db(notch_response(freq, zero_hz=62e6, pole_hz=80e6, pole_q=3.5, zero_q=20))
-    found = measure.notch(freq, gain)
+    found = measure.notch(freq, gain, WINDOW)
 
     # |H| in MHz units, numerator over denominator
     at_notch = (62 ** 2 / 20) / math.hypot(80 ** 2 - 62 ** 2, 62 * 80 / 3.5)
@@ -136,17 +194,112 @@ def test_depth_of_a_finite_q_notch_against_hand_calculation():
 
 def test_notch_window_limits_sample_count():
     three = np.array([30, 45, 55, 65, 100]) * 1e6
-    assert measure.notch(three, np.array([0, -3, -9, -4, 0.0])).freq_hz == 55e6
+    assert measure.notch(three, np.array([0, -3, -9, -4, 0.0]), WIDE).freq_hz == 55e6
 
     two = np.array([30, 39, 50, 60, 90, 100]) * 1e6
     with pytest.raises(MeasureError, match="only 2 samples"):
-        measure.notch(two, np.zeros(6))
+        measure.notch(two, np.zeros(6), WIDE)
 
 
 def test_sweep_from_window_edge_to_carrier_is_enough():
-    freq = linear_sweep(40, 98, 0.5)
-    found = measure.notch(freq, measure.db(notch_response(freq, zero_q=50)))
-    assert found.freq_hz == pytest.approx(62e6, abs=0.5e6)
+    freq = linear_sweep(58.28, 98, 0.01)
+    found = measure.notch(freq, measure.db(notch_response(freq, zero_q=50)), WINDOW)
+    assert found.freq_hz == pytest.approx(62e6, abs=0.05e6)
+
+
+def test_sweep_that_stops_short_of_the_window_fails():
+    freq = linear_sweep(59, 98, 0.01)
+    with pytest.raises(MeasureError, match="does not cover"):
+        measure.notch(freq, measure.db(notch_response(freq, zero_q=50)), WINDOW)
+
+
+# LAG INTO AN AC SHORT AND THE EFFECTIVE ZERO Q
+
+UNIT_GM = 500e-6
+
+
+def lagging_current(freq, pole_hz, gm=UNIT_GM):
+    return gm / (1 + 1j * np.asarray(freq) / pole_hz)
+
+
+@pytest.mark.parametrize("at_hz", [62.38e6, 70e6, 100e6])
+def test_lag_of_a_2_ghz_second_pole(at_hz):
+    freq = linear_sweep(10, 200, 0.5)
+    drive = np.full(freq.shape, 1 + 0j)
+    lag = measure.lag_deg(freq, lagging_current(freq, 2e9), drive, at_hz)
+    assert lag == pytest.approx(math.degrees(math.atan(at_hz / 2e9)), abs=0.05)
+    assert lag == pytest.approx(2.0, abs=0.9)
+
+
+def test_lead_capacitor_beside_the_transconductor_reads_negative():
+    freq = linear_sweep(10, 200, 0.5)
+    current = UNIT_GM + 2j * math.pi * freq * 42.5e-15
+    lag = measure.lag_deg(freq, current, np.ones(freq.shape, complex), 62.38e6)
+    assert lag == pytest.approx(-math.degrees(math.atan(2 * math.pi * 62.38e6 * 42.5e-15 / UNIT_GM)), abs=1e-3)
+    assert lag < -1.5
+
+
+def test_lag_of_crossed_outputs_and_antiphase_drive():
+    freq = linear_sweep(10, 200, 0.5)
+    drive = np.full(freq.shape, 0.5 + 0j) - np.full(freq.shape, -0.5 + 0j)
+    crossed = -lagging_current(freq, 2e9)
+    assert measure.lag_deg(freq, crossed, drive, 70e6, sign=-1) == pytest.approx(
+        math.degrees(math.atan(70e6 / 2e9)), abs=0.05)
+
+
+def test_lag_with_the_wrong_sign_fails():
+    freq = linear_sweep(10, 200, 0.5)
+    with pytest.raises(MeasureError, match="sign or the short"):
+        measure.lag_deg(freq, -lagging_current(freq, 2e9), np.ones(freq.shape, complex), 70e6)
+
+
+def test_lag_outside_the_sweep_fails():
+    freq = linear_sweep(80, 200, 0.5)
+    with pytest.raises(MeasureError, match="does not cover"):
+        measure.lag_deg(freq, lagging_current(freq, 2e9), np.ones(freq.shape, complex), 70e6)
+
+
+def test_lag_of_a_garbled_sweep_fails():
+    freq = linear_sweep(10, 200, 0.5)
+    current = lagging_current(freq, 2e9)
+    current[40] = np.nan
+    with pytest.raises(MeasureError, match="finite"):
+        measure.lag_deg(freq, current, np.ones(freq.shape, complex), 70e6)
+    with pytest.raises(MeasureError, match="frequencies against"):
+        measure.lag_deg(freq, current[:-1], np.ones(freq.shape, complex), 70e6)
+
+
+def test_effective_zero_q_against_hand_calculation():
+    # 1 uS and 800 fF at 62.38 MHz is a loss of 0.003189; two lags of 1 degree are 0.034907
+    found = measure.effective_zero_q(1e-6, 800e-15, 62.38e6, (1.0, 1.0))
+    assert found == pytest.approx(1 / (1e-6 / (2 * math.pi * 62.38e6 * 800e-15) - math.radians(2)), rel=1e-12)
+    assert found == pytest.approx(-31.5, abs=0.1)
+
+
+def test_effective_zero_q_of_the_loss_alone_is_wz_c_over_g():
+    assert measure.effective_zero_q(1e-6, 800e-15, 62.38e6, (0.0, 0.0)) == pytest.approx(
+        2 * math.pi * 62.38e6 * 800e-15 / 1e-6, rel=1e-12)
+
+
+@pytest.mark.parametrize("lags", [(1.0, -0.5), (-0.5, 1.0)])
+def test_effective_zero_q_takes_the_sum_of_both_lags(lags):
+    assert measure.effective_zero_q(0.0, 800e-15, 62.38e6, lags) == pytest.approx(-1 / math.radians(0.5), rel=1e-12)
+
+
+def test_lead_that_balances_the_lag_and_loss_gives_an_infinite_zero_q():
+    loss = 1e-6 / (2 * math.pi * 62.38e6 * 800e-15)
+    assert math.isinf(measure.effective_zero_q(1e-6, 800e-15, 62.38e6, (math.degrees(loss), 0.0)))
+
+
+@pytest.mark.parametrize("conductance, capacitance, notch_hz, lags", [
+    (1e-6, 0.0, 62.38e6, (1.0, 1.0)),
+    (1e-6, 800e-15, 0.0, (1.0, 1.0)),
+    (math.nan, 800e-15, 62.38e6, (1.0, 1.0)),
+    (1e-6, 800e-15, 62.38e6, (1.0, math.inf)),
+])
+def test_effective_zero_q_of_garbled_figures_fails(conductance, capacitance, notch_hz, lags):
+    with pytest.raises(MeasureError, match="effective zero Q"):
+        measure.effective_zero_q(conductance, capacitance, notch_hz, lags)
 
 
 # FLATNESS AND IMAGE REJECTION
@@ -232,9 +385,9 @@ def test_batch_matches_single_sweeps(order):
     gains = [measure.db(notch_response(freq)), measure.db(notch_response(freq, zero_hz=87.7e6, pole_hz=113e6))]
     batch = np.stack([gains[index] for index in order])
 
-    found = measure.notch(freq, batch)
+    found = measure.notch(freq, batch, WIDE)
     for row, index in enumerate(order):
-        single = measure.notch(freq, gains[index])
+        single = measure.notch(freq, gains[index], WIDE)
         assert (found.freq_hz[row], found.gain_db[row], found.depth_db[row], found.on_edge[row]) == (
             single.freq_hz, single.gain_db, single.depth_db, single.on_edge)
         assert measure.flatness(freq, batch)[row] == measure.flatness(freq, gains[index])
@@ -249,7 +402,23 @@ def test_batch_with_one_short_window_fails():
     wide = np.array([30, 45, 55, 65, 100]) * 1e6
     short = np.array([30, 50, 60, 88, 100]) * 1e6
     with pytest.raises(MeasureError, match="only 2 samples"):
-        measure.notch(np.stack([wide, short]), np.zeros((2, 5)))
+        measure.notch(np.stack([wide, short]), np.zeros((2, 5)), WIDE)
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_batch_with_a_window_per_sweep_matches_single_sweeps(order):
+    freq = linear_sweep(30, 150, 0.02)
+    designs = np.array([62e6, 70e6])
+    gains = [measure.db(notch_response(freq, zero_q=300)), measure.db(notch_response(freq, zero_q=300))]
+    windows = [measure.notch_window(value) for value in designs]
+    found = measure.notch(freq, np.stack([gains[index] for index in order]),
+                          measure.notch_window(designs[list(order)]))
+    for row, index in enumerate(order):
+        single = measure.notch(freq, gains[index], windows[index])
+        assert (found.freq_hz[row], found.depth_db[row], found.on_edge[row]) == (
+            single.freq_hz, single.depth_db, single.on_edge)
+    # the notch at 62 MHz lies below the window about 70 MHz
+    assert list(found.on_edge) == [index == 1 for index in order]
 
 
 # GARBLED INPUT
@@ -260,7 +429,7 @@ def good_sweep():
 
 
 MEASURES = {
-    "notch": lambda freq, values: measure.notch(freq, values),
+    "notch": lambda freq, values: measure.notch(freq, values, WINDOW),
     "flatness": lambda freq, values: measure.flatness(freq, values),
     "image_rejection": lambda freq, values: measure.image_rejection(freq, values),
     "gain_at": lambda freq, values: measure.gain_at(freq, values, 98e6),
@@ -332,7 +501,7 @@ def test_single_sample_fails():
 
 
 @pytest.mark.parametrize("name, start_mhz, stop_mhz", [
-    ("notch", 40.5, 120),               # window low edge
+    ("notch", 58.5, 120),               # window low edge
     ("notch", 30, 97.5),                # carrier
     ("flatness", 88, 120),
     ("flatness", 30, 107.5),

@@ -155,6 +155,18 @@ def test_fit_recovers_an_analytic_biquad(zero_q):
         assert fit_zero_q == pytest.approx(zero_q, rel=1e-6)
 
 
+@pytest.mark.parametrize("zero_q", [150, -150])
+@pytest.mark.parametrize("order", ["rising", "falling"])
+def test_fit_recovers_a_zero_on_either_side_of_the_axis(zero_q, order):
+    # the core bench's figures: a zero near 62 MHz with a high Q of either sign, the pole near 68 MHz
+    sweep = np.linspace(40e6, 120e6, 4001)
+    if order == "falling":
+        sweep = sweep[::-1]
+    response = analytic_biquad(sweep, 68e6, 4.8, 62.4e6, zero_q, 0.84)
+    pole_hz, pole_q, zero_hz, fit_zero_q, gain = model.fitted_biquad(sweep, response)
+    assert (pole_hz, pole_q, zero_hz, fit_zero_q, gain) == pytest.approx((68e6, 4.8, 62.4e6, zero_q, 0.84), rel=1e-6)
+
+
 def test_inverted_response_changes_only_the_gain():
     response = analytic_biquad(SWEEP, 80e6, 3.5, 62e6, 50, 2.5)
     *upright, gain = model.fitted_biquad(SWEEP, response)
@@ -171,6 +183,33 @@ def test_fit_of_the_thesis_biquad_gives_its_own_figures():
 
 
 # THE FILTER
+
+def test_own_second_pole_of_one_transconductor_replaces_the_common_one():
+    values = dict(FIRST_CUT, gm4=0.3e-3)
+    common = model.Filter(**values, pole_hz=2e9)
+    own = model.Filter(**values, pole_hz=2e9, poles_hz={"gm1": 2e9, "gm2": 2e9, "gm3": 2e9, "gm4": 2e9})
+    assert own.response(SWEEP) == pytest.approx(common.response(SWEEP), rel=1e-12)
+
+    # a lead on gm1 as large as the lag of gm3 leaves no zero loss; the lag alone puts the zero on the right
+    balanced = section_fit(model.Filter(**values, poles_hz={"gm1": -2e9, "gm3": 2e9}))
+    lagging = section_fit(model.Filter(**values, poles_hz={"gm3": 2e9}))
+    assert abs(balanced[3]) > 1e3
+    assert lagging[3] < 0
+
+
+def section_fit(chosen):
+    """The biquad fitted from node D to out."""
+    return model.fitted_biquad(SWEEP, chosen.response(SWEEP) / chosen.drive_response(SWEEP))
+
+
+def test_node_conductance_gives_the_loss_zero_q():
+    values = dict(FIRST_CUT, gm4=0.3e-3)
+    chosen = model.Filter(**values, gx=1e-6)
+    _, _, zero_hz, zero_q, _ = section_fit(chosen)
+    capacitance = values["c1"] + values["cx"]
+    assert zero_q == pytest.approx(TWO_PI * zero_hz * capacitance / 1e-6, rel=1e-6)
+    assert chosen.frequency_scaled(1.06).gx == pytest.approx(1.06e-6)
+
 
 def test_frequency_scaling_moves_the_response_up_six_percent():
     design = model.Filter(**FIRST_CUT, a0=150, pole_hz=3e9, coupling_hz=1e6, gate_c=0.3e-12)

@@ -1,3 +1,4 @@
+import dataclasses
 from collections import namedtuple
 
 import pytest
@@ -121,14 +122,30 @@ def test_integrator_transconductors_and_miller_capacitors(filter_design, cell, n
         assert all(instance == connected(inputs, outputs) for instance in instances), name
 
     capacitor = filter_design.circuit.cmfb[f"compensation_{node}"]
-    miller = sorted(element.nodes for element in found.values() if element.model == netlist.MIM)
+    miller = sorted(element.nodes for name, element in found.items()
+                    if element.model == netlist.MIM and name.startswith("XCC"))
     assert miller == [(f"{node}_n", "control"), (f"{node}_p", "control")]
-    for element in found.values():
-        if element.model == netlist.MIM:
+    for name, element in found.items():
+        if element.model == netlist.MIM and name.startswith("XCC"):
             assert element.parameters == {"w": f"{capacitor.w_um:g}", "l": f"{capacitor.l_um:g}"}
-
+    others = {name for name, element in found.items() if element.model == netlist.MIM and not name.startswith("XCC")}
+    assert others == ({"XCFP", "XCFN"} if node == "x" else set())
     assert found["XMCP"].nodes[0] == f"{node}_p"
     assert found["XMCN"].nodes[0] == f"{node}_n"
+
+
+def test_lead_capacitors_join_each_side_of_node_d_to_the_same_side_of_node_x(filter_design):
+    found = elements(netlist.integrator_x(filter_design))
+    lead = filter_design.circuit.lead
+    # top plate on node X, bottom plate on the driven node D
+    assert (found["XCFP"].nodes, found["XCFN"].nodes) == (("x_p", "d_p"), ("x_n", "d_n"))
+    for name in ("XCFP", "XCFN"):
+        assert found[name].parameters == {"w": f"{lead.w_um:g}", "l": f"{lead.l_um:g}"}
+
+
+def test_no_lead_table_means_no_lead_capacitor(filter_design):
+    bare = dataclasses.replace(filter_design, circuit=dataclasses.replace(filter_design.circuit, lead=None))
+    assert "XCF" not in netlist.integrator_x(bare)
 
 
 SIZES = {

@@ -4,7 +4,7 @@ from dataclasses import replace
 import numpy as np
 import pytest
 
-from badger_sizer import cli, measure, synthesis
+from badger_sizer import cli, measure, measured, synthesis
 from conftest import ROOT, matches_committed
 
 # the kit's MiM law for 8 x 8 um units, as tests/test_capacitance.py holds it against the kit
@@ -56,14 +56,14 @@ def test_nothing_to_choose_from_fails():
 
 
 def test_no_candidate_meeting_the_rows_fails_with_the_rows_named(inputs):
-    strict = replace(narrowed(inputs, 4, 26, 6), flatness_max_db=0.01)
+    strict = replace(narrowed(inputs, 4, 21, 6), flatness_max_db=0.01)
     with pytest.raises(synthesis.SynthesisError, match=r"no candidate meets the flatness \(0.01 dB\)"):
         synthesis.synthesize(strict)
 
 
 def test_no_candidate_within_the_budgets_fails(inputs):
     with pytest.raises(synthesis.SynthesisError, match="within 9 nV/sqrt"):
-        synthesis.synthesize(replace(narrowed(inputs, 4, 26, 6), current_budget_ma=1.0))
+        synthesis.synthesize(replace(narrowed(inputs, 4, 21, 6), current_budget_ma=1.0))
 
 
 # MARGINS
@@ -98,12 +98,13 @@ def test_worst_case_is_kept_per_candidate_in_both_orders(inputs):
 
 def test_worst_case_matches_the_finder_at_its_corner_and_step(inputs):
     found = synthesis.margins(inputs, one())
-    corner, delta = found.worst_at[0]
-    chosen = synthesis.build(inputs, one(), corner).frequency_scaled(1 + delta)
+    corner, delta, spread = found.worst_at[0]
+    chosen = synthesis.build(inputs, one(), corner, spread=spread).frequency_scaled(1 + delta)
     freq = np.linspace(30e6, 120e6, 9001)
     gain = measure.db(chosen.response(freq))[0]
+    window = measure.notch_window(synthesis._ideal(inputs, one())[2][0] * (1 + delta))
     direct = min(inputs.flatness_max_db - measure.flatness(freq, gain),
-                 measure.notch(freq, gain).depth_db - inputs.notch_min_db)
+                 measure.notch(freq, gain, window).depth_db - inputs.notch_min_db)
     assert found.margin_db[0] == pytest.approx(direct, abs=0.05)
 
 
@@ -111,8 +112,80 @@ def test_worst_case_matches_the_finder_at_its_corner_and_step(inputs):
 
 def bare(inputs):
     """No wiring and no transistor capacitance, so the trim is the ratio of the MiM units."""
-    return replace(inputs, input_ff=0.0, output_ff=0.0, c1_ground_ff=0.0, c2_series_ff=0.0, c2_out_ff=0.0,
-                   c2_drive_ff=0.0, load_ff=0.0, drive_output_ff_per_ms=0.0, load_ff_per_ms=0.0)
+    nothing = {node: {corner: 0.0 for corner in synthesis.CAP_CORNERS} for node in ("x", "out")}
+    return replace(inputs, input_ff=0.0, rest_x_ff=0.0, rest_out_ff=0.0, mim_ff=nothing, c1_ground_ff=0.0,
+                   c2_series_ff=0.0, c2_out_ff=0.0, c2_drive_ff=0.0, load_ff=0.0, drive_output_ff_per_ms=0.0,
+                   load_ff_per_ms=0.0)
+
+
+def measured_counts_of(inputs):
+    units = inputs.measured_units
+    return one(gm1=units["gm1"], gm23=units["gm2"], gm4=units["gm4"], c1=units["c1"], c2=units["c2"])
+
+
+def test_measured_counts_give_back_the_measured_nodes(inputs):
+    cells = measured.load(ROOT / "design/measured.toml")
+    c1, c2, cx, c3, _ = (float(value[0]) * 1e15 for value in synthesis.capacitances(inputs, measured_counts_of(inputs)))
+    assert c1 + cx == pytest.approx(cells.cx_ff, rel=1e-9)
+    # the integrator bench holds node D still, so C2 counts whole at node out
+    assert c2 + c3 == pytest.approx(cells.cout_ff, rel=1e-9)
+
+
+def test_cells_mim_capacitors_follow_the_cap_corner(inputs):
+    counts = measured_counts_of(inputs)
+    nominal = synthesis.capacitances(inputs, counts)[2][0]
+    high = synthesis.capacitances(inputs, counts, "high")[2][0]
+    assert high - nominal == pytest.approx((inputs.mim_ff["x"]["high"] - inputs.mim_ff["x"]["nom"]) * 1e-15)
+
+
+def test_measured_lags_become_second_poles(inputs):
+    cells = measured.load(ROOT / "design/measured.toml")
+    for name, lag in cells.lags_deg.items():
+        assert inputs.poles_hz[name] == pytest.approx(cells.notch_mhz * 1e6 / math.tan(math.radians(lag)))
+    assert inputs.poles_hz["gm1"] < 0 < inputs.poles_hz["gm3"]     # the lead of gm1, the lag of gm3
+    counts = measured_counts_of(inputs)
+    built = synthesis.build(inputs, counts)
+    assert float(built.gx[0]) == pytest.approx(cells.gx_us * 1e-6, rel=1e-9)
+    assert float(built.gout[0]) == pytest.approx(cells.gout_us * 1e-6, rel=1e-9)
+
+
+def test_zero_spread_is_the_measured_corners_about_tt(inputs):
+    inverse = measured.load(ROOT / "design/measured.toml").inverse_zero_q
+    typical = (inverse["tt 0"] + inverse["tt 85"]) / 2
+    assert inputs.zero_spreads == pytest.approx((0.0, min(inverse.values()) - typical,
+                                                 max(inverse.values()) - typical), abs=1e-12)
+
+
+@pytest.mark.parametrize("spread", [-0.005, 0.005])
+def test_spread_moves_the_fitted_inverse_zero_q_by_itself(inputs, spread):
+    from badger_sizer.model import fitted_biquad
+
+    freq = np.linspace(40e6, 120e6, 801)
+
+    def inverse_q(chosen):
+        solution, out = chosen.solve(freq)
+        return 1 / fitted_biquad(freq, (solution.response(out) / solution.response("d"))[0])[3]
+
+    counts = measured_counts_of(inputs)
+    moved = inverse_q(synthesis.build(inputs, counts, spread=spread)) - inverse_q(synthesis.build(inputs, counts))
+    assert moved == pytest.approx(spread, rel=0.1)
+
+
+def test_spread_only_lowers_the_margin(inputs):
+    counts = measured_counts_of(inputs)
+    alone = synthesis.margins(inputs, counts, spreads=(0.0,))
+    spread = synthesis.margins(inputs, counts)
+    assert spread.depth_db[0] < alone.depth_db[0]
+    assert spread.margin_db[0] <= alone.margin_db[0]
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+@pytest.mark.parametrize("below, held", [(0.09, True), (0.11, False)])
+def test_measured_counts_hold_within_a_tenth_of_a_decibel(order, below, held):
+    margins = np.array([1.9, 1.9 - below])[list(order)]
+    measured_mask = np.array([False, True])[list(order)]
+    chosen = synthesis.choose(margins, [3.0, 3.0], [7.0, 7.0], measured_mask)
+    assert bool(measured_mask[chosen]) is held
 
 
 def test_current_against_a_hand_calculation(inputs):
@@ -125,7 +198,7 @@ def test_current_against_a_hand_calculation(inputs):
 
 
 def test_drive_gain_at_the_carrier(inputs):
-    counts = synthesis.enumerate_counts(narrowed(inputs, 4, 26, 6))
+    counts = synthesis.enumerate_counts(narrowed(inputs, 4, 21, 6))
     gain = measure.db(synthesis.build(inputs, counts).drive_response([measure.CARRIER_HZ]))[:, 0]
     assert gain == pytest.approx(np.full(len(counts), inputs.drive_gain_db), abs=0.05)
 
@@ -163,12 +236,15 @@ def write(tmp_path, root, old, new):
     (tmp_path / "signoff").mkdir(exist_ok=True)
     (tmp_path / "signoff" / "image_filter.limits.toml").write_text(
         (root / "signoff/image_filter.limits.toml").read_text())
+    (tmp_path / "design" / "measured.toml").write_text((root / "design/measured.toml").read_text())
     return path
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("a0 = 200.0", "", "missing key transconductor.a0"),
-    ("a0 = 200.0", 'a0 = "high"', "transconductor.a0 must be a number"),
+    ("gm_id = 12.0", "", "missing key transconductor.gm_id"),
+    ("gm_id = 12.0", 'gm_id = "high"', "transconductor.gm_id must be a number"),
+    ('measured = "design/measured.toml"', "", "missing key measured"),
+    ('measured = "design/measured.toml"', 'measured = "design/absent.toml"', "cannot read the measured figures"),
     ("c1_units = [4, 16]", "c1_units = [16, 4]", "search.c1_units must be [low, high]"),
     ("c1_units = [4, 16]", "c1_units = [0, 16]", "search.c1_units must be whole numbers from 1"),
     ("sections = [1, 2, 3]", "sections = [1.5]", "search.sections must hold whole numbers"),

@@ -164,7 +164,7 @@ def test_three_ideal_sections_against_equation_3_4_9():
 
     assert measure.gain_at(freq, gain, 100e6) == pytest.approx(3 * per_section_db_at_pole(FIRST_VERSION), abs=0.01)
     assert measure.gain_at(freq, gain, 100e6) == pytest.approx(24.64, abs=0.01)
-    found = measure.notch(freq, gain, measure.NOTCH_WINDOW_HZ, 100e6)
+    found = measure.notch(freq, gain, study.THESIS_WINDOW_HZ, 100e6)
     assert 69.0e6 < found.freq_hz < 70.0e6
     assert found.gain_db < -60
     assert measure.image_rejection(freq, gain, 100e6, 69.6e6) == pytest.approx(
@@ -206,7 +206,7 @@ def test_typical_parasitics_against_equations_3_4_4_and_3_4_5():
     gain = measure.db(study.cascade_response(FIRST_VERSION, 3, *TYPICAL))
     assert gain.max() == pytest.approx(80.8, abs=0.1)
     assert 99e6 < freq[gain.argmax()] < 100e6
-    assert measure.notch(freq, gain, measure.NOTCH_WINDOW_HZ, 100e6).freq_hz == pytest.approx(66.86e6, abs=20e3)
+    assert measure.notch(freq, gain, study.THESIS_WINDOW_HZ, 100e6).freq_hz == pytest.approx(66.86e6, abs=20e3)
 
 
 def test_minimum_parasitics_make_the_section_unstable():
@@ -231,7 +231,7 @@ def test_second_version_shape():
     freq = study.SWEEP_HZ
     gain = measure.db(study.cascade_response(biquad, 1))
     assert measure.db(biquad.hf_gain) == pytest.approx(20 * math.log10(7.5 / 7.8375), abs=1e-9)
-    assert measure.notch(freq, gain, measure.NOTCH_WINDOW_HZ, 100e6).freq_hz == pytest.approx(69.17e6, abs=10e3)
+    assert measure.notch(freq, gain, study.THESIS_WINDOW_HZ, 100e6).freq_hz == pytest.approx(69.17e6, abs=10e3)
     assert measure.gain_at(freq, gain, 100e6) == pytest.approx(-2.23, abs=0.01)
     assert gain.max() == pytest.approx(0.27, abs=0.01)
     assert freq[gain.argmax()] == pytest.approx(146.3e6, abs=1e6)

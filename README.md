@@ -31,12 +31,25 @@ inversion level where its gm drifts least from 0 to 85 C at a PTAT current, ever
 count, the biases, the trim table of tail currents and a trim code per corner. doc/sizing.rst
 gives the sizes, the operating points and the bench results per corner and temperature.
 
+Each transconductor lags its ideal phase by about a degree at the notch, which would put the zero
+in the right half-plane and leave the notch near 20 dB. The integrator bench measures each
+transconductor's lag into an AC short and the admittance of node X, and prints the effective zero
+Q from both. The core bench joins the two integrator cells and both arrays, driven at node D by an
+ideal source, and prints the notch as the notch row measures it (within 6 % either side of the
+design notch) with the zero and pole fitted from its response. The cells compensate the lag with
+shorter NMOS cascodes and a MiM lead capacitor from node D to node X beside gm1.
+`badger-sizer measured` writes the lags, node conductances and node capacitances that the
+integrator bench measured into design/measured.toml, which the synthesis and the sizing read in
+place of assumed figures. The synthesis, sizing and benches were run again until the unit counts,
+the trim codes and the lead stopped changing. doc/integrator_phase.rst gives the study and the
+passes.
+
 | cell | ports | contents |
 | --- | --- | --- |
 | cap_array_c1 | x_p, x_n, vss | C1+ and C1-, 4 units each, bottom plates on vss |
 | cap_array_c2 | out_p, out_n, d_p, d_n, vss | C2+ and C2-, 26 units each, bottom plates on d_p and d_n |
 | gm_unit | inp, inn, outp, outn, vtail, vcasn, vss | NMOS pair with NMOS cascodes and tail; a rise of inp over inn draws current from outn |
-| integrator_x | d_p, d_n, out_p, out_n, x_p, x_n, sense_p, sense_n, vtail, vcasn, vcasp, vcm, vcmfb, vdd, vss | gm1 from node D and gm2 from node out into node X, cascoded PMOS loads, CMFB of node X |
+| integrator_x | d_p, d_n, out_p, out_n, x_p, x_n, sense_p, sense_n, vtail, vcasn, vcasp, vcm, vcmfb, vdd, vss | gm1 from node D and gm2 from node out into node X, a MiM lead capacitor from each side of node D to node X, cascoded PMOS loads, CMFB of node X |
 | integrator_out | x_p, x_n, fb_p, fb_n, out_p, out_n, sense_p, sense_n, vtail, vcasn, vcasp, vcm, vcmfb, vdd, vss | gm3 from node X and gm4 from fb into node out, loads and CMFB of node out |
 
 The integrator cells bring out the CMFB sense inputs (sense_p, sense_n) and, on integrator_out,
@@ -68,18 +81,22 @@ environment.
 | `badger-sizer study gmid` | doc/gmid.rst and its plots, from the tables |
 | `badger-sizer size [--report doc/sizing.rst --benches values.csv --run WORDS]` | design/image_filter.toml from design/synthesized.toml and the tables, and the sizing notes |
 | `badger-sizer netlist [CELL ...]` | build/netlist/CELL.spice |
-| `badger-sizer bench integrator\|cmfb\|op` | the figures of one bench, run by signoff with its SIGNOFF_ variables |
+| `badger-sizer bench integrator\|core\|cmfb\|op` | the figures of one bench, run by signoff with its SIGNOFF_ variables |
+| `badger-sizer measured [VALUES]` | design/measured.toml from the values.csv of `signoff sim signoff/image_filter.toml integrator`; `make measured` runs both |
 | `badger-sizer layout [CELL ...]` | build/layout/CELL.tcl, .mag and .gds |
 | `badger-sizer check-rings GDS ...` | a pass or the first place where the dummy ring fails |
 
-The generated files that are committed (the design file, design/synthesized.toml, doc/gmid.rst,
-doc/sizing.rst and the reports under doc/model/) print every figure through
+The generated files that are committed (the design file, design/measured.toml,
+design/synthesized.toml, doc/gmid.rst, doc/sizing.rst and the reports under doc/model/) print every
+figure through
 badger_sizer/printing.py. It rounds to the printed precision and prints a figure that rounds to
 zero without a sign, because a result that is zero on one host can be -1e-15 on another. The tests
 compare each of these files with a fresh run. Words and integers must match exactly, and a number
 with a decimal point or an exponent may differ by one unit of its last printed digit. The bench
 table of doc/sizing.rst comes from a signoff run that no test repeats, so the comparison stops at
-that table.
+that table. The test of design/measured.toml runs the integrator bench through `signoff sim` and
+writes the file again. It prints 1000/Qz rather than Qz, because a zero Q near its change of sign
+is a large number whose last digits move between hosts.
 
 ## Tools the project needs
 
@@ -96,19 +113,21 @@ signoff/pending lists every row of the specification that is not met and every c
 step not built yet. tests/misses.md lists the test cases that fail today. CI prints both.
 
 The integrator cells have no layout, so signoff holds their rows on the schematic only (items
-ROW/schematic). The lock's cmfb_margin and saturation_margin rows pass there. The project's own
-rows for the cells (Qz, gX, and the gains and phases of thesis table 3.4.7) are stretch rows,
-because an extracted item of a project row would need a pending row that the locked list does
-not hold. Two goals in signoff/image_filter.toml hold Qz at 50 or more and gX at 4.18 uS or less
-on the schematic.
+ROW/schematic), with the arrays extracted. The lock's cmfb_margin and saturation_margin rows pass
+there. The project's own rows for the cells and the core (lags, zero Qs, gX, the gains and phases
+of thesis table 3.4.7, the core's notch and flatness) are stretch rows, because an extracted item
+of a project row would need a pending row that the locked list does not hold. Goals in
+signoff/image_filter.toml hold them on the schematic: the magnitude of the effective zero Q at 80
+or more, the loss-only zero Q at 50 or more, gX at 4.18 uS or less, the core notch depth at 30 dB
+or more and the core flatness at 1.5 dB or less.
 
 ## Repository
 
 | path | contents |
 | --- | --- |
 | badger_sizer/ | the package: behavioural model, network solver, measurements, synthesis, gm/ID sweep, lookup and study, design file, kit data, netlister, tiler, Magic driver, ring check, ngspice runner, printing of generated files |
-| design/ | the design file, the synthesis assumptions and the synthesis result (generated) |
+| design/ | the design file, the synthesis assumptions, the cells' measured figures and the synthesis result (the last two generated) |
 | signoff/ | the sign-off configuration, the locked limits copy and the open items |
-| benches/ | the ngspice decks of the integrator, cmfb and op benches and their bias, filled in by `badger-sizer bench` |
+| benches/ | the ngspice decks of the integrator, core, cmfb and op benches and their bias, filled in by `badger-sizer bench` |
 | tests/ | pytest; cases/ holds inputs written here (thesis values, an ngspice deck), faults/ the planted fault patches |
 | doc/ | design notes and the project's review table |
