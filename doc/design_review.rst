@@ -17,11 +17,12 @@ and the synthesis (doc/model.rst), the gm/ID tables (doc/gmid.rst), the sizing
 of the transconductors (doc/sizing.rst) and the integration capacitor arrays
 (cap_array_c1 and cap_array_c2) are built. The arrays have their netlister,
 tiler, ring check and sign-off DRC, LVS and extraction. gm_unit and the two
-integrator cells are netlisted and run through the integrator, cmfb and op
-benches on the schematic at every corner of the specification, at 0 and 85 C.
-The figures below of those benches come from the signoff run of 2026-12-20 at
-commit 7e52969 (``--only spec,goals``) that doc/sizing.rst tabulates. Most
-covering tests of the whole filter wait for parts that do not exist yet.
+integrator cells are netlisted and run through the integrator, core, cmfb and
+op benches on the schematic, with the extracted arrays, at every corner of the
+specification at 0 and 85 C. The figures below of those benches come from the
+signoff run of 2026-12-21 at commit 078f9f2 (``--only spec,goals``) that
+doc/sizing.rst tabulates. Most covering tests of the whole filter wait for
+parts that do not exist yet.
 
 .. list-table::
    :header-rows: 1
@@ -56,19 +57,19 @@ covering tests of the whole filter wait for parts that do not exist yet.
      - high
      - Only the filter transconductors follow the trim. Currents are budgeted at ss_high and 85 C on that corner's code, where the gain-stage drive of finding 1 brings the total to 3.2 mA.
      - Row supply_current at ss_high and ff_high, 85 C.
-     - open: needs the trim on the extracted netlist and the whole filter. The sizing picks the inversion level where gm drifts least from 0 to 85 C at a PTAT current (doc/sizing.rst), and the integrator cells draw 153 to 318 uA each on the schematic, the most at ss_high 85 C
+     - open: needs the trim on the extracted netlist and the whole filter. The sizing picks the inversion level where gm drifts least from 0 to 85 C at a PTAT current (doc/sizing.rst), and on the schematic integrator_x draws 153 to 321 uA and integrator_out 138 to 290 uA, the most at ss_high 85 C
    * - 5
      - With node conductance gX the zero Q is wz C1/gX. An A0 of 100 per transconductor gives a Qz of 25.6 and a notch of 24.7 dB. Uncascoded pairs at L 0.3 to 0.5 um give A0 of 62 to 108 and notches of 20.8 to 25.3 dB.
      - high
      - The pairs get NMOS cascodes as well as cascoded loads. gX, summed over every device on node X, stays below wz C1/50.
      - The integrator bench prints gX and Qz, checked against the formula for Qz at one point. Row notch_depth.
-     - partly covered: the pairs and loads are cascoded, the sizing holds node X below wz C1/50 from the tables at every corner and both temperatures, and the integrator bench prints gX and Qz at the design notch. On the schematic the smallest Qz is 185 and the largest gX 1.29 uS, both at ss_high 85 C, and a goal holds each. Against the hand formula from the operating-point conductances the bench's gX is 12.5 % high at tt 27 C, a listed miss (tests/misses.md). notch_depth waits for the whole filter
+     - partly covered: the pairs and loads are cascoded, the sizing holds node X below wz C1/50 from the tables at every corner and both temperatures, and the integrator bench prints gX and Qz at the design notch. On the schematic the smallest loss-only Qz is 158 and the largest gX 1.50 uS, both at ff_high 85 C, and a goal holds each. Against the hand formula from the operating-point conductances the bench's gX is 7.2 % high at tt 27 C, a listed miss (tests/misses.md). The lag of the transconductors outweighs this loss, which the second review below takes up. notch_depth waits for the whole filter
    * - 6
      - With the body effect the pair VGS is 0.82 to 0.85 V, which leaves the tail 27 mV of margin at ff 85 C. Nothing held the gm1 input common mode. The follower VSG spans 0.62 to 0.95 V, so at ff 85 C gm1 drops 23 % and the notch leaves the image band.
      - medium
      - Node D has its own CMFB at Vcm, which is near 1.15 V. Tails are sized for a Vdsat of 0.15 V or less at 85 C on the top code, and the operating-point table is corrected.
      - Row saturation_margin at every corner and temperature. The op bench prints the gm1 tail margin.
-     - partly covered: the tails are sized for a Vdsat of 0.15 V or less at 85 C on the top code at ss and ff. The op bench prints the gm1 tail margin, 95 mV at least (ss_high 85 C), and the saturation margin of every device of the integrator cells, 93 mV at least (ss_high 0 C), on the schematic. Node D's CMFB waits for the drive cell
+     - partly covered: the tails are sized for a Vdsat of 0.15 V or less at 85 C on the top code at ss and ff. The op bench prints the gm1 tail margin, 94 mV at least (ss_high 85 C), and the saturation margin of every device of the integrator cells, 92 mV at least (ss_high 0 C), on the schematic. Node D's CMFB waits for the drive cell
    * - 7
      - The trim is a current trim and gm follows I^0.52 to I^0.6. The +30 % current range gives +14.6 % gm, while ss_high alone needs +13.3 %.
      - medium
@@ -80,19 +81,76 @@ covering tests of the whole filter wait for parts that do not exist yet.
      - high
      - The start-up bench prints the common-mode peak-to-peak of X, out and D and the largest common-mode error over the window. The new binding rows are startup_cm_ring and cmfb_margin (60 degrees). A planted unstable-CMFB fault comes with the CMFB cells.
      - Rows startup_cm_ring, startup_settled and cmfb_margin. Fault unstable_cmfb.
-     - partly covered: each integration node has its CMFB with Miller compensation, and the cmfb bench breaks each loop at its sense inputs with the real node load. The smallest phase margin is 69.0 degrees (node out, ff_low 85 C) on the schematic. The planted unstable_cmfb, which leaves out the Miller capacitors of node X, fails cmfb_margin with -14.7 degrees at ss_low 0 C (``signoff run --only faults -v`` at commit cc214ce). The start-up bench and the startup rows wait for the whole filter
+     - partly covered: each integration node has its CMFB with Miller compensation, and the cmfb bench breaks each loop at its sense inputs with the real node load. The smallest phase margin is 69.5 degrees (node out, ff_low 85 C) on the schematic. The planted unstable_cmfb, which leaves out the Miller capacitors of node X, fails cmfb_margin with -14.7 degrees at ss_low 0 C (``signoff run --only faults -v`` at commit cc214ce). The start-up bench and the startup rows wait for the whole filter
    * - 9
      - The input is AC-coupled, so a notch taken as the minimum below 87.5 MHz lands on the sweep start. With a start at 1 to 15 kHz the half-C1 array still prints 24 to 48 dB and the planted fault passes.
      - high
-     - The notch is the minimum inside 40 to 87.5 MHz. A minimum on either edge prints a depth of 0 dB.
+     - The notch is the minimum inside a window. The plan first set it at 40 to 87.5 MHz, and the second review (finding 1) narrowed it to 6 % either side of the design notch. A minimum on either edge prints a depth of 0 dB.
      - Tests of the notch finder on analytic AC-coupled responses, the half-C1 response among them. Fault half_units.
-     - partly covered: the notch finder passes its tests on analytic AC-coupled responses, the half-C1 response among them (``tests/test_measure.py``), and the synthesis measures with it. The fault half_units waits for the whole filter
+     - partly covered: the notch finder passes its tests on analytic AC-coupled responses, the half-C1 response among them (``tests/test_measure.py``), and the core bench and the synthesis measure with it. The fault half_units waits for the whole filter
    * - 10
      - The headroom check pointed at ss 0 C, but at ss_high 85 C on the top code the tail keeps only 7 mV over Vdsat.
      - medium
      - Headroom is checked at every corner and both temperatures with each corner's trim code, and a binding row holds it.
      - Row saturation_margin.
-     - partly covered: the sizing checks the headroom from its tables at every corner of the specification at 0 and 85 C on the corner's code (91 mV at least), and the op bench holds saturation_margin on the schematic at the same conditions (93 mV at least, ss_high 0 C). The extracted row waits for the layout and the trim of ``badger-sizer trim``
+     - partly covered: the sizing checks the headroom from its tables at every corner of the specification at 0 and 85 C on the corner's code (90 mV at least), and the op bench holds saturation_margin on the schematic at the same conditions (92 mV at least, ss_high 0 C). The extracted row waits for the layout and the trim of ``badger-sizer trim``
+
+Second review: integrator quality
+---------------------------------
+
+The sized integrator cells, joined as the filter core with both extracted arrays and an ideal drive
+at node D, gave notch depths of 16.1 to 20.1 dB at every corner and temperature. The cause is the
+excess phase of the transconductors, which outweighs the loss of node X. One reviewer with no part
+in the rewritten plan was given the requirements and the plan, and each finding was accepted.
+The status below comes from the signoff run named in doc/integrator_phase.rst and the runs of the
+compensation study recorded there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 20 12
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Test or run that covers it
+     - Status
+   * - 0
+     - The core of the first sized cells gives 16.1 to 20.1 dB of notch at all ten points, and the integrator bench's loss-only Qz (185 to 430) flags nothing.
+     - high
+     - The lag is compensated without trim: NMOS cascodes of 0.25 um and a MiM lead capacitor from node D to node X beside gm1. The integrator bench prints the effective zero Q, and the core bench holds the notch ahead of the drive cell.
+     - Core bench rows at every corner and temperature with goals of 30 dB notch and 1.5 dB flatness. ``tests/test_core.py`` holds the effective Qz against the core's fitted Qz at ss_low 0 C.
+     - covered on the schematic cells with the extracted arrays: core notch 31.3 dB at worst (ss_low 0 C), flatness 0.61 dB at worst, effective Qz at least 117 in magnitude. The extracted cells wait for the transconductor layout
+   * - 1
+     - With a lead that does not scale with C1, the core with half the C1 units keeps a 38 to 62 dB notch at 65.9 to 67.4 MHz, and a window of 40 to 87.5 MHz lets the half_units fault pass.
+     - high
+     - The notch rows take the minimum within 6 % either side of the design notch (``measure.notch_window``), in the benches and the synthesis.
+     - ``tests/test_measure.py``: a notch inside the window, just outside each edge, and a notch moved up 1.22 times, which reads 0 dB. A core run with 2 C1 units per side. Fault half_units on the whole filter.
+     - partly covered: the tests pass, and the core with half the C1 units reads 0 dB at all ten points (fitted zero 74.4 to 76.7 MHz, flatness up to 1.42 dB). The fault half_units waits for the whole filter
+   * - 2
+     - Adding gX to the phase of an integrator into its node counts the loss twice: with 350 ohm in series with C1 the formula gave Qz 12.4 where the fit gave +754.
+     - medium
+     - Each lag is taken into an AC short, and the loss enters once as Re(Y_X)/(wz C_X) with C_X the whole node.
+     - ``tests/test_measure.py`` and ``tests/test_core.py``: the lag of a transconductor with a 2 GHz second pole within 0.05 degree, in numpy and in ngspice, and a lead reading negative. The effective Qz against the fitted Qz.
+     - covered on the schematic cells: at ss_low 0 C the effective Qz is -119 and the fitted -121
+   * - 3
+     - A triode nfet with its gate at vdd as the series resistor rises 24 to 30 % from 0 to 85 C and is highest at ss, paired with cap_high. Its best width leaves 25.0 dB.
+     - medium
+     - The gate-at-vdd triode is not used.
+     - The compensation study's record of each candidate (doc/integrator_phase.rst).
+     - covered: the study records the candidates it ran. The triode was not run again, for the reason the finding gives
+   * - 4
+     - Only the array sits behind a series resistor, so its lead is wz R Ca^2/C_X, and sizing R from wz R C1 gives 23.2 dB at ss_low 0 C.
+     - low
+     - Candidates are chosen by simulation, and the lead is stated as wz R Ca^2/C_X.
+     - The compensation study.
+     - covered: an ideal series resistor of 150 to 400 ohm on the cells with the shorter cascodes leaves 26.9 dB at best at the worst point (200 ohm), below the lead capacitor's 31.3 dB
+   * - 5
+     - A zero Q of 50 in magnitude gives only 26.0 to 27.4 dB, about 1 dB for mismatch and extraction.
+     - low
+     - The goal on the effective Qz is 80 in magnitude.
+     - Goal on integrator_qz (the magnitude of the effective Qz) at every corner and temperature.
+     - covered on the schematic cells: 117 at least (ff_high 85 C)
 
 Flow time
 ---------

@@ -10,7 +10,8 @@ receiver thesis (equation 3.5.1), and node D is solved with the rest, never take
 
 Every transconductor of the filter can carry a DC gain A0, as an output conductance gm/A0 at its
 output node, and a second pole, as gm/(1 + s/wp2). This is the behavioural transconductance of the
-thesis (figure 3.4.6). Each transconductor puts a noise current of 4kT gamma gm at its output node,
+thesis (figure 3.4.6). Each transconductor may have a second pole of its own, negative for a lead,
+and nodes X and out may carry a measured conductance in place of gm/A0. Each transconductor puts a noise current of 4kT gamma gm at its output node,
 with gamma given for the filter transconductors, the drive pairs and the drive load. The two halves
 are independent, so the input-referred differential noise density is sqrt(2) times that of the
 half circuit.
@@ -29,14 +30,19 @@ The figures are measured as the benches of the specification table will measure 
 
 - flatness is the gain maximum minus the gain minimum from 87.5 to 108 MHz, the band edges
   interpolated,
-- the notch is the gain minimum inside 40 to 87.5 MHz, and its depth is the gain at 98 MHz minus
-  that minimum. A minimum on the first or last sample inside the window is no notch and gives 0 dB,
-  so that an AC-coupled roll-off or a notch pushed out of the window (C1 halved) never counts as one,
+- the notch is the gain minimum within 6 % either side of the design notch, and its depth is the
+  gain at 98 MHz minus that minimum. A minimum on the first or last sample inside the window is no
+  notch and gives 0 dB, so that an AC-coupled roll-off or a notch pushed out of the window (C1
+  halved) never counts as one,
 - noise is the root-mean-square average of the input density over the band.
 
 The tests hold the notch finder against analytic responses: an ideal notch at 62 MHz, the same behind
-a 1 MHz coupling corner with the sweep from 1 kHz, the same with C1 halved (depth 0 dB), and two
-notches of unequal depth in both orders (``tests/test_measure.py``).
+a 1 MHz coupling corner with the sweep from 1 kHz, the same with C1 halved (depth 0 dB), a notch
+moved up 1.22 times as half the C1 units move it when the array is 70 % of node X (depth 0 dB),
+notches just inside and just outside each edge of the window, and two notches of unequal depth in
+both orders (``tests/test_measure.py``). The synthesis moves the window with the whole response
+over its frequency tolerance, and the thesis reproduction keeps a window of 40 to 87.5 MHz below
+its 100 MHz carrier.
 
 Agreement with ngspice
 ----------------------
@@ -81,11 +87,13 @@ Synthesis
 
 ``badger-sizer synthesize`` chooses the number of sections, the unit counts of gm1 to gm4 (gm2
 equal to gm3, as in the thesis), of C1 and of C2, and gmd and gL. Its assumptions are in
-``design/synthesis.toml``. The transistor figures (unit transconductance, A0, second pole, noise
-factors, gm/ID and capacitances per unit) are first estimates that the gm/ID tables and the
-integrator benches will replace. The wiring of the arrays is taken per unit from the extraction of
-the first-cut arrays (``doc/cap_arrays.rst``), and the MiM unit from the kit's law at each capacitor
-corner.
+``design/synthesis.toml``. The transconductors are those that the integrator bench measured,
+through ``design/measured.toml`` (doc/integrator_phase.rst): each one's lag into an AC short at the
+design notch becomes its second pole, and the conductances and capacitances of nodes X and out are
+spread over the gm_unit instances on each node, with the cells' own MiM capacitors following the
+MiM corner. The noise factor, gm/ID and the exponent of gm against current are still estimates. The
+wiring of the arrays is taken per unit from the extraction of the first-cut arrays
+(``doc/cap_arrays.rst``), and the MiM unit from the kit's law at each capacitor corner.
 
 The search runs in four steps:
 
@@ -98,10 +106,14 @@ The search runs in four steps:
 3. the flatness and notch rows on the nominal corner at the ends of the tolerance, which shortlists
    the best 300,
 4. both rows at the nominal, cap_low and cap_high corners, each with the filter gm trimmed to put
-   the pole back, and every gm/C scaled from -6 % to +6 % in 1 % steps.
+   the pole back, every gm/C scaled from -6 % to +6 % in 1 % steps, and the zero's 1/Qz at the
+   typical value and moved, through the lag of gm1, to the lowest and highest that the integrator
+   bench measured over the corners.
 
 The choice has the largest worst-case margin of the two rows. Margins within 0.01 dB of each other
-are a tie, which the lower current breaks. The fewest sections that meet both rows are built, and
+are a tie, which the lower current breaks. The unit counts of the cells measured stay chosen unless
+another candidate's margin is larger by more than 0.1 dB, because the measured figures hold exactly
+only for them. The fewest sections that meet both rows are built, and
 the report shows the same section cascaded two and three times.
 
 .. include:: model/synthesis.rst
@@ -122,15 +134,14 @@ Open points
 The figures below are from the run of ``badger-sizer synthesize`` that wrote
 ``doc/model/synthesis.rst``.
 
-- The zero of the chosen section lies in the right half-plane (fitted zero Q -54). The excess phase
-  of gm1 and gm3 at their 3 GHz second pole outweighs the loss of node X, so the notch depth is set
-  by their difference and not by wz C1/gX alone. The integrator bench must measure both.
-- Node X carries about 30 % of C1 in transistor and wiring capacitance, and node out about 12 % of
-  C2. The choice depends on the transistor capacitances per unit, which are estimates until the
-  gm/ID tables exist.
-- The notch sits at 62.6 MHz, so the image rejection at 68.2 MHz is only 7.6 dB. It is a stretch row
+- The fitted zero of the chosen section has a Q of 1803 at tt, where the lead beside gm1 nearly
+  cancels the lag of gm3 and the loss of node X. Over the corners the cells' effective Qz is at
+  least 117 in magnitude, negative at cap_low and positive at cap_high, and the worst notch depth
+  that the synthesis finds over that spread and the tolerance is 30.4 dB, against 31.3 dB on the
+  core bench.
+- The margin of 1.85 dB is set by the flatness row, and many candidates lie within 0.1 dB of it.
+- The notch sits at 62.4 MHz, so the image rejection at 68.2 MHz is only 4.5 dB. It is a stretch row
   of this release, and the synthesis maximises the binding rows only.
-- The design file still holds the first-cut counts of the arrays (8 and 28 per side), against the
-  4 and 26 chosen here. The sizing step writes the design file from the synthesis.
 - The wiring per unit is scaled from one extraction of 8 and 28 units. It is not linear in the count
-  (the ring and the spines do not scale), so the arrays of the chosen counts must be extracted again.
+  (the ring and the spines do not scale). The measured node capacitances of X and out come from the
+  extracted arrays of the chosen counts and take the difference up.
