@@ -104,12 +104,16 @@ core bench's.
      - 31.3 (ss_low 0 C) to 53.4 (tt 0 C)
      - 61.14 to 63.44 (window 58.64 to 66.12)
 
-Attempt 2 was also carried through the passes of synthesis, sizing and benches with the 0.5 um
-cascodes (five passes, counts 6, 8, 8 and 3, C1 of 6 and C2 of 26 units, a lead of 100 fF). Its
-effective Qz stayed above 84 in magnitude, but the synthesis of that flow put the pole within 3 MHz
-of the zero with a pole Q near 7, and the core notch was 23.2 to 70.6 dB. The synthesis now runs
-every corner with the effective 1/Qz moved to the extremes that the bench measured, which that
-choice fails.
+Attempt 2 was also carried through nine passes of synthesis, sizing and benches with the 0.5 um
+cascodes, in a copy of the tree on 2026-12-21. In the first four the synthesis knew only the
+typical lags, and it put the pole within 3 MHz of the zero with a pole Q near 7 (counts 6, 8, 8
+and 3, C1 of 6 and C2 of 26 units, a lead of 100 fF), where the core notch was 23.2 dB at worst
+although the effective Qz stayed above 84 in magnitude. The synthesis then learnt to run every
+corner with the effective 1/Qz moved to the extremes that the bench measured, and passes 5 to 9
+ran with it. The counts settled at 5, 7, 7 and 4 with C1 of 4 and C2 of 27 units, and the worst
+core notch was 31.7 dB at pass 7 (with other counts) and 28.6 and 26.6 dB at passes 8 and 9, with
+the lead still moving by about 4 fF a pass (85.5 and 81.9 fF). It was not carried to a fixed point.
+It needs 23 gm units against 19 and twice the lead of attempt 4.
 
 The gate-at-vdd triode in series with C1 was not run. Its resistance rises 24 to 30 % from 0 to
 85 C and is highest at ss, which is paired with cap_high, where the least resistance is needed
