@@ -42,29 +42,40 @@ class Measured:
 
 # FROM A SIGNOFF RUN
 
-def read_values(path):
-    """{row: {(corner, temperature): value}} from a values.csv of signoff."""
+def read_values(path, error=None):
+    """{row: {(corner, temperature): [values]}} from a values.csv of signoff, nan for a row with no temperature.
+
+    A bench may print a figure more than once at one point, so each point keeps a list.
+    """
+    error = error or MeasuredError
     found = {}
     try:
         with open(path, newline="") as handle:
             for line in csv.DictReader(handle):
                 corner, _, temperature = line["where"].partition(" temp=")
-                if not temperature:
-                    raise MeasuredError(f"{path}: row {line['row']} at {line['where']!r} names no temperature")
                 value = float(line["value"])
                 if not math.isfinite(value):
-                    raise MeasuredError(f"{path}: row {line['row']} at {line['where']} is {value}")
-                found.setdefault(line["row"], {})[(corner, float(temperature))] = value
-    except OSError as error:
-        raise MeasuredError(f"{path}: cannot read the bench values: {error.strerror}") from error
-    except (KeyError, ValueError, TypeError) as error:
-        raise MeasuredError(f"{path}: garbled bench values: {error}") from error
+                    raise error(f"{path}: row {line['row']} at {line['where']} is {value}")
+                key = (corner, float(temperature) if temperature else math.nan)
+                found.setdefault(line["row"], {}).setdefault(key, []).append(value)
+    except OSError as failure:
+        raise error(f"{path}: cannot read the bench values: {failure.strerror}") from failure
+    except (KeyError, ValueError, TypeError) as failure:
+        raise error(f"{path}: garbled bench values: {failure}") from failure
     return found
 
 
+def _one(values, row, key, path):
+    found = values.get(row, {}).get(key)
+    if found is None:
+        return None
+    if len(found) != 1:
+        raise MeasuredError(f"{path}: row {row} is printed {len(found)} times at {key[0]} {key[1]:g} C")
+    return found[0]
+
+
 def _typical(values, row, path):
-    found = values.get(row, {})
-    points = [found.get((TYPICAL, temperature)) for temperature in TEMPERATURES]
+    points = [_one(values, row, (TYPICAL, temperature), path) for temperature in TEMPERATURES]
     if None in points:
         raise MeasuredError(f"{path}: no {row} at {TYPICAL} and both of {', '.join(f'{t:g}' for t in TEMPERATURES)} C")
     return sum(points) / len(points)
@@ -77,9 +88,12 @@ def from_values(values, design, path="values.csv"):
         raise MeasuredError(f"{design.path}: no transconductors sized yet")
     lags = {name: _typical(values, f"{name}_lag_notch", path) for name in TRANSCONDUCTORS}
     nodes = {key: _typical(values, row, path) for key, row in NODE_ROWS.items()}
-    zero_q = values.get("integrator_qz_effective", {})
+    row = "integrator_qz_effective"
+    zero_q = {key: _one(values, row, key, path) for key in values.get(row, {})}
     if not zero_q:
-        raise MeasuredError(f"{path}: no integrator_qz_effective rows")
+        raise MeasuredError(f"{path}: no {row} rows")
+    if any(math.isnan(temperature) for _, temperature in zero_q):
+        raise MeasuredError(f"{path}: a row {row} names no temperature")
     if any(value == 0 for value in zero_q.values()):
         raise MeasuredError(f"{path}: an effective zero Q of 0")
     # 1/Qz, because a zero Q near its pole flip prints a large number whose last digits move between hosts

@@ -783,19 +783,8 @@ def _rst_table(header, rows):
 
 
 def bench_values(path):
-    """{row: {(corner, temperature): value}} from the values.csv of a signoff run."""
-    import csv
-
-    found = {}
-    try:
-        with open(path, newline="") as handle:
-            for line in csv.DictReader(handle):
-                corner, _, temperature = line["where"].partition(" temp=")
-                key = (corner, float(temperature) if temperature else math.nan)
-                found.setdefault(line["row"], {}).setdefault(key, []).append(float(line["value"]))
-    except (OSError, KeyError, ValueError) as error:
-        raise SizingError(f"{path}: cannot read the bench values: {error}") from error
-    return found
+    """{row: {(corner, temperature): [values]}} from the values.csv of a signoff run."""
+    return measureds.read_values(path, SizingError)
 
 
 def report_rst(result, tables, benches=None, run=""):

@@ -43,9 +43,15 @@ def test_measured_file_is_what_a_fresh_run_writes(integrator, filter_design):
     matches_committed("design/measured.toml", fresh, "make measured")
 
 
+def single(values, row, key):
+    found = values[row][key]
+    assert len(found) == 1, (row, key)
+    return found[0]
+
+
 def test_effective_zero_q_against_the_core_fit(integrator, core):
-    effective = integrator[1]["integrator_qz_effective"][COMPARED]
-    fitted = core[1]["core_zero_q"][COMPARED]
+    effective = single(integrator[1], "integrator_qz_effective", COMPARED)
+    fitted = single(core[1], "core_zero_q", COMPARED)
     assert math.copysign(1, effective) == math.copysign(1, fitted)
     assert effective == pytest.approx(fitted, rel=0.2)
 
@@ -55,10 +61,11 @@ def test_every_core_notch_lies_inside_its_window_at_the_fitted_zero(core, filter
     low, high = measure.notch_window(filter_design.circuit.notch_mhz * 1e6)
     notches = values["core_notch_frequency"]
     assert len(notches) == 10
-    for where, notch_mhz in notches.items():
+    for where in notches:
+        notch_mhz = single(values, "core_notch_frequency", where)
         assert low / 1e6 < notch_mhz < high / 1e6, where
-        assert values["core_zero"][where] == pytest.approx(notch_mhz, rel=0.01), where
-        assert values["core_notch_depth"][where] > 0, where
+        assert single(values, "core_zero", where) == pytest.approx(notch_mhz, rel=0.01), where
+        assert single(values, "core_notch_depth", where) > 0, where
 
 
 # LAG OF AN NGSPICE TRANSCONDUCTOR WITH A KNOWN SECOND POLE

@@ -84,13 +84,27 @@ def test_missing_temperature_is_named(filter_design, tmp_path):
 @pytest.mark.parametrize("line, says", [
     ("integrator_gx,tt temp=0,abc,,schematic", "garbled"),
     ("integrator_gx,tt temp=0,nan,,schematic", "is nan"),
-    ("integrator_gx,tt,1.0,,schematic", "no temperature"),
+    ("integrator_gx,tt temp=0", "garbled"),
 ])
 def test_garbled_values_fail(tmp_path, line, says):
     path = tmp_path / "values.csv"
     path.write_text("row,where,value,unit,netlist\n" + line + "\n")
     with pytest.raises(MeasuredError, match=says):
         measured.read_values(path)
+
+
+def test_zero_q_with_no_temperature_fails(filter_design, tmp_path):
+    rows = bench_rows() + [("integrator_qz_effective", "tt", 95.0)]
+    path = values_csv(tmp_path / "values.csv", rows)
+    with pytest.raises(MeasuredError, match="names no temperature"):
+        measured.from_values(measured.read_values(path), filter_design, path)
+
+
+def test_a_row_printed_twice_at_one_point_fails(filter_design, tmp_path):
+    rows = bench_rows() + [("integrator_cx", "tt temp=0", 61.0)]
+    path = values_csv(tmp_path / "values.csv", rows)
+    with pytest.raises(MeasuredError, match="integrator_cx is printed 2 times at tt 0 C"):
+        measured.from_values(measured.read_values(path), filter_design, path)
 
 
 def test_missing_values_file_fails(tmp_path):
