@@ -38,7 +38,7 @@ CASCODE_LENGTHS = (0.5, 0.4, 0.35, 0.3, 0.25, 0.21, 0.18, 0.15)
 CASCODE_LAG_DEG = 1.1               # excess phase of the cascode node at 100 MHz, from the tables
 LEAD_SIDE_UM = 2.0                  # smallest MiM side of the kit's generator
 # A lead within this of the measured cells' own is kept, so that the passes of synthesis, sizing and
-# benches settle. It is about 2 % of the lead and below the wiring that extraction adds to it.
+# benches settle. It is about 2 % of the lead, 0.04 degree at the notch.
 LEAD_HOLD_FF = 1.0
 TAIL_LENGTH = 1.0
 LOAD_LENGTH = 0.5                   # short, so that the CMFB drives little gate capacitance
