@@ -81,7 +81,7 @@ parts that do not exist yet.
      - high
      - The start-up bench prints the common-mode peak-to-peak of X, out and D and the largest common-mode error over the window. The new binding rows are startup_cm_ring and cmfb_margin (60 degrees). A planted unstable-CMFB fault comes with the CMFB cells.
      - Rows startup_cm_ring, startup_settled and cmfb_margin. Fault unstable_cmfb.
-     - partly covered: each integration node has its CMFB with Miller compensation, and the cmfb bench breaks each loop at its sense inputs with the real node load. The smallest phase margin is 69.5 degrees (node out, ff_low 85 C) on the schematic. The planted unstable_cmfb, which leaves out the Miller capacitors of node X, fails cmfb_margin with -14.7 degrees at ss_low 0 C (``signoff run --only faults -v`` at commit cc214ce). The start-up bench and the startup rows wait for the whole filter
+     - partly covered: each integration node has its CMFB with Miller compensation, and the cmfb bench breaks each loop at its sense inputs with the real node load. The smallest phase margin is 69.5 degrees (node out, ff_low 85 C) on the schematic. The planted unstable_cmfb, which leaves out the Miller capacitors of node X, fails cmfb_margin with -14.2 degrees at ss_low 0 C (``signoff run --only faults -v`` at commit a6769d2). The start-up bench and the startup rows wait for the whole filter
    * - 9
      - The input is AC-coupled, so a notch taken as the minimum below 87.5 MHz lands on the sweep start. With a start at 1 to 15 kHz the half-C1 array still prints 24 to 48 dB and the planted fault passes.
      - high
