@@ -96,7 +96,7 @@ def from_values(values, design, path="values.csv"):
         raise MeasuredError(f"{path}: a row {row} names no temperature")
     if any(value == 0 for value in zero_q.values()):
         raise MeasuredError(f"{path}: an effective zero Q of 0")
-    # 1/Qz, because a zero Q near its pole flip prints a large number whose last digits move between hosts
+    # 1/Qz, because a zero Q near its change of sign is a large number whose last digits move between hosts
     return Measured(
         path=Path(path), notch_mhz=circuit.notch_mhz,
         units={**circuit.integrators, "c1": design.units_per_side["cap_array_c1"],
