@@ -167,17 +167,13 @@ def saturated(design):
 
 # FIGURES
 
-def _response(raw, plus, minus):
-    plots = spice.read_raw(raw)
-    vectors = plots[-1][1]
+def _differences(raw, *pairs):
+    """The frequencies of a raw file's last plot and v(plus) - v(minus) of each (plus, minus) pair."""
+    vectors = spice.read_raw(raw)[-1][1]
     try:
-        return np.real(vectors["frequency"]), vectors[plus] - vectors[minus]
+        return np.real(vectors["frequency"]), [vectors[plus] - vectors[minus] for plus, minus in pairs]
     except KeyError as error:
         raise BenchError(f"{raw} has no vector {error}") from error
-
-
-def _vectors(raw):
-    return spice.read_raw(raw)[-1][1]
 
 
 def _at(freq, values, at_hz):
@@ -196,10 +192,9 @@ def integrator_figures(folder, design, setting):
               "gm3": ("i(vos_p)", "i(vos_n)"), "gm4": ("i(vos_p)", "i(vos_n)")}
     for run, (on_x, on_out) in runs.items():
         raw = folder / f"integrator_{run}.raw"
-        vectors = _vectors(raw)
-        for name, plus, minus in ((on_x, "v(x_p)", "v(x_n)"), (on_out, "v(out_p)", "v(out_n)")):
+        for name, node in ((on_x, ("v(x_p)", "v(x_n)")), (on_out, ("v(out_p)", "v(out_n)"))):
             sign = -1 if name in ("gm2", "gm4") else 1    # crossed outputs: the integrator's own sign taken out
-            freq, response = _response(raw, plus, minus)
+            freq, (response, current, drive) = _differences(raw, node, shorts[name], drives[name])
             phase = np.degrees(np.unwrap(np.angle(sign * response)))
             for at_hz in INTEGRATOR_HZ:
                 label = f"{at_hz / 1e6:.0f}"
@@ -207,19 +202,13 @@ def integrator_figures(folder, design, setting):
                 figures[f"{name}_phase_{label}_deg"] = float(np.interp(at_hz, freq, phase))
 
             # the same transconductor into an AC short
-            try:
-                current = vectors[shorts[name][0]] - vectors[shorts[name][1]]
-                drive = vectors[drives[name][0]] - vectors[drives[name][1]]
-            except KeyError as error:
-                raise BenchError(f"{raw} has no vector {error}") from error
             for label, at_hz in (("notch", notch_hz), *((f"{at / 1e6:.0f}", at) for at in INTEGRATOR_HZ)):
                 figures[f"{name}_lag_{label}_deg"] = measure.lag_deg(freq, current, drive, at_hz, sign)
 
     # node admittance per side: one ampere into each side in antiphase
     omega = 2 * math.pi * notch_hz
-    raw = folder / "integrator_3.raw"
-    for node, plus, minus in (("x", "v(x_p)", "v(x_n)"), ("out", "v(out_p)", "v(out_n)")):
-        freq, difference = _response(raw, plus, minus)
+    freq, differences = _differences(folder / "integrator_3.raw", ("v(x_p)", "v(x_n)"), ("v(out_p)", "v(out_n)"))
+    for node, difference in zip(("x", "out"), differences):
         admittance = _at(freq, 2 / difference, notch_hz)
         figures[f"g{node}_us"] = float(np.real(admittance)) * 1e6
         figures[f"c{node}_ff"] = float(np.imag(admittance)) / omega * 1e15
@@ -236,9 +225,7 @@ def integrator_figures(folder, design, setting):
 
 
 def core_figures(folder, design):
-    raw = folder / "core.raw"
-    freq, out = _response(raw, "v(out_p)", "v(out_n)")
-    _, drive = _response(raw, "v(d_p)", "v(d_n)")
+    freq, (out, drive) = _differences(folder / "core.raw", ("v(out_p)", "v(out_n)"), ("v(d_p)", "v(d_n)"))
     response = out / drive
     gain = measure.db(response)
     found = measure.notch(freq, gain, measure.notch_window(design.circuit.notch_mhz * 1e6))

@@ -13,7 +13,6 @@ COMMAND = "badger-sizer measured"
 DEFAULT_PATH = Path("design/measured.toml")
 VALUES = Path("build/signoff/image_filter.sim.integrator/spec/values.csv")
 TRANSCONDUCTORS = ("gm1", "gm2", "gm3", "gm4")
-CAP_CORNERS = ("nom", "low", "high")
 TYPICAL = "tt"
 TEMPERATURES = (0.0, 85.0)
 NODE_ROWS = {"gx_us": "integrator_gx", "cx_ff": "integrator_cx", "gout_us": "integrator_gout",
@@ -114,7 +113,7 @@ def cell_mim_ff(circuit):
     found = {}
     for node, parts in (("x", [circuit.cmfb["compensation_x"], circuit.lead]), ("out", [circuit.cmfb["compensation_out"]])):
         found[node] = {corner: sum(kits.mim_law(corner).unit_ff(part.w_um, part.l_um) for part in parts if part)
-                       for corner in CAP_CORNERS}
+                       for corner in kits.CAP_CORNERS}
     return found
 
 
@@ -129,8 +128,8 @@ def toml_text(measured):
         f"input_ff = {fixed(measured.input_ff, 2)}        # gate capacitance of one gm_unit input, from the tables",
         "",
         "[mim_ff]    # the cells' own MiM capacitors on each node, per side, by the kit's law",
-        *(f"{node} = {{" + ", ".join(f"{corner} = {fixed(measured.mim_ff[node][corner], 1)}" for corner in CAP_CORNERS)
-          + "}" for node in ("x", "out")),
+        *(f"{node} = {{" + ", ".join(f"{corner} = {fixed(measured.mim_ff[node][corner], 1)}"
+                                       for corner in kits.CAP_CORNERS) + "}" for node in ("x", "out")),
         "",
         "[units]    # of the cells measured",
         *(f"{name} = {units[name]}" for name in (*TRANSCONDUCTORS, "c1", "c2")),
@@ -174,7 +173,7 @@ def load(path=DEFAULT_PATH):
         entry = mim_table.get(node)
         if not isinstance(entry, dict):
             raise MeasuredError(f"{path}: missing key mim_ff.{node}")
-        mim_ff[node] = {corner: _number(entry, corner, f"mim_ff.{node}.", path) for corner in CAP_CORNERS}
+        mim_ff[node] = {corner: _number(entry, corner, f"mim_ff.{node}.", path) for corner in kits.CAP_CORNERS}
     units = {}
     for key in (*TRANSCONDUCTORS, "c1", "c2"):
         value = units_table.get(key)
