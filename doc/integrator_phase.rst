@@ -242,7 +242,14 @@ The first bench run of pass 3 used array layouts of the earlier count and was ru
 the layout was rebuilt, and the table gives the second run. Pass 11 changed nothing: the design
 file, design/measured.toml and the unit counts came out as the pass before. The synthesis that runs
 the zero Q spread was added after pass 11. It kept the same counts, and the sizing wrote the same
-design file from it. The notch of the cells lies at 61.14 to 63.44 MHz, inside the window of 58.64 to
+design file from it.
+
+The chosen design was run again in ``signoff run signoff/image_filter.toml --only spec,goals`` at
+commit 078f9f2 on 2026-12-21, and its figures are those of pass 11 (doc/sizing.rst tabulates them).
+The cells draw 321 uA (integrator_x) and 290 uA (integrator_out) at ss_high 85 C, 0.61 mA against
+the 0.76 mA that the current budget gives gm1 to gm4. The synthesis puts the band noise at
+8.64 nV/sqrt(Hz) at cap_low and 85 C, within its budget of 9. The lead capacitor adds no noise of its
+own, and no noise bench of the cells was run. The notch of the cells lies at 61.14 to 63.44 MHz, inside the window of 58.64 to
 66.12 MHz around the design notch of 62.38 MHz.
 
 Open points
