@@ -4,9 +4,10 @@ PY := $(VENV)/bin/python
 # the work tree comes first, so a patched copy of the project runs its own sources
 RUN := PYTHONPATH=$(CURDIR) $(PY) -m badger_sizer
 GDS := build/layout/cap_array_c1.gds build/layout/cap_array_c2.gds
+CELLS := cap_array_c1 cap_array_c2 gm_unit integrator_x integrator_out
 TABLES := build/gmid/tables.stamp
 
-.PHONY: all venv model synthesize sweep study size netlist layout check-rings extract measured signoff test clean
+.PHONY: all venv model synthesize sweep study size netlist layout pictures check-rings extract measured signoff test clean
 
 all: sweep netlist layout check-rings signoff
 
@@ -39,10 +40,12 @@ study: $(TABLES)
 size: $(TABLES)
 	$(RUN) size
 
-# regenerates design/measured.toml from the integrator bench at every corner, arrays extracted
+# regenerates design/measured.toml from the integrator and core benches at every corner, on the extracted cells
 measured: netlist layout
 	signoff sim signoff/image_filter.toml integrator
-	$(RUN) measured build/signoff/image_filter.sim.integrator/spec/values.csv
+	signoff sim signoff/image_filter.toml core
+	$(RUN) measured build/signoff/image_filter.sim.integrator/spec/values.csv \
+		--core build/signoff/image_filter.sim.core/spec/values.csv
 
 netlist: | $(VENV)/stamp
 	$(RUN) netlist
@@ -50,11 +53,18 @@ netlist: | $(VENV)/stamp
 layout: | $(VENV)/stamp
 	$(RUN) layout
 
+# regenerates the cell pictures of doc/layout.rst
+pictures: layout
+	mkdir -p doc/layout
+	for cell in gm_unit integrator_x integrator_out; do \
+		$(RUN).pictures build/layout/$$cell.gds $$cell doc/layout/$$cell.png || exit 1; \
+	done
+
 check-rings: | $(VENV)/stamp
 	$(RUN) check-rings $(GDS)
 
 extract: netlist layout
-	signoff extract signoff/image_filter.toml cap_array_c1 cap_array_c2
+	signoff extract signoff/image_filter.toml $(CELLS)
 
 signoff:
 	signoff run signoff/image_filter.toml

@@ -9,6 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from . import design as designs
+from . import extracted
 from . import kit as kits
 from . import measure
 from . import model
@@ -116,14 +117,22 @@ def deck(name, design, setting, folder=FOLDER):
     path = Path(folder)
     bias = setting.folder / "bias.inc"
     bias.write_text(fill((path / "bias.inc").read_text(), bias_values(design, setting, code), "bias.inc"))
-    values = {"header": setting.header, "netlist": setting.netlist, "bias": bias,
+    merged = setting.folder / MERGED
+    try:
+        text = extracted.merge_fingers(setting.netlist.read_text())
+    except OSError as error:
+        raise BenchError(f"netlist {setting.netlist}: {error.strerror}") from error
+    except extracted.NetlistError as error:
+        raise BenchError(f"netlist {setting.netlist}: {error}") from error
+    merged.write_text(text)
+    values = {"header": setting.header, "netlist": merged, "bias": bias,
               "vcm": f"{design.circuit.bias['vcm']:g}", **node_loads(design)}
     if name == "core":
         points, start, stop = CORE_SWEEP
         values.update(mixer_ff=f"{MIXER_FF:g}", points=points, start_hz=f"{start:g}", stop_hz=f"{stop:g}")
         del values["x_gates_ff"], values["out_gates_ff"]
     if name == "op":
-        values["prints"] = "\n".join(f"print @m.{device}[vds] @m.{device}[vdsat]" for device in saturated(design))
+        values["prints"] = "\n".join(f"print @m.{device}[vds] @m.{device}[vdsat]" for device in saturated(design, text))
         values["vdd"] = f"{setting.vdd:g}"
         del values["x_gates_ff"], values["out_gates_ff"]
     return fill((path / f"{name}.sp").read_text(), values, f"{name}.sp")
@@ -132,37 +141,50 @@ def deck(name, design, setting, folder=FOLDER):
 # DEVICES OF THE CELLS
 
 INSTANCES = {"integrator_x": "xx", "integrator_out": "xo"}    # as the op bench places the cells
+MERGED = "cells.merged.spice"
 
 
-def devices(design):
-    """Every transistor of the integrator cells: (cell.path, ngspice's model instance in the op bench).
+def cell_text(design):
+    return "\n".join(netlist.WRITERS[name](design) for name in netlist.CELLS)
 
-    The list is read from the netlister's own text, so it follows every cell as it is written.
+
+def placed(design, text=None):
+    """Every transistor of both integrator cells as the op bench places them, from the netlist simulated.
+
+    Without a text the netlister's own cells are read, so the list follows every cell as it is written.
     """
-    texts = {name: netlist.WRITERS[name](design) for name in netlist.CELLS}
-
-    def walk(cell, inner, outer):
-        found = []
-        for line in texts[cell].splitlines():
-            words = line.split()
-            if not words or not words[0].upper().startswith("X"):
-                continue
-            model = [word for word in words[1:] if "=" not in word][-1]
-            name = words[0].lower()
-            if model in texts:
-                found += walk(model, f"{inner}.{name}", f"{outer}.{name}")
-            elif model in netlist.MODELS.values():
-                found.append((f"{inner}.{name}"[1:], f"{outer}.{name}.m{model}"))
-        return found
-
-    return [(f"{cell}.{path}", probe) for cell, instance in INSTANCES.items()
-            for path, probe in walk(cell, "", instance)]
+    text = cell_text(design) if text is None else text
+    try:
+        return {cell: extracted.devices(text, cell, instance) for cell, instance in INSTANCES.items()}
+    except extracted.NetlistError as error:
+        raise BenchError(str(error)) from error
 
 
-def saturated(design):
-    """ngspice's names of the devices meant to be saturated: all but the design's triode list."""
+def devices(design, text=None):
+    """(cell.path, ngspice's model instance in the op bench) of every transistor."""
+    return [(f"{cell}.{device.path}", device.probe) for cell, found in placed(design, text).items() for device in found]
+
+
+def saturated(design, text=None):
+    """ngspice's names of the devices meant to be saturated: all but the design's triode list and the dummies."""
     triode = {name.lower() for name in design.circuit.triode}
-    return [probe for name, probe in devices(design) if name not in triode]
+    found = [(f"{cell}.{device.path}", device) for cell, devices_of in placed(design, text).items() for device in devices_of]
+    missing = triode - {name for name, _ in found}
+    if missing:
+        raise BenchError(f"the design's triode device {sorted(missing)[0]} is not in the netlist simulated")
+    return [device.probe for name, device in found if name not in triode and not extracted.shorted(device)]
+
+
+def gm1_tails(design, text=None):
+    """The tails under the gm1 pairs of integrator_x, found by their nets."""
+    inputs = set(netlist.INTEGRATORS["integrator_x"][2][0][1].split())
+    found = placed(design, text)["integrator_x"]
+    sources = {net for device in found if device.nets[1] in inputs for net in (device.nets[0], device.nets[2])}
+    tails = [device.probe for device in found
+             if device.nets[1] == "vtail" and {device.nets[0], device.nets[2]} & sources]
+    if not tails:
+        raise BenchError("no tail under a gm1 pair in the netlist simulated")
+    return tails
 
 
 # FIGURES
@@ -258,24 +280,25 @@ def cmfb_figures(folder):
     return figures, margins
 
 
-def op_figures(folder, design, log):
+def op_figures(folder, design, log, text=None):
     printed = {}
     for line in log.splitlines():
         match = PRINTED.match(line)
         if match:
             printed[match.group(1).lower()] = float(match.group(2))
+    # Magic names either end of a finger its drain, so a finger may read a negative VDS
     rows = []
-    for device in saturated(design):
+    chosen = saturated(design, text)
+    for device in chosen:
         try:
-            rows.append(f"{device} {printed[f'@m.{device}[vds]']:.6e} {printed[f'@m.{device}[vdsat]']:.6e}")
+            rows.append(f"{device} {abs(printed[f'@m.{device}[vds]']):.6e} {printed[f'@m.{device}[vdsat]']:.6e}")
         except KeyError as error:
             raise BenchError(f"ngspice printed no {error} in the op bench") from error
     path = folder / "op.txt"
     path.write_text("\n".join(rows) + "\n")
     point = measure.read_operating_point(path)
-    margin, where = measure.saturation_margin(point, saturated(design))
-    tails = [device for device in saturated(design) if ".xg1_" in device and ".xm5." in device]
-    tail_margin, _ = measure.saturation_margin(point, tails)
+    margin, where = measure.saturation_margin(point, chosen)
+    tail_margin, _ = measure.saturation_margin(point, gm1_tails(design, text))
     try:
         currents = {cell: -printed[f"i({source})"] for cell, source in (("x", "vddx"), ("out", "vddo"))}
     except KeyError as error:
@@ -296,7 +319,7 @@ def run(name, design, setting, folder=FOLDER):
         figures, margins = cmfb_figures(setting.folder)
         return figures, [("phase_margin_deg", margin) for margin in margins]
     log = (setting.folder / f"{name}.log").read_text()
-    figures, _ = op_figures(setting.folder, design, log)
+    figures, _ = op_figures(setting.folder, design, log, (setting.folder / MERGED).read_text())
     return figures, []
 
 

@@ -4,9 +4,11 @@ import sys
 from . import design as designs
 from .kit import KitError
 from .layout import LayoutError
+from .placer import PlacementError
+from .rows import RowError
 from .tiler import TilerError
 
-ERRORS = (designs.DesignError, KitError, LayoutError, TilerError)
+ERRORS = (designs.DesignError, KitError, LayoutError, PlacementError, RowError, TilerError)
 
 
 def _cells(args, known=designs.ARRAYS):
@@ -28,11 +30,17 @@ def _netlist(args):
 
 def _layout(args):
     from . import layout
+    from . import placer
 
-    built = layout.build(designs.load(args.design), args.out, _cells(args))
-    for name, array in built.items():
-        pitch_x, pitch_y = array.pitch
-        print(f"wrote {args.out}/{name}.gds: {len(array.units)} units at a pitch of "
+    design = designs.load(args.design)
+    known = designs.ARRAYS + (placer.CELLS if design.circuit else ())
+    built = layout.build(design, args.out, _cells(args, known))
+    for name, drawn in built.items():
+        if isinstance(drawn, placer.Cell):
+            print(f"wrote {args.out}/{name}.gds: {drawn.width / 1000:.3f} x {drawn.height / 1000:.3f} um")
+            continue
+        pitch_x, pitch_y = drawn.pitch
+        print(f"wrote {args.out}/{name}.gds: {len(drawn.units)} units at a pitch of "
               f"{pitch_x / 1000:.3f} x {pitch_y / 1000:.3f} um")
     return 0
 

@@ -3,6 +3,7 @@ from pathlib import Path
 
 from . import design as designs
 from . import kit as kits
+from . import placer
 from . import tiler
 
 NETS = {
@@ -85,16 +86,68 @@ def read_unit_shape(gds: Path) -> tiler.UnitShape:
     return tiler.UnitShape(plates[0], cap, top_plate[0], strip[0])
 
 
+def mim_cell(unit: designs.MimUnit, out_dir: Path, kit):
+    """Generate one MiM cell in Magic and read its shape back."""
+    cell = unit_cell_name(unit)
+    script = out_dir / f"{cell}.tcl"
+    script.write_text(unit_script(unit, cell))
+    run_magic(script, out_dir, kit)
+    return cell, read_unit_shape(out_dir / f"{cell}_shape.gds")
+
+
+def _draw(cell: placer.Cell, out_dir: Path, kit):
+    script = out_dir / f"{cell.name}.tcl"
+    labels = [(net, box) for net, box in cell.pins.items()]
+    script.write_text(placer.magic_script(cell, labels))
+    run_magic(script, out_dir, kit)
+    if not (out_dir / f"{cell.name}.gds").is_file():
+        raise LayoutError(f"magic wrote no {cell.name}.gds; see {out_dir / (cell.name + '.log')}")
+
+
+def capacitors(name, design: designs.Design, out_dir: Path):
+    """The integrator's MiM capacitors in drawing order, each + one mirrored by its - twin."""
+    circuit = design.circuit
+    node = "x" if name == "integrator_x" else "out"
+    found = []
+    if node == "x" and circuit.lead is not None:
+        found.append(("XCFP", circuit.lead, "x_p", "d_p"))
+    found.append(("XCCP", circuit.cmfb[f"compensation_{node}"], f"{node}_p", "control"))
+    found.append(("XCCN", circuit.cmfb[f"compensation_{node}"], f"{node}_n", "control"))
+    if node == "x" and circuit.lead is not None:
+        found.append(("XCFN", circuit.lead, "x_n", "d_n"))
+    drawn = []
+    for device, unit, top, bottom in found:
+        cell, shape = mim_cell(unit, out_dir, design.kit)
+        drawn.append(placer.Capacitor(device, cell, shape, top, bottom))
+    return drawn
+
+
+def transconductors(design: designs.Design, out_dir: Path, cells):
+    built = {}
+    unit = placer.gm_unit(design)
+    _draw(unit, out_dir, design.kit)
+    built["gm_unit"] = unit
+    for name in cells:
+        if name == "gm_unit":
+            continue
+        cell = placer.integrator(design, name, unit, capacitors(name, design, out_dir))
+        _draw(cell, out_dir, design.kit)
+        built[name] = cell
+    return built
+
+
 def build(design: designs.Design, out_dir: Path, cells=designs.ARRAYS):
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
-    cell = unit_cell_name(design.mim_unit)
-    script = out_dir / "mim_unit.tcl"
-    script.write_text(unit_script(design.mim_unit, cell))
-    run_magic(script, out_dir, design.kit)
-    unit = read_unit_shape(out_dir / f"{cell}_shape.gds")
-
     built = {}
+    drawn = [name for name in cells if name in placer.CELLS]
+    if drawn:
+        built.update(transconductors(design, out_dir, drawn))
+    cells = [name for name in cells if name not in placer.CELLS]
+    if not cells:
+        return built
+    cell, unit = mim_cell(design.mim_unit, out_dir, design.kit)
+
     for name in cells:
         array = tiler.tile(name, design.units_per_side[name], unit, NETS[name])
         script = out_dir / f"{name}.tcl"

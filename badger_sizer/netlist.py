@@ -1,6 +1,8 @@
+from dataclasses import replace
 from pathlib import Path
 
 from . import design as designs
+from . import placer
 from . import tiler
 
 MIM = "sky130_fd_pr__cap_mim_m3_1"
@@ -51,12 +53,18 @@ PORTS = {
 }
 
 
-def transistor(name, drain, gate, source, bulk, device: designs.Transistor):
+def transistor(name, drain, gate, source, bulk, device: designs.Transistor, drawn=None):
+    """One instance of nf fingers. drawn gives {net: [area, perimeter]} of the layout's stripes; without it
+    every finger has its own drain and source, as in the gm/ID tables."""
     width = device.w_um * device.fingers
-    area = DIFFUSION_UM * width
-    perimeter = 2 * (device.w_um + DIFFUSION_UM) * device.fingers
+    if drawn is None:
+        area = DIFFUSION_UM * width
+        perimeter = 2 * (device.w_um + DIFFUSION_UM) * device.fingers
+        sizes = (area, area, perimeter, perimeter)
+    else:
+        sizes = (drawn[drain][0], drawn[source][0], drawn[drain][1], drawn[source][1])
     return (f"X{name} {drain} {gate} {source} {bulk} {MODELS[device.device]} l={device.l_um:g} w={width:g} "
-            f"nf={device.fingers} ad={area:.4g} as={area:.4g} pd={perimeter:.4g} ps={perimeter:.4g}")
+            f"nf={device.fingers} ad={sizes[0]:.4g} as={sizes[1]:.4g} pd={sizes[2]:.4g} ps={sizes[3]:.4g}")
 
 
 def _header(name, design):
@@ -66,39 +74,42 @@ def _header(name, design):
 
 def gm_unit(design: designs.Design):
     unit = _circuit(design).gm_unit
+    drawn = placer.diffusions(design, "gm_unit")
     lines = _header("gm_unit", design)
-    lines += [
-        "* a rise of inp over inn draws current from outn",
-        transistor("M1", "a_n", "inp", "tail", "vss", unit["pair"]),
-        transistor("M2", "a_p", "inn", "tail", "vss", unit["pair"]),
-        transistor("M3", "outn", "vcasn", "a_n", "vss", unit["cascode"]),
-        transistor("M4", "outp", "vcasn", "a_p", "vss", unit["cascode"]),
-        transistor("M5", "tail", "vtail", "vss", "vss", unit["tail"]),
-        ".ends gm_unit",
-    ]
+    lines.append("* a rise of inp over inn draws current from outn; each pair finger has its own cascode "
+                 "finger and node, diffusions as drawn")
+    pair, cascode = (replace(unit[name], fingers=1) for name in ("pair", "cascode"))
+    for letter in placer.stack_fingers(unit["pair"].fingers):
+        lines += [
+            transistor(f"M1{letter}", f"a_n{letter}", "inp", "tail", "vss", pair, drawn[f"M1{letter}"]),
+            transistor(f"M2{letter}", f"a_p{letter}", "inn", "tail", "vss", pair, drawn[f"M2{letter}"]),
+            transistor(f"M3{letter}", "outn", "vcasn", f"a_n{letter}", "vss", cascode, drawn[f"M3{letter}"]),
+            transistor(f"M4{letter}", "outp", "vcasn", f"a_p{letter}", "vss", cascode, drawn[f"M4{letter}"]),
+        ]
+    lines += [transistor("M5", "tail", "vtail", "vss", "vss", unit["tail"], drawn["M5"]), ".ends gm_unit"]
     return "\n".join(lines) + "\n"
 
 
-def _load_and_cmfb(node, circuit):
+def _load_and_cmfb(node, circuit, drawn):
     """Cascoded PMOS loads on both sides of a node, and the node's common-mode loop."""
     load, cmfb = circuit.load, circuit.cmfb
     capacitor = cmfb[f"compensation_{node}"]
     size = f"w={capacitor.w_um:g} l={capacitor.l_um:g}"
     return [
         "* loads",
-        transistor("MLP", "lp", "control", "vdd", "vdd", load["source"]),
-        transistor("MLN", "ln", "control", "vdd", "vdd", load["source"]),
-        transistor("MCP", f"{node}_p", "vcasp", "lp", "vdd", load["cascode"]),
-        transistor("MCN", f"{node}_n", "vcasp", "ln", "vdd", load["cascode"]),
+        transistor("MLP", "lp", "control", "vdd", "vdd", load["source"], drawn["MLP"]),
+        transistor("MLN", "ln", "control", "vdd", "vdd", load["source"], drawn["MLN"]),
+        transistor("MCP", f"{node}_p", "vcasp", "lp", "vdd", load["cascode"], drawn["MCP"]),
+        transistor("MCN", f"{node}_n", "vcasp", "ln", "vdd", load["cascode"], drawn["MCN"]),
         "* common-mode feedback: a rise of the sensed common mode raises the load gates",
-        transistor("MSP", "mirror", "sense_p", "sp", "vss", cmfb["sense"]),
-        transistor("MRP", "control", "vcm", "sp", "vss", cmfb["sense"]),
-        transistor("MTP", "sp", "vcmfb", "vss", "vss", cmfb["tail"]),
-        transistor("MSN", "mirror", "sense_n", "sn", "vss", cmfb["sense"]),
-        transistor("MRN", "control", "vcm", "sn", "vss", cmfb["sense"]),
-        transistor("MTN", "sn", "vcmfb", "vss", "vss", cmfb["tail"]),
-        transistor("MMD", "mirror", "mirror", "vdd", "vdd", cmfb["mirror"]),
-        transistor("MMO", "control", "mirror", "vdd", "vdd", cmfb["mirror"]),
+        transistor("MSP", "mirror", "sense_p", "sp", "vss", cmfb["sense"], drawn["MSP"]),
+        transistor("MRP", "control", "vcm", "sp", "vss", cmfb["sense"], drawn["MRP"]),
+        transistor("MTP", "sp", "vcmfb", "vss", "vss", cmfb["tail"], drawn["MTP"]),
+        transistor("MSN", "mirror", "sense_n", "sn", "vss", cmfb["sense"], drawn["MSN"]),
+        transistor("MRN", "control", "vcm", "sn", "vss", cmfb["sense"], drawn["MRN"]),
+        transistor("MTN", "sn", "vcmfb", "vss", "vss", cmfb["tail"], drawn["MTN"]),
+        transistor("MMD", "mirror", "mirror", "vdd", "vdd", cmfb["mirror"], drawn["MMD"]),
+        transistor("MMO", "control", "mirror", "vdd", "vdd", cmfb["mirror"], drawn["MMO"]),
         "* Miller compensation of the common-mode loop",
         f"XCCP {node}_p control {MIM} {size}",
         f"XCCN {node}_n control {MIM} {size}",
@@ -125,7 +136,7 @@ def integrator(name, design: designs.Design):
         size = f"w={circuit.lead.w_um:g} l={circuit.lead.l_um:g}"
         lines += ["* phase lead beside gm1: node D to node X, bottom plate on D",
                   f"XCFP x_p d_p {MIM} {size}", f"XCFN x_n d_n {MIM} {size}"]
-    lines += _load_and_cmfb(node, circuit)
+    lines += _load_and_cmfb(node, circuit, placer.diffusions(design, name))
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
 

@@ -13,6 +13,8 @@ from . import gmid
 from . import kit as kits
 from . import measure
 from . import measured as measureds
+from . import placer
+from . import rows
 from . import synthesis
 from .printing import fixed, significant
 
@@ -35,7 +37,10 @@ SATURATION_MARGIN = 0.050
 TAIL_VDSAT = 0.150
 # lengths of the other devices
 CASCODE_LENGTHS = (0.5, 0.4, 0.35, 0.3, 0.25, 0.21, 0.18, 0.15)
-CASCODE_LAG_DEG = 1.1               # excess phase of the cascode node at 100 MHz, from the tables
+# Excess phase of the cascode node at 100 MHz, from the tables with the drawn junctions. The bare
+# stripe that a pair finger shares with its cascode finger takes 0.36 of the tables' junction, and
+# 0.8 degree keeps the 0.25 um cascodes that 1.1 degrees gave with the tables' own junctions.
+CASCODE_LAG_DEG = 0.8
 LEAD_SIDE_UM = 2.0                  # smallest MiM side of the kit's generator
 # A lead within this of the measured cells' own is kept, so that the passes of synthesis, sizing and
 # benches settle. It is about 2 % of the lead, 0.04 degree at the notch.
@@ -191,7 +196,8 @@ def pair_length(tables, unit_us, gm_id, vcm, width):
         length = brentq(lambda l: width * tables.lookup("nfet", "gm", l=l, vds=0.3, vsb=vsb, gm_id=gm_id)
                         - unit_us * 1e-6, 0.15, 2.0, xtol=1e-4)
         vsb = vcm - tables.lookup("nfet", "vgs", l=length, vds=0.3, vsb=vsb, gm_id=gm_id)
-    return round(length, 3)
+    # the kit's 5 nm grid
+    return round(round(length / 0.005) * 0.005, 3)
 
 
 def pair_fingers(tables, unit_us, gm_id, vcm, finger_width):
@@ -246,6 +252,28 @@ def choose_pair(tables, unit_us, vcm, finger_width):
     best = min(found, key=lambda one: one[0])
     refined = [one for one in (trial(best[1] - 0.25), trial(best[1] + 0.25)) if one]
     return min([best, *refined], key=lambda one: one[0])[1:]
+
+
+def drawn_junctions(pair, cascode):
+    """Drawn over tabled junction area of the cascode node: the pair's drain and the cascode's source.
+
+    The tables give every finger its own contacted drain and source. In the layout the cascode node
+    is a bare stripe between the pair's gate and the cascode's, shared by the two.
+    """
+    tabled = gmid.DIFFUSION_UM * pair.finger_width
+    length = (round(pair.length * 1000), round(cascode.length * 1000))
+    found = rows.junctions(placer.stack_islands(pair.fingers, *length), pair.finger_width)
+
+    def area(prefix):
+        return sum(area for device, nets in found.items() if device.startswith(prefix)
+                   for net, (area, _) in nets.items() if net.startswith("a_n"))
+
+    return area("M1") / (tabled * pair.fingers), area("M3") / (tabled * cascode.fingers)
+
+
+def _even(fingers):
+    """Up to an even count, as the layout draws each load in two blocks about the middle."""
+    return fingers + fingers % 2
 
 
 def _fingers_for(tables, kind, length, current, gm_id, finger_width, vds, vsb=0.0):
@@ -481,7 +509,7 @@ def compensation_ff(tables, sizes, node_ff):
 
 
 def lead_ff(cells, unit_s, gm1_units, notch_hz):
-    """Lead capacitor per side, nominal fF, that puts the effective 1/Qz of the measured cells midway
+    """Lead capacitor per side, nominal fF, that puts the 1/Qz of the measured cells' core midway
     between its extremes over the corners.
 
     The lead adds w Cf/gm1 to 1/Qz. The cells were measured with their own lead, gm1 count and notch.
@@ -567,8 +595,11 @@ def size(tables, inputs, synthesized=SYNTHESIZED, corners=None):
         cascode = Device("nfet", length, pair.fingers, finger)
         upper = look.point(cascode, current, 0.5, 0.6)
         lower = look.point(pair, current, 0.3, 0.35)
-        node_f = sum(tables.lookup("nfet", name, l=pair.length, vgs=lower.vgs, vds=0.3, vsb=0.35) for name in ("cdb", "cgd")) * pair.width
-        node_f += sum(tables.lookup("nfet", name, l=length, vgs=upper.vgs, vds=0.5, vsb=0.6) for name in ("cgs", "csb")) * cascode.width
+        drain, source = drawn_junctions(pair, cascode)
+        node_f = (tables.lookup("nfet", "cdb", l=pair.length, vgs=lower.vgs, vds=0.3, vsb=0.35) * drain
+                  + tables.lookup("nfet", "cgd", l=pair.length, vgs=lower.vgs, vds=0.3, vsb=0.35)) * pair.width
+        node_f += (tables.lookup("nfet", "cgs", l=length, vgs=upper.vgs, vds=0.5, vsb=0.6)
+                   + tables.lookup("nfet", "csb", l=length, vgs=upper.vgs, vds=0.5, vsb=0.6) * source) * cascode.width
         lag = math.degrees(math.atan(1e8 * 2 * math.pi * node_f / (upper.gm + upper.gmb)))
         if lag <= CASCODE_LAG_DEG:
             break
@@ -580,9 +611,11 @@ def size(tables, inputs, synthesized=SYNTHESIZED, corners=None):
     sizes = Sizes(
         unit_us=unit_us, gm_id=gm_id, unit_current=current, pair=pair, cascode=cascode,
         tail=Device("nfet", TAIL_LENGTH, 1, finger),
-        load=Device("pfet", LOAD_LENGTH, _fingers_for(tables, "pfet", LOAD_LENGTH, load_current, LOAD_GM_ID, finger, 0.3), finger),
-        load_cascode=Device("pfet", LOAD_CASCODE_LENGTH, _fingers_for(tables, "pfet", LOAD_CASCODE_LENGTH, load_current,
-                                                                      LOAD_CASCODE_GM_ID, finger, 0.35, 0.3), finger),
+        load=Device("pfet", LOAD_LENGTH, _even(_fingers_for(tables, "pfet", LOAD_LENGTH, load_current, LOAD_GM_ID,
+                                                            finger, 0.3)), finger),
+        load_cascode=Device("pfet", LOAD_CASCODE_LENGTH, _even(_fingers_for(tables, "pfet", LOAD_CASCODE_LENGTH,
+                                                                            load_current, LOAD_CASCODE_GM_ID, finger,
+                                                                            0.35, 0.3)), finger),
         cmfb_sense=Device("nfet", CMFB_SENSE_LENGTH, 2, finger),
         cmfb_mirror=Device("pfet", CMFB_MIRROR_LENGTH, _fingers_for(tables, "pfet", CMFB_MIRROR_LENGTH, CMFB_TAIL_UA * 1e-6,
                                                                     CMFB_MIRROR_GM_ID, finger, 0.9), finger),

@@ -1,4 +1,4 @@
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 # ROUTING RULES, nm
 SPACE = 400           # metal to metal, wide-metal rule of met3 and met4
@@ -199,51 +199,88 @@ def centroid(array: ArrayLayout, role, unit: UnitShape):
 
 # ROUTING
 
-def route(array: ArrayLayout, unit: UnitShape, nets):
-    """Top plates on met4 through row channels, bottom plates on met3 through column channels.
+@dataclass(frozen=True)
+class Frame:
+    """Routing geometry that the layers share, in nm."""
+    unit: UnitShape
+    pitch: tuple
+    rows: int
+    cols: int
+    sideways: int
+    signal_rows: tuple    # rows and columns of + and - units, all but the ring
+    signal_cols: tuple
+    left: int             # outer plate edges
+    right: int
+    bottom: int
+    top: int
+    strip_left: tuple     # vss strips
+    strip_right: tuple
+    strip_top: tuple
+    strip_bottom: tuple
+    spine_left: tuple     # collecting spines
+    spine_right: tuple
+    spine_top: tuple
+    spine_bottom: tuple
 
-    nets maps top_p, top_n, bottom_p, bottom_n and ground to net names.  A + unit
-    reaches up and left, a - unit down and right, so the two sides see the same stubs
-    and the same track lengths, and no two tracks cross on one layer.
-    """
+    def row_track(self, row, sign):
+        # channel above row for +, below row for -
+        if sign == "+":
+            low = row * self.pitch[1] + self.unit.met4_high + CHANNEL_EDGE
+        else:
+            low = row * self.pitch[1] + self.unit.met4_low - CHANNEL_EDGE - TRACK
+        return low, low + TRACK
+
+    def col_track(self, col, sign):
+        if sign == "+":
+            high = col * self.pitch[0] + self.unit.plate[0] - self.sideways
+        else:
+            high = col * self.pitch[0] + self.unit.plate[2] + self.sideways + TRACK
+        return high - TRACK, high
+
+    @property
+    def plus_spine(self):
+        first, last = (self.row_track(row, "+") for row in (self.signal_rows[0], self.signal_rows[-1]))
+        return Rect("m4", self.spine_right[0], first[0], self.spine_right[1], last[1])
+
+    @property
+    def minus_spine(self):
+        first, last = (self.row_track(row, "-") for row in (self.signal_rows[0], self.signal_rows[-1]))
+        return Rect("m4", self.spine_left[0], first[0], self.spine_left[1], last[1])
+
+    @property
+    def top_spine(self):
+        first, last = (self.col_track(col, "+") for col in (self.signal_cols[0], self.signal_cols[-1]))
+        return Rect("m3", first[0], self.spine_top[0], last[1], self.spine_top[1])
+
+    @property
+    def bottom_spine(self):
+        first, last = (self.col_track(col, "-") for col in (self.signal_cols[0], self.signal_cols[-1]))
+        return Rect("m3", first[0], self.spine_bottom[0], last[1], self.spine_bottom[1])
+
+    @property
+    def ground_strap(self):
+        return Rect("m4", self.spine_left[0], self.strip_top[0], self.spine_right[1], self.strip_top[1])
+
+
+@dataclass(frozen=True)
+class Routes:
+    channels: list    # inside the array
+    border: list      # at the array edge
+    stubs: list       # one list per unit, in array order
+
+
+def _frame(array: ArrayLayout, unit: UnitShape):
     rows = 1 + max(placed.row for placed in array.units)
     cols = 1 + max(placed.col for placed in array.units)
     pitch_x, pitch_y = array.pitch
-    rects, labels = [], []
-
-    def add(layer, x0, y0, x1, y1):
-        rects.append(Rect(layer, x0, y0, x1, y1))
-        return rects[-1]
-
-    plate_x0, plate_y0, plate_x1, plate_y1 = unit.plate
-    top_x0, top_y0, top_x1, top_y1 = unit.top
-    cap_mid_x = (unit.cap[0] + unit.cap[2]) // 2
-    cap_mid_y = (unit.cap[1] + unit.cap[3]) // 2
-
-    left = plate_x0
-    right = (cols - 1) * pitch_x + plate_x1
-    bottom3 = plate_y0
-    top3 = (rows - 1) * pitch_y + plate_y1
-    bottom4 = unit.met4_low
-    top4 = (rows - 1) * pitch_y + unit.met4_high
-
-    # channel tracks
-    def row_track(row, sign):
-        # channel above row for +, below row for -
-        if sign == "+":
-            low = row * pitch_y + unit.met4_high + CHANNEL_EDGE
-        else:
-            low = row * pitch_y + unit.met4_low - CHANNEL_EDGE - TRACK
-        return low, low + TRACK
-
     sideways, upright = clearance(unit)
 
-    def col_track(col, sign):
-        if sign == "+":
-            high = col * pitch_x + plate_x0 - sideways
-        else:
-            high = col * pitch_x + plate_x1 + sideways + TRACK
-        return high - TRACK, high
+    left = unit.plate[0]
+    right = (cols - 1) * pitch_x + unit.plate[2]
+    bottom3 = unit.plate[1]
+    top3 = (rows - 1) * pitch_y + unit.plate[3]
+    bottom4 = unit.met4_low
+    top4 = (rows - 1) * pitch_y + unit.met4_high
 
     # edge spines and vss strips
     strip_left = (left - sideways - STRAP, left - sideways)
@@ -254,92 +291,156 @@ def route(array: ArrayLayout, unit: UnitShape, nets):
     spine_bottom = (bottom3 - upright - SPINE, bottom3 - upright)
     strip_top = (max(spine_top[1], top4) + SPACE, max(spine_top[1], top4) + SPACE + STRAP)
     strip_bottom = (min(spine_bottom[0], bottom4) - SPACE - STRAP, min(spine_bottom[0], bottom4) - SPACE)
-    outer_x0, outer_x1 = spine_left[0], spine_right[1]
 
-    # rows and columns that hold signal units: all but the outer ones when the ring is there
-    signal_rows = sorted({placed.row for placed in array.units if placed.role in ("+", "-")})
-    signal_cols = sorted({placed.col for placed in array.units if placed.role in ("+", "-")})
+    signal = [placed for placed in array.units if placed.role in ("+", "-")]
+    return Frame(
+        unit=unit, pitch=(pitch_x, pitch_y), rows=rows, cols=cols, sideways=sideways,
+        signal_rows=tuple(sorted({placed.row for placed in signal})),
+        signal_cols=tuple(sorted({placed.col for placed in signal})),
+        left=left, right=right, bottom=bottom3, top=top3,
+        strip_left=strip_left, strip_right=strip_right, strip_top=strip_top, strip_bottom=strip_bottom,
+        spine_left=spine_left, spine_right=spine_right, spine_top=spine_top, spine_bottom=spine_bottom,
+    )
 
-    for row in signal_rows:
-        low, high = row_track(row, "+")
-        add("m4", left, low, spine_right[1], high)
-        low, high = row_track(row, "-")
-        add("m4", spine_left[0], low, right, high)
-    for col in signal_cols:
-        low, high = col_track(col, "+")
-        add("m3", low, bottom3, high, spine_top[1])
-        low, high = col_track(col, "-")
-        add("m3", low, spine_bottom[0], high, top3)
 
-    plus_rows = [row_track(row, "+") for row in signal_rows]
-    minus_rows = [row_track(row, "-") for row in signal_rows]
-    add("m4", spine_right[0], plus_rows[0][0], spine_right[1], plus_rows[-1][1])
-    add("m4", spine_left[0], minus_rows[0][0], spine_left[1], minus_rows[-1][1])
-    plus_cols = [col_track(col, "+") for col in signal_cols]
-    minus_cols = [col_track(col, "-") for col in signal_cols]
-    top_spine = [plus_cols[0][0], spine_top[0], plus_cols[-1][1], spine_top[1]]
-    bottom_spine = [minus_cols[0][0], spine_bottom[0], minus_cols[-1][1], spine_bottom[1]]
+def _top_plates(frame: Frame, array: ArrayLayout):
+    unit = frame.unit
+    cap_mid_x = (unit.cap[0] + unit.cap[2]) // 2
+
+    channels = []
+    for row in frame.signal_rows:
+        low, high = frame.row_track(row, "+")
+        channels.append(Rect("m4", frame.left, low, frame.spine_right[1], high))
+        low, high = frame.row_track(row, "-")
+        channels.append(Rect("m4", frame.spine_left[0], low, frame.right, high))
+
+    stubs = []
+    for placed in array.units:
+        centre = placed.x + cap_mid_x
+        if placed.role == "+":
+            low, _ = frame.row_track(placed.row, "+")
+            stubs.append([Rect("m4", centre - STUB // 2, placed.y + unit.top[3], centre + STUB // 2, low)])
+        elif placed.role == "-":
+            _, high = frame.row_track(placed.row, "-")
+            stubs.append([Rect("m4", centre - STUB // 2, high, centre + STUB // 2, placed.y + unit.top[1])])
+        else:
+            stubs.append([])
+    return Routes(channels, [frame.plus_spine, frame.minus_spine], stubs)
+
+
+def _bottom_plates(frame: Frame, array: ArrayLayout, nets):
+    unit = frame.unit
+    cap_mid_y = (unit.cap[1] + unit.cap[3]) // 2
+
+    channels = []
+    for col in frame.signal_cols:
+        low, high = frame.col_track(col, "+")
+        channels.append(Rect("m3", low, frame.bottom, high, frame.spine_top[1]))
+        low, high = frame.col_track(col, "-")
+        channels.append(Rect("m3", low, frame.spine_bottom[0], high, frame.top))
+
     # grounded bottom plates join the side strips directly
+    top_spine, bottom_spine = frame.top_spine, frame.bottom_spine
     if nets["bottom_p"] == nets["ground"]:
-        top_spine[0], top_spine[2] = strip_left[0], strip_right[1]
+        top_spine = replace(top_spine, x0=frame.strip_left[0], x1=frame.strip_right[1])
     if nets["bottom_n"] == nets["ground"]:
-        bottom_spine[0], bottom_spine[2] = strip_left[0], strip_right[1]
-    add("m3", *top_spine)
-    add("m3", *bottom_spine)
+        bottom_spine = replace(bottom_spine, x0=frame.strip_left[0], x1=frame.strip_right[1])
 
-    add("m3", strip_left[0], strip_bottom[0], strip_left[1], strip_top[1])
-    add("m3", strip_right[0], strip_bottom[0], strip_right[1], strip_top[1])
-    ground_top = add("m4", outer_x0, strip_top[0], outer_x1, strip_top[1])
-    add("m4", outer_x0, strip_bottom[0], outer_x1, strip_bottom[1])
+    stubs = []
+    for placed in array.units:
+        centre = placed.y + cap_mid_y
+        if placed.role == "+":
+            _, high = frame.col_track(placed.col, "+")
+            plate_edge = placed.x + unit.plate[0]
+            stubs.append([Rect("m3", high - TRACK, centre - STUB // 2, plate_edge, centre + STUB // 2)])
+        elif placed.role == "-":
+            low, _ = frame.col_track(placed.col, "-")
+            plate_edge = placed.x + unit.plate[2]
+            stubs.append([Rect("m3", plate_edge, centre - STUB // 2, low + TRACK, centre + STUB // 2)])
+        else:
+            stubs.append([])
+    return Routes(channels, [top_spine, bottom_spine], stubs)
+
+
+def _ground(frame: Frame, array: ArrayLayout):
+    unit = frame.unit
+    top_x0, top_y0, top_x1, top_y1 = unit.top
+    cap_mid_x = (unit.cap[0] + unit.cap[2]) // 2
+    cap_mid_y = (unit.cap[1] + unit.cap[3]) // 2
+    strip_left, strip_right = frame.strip_left, frame.strip_right
+    strip_top, strip_bottom = frame.strip_top, frame.strip_bottom
+
+    # ring strips and straps
+    border = [
+        Rect("m3", strip_left[0], strip_bottom[0], strip_left[1], strip_top[1]),
+        Rect("m3", strip_right[0], strip_bottom[0], strip_right[1], strip_top[1]),
+        frame.ground_strap,
+        Rect("m4", frame.spine_left[0], strip_bottom[0], frame.spine_right[1], strip_bottom[1]),
+    ]
     for x0, x1 in (strip_left, strip_right):
         for y0, y1 in (strip_top, strip_bottom):
-            add("via3", x0, y0, x1, y1)
+            border.append(Rect("via3", x0, y0, x1, y1))
 
-    # units
+    # dummies
+    stubs = []
     for placed in array.units:
+        if placed.role not in ("ring", "hole"):
+            stubs.append([])
+            continue
         x, y = placed.x, placed.y
-        if placed.role in ("ring", "hole"):
-            add("m4", x + top_x1, y + top_y0, x + unit.strip[0], y + top_y1)
-        if placed.role == "+":
-            low, _ = row_track(placed.row, "+")
-            add("m4", x + cap_mid_x - STUB // 2, y + top_y1, x + cap_mid_x + STUB // 2, low)
-            _, high = col_track(placed.col, "+")
-            add("m3", high - TRACK, y + cap_mid_y - STUB // 2, x + plate_x0, y + cap_mid_y + STUB // 2)
-        elif placed.role == "-":
-            _, high = row_track(placed.row, "-")
-            add("m4", x + cap_mid_x - STUB // 2, high, x + cap_mid_x + STUB // 2, y + top_y0)
-            low, _ = col_track(placed.col, "-")
-            add("m3", x + plate_x1, y + cap_mid_y - STUB // 2, low + TRACK, y + cap_mid_y + STUB // 2)
-        elif placed.role == "ring":
-            if placed.col == 0:
-                add("m3", strip_left[1] - STUB, y + cap_mid_y - STUB, x + plate_x0, y + cap_mid_y + STUB)
-            elif placed.col == cols - 1:
-                add("m3", x + plate_x1, y + cap_mid_y - STUB, strip_right[0] + STUB, y + cap_mid_y + STUB)
-            elif placed.row == rows - 1:
-                add("m4", x + cap_mid_x - STUB, y + top_y1, x + cap_mid_x + STUB, strip_top[0] + STUB)
-            else:
-                add("m4", x + cap_mid_x - STUB, strip_bottom[1] - STUB, x + cap_mid_x + STUB, y + top_y0)
-        else:
+        centre_x, centre_y = x + cap_mid_x, y + cap_mid_y
+        rects = [Rect("m4", x + top_x1, y + top_y0, x + unit.strip[0], y + top_y1)]
+        if placed.role == "hole":
             # interior dummy: its only free way out is up on met5, landed on the bridge
             # because a via4 over the capm contacts would cut them in Magic
             half = VIA4 // 2
             via_x = x + (top_x1 + unit.strip[0]) // 2
             via_x -= via_x % GRID
-            add("via4", via_x - half, y + cap_mid_y - half, via_x + half, y + cap_mid_y + half)
-            add("m5", via_x - MET5 // 2, y + cap_mid_y - half, via_x + MET5 // 2, strip_top[1])
             mid = (strip_top[0] + strip_top[1]) // 2
-            add("via4", via_x - half, mid - half, via_x + half, mid + half)
+            rects += [
+                Rect("via4", via_x - half, centre_y - half, via_x + half, centre_y + half),
+                Rect("m5", via_x - MET5 // 2, centre_y - half, via_x + MET5 // 2, strip_top[1]),
+                Rect("via4", via_x - half, mid - half, via_x + half, mid + half),
+            ]
+        elif placed.col == 0:
+            rects.append(Rect("m3", strip_left[1] - STUB, centre_y - STUB, x + unit.plate[0], centre_y + STUB))
+        elif placed.col == frame.cols - 1:
+            rects.append(Rect("m3", x + unit.plate[2], centre_y - STUB, strip_right[0] + STUB, centre_y + STUB))
+        elif placed.row == frame.rows - 1:
+            rects.append(Rect("m4", centre_x - STUB, y + top_y1, centre_x + STUB, strip_top[0] + STUB))
+        else:
+            rects.append(Rect("m4", centre_x - STUB, strip_bottom[1] - STUB, centre_x + STUB, y + top_y0))
+        stubs.append(rects)
+    return Routes([], border, stubs)
 
-    # pins
-    labels.append((nets["top_p"], Rect("m4", spine_right[0], plus_rows[0][0], spine_right[1], plus_rows[-1][1])))
-    labels.append((nets["top_n"], Rect("m4", spine_left[0], minus_rows[0][0], spine_left[1], minus_rows[-1][1])))
+
+def _pins(frame: Frame, nets):
+    labels = [(nets["top_p"], frame.plus_spine), (nets["top_n"], frame.minus_spine)]
     if nets["bottom_p"] != nets["ground"]:
-        labels.append((nets["bottom_p"], Rect("m3", *top_spine)))
+        labels.append((nets["bottom_p"], frame.top_spine))
     if nets["bottom_n"] != nets["ground"]:
-        labels.append((nets["bottom_n"], Rect("m3", *bottom_spine)))
-    labels.append((nets["ground"], ground_top))
+        labels.append((nets["bottom_n"], frame.bottom_spine))
+    labels.append((nets["ground"], frame.ground_strap))
+    return labels
 
-    array.rects, array.labels = rects, labels
+
+def route(array: ArrayLayout, unit: UnitShape, nets):
+    """Top plates on met4 through row channels, bottom plates on met3 through column channels.
+
+    nets maps top_p, top_n, bottom_p, bottom_n and ground to net names.  A + unit
+    reaches up and left, a - unit down and right, so the two sides see the same stubs
+    and the same track lengths, and no two tracks cross on one layer.
+    """
+    frame = _frame(array, unit)
+    layers = (_top_plates(frame, array), _bottom_plates(frame, array, nets), _ground(frame, array))
+
+    # channels, then the array edge, then unit by unit
+    rects = [rect for layer in layers for rect in layer.channels]
+    rects += [rect for layer in layers for rect in layer.border]
+    for stubs in zip(*(layer.stubs for layer in layers)):
+        rects += [rect for group in stubs for rect in group]
+
+    array.rects, array.labels = rects, _pins(frame, nets)
     return array
 
 

@@ -18,8 +18,9 @@ GAIN_HZ = 100e6
 LOW_HZ = 1e3
 PRINTED = re.compile(r"^@m\.(\S+)\[(\w+)\]\s*=\s*(\S+)\s*$")
 
-# pair and cascode under each gm_unit output
+# pair and cascode fingers under each gm_unit output, one stack per finger letter
 STACKS = {"outp": ("xm2", "xm4"), "outn": ("xm1", "xm3")}
+LETTERS = "abcdefgh"
 OTHER = {"outp": "outn", "outn": "outp"}
 
 
@@ -68,12 +69,13 @@ def model(loaded, path):
 def x_side_stacks(loaded):
     """Pair and cascode model names of every stack on x_p and on x_n of integrator_x."""
     sides = {"x_p": [], "x_n": []}
+    letters = LETTERS[:loaded.circuit.gm_unit["pair"].fingers]
     for prefix, on_plus in (("g1", "outp"), ("g2", "outn")):
         for index in range(loaded.circuit.integrators[f"gm{prefix[1]}"]):
             for side, output in (("x_p", on_plus), ("x_n", OTHER[on_plus])):
                 pair, cascode = STACKS[output]
-                sides[side].append((model(loaded, f"xx.x{prefix}_{index}.{pair}"),
-                                    model(loaded, f"xx.x{prefix}_{index}.{cascode}")))
+                sides[side] += [(model(loaded, f"xx.x{prefix}_{index}.{pair}{letter}"),
+                                 model(loaded, f"xx.x{prefix}_{index}.{cascode}{letter}")) for letter in letters]
     sides["x_p"].append((model(loaded, "xx.xmlp"), model(loaded, "xx.xmcp")))
     sides["x_n"].append((model(loaded, "xx.xmln"), model(loaded, "xx.xmcn")))
     return sides
@@ -142,15 +144,15 @@ def test_hand_gx_against_node_x_at_low_frequency(filter_design, integrator):
     assert hand_gx_us(filter_design, values) == pytest.approx(low_us, rel=0.05)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss in tests/misses.md: node X conductance at the notch "
-                                       "against the operating-point hand formula")
 def test_gx_and_qz_against_hand_formula(filter_design, integrator):
     figures, _, values, _ = integrator
     gx = hand_gx_us(filter_design, values)
+    print(f"gx_us {figures['gx_us']:.3f} against {gx:.3f}, qz_loss {figures['qz_loss']:.0f} against "
+          f"{hand_qz(filter_design, gx):.0f}")
     assert (figures["gx_us"], figures["qz_loss"]) == pytest.approx((gx, hand_qz(filter_design, gx)), rel=0.05)
 
 
-# The case above is a listed miss. This wider limit still catches a factor of 2 or a lost side of node X.
+# A wider limit that still catches a factor of 2 or a lost side of node X.
 def test_gx_and_qz_near_hand_formula(filter_design, integrator):
     figures, _, values, _ = integrator
     gx = hand_gx_us(filter_design, values)
@@ -160,7 +162,9 @@ def test_gx_and_qz_near_hand_formula(filter_design, integrator):
 def test_gm1_integrator_at_100_mhz_against_hand_calculation(filter_design, integrator):
     figures, _, values, _ = integrator
     count = filter_design.circuit.integrators["gm1"]
-    gm1 = sum(values[model(filter_design, f"xx.xg1_{index}.xm1"), "gm"] for index in range(count))
+    letters = LETTERS[:filter_design.circuit.gm_unit["pair"].fingers]
+    gm1 = sum(values[model(filter_design, f"xx.xg1_{index}.xm1{letter}"), "gm"]
+              for index in range(count) for letter in letters)
     hand_db = 20 * math.log10(gm1 / (2 * math.pi * GAIN_HZ * figures["cx_ff"] * 1e-15))
 
     assert figures["gm1_gain_100_db"] == pytest.approx(hand_db, abs=0.5)
@@ -388,7 +392,7 @@ def test_a_device_listed_in_triode_is_left_out_of_the_margin(filter_design):
 
 # sizing's devices and their paths in the op bench
 TABLE_DEVICES = {
-    "pair": "xx.xg1_0.xm1", "cascode": "xx.xg1_0.xm3", "tail": "xx.xg1_0.xm5",
+    "pair": "xx.xg1_0.xm1a", "cascode": "xx.xg1_0.xm3a", "tail": "xx.xg1_0.xm5",
     "load": "xx.xmlp", "load_cascode": "xx.xmcp",
     "cmfb_sense_node": "xx.xmsp", "cmfb_sense_reference": "xx.xmrp",
     "cmfb_mirror": "xx.xmmo", "cmfb_tail": "xx.xmtp",

@@ -11,11 +11,11 @@ CONFIG = "signoff/image_filter.toml"
 COMPARED = ("ss_low", 0.0)      # the point where the effective zero Q is held against the core's fit
 
 
-def simulated(bench):
-    """Every corner and temperature of one bench, cells on their schematic and arrays extracted."""
-    for path in ("build/netlist/integrator_x.spice", "build/layout/cap_array_c1.gds"):
+def simulated(bench, *options):
+    """Every corner and temperature of one bench, on the extracted cells unless told --schematic."""
+    for path in ("build/netlist/integrator_x.spice", "build/layout/integrator_x.gds", "build/layout/cap_array_c1.gds"):
         built(path)
-    result = subprocess.run(["signoff", "sim", CONFIG, bench], cwd=ROOT, capture_output=True, text=True,
+    result = subprocess.run(["signoff", "sim", CONFIG, bench, *options], cwd=ROOT, capture_output=True, text=True,
                             timeout=1200)
     assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
     path = ROOT / f"build/signoff/image_filter.sim.{bench}/spec/values.csv"
@@ -33,13 +33,19 @@ def core():
 
 
 @pytest.fixture(scope="module")
+def schematic(integrator, core):
+    """Both benches on the cells' schematic; after the extracted runs, whose folders these take over."""
+    return simulated("integrator", "--schematic"), simulated("core", "--schematic")
+
+
+@pytest.fixture(scope="module")
 def filter_design():
     return design.load(ROOT / "design/image_filter.toml")
 
 
-def test_measured_file_is_what_a_fresh_run_writes(integrator, filter_design):
-    path, values = integrator
-    fresh = measured.toml_text(measured.from_values(values, filter_design, path))
+def test_measured_file_is_what_a_fresh_run_writes(integrator, core, filter_design):
+    (path, values), (core_path, core_values) = integrator, core
+    fresh = measured.toml_text(measured.from_values(values, core_values, filter_design, path, core_path))
     matches_committed("design/measured.toml", fresh, "make measured")
 
 
@@ -49,9 +55,20 @@ def single(values, row, key):
     return found[0]
 
 
+def test_effective_zero_q_against_the_core_fit_on_the_schematic(schematic):
+    (_, integrator_values), (_, core_values) = schematic
+    effective = single(integrator_values, "integrator_qz_effective", COMPARED)
+    fitted = single(core_values, "core_zero_q", COMPARED)
+    assert math.copysign(1, effective) == math.copysign(1, fitted)
+    assert effective == pytest.approx(fitted, rel=0.2)
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss in tests/misses.md: effective zero Q against the core's fit "
+                                       "on the extracted cells")
 def test_effective_zero_q_against_the_core_fit(integrator, core):
     effective = single(integrator[1], "integrator_qz_effective", COMPARED)
     fitted = single(core[1], "core_zero_q", COMPARED)
+    print(f"1000/Qz at {COMPARED[0]} {COMPARED[1]:g} C: effective {1e3 / effective:.2f}, core {1e3 / fitted:.2f}")
     assert math.copysign(1, effective) == math.copysign(1, fitted)
     assert effective == pytest.approx(fitted, rel=0.2)
 

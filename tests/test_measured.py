@@ -7,7 +7,7 @@ from badger_sizer.measured import MeasuredError
 from conftest import ROOT
 
 ROWS = ("gm1_lag_notch", "gm2_lag_notch", "gm3_lag_notch", "gm4_lag_notch", "integrator_gx", "integrator_cx",
-        "integrator_gout", "integrator_cout", "integrator_qz_effective")
+        "integrator_gout", "integrator_cout", "core_zero_q")
 
 
 @pytest.fixture(scope="module")
@@ -22,8 +22,14 @@ def values_csv(path, rows):
     return path
 
 
+def from_rows(folder, rows, filter_design):
+    """The figures from one values.csv that holds the rows of both benches."""
+    values = measured.read_values(values_csv(folder / "values.csv", rows))
+    return measured.from_values(values, values, filter_design)
+
+
 def bench_rows(zero_q=None, skip=()):
-    """Every row of the integrator bench that the file takes, at tt 0 and 85 C and one corner more."""
+    """Every row of the integrator and core benches that the file takes, at tt 0 and 85 C and one corner more."""
     rows = []
     for index, row in enumerate(ROWS):
         if row in skip:
@@ -31,14 +37,13 @@ def bench_rows(zero_q=None, skip=()):
         for where, offset in (("tt temp=0", 0.0), ("tt temp=85", 1.0), ("ss_low temp=0", 2.0)):
             rows.append((row, where, 10.0 * (index + 1) + offset))
     if zero_q is not None:
-        rows = [row for row in rows if row[0] != "integrator_qz_effective"]
-        rows += [("integrator_qz_effective", where, value) for where, value in zero_q.items()]
+        rows = [row for row in rows if row[0] != "core_zero_q"]
+        rows += [("core_zero_q", where, value) for where, value in zero_q.items()]
     return rows
 
 
 def test_typical_figures_are_the_mean_of_both_temperatures(filter_design, tmp_path):
-    found = measured.from_values(measured.read_values(values_csv(tmp_path / "values.csv", bench_rows())),
-                                 filter_design)
+    found = from_rows(tmp_path, bench_rows(), filter_design)
     assert found.lags_deg == {"gm1": 10.5, "gm2": 20.5, "gm3": 30.5, "gm4": 40.5}
     assert (found.gx_us, found.cx_ff, found.gout_us, found.cout_ff) == (50.5, 60.5, 70.5, 80.5)
     assert found.inverse_zero_q == pytest.approx({"tt 0": 1 / 90, "tt 85": 1 / 91, "ss_low 0": 1 / 92})
@@ -47,8 +52,7 @@ def test_typical_figures_are_the_mean_of_both_temperatures(filter_design, tmp_pa
 
 
 def test_file_round_trip_to_its_printed_digits(filter_design, tmp_path):
-    found = measured.from_values(measured.read_values(values_csv(tmp_path / "values.csv", bench_rows())),
-                                 filter_design)
+    found = from_rows(tmp_path, bench_rows(), filter_design)
     path = tmp_path / "measured.toml"
     path.write_text(measured.toml_text(found))
     again = measured.load(path)
@@ -67,18 +71,18 @@ def test_cell_mim_counts_the_lead_and_the_miller_capacitors(filter_design):
     assert found["x"]["low"] < found["x"]["nom"] < found["x"]["high"]
 
 
-@pytest.mark.parametrize("row", ["gm3_lag_notch", "integrator_cx", "integrator_qz_effective"])
+@pytest.mark.parametrize("row", ["gm3_lag_notch", "integrator_cx", "core_zero_q"])
 def test_missing_row_is_named(filter_design, tmp_path, row):
     path = values_csv(tmp_path / "values.csv", bench_rows(skip=(row,)))
     with pytest.raises(MeasuredError, match=row):
-        measured.from_values(measured.read_values(path), filter_design, path)
+        measured.from_values(measured.read_values(path), measured.read_values(path), filter_design, path, path)
 
 
 def test_missing_temperature_is_named(filter_design, tmp_path):
     rows = [row for row in bench_rows() if not (row[0] == "integrator_gx" and row[1] == "tt temp=85")]
     path = values_csv(tmp_path / "values.csv", rows)
     with pytest.raises(MeasuredError, match="integrator_gx at tt"):
-        measured.from_values(measured.read_values(path), filter_design, path)
+        measured.from_values(measured.read_values(path), measured.read_values(path), filter_design, path, path)
 
 
 @pytest.mark.parametrize("line, says", [
@@ -94,17 +98,17 @@ def test_garbled_values_fail(tmp_path, line, says):
 
 
 def test_zero_q_with_no_temperature_fails(filter_design, tmp_path):
-    rows = bench_rows() + [("integrator_qz_effective", "tt", 95.0)]
+    rows = bench_rows() + [("core_zero_q", "tt", 95.0)]
     path = values_csv(tmp_path / "values.csv", rows)
     with pytest.raises(MeasuredError, match="names no temperature"):
-        measured.from_values(measured.read_values(path), filter_design, path)
+        measured.from_values(measured.read_values(path), measured.read_values(path), filter_design, path, path)
 
 
 def test_a_row_printed_twice_at_one_point_fails(filter_design, tmp_path):
     rows = bench_rows() + [("integrator_cx", "tt temp=0", 61.0)]
     path = values_csv(tmp_path / "values.csv", rows)
     with pytest.raises(MeasuredError, match="integrator_cx is printed 2 times at tt 0 C"):
-        measured.from_values(measured.read_values(path), filter_design, path)
+        measured.from_values(measured.read_values(path), measured.read_values(path), filter_design, path, path)
 
 
 def test_missing_values_file_fails(tmp_path):

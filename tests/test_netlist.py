@@ -72,26 +72,28 @@ def test_dummy_count(count, dummies):
 # TRANSCONDUCTORS
 
 def drain_through_cascode(found, gate):
-    """Output that the device gated by this node drives through its cascode."""
-    [pair] = [element for element in found.values() if element.nodes[1] == gate]
-    [cascode] = [element for element in found.values() if element.nodes[2] == pair.nodes[0]]
-    return cascode.nodes[0]
+    """Outputs that the devices gated by this node drive through their cascodes."""
+    pairs = [element for element in found.values() if element.nodes[1] == gate]
+    return {cascode.nodes[0] for pair in pairs for cascode in found.values() if cascode.nodes[2] == pair.nodes[0]}
 
 
 def test_gm_unit_ports_and_devices(filter_design):
     text = netlist.gm_unit(filter_design)
     assert ports(text, "gm_unit") == netlist.PORTS["gm_unit"]
     found = elements(text)
-    assert sorted(found) == ["XM1", "XM2", "XM3", "XM4", "XM5"]
-    assert found["XM1"].nodes == ("a_n", "inp", "tail", "vss")
-    assert found["XM2"].nodes == ("a_p", "inn", "tail", "vss")
-    assert found["XM3"].nodes == ("outn", "vcasn", "a_n", "vss")
-    assert found["XM4"].nodes == ("outp", "vcasn", "a_p", "vss")
+    letters = "ABCDEFGH"[:filter_design.circuit.gm_unit["pair"].fingers]
+    assert sorted(found) == sorted([f"XM{device}{letter}" for device in "1234" for letter in letters] + ["XM5"])
+    for letter in letters:
+        # each pair finger over its own cascode finger, through a node of its own
+        assert found[f"XM1{letter}"].nodes == (f"a_n{letter}", "inp", "tail", "vss")
+        assert found[f"XM2{letter}"].nodes == (f"a_p{letter}", "inn", "tail", "vss")
+        assert found[f"XM3{letter}"].nodes == ("outn", "vcasn", f"a_n{letter}", "vss")
+        assert found[f"XM4{letter}"].nodes == ("outp", "vcasn", f"a_p{letter}", "vss")
     assert found["XM5"].nodes == ("tail", "vtail", "vss", "vss")
 
     # a rise of inp draws current from outn
-    assert drain_through_cascode(found, "inp") == "outn"
-    assert drain_through_cascode(found, "inn") == "outp"
+    assert drain_through_cascode(found, "inp") == {"outn"}
+    assert drain_through_cascode(found, "inn") == {"outp"}
 
 
 def unit_instances(found, prefix):
@@ -149,7 +151,7 @@ def test_no_lead_table_means_no_lead_capacitor(filter_design):
 
 
 SIZES = {
-    "gm_unit": {"XM1": "pair", "XM2": "pair", "XM3": "cascode", "XM4": "cascode", "XM5": "tail"},
+    "gm_unit": {"XM1": "pair", "XM2": "pair", "XM3": "cascode", "XM4": "cascode", "XM5": "tail"},    # and a finger each
     "loads": {"XMLP": "source", "XMLN": "source", "XMCP": "cascode", "XMCN": "cascode"},
     "cmfb": {"XMSP": "sense", "XMRP": "sense", "XMSN": "sense", "XMRN": "sense", "XMTP": "tail", "XMTN": "tail",
              "XMMD": "mirror", "XMMO": "mirror"},
@@ -163,16 +165,23 @@ def test_widths_are_fingers_by_finger_width(filter_design, cell):
     groups = ["gm_unit"] if cell == "gm_unit" else ["loads", "cmfb"]
     found = elements(netlist.WRITERS[cell](filter_design))
     transistors = {name for name, element in found.items() if element.model in netlist.MODELS.values()}
-    assert transistors == {name for group in groups for name in SIZES[group]}
+    stacked = {name for name in transistors if name[:3] in ("XM1", "XM2", "XM3", "XM4")}
+    assert {name[:3] for name in stacked} | (transistors - stacked) == {name for group in groups for name in SIZES[group]}
 
     for group in groups:
         for name, role in SIZES[group].items():
             device = tables[group][role]
-            element = found[name]
-            assert element.model == f"sky130_fd_pr__{device.device}_01v8", name
-            assert float(element.parameters["w"]) == pytest.approx(device.w_um * device.fingers), name
-            assert float(element.parameters["l"]) == pytest.approx(device.l_um), name
-            assert int(element.parameters["nf"]) == device.fingers, name
+            # the stacked pair and cascodes are written a finger per instance
+            chosen = sorted(element for element in stacked if element[:3] == name) or [name]
+            assert len(chosen) == (device.fingers if chosen != [name] else 1), name
+            total_w = sum(float(found[one].parameters["w"]) for one in chosen)
+            total_nf = sum(int(found[one].parameters["nf"]) for one in chosen)
+            for one in chosen:
+                element = found[one]
+                assert element.model == f"sky130_fd_pr__{device.device}_01v8", one
+                assert float(element.parameters["l"]) == pytest.approx(device.l_um), one
+            assert total_w == pytest.approx(device.w_um * device.fingers), name
+            assert total_nf == device.fingers, name
 
 
 def sign_deck(loaded):

@@ -65,8 +65,12 @@ def operating_point_deck(loaded, tail_a):
         f"x1 {ports} gm_unit", f"x2 {ports} gm_unit_ideal",
         ".control", "op",
     ]
+    # M1 is written a finger per instance, each over its own cascode finger
+    letters = "abcdefgh"[:circuit.gm_unit["pair"].fingers]
     for case, instance in (("mirror", "x1"), ("ideal", "x2")):
-        lines += [f"echo {case}_{name} = $&@m.{instance}.xm1.{MODEL}[{name}]" for name in ("id", "gm", "gds")]
+        for name in ("id", "gm", "gds"):
+            total = " + ".join(f"@m.{instance}.xm1{letter}.{MODEL}[{name}]" for letter in letters)
+            lines += [f"let {case}_{name} = {total}", f"echo {case}_{name} = $&{case}_{name}"]
     lines += [f"echo tail_vds = $&@m.x1.xm5.{MODEL}[vds]", f"echo copy_vds = $&@m.xbt.{MODEL}[vds]",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"

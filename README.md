@@ -7,9 +7,9 @@ behavioural model and gm/ID tables to sizing, its own netlister and tiler, Magic
 sign-off.
 
 So far the tool has its behavioural model and synthesis, its gm/ID tables and the sizing of the
-transconductors. The two integration capacitor arrays are built from source and signed off for
-DRC, LVS and extraction. The transconductor and the two integrator cells are netlisted and
-characterised on the schematic over the corners of the specification, with no layout yet.
+transconductors. The two integration capacitor arrays, the transconductor gm_unit and the two
+integrator cells are built from source, signed off for DRC, LVS and extraction, and characterised
+on their extracted netlists over the corners of the specification.
 
 The behavioural model reproduces the biquad of the FM receiver thesis from its gm/C ratios and
 models our filter as the three-node half circuit of the drive node D and the integration nodes X
@@ -39,10 +39,19 @@ ideal source, and prints the notch as the notch row measures it (within 6 % eith
 design notch) with the zero and pole fitted from its response. The cells compensate the lag with
 shorter NMOS cascodes and a MiM lead capacitor from node D to node X beside gm1.
 `badger-sizer measured` writes the lags, node conductances and node capacitances that the
-integrator bench measured into design/measured.toml, which the synthesis and the sizing read in
-place of assumed figures. The synthesis, sizing and benches were run again until the unit counts,
-the trim codes and the lead stopped changing. doc/integrator_phase.rst gives the study and the
-passes.
+integrator bench measured on the extracted cells, and the zero Q that the core bench fitted, into
+design/measured.toml, which the synthesis and the sizing read in place of assumed figures. The
+synthesis, sizing and benches were run again until the unit counts, the trim codes and the lead
+stopped changing. doc/integrator_phase.rst gives the study and doc/layout.rst the passes after
+extraction.
+
+`badger-sizer layout` draws gm_unit and the integrator cells from the design file. Its own rows
+of fingers are painted in Magic, and its placer puts them together with the kit's MiM
+capacitors: the pair in common-centroid order with a dummy finger at each end, each pair finger
+beside its own cascode finger in one diffusion, the tail folded below, substrate taps around the
+cell, and in the integrators a row of gm_unit instances, buses whose + and - wires are equally
+long, the loads in an n-well, the CMFB beside them and the capacitors above. doc/layout.rst gives
+pictures of the cells, their areas and the extracted node capacitances.
 
 | cell | ports | contents |
 | --- | --- | --- |
@@ -82,8 +91,9 @@ environment.
 | `badger-sizer size [--report doc/sizing.rst --benches values.csv --run WORDS]` | design/image_filter.toml from design/synthesized.toml and the tables, and the sizing notes |
 | `badger-sizer netlist [CELL ...]` | build/netlist/CELL.spice |
 | `badger-sizer bench integrator\|core\|cmfb\|op` | the figures of one bench, run by signoff with its SIGNOFF_ variables |
-| `badger-sizer measured [VALUES]` | design/measured.toml from the values.csv of `signoff sim signoff/image_filter.toml integrator`; `make measured` runs both |
-| `badger-sizer layout [CELL ...]` | build/layout/CELL.tcl, .mag and .gds |
+| `badger-sizer measured [VALUES] [--core VALUES]` | design/measured.toml from the values.csv of `signoff sim signoff/image_filter.toml integrator` and of `... core`; `make measured` runs all three |
+| `badger-sizer layout [CELL ...]` | build/layout/CELL.tcl, .mag and .gds of the arrays, gm_unit and the integrator cells |
+| `python -m badger_sizer.pictures GDS CELL PNG` | a picture of a cell; `make pictures` draws those of doc/layout.rst |
 | `badger-sizer check-rings GDS ...` | a pass or the first place where the dummy ring fails |
 
 The generated files that are committed (the design file, design/measured.toml,
@@ -112,20 +122,20 @@ is a large number whose last digits move between hosts.
 signoff/pending lists every row of the specification that is not met and every cell, fault and
 step not built yet. tests/misses.md lists the test cases that fail today. CI prints both.
 
-The integrator cells have no layout, so signoff holds their rows on the schematic only (items
-ROW/schematic), with the arrays extracted. The lock's cmfb_margin and saturation_margin rows pass
-there. The project's own rows for the cells and the core (lags, zero Qs, gX, the gains and phases
-of thesis table 3.4.7, the core's notch and flatness) are stretch rows, because an extracted item
-of a project row would need a pending row that the locked list does not hold. Goals in
-signoff/image_filter.toml hold them on the schematic: the magnitude of the effective zero Q at 80
-or more, the loss-only zero Q at 50 or more, gX at 4.18 uS or less, the core notch depth at 30 dB
-or more and the core flatness at 1.5 dB or less.
+Until the whole filter exists, signoff measures the lock's cmfb_margin and saturation_margin rows
+on the extracted integrator cells with the extracted arrays, and on their schematic (items
+ROW/schematic). The project's own rows for the cells and the core (lags, zero Qs, gX, the gains
+and phases of thesis table 3.4.7, the core's notch and flatness) are stretch rows, because a
+project row that fails would need a pending row that the locked list does not hold. Goals in
+signoff/image_filter.toml hold them on the extracted cells: the magnitude of the effective zero Q
+at 80 or more, the loss-only zero Q at 50 or more, gX at 4.18 uS or less, the core notch depth at
+30 dB or more and the core flatness at 1.5 dB or less.
 
 ## Repository
 
 | path | contents |
 | --- | --- |
-| badger_sizer/ | the package: behavioural model, network solver, measurements, synthesis, gm/ID sweep, lookup and study, design file, kit data, netlister, tiler, Magic driver, ring check, ngspice runner, printing of generated files |
+| badger_sizer/ | the package: behavioural model, network solver, measurements, synthesis, gm/ID sweep, lookup and study, design file, kit data, netlister, tiler, transistor rows and the placer of the transconductor cells, Magic driver, ring check, reader of extracted netlists, wire lengths and pictures of layouts, ngspice runner, printing of generated files |
 | design/ | the design file, the synthesis assumptions, the cells' measured figures and the synthesis result (the last two generated) |
 | signoff/ | the sign-off configuration, the locked limits copy and the open items |
 | benches/ | the ngspice decks of the integrator, core, cmfb and op benches and their bias, filled in by `badger-sizer bench` |
