@@ -56,8 +56,9 @@ layout: | $(VENV)/stamp
 # regenerates the cell pictures of doc/layout.rst
 pictures: layout
 	mkdir -p doc/layout
-	for cell in gm_unit integrator_x integrator_out; do \
-		$(RUN).pictures build/layout/$$cell.gds $$cell doc/layout/$$cell.png || exit 1; \
+	$(RUN).pictures build/layout/gm_unit.gds gm_unit doc/layout/gm_unit.png
+	for cell in integrator_x integrator_out; do \
+		$(RUN).pictures --width 1600 build/layout/$$cell.gds $$cell doc/layout/$$cell.png || exit 1; \
 	done
 
 check-rings: | $(VENV)/stamp
