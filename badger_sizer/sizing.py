@@ -792,6 +792,7 @@ def design_toml(result, inputs, design, synthesized=SYNTHESIZED):
 
 BENCH_COLUMNS = (
     ("integrator_qz_effective", "effective Qz", 0),
+    ("core_zero_q", "core Qz", 0),
     ("gm1_lag_notch", "gm1 lag (deg)", 2),
     ("gm3_lag_notch", "gm3 lag (deg)", 2),
     ("integrator_gx", "gX (uS)", 2),
@@ -867,14 +868,15 @@ def report_rst(result, tables, benches=None, run=""):
         f"{significant(result.compensation_um['out'])} um squares on node out.",
         "",
         f"The pair cascode is the longest whose node lags at most {significant(CASCODE_LAG_DEG)} degrees at "
-        "100 MHz by the tables. The cells lag more than the tables say, and a MiM capacitor from each side of "
+        "100 MHz by the tables, with the junctions of the layout, where each pair finger shares a bare stripe "
+        "of diffusion with its own cascode finger. The cells lag more than the tables say, and a MiM capacitor from each side of "
         "node D to the same side of node X, beside gm1, gives the lead that balances the rest "
         + (f"({significant(result.lead_um)} um squares, {fixed(result.lead_ff, 1)} fF at nominal). "
            if result.lead_um is not None else "(none at this pass). ")
-        + "The sizing makes it the lead that puts the effective 1/Qz that the integrator bench measured "
-        "(design/measured.toml) midway between its extremes over the corners, and keeps the measured cells' "
-        f"own lead when the two differ by less than {significant(LEAD_HOLD_FF)} fF. doc/integrator_phase.rst "
-        "gives the study.",
+        + "The sizing makes it the lead that puts the 1/Qz of the zero that the core bench fitted on the "
+        "extracted cells (design/measured.toml) midway between its extremes over the corners, and keeps the "
+        f"measured cells' own lead when the two differ by less than {significant(LEAD_HOLD_FF)} fF. "
+        "doc/integrator_phase.rst gives the study and doc/layout.rst the passes after extraction.",
         "",
         f"The biases are vcm {fixed(bias.vcm, 3)} V, vcasn {fixed(bias.vcasn, 3)} V and vcasp "
         f"{fixed(bias.vcasp, 3)} V. The trim codes from the tables are "
@@ -922,8 +924,8 @@ def report_rst(result, tables, benches=None, run=""):
     ]
     if benches:
         lines += ["Benches", "-------", "",
-                  f"The integrator, core, cmfb and op benches on the schematic of both cells with the extracted "
-                  f"arrays, {run}. Each corner runs on its trim code from the tables.", ""]
+                  f"The integrator, core, cmfb and op benches on the extracted cells and arrays, {run}. Each "
+                  f"corner runs on its trim code from the tables.", ""]
         corners = sorted({key for values in benches.values() for key in values},
                          key=lambda key: (["tt", "ss_high", "ss_low", "ff_low", "ff_high"].index(key[0])
                                           if key[0] in ("tt", "ss_high", "ss_low", "ff_low", "ff_high") else 9, key[1]))

@@ -5,9 +5,10 @@ C1 and C2 are built from sky130_fd_pr__cap_mim_m3_1 units of 8 x 8 um, drawn by 
 Magic generator. The + and - units of one capacitor are interleaved about a common centroid
 and surrounded by one ring of dummy units whose plates are both on vss, as in the third
 layout iteration of the FM receiver thesis (section 3.5.6). The unit counts are the
-synthesis's, 4 per side for C1 and 26 per side for C2, which the sizing step writes into the
-design file. The first cut had 8 and 28, and the extraction figures further down were made on
-those arrays unless they say otherwise.
+synthesis's, 8 per side for C1 and 31 per side for C2 since the synthesis took the extracted
+transconductor cells (doc/layout.rst), which the sizing step writes into the design file. The
+first cut had 8 and 28, and the extraction figures further down were made on those arrays unless
+they say otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -20,20 +21,20 @@ those arrays unless they say otherwise.
      - area (um2)
    * - cap_array_c1
      - x_p, x_n, vss
-     - 4 x 6
-     - 8
+     - 6 x 6
      - 16
-     - 5029.8
+     - 20
+     - 7371
    * - cap_array_c2
      - out_p, out_n, d_p, d_n, vss
-     - 6 x 15
-     - 52
-     - 38
-     - 17867
+     - 9 x 11
+     - 62
+     - 37
+     - 19492
 
-The areas are the figures line of ``signoff run signoff/image_filter.toml --only
-drc,lvs,pex,lock`` on 2026-12-20 at commit 5fa3f17, with the pitch of 13.74 x 13.48 um
-written below. The first-cut arrays took 7371 and 17770 um2.
+The areas are the figures line of ``signoff run signoff/image_filter.toml`` on 2026-12-21 at
+commit 5853853, with the pitch of 13.74 x 13.48 um written below. The first-cut arrays took 7371
+and 17770 um2.
 
 Pattern
 -------

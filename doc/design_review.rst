@@ -14,13 +14,13 @@ Findings
 
 The status gives the state of the project today. So far the behavioural model
 and the synthesis (doc/model.rst), the gm/ID tables (doc/gmid.rst), the sizing
-of the transconductors (doc/sizing.rst) and the integration capacitor arrays
-(cap_array_c1 and cap_array_c2) are built. The arrays have their netlister,
-tiler, ring check and sign-off DRC, LVS and extraction. gm_unit and the two
-integrator cells are netlisted and run through the integrator, core, cmfb and
-op benches on the schematic, with the extracted arrays, at every corner of the
+of the transconductors (doc/sizing.rst), the integration capacitor arrays
+(cap_array_c1 and cap_array_c2), gm_unit and the two integrator cells are
+built. Every one has its netlist, its layout and sign-off DRC, LVS and
+extraction (doc/cap_arrays.rst, doc/layout.rst). The integrator, core, cmfb and
+op benches run on the extracted cells and arrays at every corner of the
 specification at 0 and 85 C. The figures below of those benches come from the
-signoff run of 2026-12-21 at commit 078f9f2 (``--only spec,goals``) that
+signoff run of 2026-12-21 at commit 8f410e6 (``--only spec,goals``) that
 doc/sizing.rst tabulates. Most covering tests of the whole filter wait for
 parts that do not exist yet.
 
@@ -57,19 +57,19 @@ parts that do not exist yet.
      - high
      - Only the filter transconductors follow the trim. Currents are budgeted at ss_high and 85 C on that corner's code, where the gain-stage drive of finding 1 brings the total to 3.2 mA.
      - Row supply_current at ss_high and ff_high, 85 C.
-     - open: needs the trim on the extracted netlist and the whole filter. The sizing picks the inversion level where gm drifts least from 0 to 85 C at a PTAT current (doc/sizing.rst), and on the schematic integrator_x draws 153 to 321 uA and integrator_out 138 to 290 uA, the most at ss_high 85 C
+     - open: needs the trim on the extracted netlist and the whole filter. The sizing picks the inversion level where gm drifts least from 0 to 85 C at a PTAT current (doc/sizing.rst), and on the extracted cells integrator_x draws 257 to 538 uA and integrator_out 213 to 444 uA, the most at ss_high 85 C
    * - 5
      - With node conductance gX the zero Q is wz C1/gX. An A0 of 100 per transconductor gives a Qz of 25.6 and a notch of 24.7 dB. Uncascoded pairs at L 0.3 to 0.5 um give A0 of 62 to 108 and notches of 20.8 to 25.3 dB.
      - high
      - The pairs get NMOS cascodes as well as cascoded loads. gX, summed over every device on node X, stays below wz C1/50.
      - The integrator bench prints gX and Qz, checked against the formula for Qz at one point. Row notch_depth.
-     - partly covered: the pairs and loads are cascoded, the sizing holds node X below wz C1/50 from the tables at every corner and both temperatures, and the integrator bench prints gX and Qz at the design notch. On the schematic the smallest loss-only Qz is 158 and the largest gX 1.50 uS, both at ff_high 85 C, and a goal holds each. Against the hand formula from the operating-point conductances the bench's gX is 7.2 % high at tt 27 C, a listed miss (tests/misses.md). The lag of the transconductors outweighs this loss, which the second review below takes up. notch_depth waits for the whole filter
+     - partly covered: the pairs and loads are cascoded, the sizing holds node X below wz C1/50 from the tables at every corner and both temperatures, and the integrator bench prints gX and Qz at the design notch. On the extracted cells the smallest loss-only Qz is 228 and the largest gX 2.09 uS, both at ff_high 85 C, and a goal holds each. Against the hand formula from the operating-point conductances the bench's gX is within 5 % at tt 27 C since the netlist takes the drawn junctions (``tests/test_benches.py``). The lag of the transconductors outweighs this loss, which the second review below takes up. notch_depth waits for the whole filter
    * - 6
      - With the body effect the pair VGS is 0.82 to 0.85 V, which leaves the tail 27 mV of margin at ff 85 C. Nothing held the gm1 input common mode. The follower VSG spans 0.62 to 0.95 V, so at ff 85 C gm1 drops 23 % and the notch leaves the image band.
      - medium
      - Node D has its own CMFB at Vcm, which is near 1.15 V. Tails are sized for a Vdsat of 0.15 V or less at 85 C on the top code, and the operating-point table is corrected.
      - Row saturation_margin at every corner and temperature. The op bench prints the gm1 tail margin.
-     - partly covered: the tails are sized for a Vdsat of 0.15 V or less at 85 C on the top code at ss and ff. The op bench prints the gm1 tail margin, 94 mV at least (ss_high 85 C), and the saturation margin of every device of the integrator cells, 92 mV at least (ss_high 0 C), on the schematic. Node D's CMFB waits for the drive cell
+     - partly covered: the tails are sized for a Vdsat of 0.15 V or less at 85 C on the top code at ss and ff. The op bench prints the gm1 tail margin, 92.5 mV at least (ss_high 85 C), and the saturation margin of every device of the integrator cells, 89 mV at least (ss_high 0 C), on the extracted cells. Node D's CMFB waits for the drive cell
    * - 7
      - The trim is a current trim and gm follows I^0.52 to I^0.6. The +30 % current range gives +14.6 % gm, while ss_high alone needs +13.3 %.
      - medium
@@ -81,7 +81,7 @@ parts that do not exist yet.
      - high
      - The start-up bench prints the common-mode peak-to-peak of X, out and D and the largest common-mode error over the window. The new binding rows are startup_cm_ring and cmfb_margin (60 degrees). A planted unstable-CMFB fault comes with the CMFB cells.
      - Rows startup_cm_ring, startup_settled and cmfb_margin. Fault unstable_cmfb.
-     - partly covered: each integration node has its CMFB with Miller compensation, and the cmfb bench breaks each loop at its sense inputs with the real node load. The smallest phase margin is 69.5 degrees (node out, ff_low 85 C) on the schematic. The planted unstable_cmfb, which leaves out the Miller capacitors of node X, fails cmfb_margin with -14.2 degrees at ss_low 0 C (``signoff run --only faults -v`` at commit a6769d2). The start-up bench and the startup rows wait for the whole filter
+     - partly covered: each integration node has its CMFB with Miller compensation, and the cmfb bench breaks each loop at its sense inputs with the real node load. The smallest phase margin is 68.1 degrees (node out, ff_low 85 C) on the extracted cells. The planted unstable_cmfb, which leaves the Miller capacitors of node X out of the netlist and the layout, fails cmfb_margin on the extracted cells with -10.0 degrees at ss_low 0 C (``signoff run --only faults -v`` on 2026-12-21 at commit 8f410e6). The start-up bench and the startup rows wait for the whole filter
    * - 9
      - The input is AC-coupled, so a notch taken as the minimum below 87.5 MHz lands on the sweep start. With a start at 1 to 15 kHz the half-C1 array still prints 24 to 48 dB and the planted fault passes.
      - high
@@ -93,7 +93,7 @@ parts that do not exist yet.
      - medium
      - Headroom is checked at every corner and both temperatures with each corner's trim code, and a binding row holds it.
      - Row saturation_margin.
-     - partly covered: the sizing checks the headroom from its tables at every corner of the specification at 0 and 85 C on the corner's code (90 mV at least), and the op bench holds saturation_margin on the schematic at the same conditions (92 mV at least, ss_high 0 C). The extracted row waits for the layout and the trim of ``badger-sizer trim``
+     - partly covered: the sizing checks the headroom from its tables at every corner of the specification at 0 and 85 C on the corner's code, and the op bench holds saturation_margin on the extracted integrator cells at the same conditions (89 mV at least, ss_high 0 C). The row on the whole filter waits for it and the trim of ``badger-sizer trim``
 
 Second review: integrator quality
 ---------------------------------
@@ -120,7 +120,7 @@ compensation study recorded there.
      - high
      - The lag is compensated without trim: NMOS cascodes of 0.25 um and a MiM lead capacitor from node D to node X beside gm1. The integrator bench prints the effective zero Q, and the core bench holds the notch ahead of the drive cell.
      - Core bench rows at every corner and temperature with goals of 30 dB notch and 1.5 dB flatness. ``tests/test_core.py`` holds the effective Qz against the core's fitted Qz at ss_low 0 C.
-     - covered on the schematic cells with the extracted arrays: core notch 31.3 dB at worst (ss_low 0 C), flatness 0.61 dB at worst, effective Qz at least 117 in magnitude. The extracted cells wait for the transconductor layout
+     - covered on the extracted cells and arrays: core notch 31.3 dB at worst (ss_low 0 C), flatness 0.40 dB at worst (ss_high 0 C), effective Qz at least 123 in magnitude. The lead is centred on the core's fitted zero Q, which the formula misses by 1.05 to 1.64 in 1000/Qz after extraction (doc/layout.rst)
    * - 1
      - With a lead that does not scale with C1, the core with half the C1 units keeps a 38 to 62 dB notch at 65.9 to 67.4 MHz, and a window of 40 to 87.5 MHz lets the half_units fault pass.
      - high
@@ -132,7 +132,7 @@ compensation study recorded there.
      - medium
      - Each lag is taken into an AC short, and the loss enters once as Re(Y_X)/(wz C_X) with C_X the whole node.
      - ``tests/test_measure.py`` and ``tests/test_core.py``: the lag of a transconductor with a 2 GHz second pole within 0.05 degree, in numpy and in ngspice, and a lead reading negative. The effective Qz against the fitted Qz.
-     - covered on the schematic cells: at ss_low 0 C the effective Qz is -119 and the fitted -121
+     - covered on the extracted cells: at ss_low 0 C the effective Qz is -123 and the fitted -152, 19 % apart; the fit reads 1.05 to 1.64 higher in 1000/Qz over the corners, and the sizing centres the lead on the fit (doc/layout.rst)
    * - 3
      - A triode nfet with its gate at vdd as the series resistor rises 24 to 30 % from 0 to 85 C and is highest at ss, paired with cap_high. Its best width leaves 25.0 dB.
      - medium
@@ -150,7 +150,7 @@ compensation study recorded there.
      - low
      - The goal on the effective Qz is 80 in magnitude.
      - Goal on integrator_qz (the magnitude of the effective Qz) at every corner and temperature.
-     - covered on the schematic cells: 117 at least (ff_high 85 C)
+     - covered on the extracted cells: 123 at least (ss_low 0 C)
 
 Flow time
 ---------

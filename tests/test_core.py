@@ -63,8 +63,6 @@ def test_effective_zero_q_against_the_core_fit_on_the_schematic(schematic):
     assert effective == pytest.approx(fitted, rel=0.2)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss in tests/misses.md: effective zero Q against the core's fit "
-                                       "on the extracted cells")
 def test_effective_zero_q_against_the_core_fit(integrator, core):
     effective = single(integrator[1], "integrator_qz_effective", COMPARED)
     fitted = single(core[1], "core_zero_q", COMPARED)

@@ -20,6 +20,12 @@ def narrowed(inputs, c1, c2, gm23):
     return replace(inputs, c1_units=(c1, c1), c2_units=(c2, c2), gm23_units=(gm23, gm23))
 
 
+def around_measured(inputs):
+    """The search cut down to the counts of the measured cells, which lie inside its windows."""
+    units = inputs.measured_units
+    return narrowed(inputs, units["c1"], units["c2"], units["gm2"])
+
+
 def one(gm1=4, gm23=6, gm4=4, c1=4, c2=26, gl_ms=4.3, gmd_ms=16.7):
     return synthesis.Counts(*(np.array([value]) for value in (gm1, gm23, gm4, c1, c2, gl_ms, gmd_ms)))
 
@@ -56,14 +62,14 @@ def test_nothing_to_choose_from_fails():
 
 
 def test_no_candidate_meeting_the_rows_fails_with_the_rows_named(inputs):
-    strict = replace(narrowed(inputs, 4, 21, 6), flatness_max_db=0.01)
+    strict = replace(around_measured(inputs), flatness_max_db=0.01)
     with pytest.raises(synthesis.SynthesisError, match=r"no candidate meets the flatness \(0.01 dB\)"):
         synthesis.synthesize(strict)
 
 
 def test_no_candidate_within_the_budgets_fails(inputs):
     with pytest.raises(synthesis.SynthesisError, match="within 9 nV/sqrt"):
-        synthesis.synthesize(replace(narrowed(inputs, 4, 21, 6), current_budget_ma=1.0))
+        synthesis.synthesize(replace(around_measured(inputs), current_budget_ma=1.0))
 
 
 # MARGINS
@@ -198,7 +204,7 @@ def test_current_against_a_hand_calculation(inputs):
 
 
 def test_drive_gain_at_the_carrier(inputs):
-    counts = synthesis.enumerate_counts(narrowed(inputs, 4, 21, 6))
+    counts = synthesis.enumerate_counts(around_measured(inputs))
     gain = measure.db(synthesis.build(inputs, counts).drive_response([measure.CARRIER_HZ]))[:, 0]
     assert gain == pytest.approx(np.full(len(counts), inputs.drive_gain_db), abs=0.05)
 

@@ -55,9 +55,9 @@ pictures of the cells, their areas and the extracted node capacitances.
 
 | cell | ports | contents |
 | --- | --- | --- |
-| cap_array_c1 | x_p, x_n, vss | C1+ and C1-, 4 units each, bottom plates on vss |
-| cap_array_c2 | out_p, out_n, d_p, d_n, vss | C2+ and C2-, 26 units each, bottom plates on d_p and d_n |
-| gm_unit | inp, inn, outp, outn, vtail, vcasn, vss | NMOS pair with NMOS cascodes and tail; a rise of inp over inn draws current from outn |
+| cap_array_c1 | x_p, x_n, vss | C1+ and C1-, 8 units each, bottom plates on vss |
+| cap_array_c2 | out_p, out_n, d_p, d_n, vss | C2+ and C2-, 31 units each, bottom plates on d_p and d_n |
+| gm_unit | inp, inn, outp, outn, vtail, vcasn, vss | NMOS pair with NMOS cascodes and tail, each pair finger over its own cascode finger; a rise of inp over inn draws current from outn |
 | integrator_x | d_p, d_n, out_p, out_n, x_p, x_n, sense_p, sense_n, vtail, vcasn, vcasp, vcm, vcmfb, vdd, vss | gm1 from node D and gm2 from node out into node X, a MiM lead capacitor from each side of node D to node X, cascoded PMOS loads, CMFB of node X |
 | integrator_out | x_p, x_n, fb_p, fb_n, out_p, out_n, sense_p, sense_n, vtail, vcasn, vcasp, vcm, vcmfb, vdd, vss | gm3 from node X and gm4 from fb into node out, loads and CMFB of node out |
 

@@ -5,7 +5,8 @@ it does not fail CI, and is dropped from this list when it passes.
 
 | test | what it asks | what we measure | why it misses |
 | --- | --- | --- | --- |
-| tests/test_capacitance.py::test_extracted_c1_with_wiring_against_kit_law | cap_array_c1 seen from x_p after Magic's extraction, within 2 % of its units by the kit's law (4 units, 531.4 fF at nominal) | 561.2 fF, 5.6 % high (ngspice on `signoff extract` of the 4-unit layout, test run of 2026-12-20; the first-cut layout of 8 units gave 1125.7 fF, 5.9 % high) | Magic counts met4 over the capm as coupling to the met3 plate, about 2 fF per unit with the contact over a fifth of the plate, and the full-width met4 tracks fringe onto the met3 plate edges and the substrate. The device part alone agrees exactly. Seven attempts are recorded in doc/cap_arrays.rst, section Capacitance. |
+| tests/test_capacitance.py::test_extracted_c1_with_wiring_against_kit_law | cap_array_c1 seen from x_p after Magic's extraction, within 2 % of its units by the kit's law (8 units, 1062.8 fF at nominal) | 1125.7 fF, 5.9 % high (ngspice on `signoff extract` of the 8-unit layout, test run of 2026-12-21 at commit 8f410e6; the 4-unit layout gave 561.2 fF, 5.6 % high) | Magic counts met4 over the capm as coupling to the met3 plate, about 2 fF per unit with the contact over a fifth of the plate, and the full-width met4 tracks fringe onto the met3 plate edges and the substrate. The device part alone agrees exactly. Seven attempts are recorded in doc/cap_arrays.rst, section Capacitance. |
+| tests/test_benches.py::test_gx_and_qz_against_hand_formula | gx_us and qz_loss of the integrator bench at tt, 27 C, within 5 % of the hand formula Qz = wz C1/gX, with gX from the operating-point conductances of the cascode stacks and the PMOS load on node X and C1 as 8 units of the kit's nominal law | gx_us 1.447 uS against 1.367 uS (5.8 % high), qz_loss 289 against 305 (test run of 2026-12-21 at commit 8f410e6, the netlist with the drawn junctions; 7.2 % high at 078f9f2 with a junction of its own on every finger) | The bench takes the real part of the node X admittance at the design notch, 62.53 MHz. At 1 kHz the same node meets the hand value within 5 % (test_hand_gx_against_node_x_at_low_frequency). Above 1 MHz the real part rises with the square of frequency through the capacitance on the source node of each cascode: each stack's conductance becomes gds_c (g_s G + w^2 C^2)/(G^2 + w^2 C^2), with G the cascode's gm and g_s the conductance below it. The PMOS load cascode of 146 fingers carries the most. |
 
 The thesis misses below are cases of `tests/test_thesis.py::test_thesis_value`, named by their id
 in tests/cases/thesis.toml, which gives each case's source and tolerance. The model values are
