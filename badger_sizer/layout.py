@@ -105,7 +105,7 @@ def _draw(cell: placer.Cell, out_dir: Path, kit):
 
 
 def capacitors(name, design: designs.Design, out_dir: Path):
-    """The integrator's MiM capacitors in drawing order, each + one mirrored by its - twin."""
+    """The integrator's MiM capacitors in the order they stand in their row, the lead capacitors outermost."""
     circuit = design.circuit
     node = "x" if name == "integrator_x" else "out"
     found = []

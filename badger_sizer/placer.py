@@ -3,7 +3,7 @@ from dataclasses import dataclass, field
 
 from . import design as designs
 from . import rows
-from .rows import (BAR, CONTACT, DIFF_SPACE, M1_COLUMN, POLY_CONTACT, SPACING, STRIPE, TAP, Finger, Island, Placed, Row,
+from .rows import (BAR, CONTACT, DIFF_SPACE, M1_COLUMN, POLY_CONTACT, TAP, Finger, Island, Placed, Row,
                    Sheet, bar, columns_to, gate_contacts, on_grid, place_row, strap_exit, tap_strip, via1_at, via2_at,
                    via3_at)
 
@@ -12,7 +12,6 @@ LETTERS = "ABCDEFGHIJKLMNOPQRSTUVWXYZ"
 TAIL_ROW_FINGERS = 8        # at most, per row of the tail
 STRAP = POLY_CONTACT + CONTACT // 2     # diffusion edge to the centre of a gate strap
 GAP1 = 140
-GAP3 = 300
 EDGE = 600                  # row ends to the tap strips
 VIA_HALF = rows.VIA1_PAD // 2
 DELTA = 760                 # third-metal pitch of two buses

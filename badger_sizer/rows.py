@@ -43,19 +43,11 @@ class Box:
     y1: int
     net: str = None
 
-    def moved(self, dx, dy):
-        return Box(self.layer, self.x0 + dx, self.y0 + dy, self.x1 + dx, self.y1 + dy, self.net)
-
-    @property
-    def length(self):
-        return max(self.x1 - self.x0, self.y1 - self.y0)
-
 
 @dataclass
 class Sheet:
-    """Boxes of one cell with the net each carries, labels and subcell instances."""
+    """Boxes of one cell with the net each carries, and its subcell instances."""
     boxes: list = field(default_factory=list)
-    labels: list = field(default_factory=list)      # (net, Box)
     instances: list = field(default_factory=list)   # (cell, name, x, y)
 
     def add(self, layer, x0, y0, x1, y1, net=None):
@@ -63,13 +55,6 @@ class Sheet:
         self.boxes.append(box)
         return box
 
-    def label(self, net, box):
-        self.labels.append((net, box))
-
-    def extent(self, layers=None):
-        chosen = [box for box in self.boxes if layers is None or box.layer in layers]
-        return (min(box.x0 for box in chosen), min(box.y0 for box in chosen),
-                max(box.x1 for box in chosen), max(box.y1 for box in chosen))
 
 
 @dataclass(frozen=True)
@@ -133,11 +118,6 @@ class Placed:
 
 def on_grid(value):
     return value - value % GRID
-
-
-def check_grid(name, value_nm):
-    if value_nm % GRID:
-        raise RowError(f"{name}: {value_nm} nm is off the {GRID} nm grid")
 
 
 # ROWS

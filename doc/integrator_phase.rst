@@ -255,9 +255,10 @@ own, and no noise bench of the cells was run. The notch of the cells lies at 61.
 Open points
 -----------
 
-- The compensation is checked on the schematic cells only. Wiring adds to Cf and to the cascode
+- The compensation above is checked on the schematic cells. Wiring adds to Cf and to the cascode
   nodes, as it did in the thesis (section 3.4.4.e), so the core bench on the extracted cells is the
-  figure that counts, and it waits for the transconductor layout.
+  figure that counts. doc/layout.rst gives the layout that keeps the cascode nodes bare and the
+  passes that brought the design to a fixed point on the extracted cells.
 - The spread of 1/Qz comes from the trim, which raises the tail currents at cap_high and lowers
   them at cap_low, so the lag follows the MiM corner and the lead does not. A lead that falls with
   the trim current would halve the spread, which no candidate here gives.

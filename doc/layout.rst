@@ -16,19 +16,15 @@ LVS with pins and device sizes, and extraction for all three cells.
    * - cell
      - drawn (um)
      - area (um2)
-     - picture
    * - gm_unit
      - 12.305 x 13.940
      - 178.16
-     - doc/layout/gm_unit.png
    * - integrator_x
      - 247.180 x 34.545
      - 8578.4
-     - doc/layout/integrator_x.png
    * - integrator_out
      - 247.180 x 38.395
      - 9531
-     - doc/layout/integrator_out.png
 
 The areas are the figures line of ``signoff run signoff/image_filter.toml`` on 2026-12-21 at
 commit 5853853, whose only failure was a pending row that had to leave the list (commit
@@ -38,6 +34,9 @@ the kit's layer properties).
 
 gm_unit
 -------
+
+.. image:: layout/gm_unit.png
+   :width: 400px
 
 The pair and the cascodes share one row of diffusion. Each pair finger sits beside its own
 cascode finger, and the stripe between their two gates is left bare at the least width of
@@ -189,6 +188,10 @@ saturation_margin rows left signoff/pending.
 
 integrator_x and integrator_out
 -------------------------------
+
+.. image:: layout/integrator_x.png
+
+.. image:: layout/integrator_out.png
 
 The gm_unit instances stand in a row, the second transconductor of the cell split about the
 first (gm2 on both sides of gm1 in integrator_x, gm4 about gm3 in integrator_out), 0.3 um apart

@@ -123,10 +123,10 @@ signoff/pending lists every row of the specification that is not met and every c
 step not built yet. tests/misses.md lists the test cases that fail today. CI prints both.
 
 Until the whole filter exists, signoff measures the lock's cmfb_margin and saturation_margin rows
-on the extracted integrator cells with the extracted arrays, and on their schematic (items
-ROW/schematic). The project's own rows for the cells and the core (lags, zero Qs, gX, the gains
-and phases of thesis table 3.4.7, the core's notch and flatness) are stretch rows, because a
-project row that fails would need a pending row that the locked list does not hold. Goals in
+on the extracted integrator cells with the extracted arrays. The project's own rows for the cells
+and the core (lags, zero Qs, gX, the gains and phases of thesis table 3.4.7, the core's notch and
+flatness) are stretch rows, because a project row that fails would need a pending row that the
+locked list does not hold. Goals in
 signoff/image_filter.toml hold them on the extracted cells: the magnitude of the effective zero Q
 at 80 or more, the loss-only zero Q at 50 or more, gX at 4.18 uS or less, the core notch depth at
 30 dB or more and the core flatness at 1.5 dB or less.
