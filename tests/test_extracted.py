@@ -137,3 +137,35 @@ def test_a_triode_name_missing_from_the_netlist_fails():
     listed = dataclasses.replace(loaded, circuit=dataclasses.replace(loaded.circuit, triode=("integrator_x.xg1_0.xm5",)))
     with pytest.raises(bench.BenchError, match=r"integrator_x\.xg1_0\.xm5 is not in the netlist"):
         bench.saturated(listed, extracted_cells())
+
+
+# DRAWN JUNCTIONS AGAINST MAGIC'S
+
+def areas(text, cell):
+    """Drain and source area on each net of one cell, summed over its transistors."""
+    found = {}
+    for words in extracted.subcircuits(text)[cell][1]:
+        nets = [word for word in words[1:] if "=" not in word]
+        sizes = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+        if nets[-1] not in extracted.MODELS:
+            continue
+        for net, key in ((nets[0], "ad"), (nets[2], "as")):
+            found[net] = found.get(net, 0.0) + float(sizes[key])
+    return found
+
+
+@pytest.mark.parametrize("cell, nets", [
+    ("gm_unit", ("outn", "outp", "vss")),
+    ("integrator_x", ("lp", "ln", "control", "mirror", "sp", "sn", "vdd")),
+])
+def test_netlist_diffusions_are_those_magic_extracts(cell, nets):
+    from badger_sizer import netlist
+
+    loaded = design.load(ROOT / "design/image_filter.toml")
+    drawn = areas(netlist.WRITERS[cell](loaded), cell)
+    found = areas(built(f"build/extracted/{cell}.spice").read_text(), cell)
+    assert {net: round(found[net], 4) for net in nets} == {net: round(drawn[net], 4) for net in nets}
+    # the cascode nodes, which Magic leaves unnamed, each a bare stripe of a pair finger and its cascode
+    if cell == "gm_unit":
+        bare = sorted(round(area, 4) for net, area in found.items() if net not in netlist.PORTS[cell] and net != "tail")
+        assert bare == sorted(round(area, 4) for net, area in drawn.items() if net.startswith(("a_n", "a_p")))
