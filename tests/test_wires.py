@@ -104,3 +104,18 @@ def test_built_outputs():
     lengths = wires.net_lengths(path, "gm_unit", ["outp", "outn"], {"met2": wires.ROUTING["met2"]})
     print(f"gm_unit on met2: outp {lengths['outp']:.3f} um, outn {lengths['outn']:.3f} um, "
           f"mismatch {wires.mismatch(lengths, 'outp', 'outn'):.2%}")
+
+
+def test_a_via3_over_a_capm_joins_met4_to_the_top_plate_only(tmp_path):
+    # a MiM: met3 bottom plate, capm over it, a via3 on the capm up to met4; and a plain via3 elsewhere
+    met4, via3, capm = (71, 20), (70, 44), (89, 44)
+    path = write(tmp_path / "mim.gds",
+                 [(MET3, 0, 0, 8000, 8000), (capm, 200, 200, 7800, 7800), (via3, 3000, 3000, 3320, 3320),
+                  (met4, 2900, 2900, 3420, 12000), (MET3, 10000, 0, 20000, 320), (via3, 10100, 0, 10420, 320),
+                  (met4, 10000, 0, 10520, 5000)],
+                 [("bottom", (70, 5), 1000, 1000), ("top", (71, 5), 3100, 11000), ("wire", (70, 5), 15000, 160)])
+    lengths = wires.net_lengths(path, "top", ["bottom", "top", "wire"], {"met4": wires.ROUTING["met4"]})
+    # the top plate's met4 stays its own; the plain via3 joins its met3 and met4
+    assert lengths["bottom"] == 0
+    assert lengths["top"] == pytest.approx((520 * 9100) / 320 / 1000, abs=1e-3)
+    assert lengths["wire"] == pytest.approx((520 * 5000) / 320 / 1000, abs=1e-3)
