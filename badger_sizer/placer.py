@@ -3,6 +3,7 @@ from dataclasses import dataclass, field
 
 from . import design as designs
 from . import rows
+from . import tiler
 from .rows import (BAR, CONTACT, DIFF_SPACE, M1_COLUMN, POLY_CONTACT, TAP, Finger, Island, Placed, Row,
                    Sheet, bar, columns_to, gate_contacts, on_grid, place_row, strap_exit, tap_strip, via1_at, via2_at,
                    via3_at)
@@ -283,27 +284,8 @@ def _side_taps(sheet, x0, x1, height):
 
 # MAGIC
 
-def _um(value):
-    if value % rows.GRID:
-        raise PlacementError(f"coordinate {value} nm is off Magic's {rows.GRID} nm grid")
-    return f"{value / 1000:.3f}um"
-
-
-def magic_script(cell: Cell, labels, extra=()):
-    lines = ["drc off", f"cellname rename (UNNAMED) {cell.name}", f"load {cell.name}", *extra]
-    for child, name, x, y in cell.sheet.instances:
-        lines += ["box 0 0 0 0", f"getcell {child} child 0 0 parent {_um(x)} {_um(y)}", f"identify {name}",
-                  "select clear"]
-    for box in cell.sheet.boxes:
-        lines.append(f"box {_um(box.x0)} {_um(box.y0)} {_um(box.x1)} {_um(box.y1)}")
-        lines.append(f"paint {box.layer}")
-    for index, (net, box) in enumerate(labels, start=1):
-        lines.append(f"box {_um(box.x0)} {_um(box.y0)} {_um(box.x1)} {_um(box.y1)}")
-        lines.append(f"label {net} c {box.layer}")
-        lines.append(f"port make {index}")
-    lines += ["select top cell", f"save {cell.name}", f"gds write {cell.name}", "quit -noprompt"]
-    return "\n".join(lines) + "\n"
-
+def magic_script(cell: Cell, labels):
+    return tiler.script(cell.name, cell.sheet.instances, cell.sheet.boxes, labels)
 
 
 # INTEGRATORS
@@ -376,11 +358,8 @@ def _stub(sheet, x, y0, y1, net, layer="m2"):
 
 def _comb(sheet, placed: Placed, net, y, centre, span):
     """First-metal columns of one net within an island span, joined by a first-metal bar at y."""
-    xs = [x for x, stripe in placed.stripes if stripe == net and abs(x - centre) <= span // 2]
-    start = placed.top if y > placed.top else placed.y
-    for x in xs:
-        sheet.add("m1", x - M1_COLUMN // 2, start, x + M1_COLUMN // 2, y + (BAR // 2 if y > start else -BAR // 2), net)
-    return bar(sheet, "m1", min(xs) - M1_COLUMN // 2, max(xs) + M1_COLUMN // 2, y, net)
+    low, high = columns_to(sheet, placed, net, y, within=(centre - span // 2, centre + span // 2))
+    return bar(sheet, "m1", low - M1_COLUMN // 2, high + M1_COLUMN // 2, y, net)
 
 
 def _clear_of(x, taken, space=BAR + GAP1 + rows.GRID * 8):
@@ -657,9 +636,7 @@ def _cmfb(sheet, cmfb, x, source_y, y_control, vdd_y, cell):
     mirror_bar = placed_sense.top + STRAP + CONTACT // 2 + GAP1 + 200 + BAR // 2
     control_bar = mirror_bar + BAR + GAP1 + 200
     columns_to(sheet, placed_sense, "mirror", mirror_bar, "m2")
-    for x_column in placed_sense.columns("control"):
-        sheet.add("m1", x_column - M1_COLUMN // 2, placed_sense.top, x_column + M1_COLUMN // 2, control_bar + BAR // 2,
-                  "control")
+    columns_to(sheet, placed_sense, "control", control_bar)
 
     # PMOS mirror in the load's band, its gate joined to its drain
     placed_mirror = _place_islands(sheet, mirror, _island_centres(mirror, on_grid(centre - mirror.span() // 2)), source_y)

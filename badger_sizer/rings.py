@@ -6,12 +6,10 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+from . import wires
+
 MET3 = (70, 20)
-VIA3 = (70, 44)
 CAPM = (89, 44)
-MET4 = (71, 20)
-VIA4 = (71, 44)
-MET5 = (72, 20)
 LABEL_LAYERS = {
     "met3": ((70, 5), (70, 16)),
     "met4": ((71, 5), (71, 16)),
@@ -128,31 +126,7 @@ class Nets:
     def __init__(self, layout: kdb.Layout, cell: kdb.Cell):
         self.layout = layout
         self.cell = cell
-        self.extractor = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, cell, []))
-
-        met3 = self.layer(MET3, "met3")
-        via3 = self.layer(VIA3, "via3")
-        capm = self.layer(CAPM, "capm")
-        met4 = self.layer(MET4, "met4")
-        via4 = self.layer(VIA4, "via4")
-        met5 = self.layer(MET5, "met5")
-        self.metals = {"met3": met3, "capm": capm, "met4": met4, "met5": met5}
-
-        # A via3 that overlaps capm lands on the top plate, not on the met3 below it.
-        top_contact = via3.overlapping(capm)
-        bottom_contact = via3 - top_contact
-        self.extractor.register(top_contact, "via3_capm")
-        self.extractor.register(bottom_contact, "via3_met3")
-
-        for metal in self.metals.values():
-            self.extractor.connect(metal)
-        self.extractor.connect(capm, top_contact)
-        self.extractor.connect(top_contact, met4)
-        self.extractor.connect(met3, bottom_contact)
-        self.extractor.connect(bottom_contact, met4)
-        self.extractor.connect(met4, via4)
-        self.extractor.connect(via4, met5)
-        self.extractor.extract_netlist()
+        self.extractor, self.metals = wires.trace(layout, cell)
 
         self.labels: dict[int, set[str]] = collections.defaultdict(set)
         for metal, text_layers in LABEL_LAYERS.items():
@@ -160,12 +134,6 @@ class Nets:
                 net = self.extractor.probe_net(self.metals[metal], text.position())
                 if net is not None:
                     self.labels[net.cluster_id].add(text.string)
-
-    def layer(self, layer: tuple[int, int], name: str) -> kdb.Region:
-        index = self.layout.find_layer(*layer)
-        if index is None:
-            return self.extractor.make_layer(name)
-        return self.extractor.make_layer(index, name)
 
     def texts(self, layers: tuple[tuple[int, int], ...]) -> kdb.Texts:
         texts = kdb.Texts()

@@ -220,9 +220,12 @@ def via3_at(sheet: Sheet, x, y, net):
     return sheet.add("m4", x - VIA3_PAD // 2, y - VIA3_PAD // 2, x + VIA3_PAD // 2, y + VIA3_PAD // 2, net)
 
 
-def columns_to(sheet: Sheet, placed: Placed, net, y, layer="m1"):
-    """First-metal columns of one diffusion net up or down to a bar centred at y, through via1 for m2."""
-    xs = placed.columns(net)
+def columns_to(sheet: Sheet, placed: Placed, net, y, layer="m1", within=None):
+    """First-metal columns of one diffusion net up or down to a bar centred at y, through via1 for m2.
+
+    within keeps the columns between two x, both included. Returns the first and last column.
+    """
+    xs = [x for x in placed.columns(net) if within is None or within[0] <= x <= within[1]]
     if not xs:
         raise RowError(f"no stripe of the row is on {net}")
     start = placed.top if y > placed.top else placed.y

@@ -456,31 +456,35 @@ def _um(value):
     return f"{value / 1000:.3f}um"
 
 
-def magic_script(array: ArrayLayout, unit_cell):
-    lines = [
-        "drc off",
-        f"load {unit_cell}",
-        f"cellname rename (UNNAMED) {array.name}",
-        f"load {array.name}",
-            ]
-    for placed in array.units:
+def script(name, instances, boxes, labels, preload=()):
+    """Magic commands that place subcells, paint boxes and label pins, then save the cell and its GDS.
+
+    instances are (cell, name, x, y), boxes have a layer and x0, y0, x1, y1, labels are (net, box), in nm.
+    """
+    lines = ["drc off", *(f"load {cell}" for cell in preload), f"cellname rename (UNNAMED) {name}", f"load {name}"]
+    for cell, instance, x, y in instances:
         lines += [
             "box 0 0 0 0",
-            f"getcell {unit_cell} child 0 0 parent {_um(placed.x)} {_um(placed.y)}",
-            f"identify {placed.name}",
+            f"getcell {cell} child 0 0 parent {_um(x)} {_um(y)}",
+            f"identify {instance}",
             "select clear",
         ]
-    for rect in array.rects:
-        lines.append(f"box {_um(rect.x0)} {_um(rect.y0)} {_um(rect.x1)} {_um(rect.y1)}")
-        lines.append(f"paint {rect.layer}")
-    for index, (net, rect) in enumerate(array.labels, start=1):
-        lines.append(f"box {_um(rect.x0)} {_um(rect.y0)} {_um(rect.x1)} {_um(rect.y1)}")
-        lines.append(f"label {net} c {rect.layer}")
+    for box in boxes:
+        lines.append(f"box {_um(box.x0)} {_um(box.y0)} {_um(box.x1)} {_um(box.y1)}")
+        lines.append(f"paint {box.layer}")
+    for index, (net, box) in enumerate(labels, start=1):
+        lines.append(f"box {_um(box.x0)} {_um(box.y0)} {_um(box.x1)} {_um(box.y1)}")
+        lines.append(f"label {net} c {box.layer}")
         lines.append(f"port make {index}")
     lines += [
         "select top cell",
-        f"save {array.name}",
-        f"gds write {array.name}",
+        f"save {name}",
+        f"gds write {name}",
         "quit -noprompt",
     ]
     return "\n".join(lines) + "\n"
+
+
+def magic_script(array: ArrayLayout, unit_cell):
+    instances = [(unit_cell, placed.name, placed.x, placed.y) for placed in array.units]
+    return script(array.name, instances, array.rects, array.labels, preload=(unit_cell,))

@@ -63,22 +63,25 @@ def labels_of(layout, cell):
 
 
 def trace(layout, cell):
+    """Connectivity of li1 to met5 and of the MiM top plates. Returns the netlist and the regions by name.
+
+    A via3 that overlaps a capm lands on the top plate, not on the met3 below it.
+    """
     netlist = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, cell, []))
     regions = {name: netlist.make_layer(layout.layer(*pair), name) for name, pair in CONDUCTORS.items()}
+    regions["capm"] = netlist.make_layer(layout.layer(*CAPM), "capm")
     for region in regions.values():
         netlist.connect(region)
-    capm = netlist.make_layer(layout.layer(*CAPM), "capm")
-    netlist.connect(capm)
     for name, pair, below, above in CUTS:
         cut = netlist.make_layer(layout.layer(*pair), name)
         if name == "via3":
-            plate = cut & capm
+            plate = cut.overlapping(regions["capm"])
             netlist.register(plate, "via3_capm")
             netlist.connect(plate)
-            netlist.connect(capm, plate)
+            netlist.connect(regions["capm"], plate)
             netlist.connect(plate, regions[above])
-            cut = cut - capm
-            netlist.register(cut, name + "_plain")
+            cut = cut - plate
+            netlist.register(cut, "via3_met3")
         netlist.connect(cut)
         netlist.connect(regions[below], cut)
         netlist.connect(cut, regions[above])
@@ -106,7 +109,7 @@ def net_lengths(gds_path, cell_name, nets, layers=ROUTING):
             probed[net].append(found)
 
     # merged area over width
-    traced = {CONDUCTORS[name]: region for name, region in regions.items()}
+    traced = {pair: regions[name] for name, pair in CONDUCTORS.items()}
     lengths = {}
     for net, found in probed.items():
         total = 0.0
