@@ -15,7 +15,7 @@ from . import measure
 from . import model
 from . import netlist
 from . import spice
-from .sizing import ptat
+from .devices import ptat
 
 BENCHES = ("integrator", "cmfb", "op", "core")
 FOLDER = Path("benches")

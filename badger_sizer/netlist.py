@@ -1,9 +1,10 @@
 from dataclasses import replace
 from pathlib import Path
 
+from . import cell_rows
 from . import design as designs
-from . import placer
 from . import tiler
+from .cell_rows import INTEGRATORS
 
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 
@@ -74,12 +75,12 @@ def _header(name, design):
 
 def gm_unit(design: designs.Design):
     unit = _circuit(design).gm_unit
-    drawn = placer.diffusions(design, "gm_unit")
+    drawn = cell_rows.diffusions(design, "gm_unit")
     lines = _header("gm_unit", design)
     lines.append("* a rise of inp over inn draws current from outn; each pair finger has its own cascode "
                  "finger and node, diffusions as drawn")
     pair, cascode = (replace(unit[name], fingers=1) for name in ("pair", "cascode"))
-    for letter in placer.stack_fingers(unit["pair"].fingers):
+    for letter in cell_rows.stack_fingers(unit["pair"].fingers):
         lines += [
             transistor(f"M1{letter}", f"a_n{letter}", "inp", "tail", "vss", pair, drawn[f"M1{letter}"]),
             transistor(f"M2{letter}", f"a_p{letter}", "inn", "tail", "vss", pair, drawn[f"M2{letter}"]),
@@ -116,15 +117,6 @@ def _load_and_cmfb(node, circuit, drawn):
     ]
 
 
-# each integrator: its node, then (gm, its inputs, its outputs), the second one crossed
-INTEGRATORS = {
-    "integrator_x": ("x", "gm1 from node D, gm2 from node out with its outputs crossed",
-                     (("gm1", "d_p d_n", "x_p x_n"), ("gm2", "out_p out_n", "x_n x_p"))),
-    "integrator_out": ("out", "gm3 from node X, gm4 from its own node through fb, outputs crossed",
-                       (("gm3", "x_p x_n", "out_p out_n"), ("gm4", "fb_p fb_n", "out_n out_p"))),
-}
-
-
 def integrator(name, design: designs.Design):
     circuit = _circuit(design)
     node, about, transconductors = INTEGRATORS[name]
@@ -136,7 +128,7 @@ def integrator(name, design: designs.Design):
         size = f"w={circuit.lead.w_um:g} l={circuit.lead.l_um:g}"
         lines += ["* phase lead beside gm1: node D to node X, bottom plate on D",
                   f"XCFP x_p d_p {MIM} {size}", f"XCFN x_n d_n {MIM} {size}"]
-    lines += _load_and_cmfb(node, circuit, placer.diffusions(design, name))
+    lines += _load_and_cmfb(node, circuit, cell_rows.diffusions(design, name))
     lines.append(f".ends {name}")
     return "\n".join(lines) + "\n"
 

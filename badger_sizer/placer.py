@@ -1,16 +1,13 @@
-import math
 from dataclasses import dataclass, field
 
 from . import design as designs
 from . import rows
 from . import tiler
-from .rows import (BAR, CONTACT, DIFF_SPACE, M1_COLUMN, POLY_CONTACT, TAP, Finger, Island, Placed, Row,
-                   Sheet, bar, columns_to, gate_contacts, on_grid, place_row, strap_exit, tap_strip, via1_at, via2_at,
-                   via3_at)
+from .cell_rows import INTEGRATORS, PlacementError, cmfb_rows, gm_unit_rows, load_rows
+from .rows import (BAR, CONTACT, DIFF_SPACE, M1_COLUMN, POLY_CONTACT, TAP, Placed, Row, Sheet, bar, columns_to,
+                   gate_contacts, on_grid, place_row, strap_exit, tap_strip, via1_at, via2_at, via3_at)
 
 CELLS = ("gm_unit", "integrator_x", "integrator_out")
-LETTERS = "ABCDEFGHIJKLMNOPQRSTUVWXYZ"
-TAIL_ROW_FINGERS = 8        # at most, per row of the tail
 STRAP = POLY_CONTACT + CONTACT // 2     # diffusion edge to the centre of a gate strap
 GAP1 = 140
 EDGE = 600                  # row ends to the tap strips
@@ -18,10 +15,6 @@ VIA_HALF = rows.VIA1_PAD // 2
 DELTA = 760                 # third-metal pitch of two buses
 BUS = 380                   # third-metal buses, as wide as a via2 landing
 OUTPUT_CLEARANCE = 600      # outer input bus of an integrator to the output bars of its units
-
-
-class PlacementError(Exception):
-    pass
 
 
 @dataclass
@@ -34,84 +27,7 @@ class Cell:
     order: dict = field(default_factory=dict)   # row name: finger order
 
 
-def nm(device_name, what, value_um):
-    value = round(value_um * 1000)
-    if abs(value - value_um * 1000) > 1e-6 or value % rows.GRID:
-        raise PlacementError(f"{device_name}: {what} {value_um:g} um is off the {rows.GRID} nm grid")
-    return value
-
-
-def _device(name, transistor: designs.Transistor, even=False, least=1):
-    length = nm(name, "L", transistor.l_um)
-    width = nm(name, "W", transistor.w_um)
-    if transistor.fingers < least:
-        raise PlacementError(f"{name}: {transistor.fingers} fingers; the layout needs at least {least}")
-    if even and transistor.fingers % 2:
-        raise PlacementError(f"{name}: {transistor.fingers} fingers; the layout needs an even count")
-    if width < 420 or length < 150:
-        raise PlacementError(f"{name}: W {transistor.w_um:g} um and L {transistor.l_um:g} um are below the kit's least")
-    return length, width, transistor.fingers
-
-
 # GM_UNIT
-
-def stack_islands(fingers, pair_length, cascode_length):
-    """M1 and M2 in common-centroid order, each finger beside its own cascode finger in one diffusion,
-    and a dummy island at each end.
-
-    Each pair of islands is outn M3 M1 tail M2 M4 outp | outp M4 M2 tail M1 M3 outn: the pair runs
-    A B B A and the cascodes C D D C. Each pair finger and its cascode finger share a bare stripe,
-    their own cascode node, so finger A of M1 is M1A over a_nA under M3A. Every island ends on
-    both outputs, so that they see the same diffusion. The dummies' gates and both their stripes
-    are on the tail.
-    """
-    dummy = Island((Finger("dummy", "tail", pair_length),), ("tail", "tail"))
-    islands = [dummy]
-    for index in range(fingers):
-        letter = LETTERS[index]
-        pair = Finger(f"M1{letter}", "inp", pair_length), Finger(f"M2{letter}", "inn", pair_length)
-        cascode = Finger(f"M3{letter}", "vcasn", cascode_length), Finger(f"M4{letter}", "vcasn", cascode_length)
-        order = [cascode[0], pair[0], pair[1], cascode[1]]
-        nets = ["outn", f"a_n{letter}", "tail", f"a_p{letter}", "outp"]
-        if index % 2:
-            order, nets = order[::-1], nets[::-1]
-        islands.append(Island(tuple(order), tuple(nets), (1, 3)))
-    return tuple(islands + [dummy])
-
-
-def stack_fingers(fingers):
-    """The letters of the pair's fingers, one cascode node each."""
-    if fingers > len(LETTERS):
-        raise PlacementError(f"gm_unit.M1: {fingers} fingers; the layout names at most {len(LETTERS)}")
-    return LETTERS[:fingers]
-
-
-def tail_rows(fingers):
-    """The tail folded into an odd number of rows, so that the top row's tail bar faces the pair."""
-    count = math.ceil(fingers / TAIL_ROW_FINGERS)
-    count += 1 - count % 2
-    sizes = [fingers // count + (index < fingers % count) for index in range(count)]
-    found = []
-    for size in sizes:
-        nets = tuple("vss" if index % 2 == 0 else "tail" for index in range(size + 1))
-        found.append(Island(tuple(Finger("M5", "vtail") for _ in range(size)), nets))
-    return found
-
-
-def gm_unit_rows(circuit):
-    """The pair stacked with its cascodes, and the folded tail of gm_unit, as drawn."""
-    devices = circuit.gm_unit
-    pair_l, pair_w, pair_nf = _device("gm_unit.M1", devices["pair"], even=True, least=2)
-    cascode_l, cascode_w, cascode_nf = _device("gm_unit.M3", devices["cascode"], even=True, least=2)
-    tail_l, tail_w, tail_nf = _device("gm_unit.M5", devices["tail"])
-    if (cascode_w, cascode_nf) != (pair_w, pair_nf):
-        raise PlacementError(f"gm_unit.M3: {cascode_nf} fingers of {cascode_w / 1000:g} um; stacked on the pair it "
-                             f"needs the pair's {pair_nf} of {pair_w / 1000:g} um")
-    stack_fingers(pair_nf)
-    stack = Row("nfet", pair_l, pair_w, stack_islands(pair_nf, pair_l, cascode_l))
-    tails = [Row("nfet", tail_l, tail_w, (island,)) for island in tail_rows(tail_nf)]
-    return stack, tails
-
 
 def gm_unit(design: designs.Design):
     circuit = design.circuit
@@ -305,26 +221,6 @@ class Capacitor:
     bottom: str
 
 
-def _blocks(name, fingers, parts):
-    if fingers % parts:
-        raise PlacementError(f"{name}: {fingers} fingers do not split into {parts} equal blocks")
-    return [fingers // parts] * parts
-
-
-def device_island(device, gate, fingers, source, drain):
-    nets = tuple(source if index % 2 == 0 else drain for index in range(fingers + 1))
-    return Island(tuple(Finger(device, gate) for _ in range(fingers)), nets)
-
-
-def _matched_row(kind, transistor, plus, minus, gate, sources, drains, cell):
-    """Two devices in four blocks, plus minus minus plus, so that both centroids lie in the middle."""
-    length, width, fingers = _device(f"{cell}.{plus}", transistor, least=2)
-    half = _blocks(f"{cell}.{plus}", fingers, 2)[0]
-    islands = (device_island(plus, gate, half, sources[0], drains[0]), device_island(minus, gate, half, sources[1], drains[1]),
-               device_island(minus, gate, half, sources[1], drains[1]), device_island(plus, gate, half, sources[0], drains[0]))
-    return Row(kind, length, width, islands)
-
-
 def _single(row: Row, island):
     return Row(row.kind, row.length, row.width, (island,))
 
@@ -368,57 +264,10 @@ def _clear_of(x, taken, space=BAR + GAP1 + rows.GRID * 8):
     return x
 
 
-def load_rows(circuit, name):
-    """The cascodes and the sources of the loads of one integrator cell as drawn."""
-    from . import netlist
-
-    node = netlist.INTEGRATORS[name][0]
-    load = circuit.load
-    cascode = _matched_row("pfet", load["cascode"], "MCP", "MCN", "vcasp", ("lp", "ln"), (f"{node}_p", f"{node}_n"), name)
-    source = _matched_row("pfet", load["source"], "MLP", "MLN", "control", ("vdd", "vdd"), ("lp", "ln"), name)
-    return cascode, source
-
-
-def cmfb_rows(cmfb, cell):
-    """Sense pairs, their tails and the PMOS mirror of one common-mode loop as drawn."""
-    sense_l, sense_w, sense_nf = _device(f"{cell}.MSP", cmfb["sense"])
-    tail_l, tail_w, tail_nf = _device(f"{cell}.MTP", cmfb["tail"])
-    mirror_l, mirror_w, mirror_nf = _device(f"{cell}.MMD", cmfb["mirror"])
-    sense = Row("nfet", sense_l, sense_w, (
-        device_island("MSP", "sense_p", sense_nf, "sp", "mirror"), device_island("MRP", "vcm", sense_nf, "sp", "control"),
-        device_island("MRN", "vcm", sense_nf, "sn", "control"), device_island("MSN", "sense_n", sense_nf, "sn", "mirror")))
-    tail = Row("nfet", tail_l, tail_w, (device_island("MTP", "vcmfb", tail_nf, "vss", "sp"),
-                                        device_island("MTN", "vcmfb", tail_nf, "vss", "sn")))
-    mirror = Row("pfet", mirror_l, mirror_w, (device_island("MMD", "mirror", mirror_nf, "vdd", "mirror"),
-                                              device_island("MMO", "mirror", mirror_nf, "vdd", "control")))
-    return sense, tail, mirror
-
-
-def diffusions(design: designs.Design, cell):
-    """{device: {net: [area um2, perimeter um]}} of one cell's transistors as drawn."""
-    circuit = design.circuit
-    if cell == "gm_unit":
-        stack, tails = gm_unit_rows(circuit)
-        rows_drawn = [stack, *tails]
-    else:
-        rows_drawn = [*load_rows(circuit, cell), *cmfb_rows(circuit.cmfb, cell)]
-    found = {}
-    for row in rows_drawn:
-        for device, nets in rows.junctions(row.islands, row.width / 1000).items():
-            for net, (area, perimeter) in nets.items():
-                share = found.setdefault(device, {}).setdefault(net, [0.0, 0.0])
-                share[0] += area
-                share[1] += perimeter
-    found.pop("dummy", None)
-    return found
-
-
 def integrator(design: designs.Design, name, unit: Cell, capacitors):
     """integrator_x or integrator_out: gm_unit row, matched buses, loads in an n-well, CMFB and capacitors."""
-    from . import netlist
-
     circuit = design.circuit
-    node, _, transconductors = netlist.INTEGRATORS[name]
+    node, _, transconductors = INTEGRATORS[name]
     (first, first_in, first_out), (second, second_in, second_out) = transconductors
     sheet = Sheet()
     pins = {}

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from badger_sizer import bench, design, gmid, kit, measure, netlist, sizing, spice
+from badger_sizer import bench, design, gmid, kit, measure, netlist, sizing, spice, transconductors
 from badger_sizer.bench import BenchError
 from conftest import ROOT, built
 
@@ -421,7 +421,7 @@ def op_bench(filter_design, tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def sizes(filter_design):
-    return sizing.sizes_from_design(filter_design.circuit)
+    return transconductors.sizes_from_design(filter_design.circuit)
 
 
 # Each cell sinks its gm_unit tails and its two sense-pair tails, and every current it draws from its
@@ -442,7 +442,8 @@ def test_saturation_margins_against_the_tables(filter_design, sizes, op_bench):
     figures, point = op_bench
     tables = gmid.Tables(ROOT / "build/gmid")
     code = bench.trim_code(filter_design, "tt")
-    points, _ = sizing.operating_point(tables, sizes, "tt", TEMPERATURE, code, sizes.bias, sizes.units_per_node["x"])
+    points, _ = transconductors.operating_point(tables, sizes, "tt", TEMPERATURE, code, sizes.bias,
+                                                sizes.units_per_node["x"])
     predicted = {name: points[name].margin for name in TABLE_DEVICES}
     simulated = {}
     for name, path in TABLE_DEVICES.items():

@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from badger_sizer import design, measured, sizing
+from badger_sizer import design, measured, transconductors
 from badger_sizer.measured import MeasuredError
 from conftest import ROOT
 
@@ -145,26 +145,26 @@ def lead_angle(lead_ff, gm1, notch_mhz=62.0, unit_s=125e-6):
 
 @pytest.mark.parametrize("inverse", [{"a": -0.004, "b": 0.010}, {"a": 0.010, "b": -0.004}])
 def test_lead_centres_the_inverse_zero_q_in_both_orders(inverse):
-    found = sizing.lead_ff(cells(inverse), 125e-6, 4, 62e6)
+    found = transconductors.lead_ff(cells(inverse), 125e-6, 4, 62e6)
     # the middle of -0.004 and 0.010 is +0.003: too much lead by that angle
     assert found == pytest.approx((lead_angle(40.0, 4) - 0.003) * 4 * 125e-6 / (2 * math.pi * 62e6) * 1e15)
     assert found < 40.0
 
 
 def test_lead_follows_a_new_gm1_count():
-    found = sizing.lead_ff(cells({"a": -0.002, "b": 0.002}), 125e-6, 6, 62e6)
+    found = transconductors.lead_ff(cells({"a": -0.002, "b": 0.002}), 125e-6, 6, 62e6)
     assert found == pytest.approx(60.0)
 
 
 def test_lead_never_goes_below_zero():
-    assert sizing.lead_ff(cells({"a": 0.5, "b": 0.6}), 125e-6, 4, 62e6) == 0.0
+    assert transconductors.lead_ff(cells({"a": 0.5, "b": 0.6}), 125e-6, 4, 62e6) == 0.0
 
 
 @pytest.mark.parametrize("shift, held", [(0.99, True), (1.01, False)])
 def test_lead_within_one_femtofarad_is_kept(shift, held):
     # an inverse zero Q of this middle asks for a lead of 40 fF less shift
     middle = lead_angle(shift, 4)
-    found = sizing.lead_ff(cells({"a": middle - 0.001, "b": middle + 0.001}), 125e-6, 4, 62e6)
+    found = transconductors.lead_ff(cells({"a": middle - 0.001, "b": middle + 0.001}), 125e-6, 4, 62e6)
     assert (found == 40.0) is held
     if not held:
         assert found == pytest.approx(40.0 - shift)

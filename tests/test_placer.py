@@ -2,7 +2,7 @@ import dataclasses
 
 import pytest
 
-from badger_sizer import design, placer, rows, wires
+from badger_sizer import cell_rows, design, placer, rows, wires
 from badger_sizer.design import Transistor
 from conftest import ROOT, built
 
@@ -37,7 +37,7 @@ def centroid(placed, name):
 
 @pytest.mark.parametrize("fingers", [2, 4, 6])
 def test_pair_is_common_centroid_with_a_dummy_at_each_end(fingers):
-    row = rows.Row("nfet", 445, 1000, placer.stack_islands(fingers, 445, 250))
+    row = rows.Row("nfet", 445, 1000, cell_rows.stack_islands(fingers, 445, 250))
     order = [device(name) for name in row.order()]
     pair = [name for name in order if name in ("M1", "M2", "dummy")]
     assert pair[0] == pair[-1] == "dummy"
@@ -57,7 +57,7 @@ def test_drawn_gm_unit_has_the_common_centroid_order(loaded):
 
 
 def test_each_cascode_node_is_a_bare_stripe_between_its_pair_and_cascode_gates():
-    islands = placer.stack_islands(4, 445, 250)
+    islands = cell_rows.stack_islands(4, 445, 250)
     assert [island.fingers[0].device for island in (islands[0], islands[-1])] == ["dummy", "dummy"]
     ends = {}
     for island in islands[1:-1]:
@@ -83,12 +83,12 @@ def test_each_cascode_node_is_a_bare_stripe_between_its_pair_and_cascode_gates()
 def test_finger_counts_and_sizes_follow_the_design(loaded, cell):
     circuit = loaded.circuit
     if cell == "gm_unit":
-        stack, tails = placer.gm_unit_rows(circuit)
+        stack, tails = cell_rows.gm_unit_rows(circuit)
         expected = {"M1": circuit.gm_unit["pair"], "M2": circuit.gm_unit["pair"], "M3": circuit.gm_unit["cascode"],
                     "M4": circuit.gm_unit["cascode"], "M5": circuit.gm_unit["tail"]}
         drawn = [stack, *tails]
     else:
-        drawn = [*placer.load_rows(circuit, cell), *placer.cmfb_rows(circuit.cmfb, cell)]
+        drawn = [*cell_rows.load_rows(circuit, cell), *cell_rows.cmfb_rows(circuit.cmfb, cell)]
         expected = {"MLP": circuit.load["source"], "MLN": circuit.load["source"], "MCP": circuit.load["cascode"],
                     "MCN": circuit.load["cascode"], "MSP": circuit.cmfb["sense"], "MRP": circuit.cmfb["sense"],
                     "MSN": circuit.cmfb["sense"], "MRN": circuit.cmfb["sense"], "MTP": circuit.cmfb["tail"],
@@ -126,13 +126,13 @@ def test_unplaceable_gm_unit_is_refused_naming_the_device(loaded, group, name, c
 ])
 def test_unplaceable_integrator_is_refused_naming_the_device(loaded, group, name, changes, device):
     with pytest.raises(placer.PlacementError, match=device.replace(".", r"\.")):
-        placer.load_rows(with_device(loaded, group, name, **changes).circuit, "integrator_x")
-        placer.cmfb_rows(with_device(loaded, group, name, **changes).circuit.cmfb, "integrator_x")
+        cell_rows.load_rows(with_device(loaded, group, name, **changes).circuit, "integrator_x")
+        cell_rows.cmfb_rows(with_device(loaded, group, name, **changes).circuit.cmfb, "integrator_x")
 
 
 @pytest.mark.parametrize("fingers, folded", [(1, [1]), (8, [8]), (9, [3, 3, 3]), (21, [7, 7, 7]), (25, [5] * 5)])
 def test_tail_folds_into_an_odd_number_of_rows(loaded, fingers, folded):
-    assert [len(island.fingers) for island in placer.tail_rows(fingers)] == folded
+    assert [len(island.fingers) for island in cell_rows.tail_rows(fingers)] == folded
     cell = placer.gm_unit(with_device(loaded, "gm_unit", "tail", fingers=fingers))
     assert sum(len(row) for row in cell.order["tail"]) == fingers
 
@@ -141,14 +141,14 @@ def test_tail_folds_into_an_odd_number_of_rows(loaded, fingers, folded):
 
 def test_junctions_share_inner_stripes_by_hand():
     # S D S of one device, 1 um fingers: two end stripes of source, one shared drain
-    island = placer.device_island("MA", "g", 2, "s", "d")
+    island = cell_rows.device_island("MA", "g", 2, "s", "d")
     found = rows.junctions([island], 1.0)["MA"]
     assert found["s"] == pytest.approx([2 * 0.29, 2 * 2 * 1.29])
     assert found["d"] == pytest.approx([0.29, 2 * 1.29])
 
 
 def test_stack_junctions_by_hand():
-    found = rows.junctions(placer.stack_islands(2, 445, 250), 1.0)
+    found = rows.junctions(cell_rows.stack_islands(2, 445, 250), 1.0)
     # each bare cascode node, 0.21 um wide, is shared by a pair finger and its cascode finger
     assert found["M1A"]["a_nA"] == pytest.approx([0.105, 1.21])
     assert found["M3A"]["a_nA"] == pytest.approx([0.105, 1.21])

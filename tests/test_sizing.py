@@ -6,7 +6,7 @@ import tomllib
 import numpy as np
 import pytest
 
-from badger_sizer import bench, design, gmid, kit, netlist, sizing, spice
+from badger_sizer import bench, design, gmid, kit, netlist, sizing, spice, transconductors
 from conftest import ROOT, matches_committed
 
 SETTING = bench.Setting("tt", "nom", 27.0, 1.8, None, None, None)
@@ -28,7 +28,7 @@ def committed():
 @pytest.fixture(scope="module")
 def sizes(committed):
     # current_ua gives the unit gm at VDS 0.3 V, so the nominal code's factor is close to 1, not exactly 1
-    return sizing.sizes_from_design(committed[0].circuit)
+    return transconductors.sizes_from_design(committed[0].circuit)
 
 
 @pytest.fixture(scope="module")
@@ -37,7 +37,7 @@ def corners():
 
 
 def test_trim_table_is_the_sizing_of_the_committed_pair(tables, sizes, committed):
-    factors, nominal = sizing.trim_factors(tables, sizes, sizes.bias)
+    factors, nominal = transconductors.trim_factors(tables, sizes, sizes.bias)
     assert nominal == sizes.nominal_code
     assert np.array(factors) == pytest.approx(sizes.trim_factor, abs=1e-4)
     assert 2 * sizes.unit_current * factors[-1] * 1e6 == pytest.approx(committed[0].circuit.tail_ua[-1], abs=1e-3)
@@ -89,8 +89,8 @@ def simulated(committed, tmp_path_factory):
     "mirror",
 ])
 def test_pair_against_ngspice(tables, sizes, simulated, case):
-    points, _ = sizing.operating_point(tables, sizes, "tt", 27.0, sizes.nominal_code, sizes.bias,
-                                       sizes.units_per_node["x"])
+    points, _ = transconductors.operating_point(tables, sizes, "tt", 27.0, sizes.nominal_code, sizes.bias,
+                                                sizes.units_per_node["x"])
     pair = points["pair"]
     predicted = {"id": pair.current, "gm": pair.gm, "gds": pair.gds}
     errors = {name: value / simulated[f"{case}_{name}"] - 1 for name, value in predicted.items()}
@@ -99,7 +99,7 @@ def test_pair_against_ngspice(tables, sizes, simulated, case):
 
 # TRIM SEARCH
 
-GM_OF_CODE = np.linspace(90e-6, 160e-6, sizing.CODES)
+GM_OF_CODE = np.linspace(90e-6, 160e-6, transconductors.CODES)
 STEP = GM_OF_CODE[1] - GM_OF_CODE[0]
 
 
@@ -112,7 +112,7 @@ STEP = GM_OF_CODE[1] - GM_OF_CODE[0]
 ])
 def test_trim_code_refuses_the_ends(needed, message):
     with pytest.raises(sizing.SizingError, match=message) as error:
-        sizing.trim_code("ss_high", GM_OF_CODE, needed)
+        transconductors.trim_code("ss_high", GM_OF_CODE, needed)
     assert "corner ss_high" in str(error.value)
 
 
@@ -124,7 +124,7 @@ def test_trim_code_refuses_the_ends(needed, message):
     (GM_OF_CODE[30] + 0.4 * STEP, 30),
 ])
 def test_trim_code_just_inside(needed, code):
-    assert sizing.trim_code("tt", GM_OF_CODE, needed) == code
+    assert transconductors.trim_code("tt", GM_OF_CODE, needed) == code
 
 
 @pytest.mark.parametrize("gm_of_code", [
@@ -133,14 +133,14 @@ def test_trim_code_just_inside(needed, code):
 ], ids=["flat step", "falling"])
 def test_trim_code_refuses_a_gm_that_does_not_rise(gm_of_code):
     with pytest.raises(sizing.SizingError, match="corner ff_low: gm does not rise"):
-        sizing.trim_code("ff_low", gm_of_code, GM_OF_CODE[30])
+        transconductors.trim_code("ff_low", gm_of_code, GM_OF_CODE[30])
 
 
 @pytest.mark.parametrize("factor", [0.7, 1.3])
 def test_corner_codes_fail_naming_the_first_corner(tables, sizes, corners, factor):
     needed = {cap: factor for cap in ("nom", "high", "low")}
     with pytest.raises(sizing.SizingError, match=f"^corner {corners[0]['name']} needs gm .* outside the trim range"):
-        sizing.corner_codes(tables, sizes, sizes.bias, corners, needed)
+        transconductors.corner_codes(tables, sizes, sizes.bias, corners, needed)
 
 
 # COMMITTED DESIGN
@@ -234,7 +234,7 @@ def test_node_conductance_against_hand_formula():
     points = {"pair": point(120, 2, 25), "cascode": point(100, 3, 20),
               "load": point(150, 5, 30), "load_cascode": point(200, 4, 40)}
     # 10 x 2 x 3 / (100 + 20 + 3 + 2) + 5 x 4 / (200 + 40 + 4 + 5), uS
-    assert sizing.node_conductance(points, 10) * 1e6 == pytest.approx(10 * 6 / 125 + 20 / 249, rel=1e-9)
+    assert transconductors.node_conductance(points, 10) * 1e6 == pytest.approx(10 * 6 / 125 + 20 / 249, rel=1e-9)
 
 
 class FixedTables:
@@ -250,44 +250,45 @@ class FixedTables:
 
 
 def test_compensation_puts_the_second_pole_at_its_factor(sizes):
-    found = sizing.compensation_ff(FixedTables(), sizes, {"x": 700.0, "out": 3900.0})
+    found = transconductors.compensation_ff(FixedTables(), sizes, {"x": 700.0, "out": 3900.0})
     gs = 40e-6 * sizes.cmfb_sense.width
     gm = 30e-6 * sizes.load.width
     gates = 3e-15 * (2 * sizes.load.width + sizes.cmfb_mirror.width)
     for node, capacitance in (("x", 700e-15), ("out", 3900e-15)):
         miller = found[node] * 1e-15
         second_pole = gm * miller / (gates * capacitance + miller * (gates + capacitance))
-        assert second_pole / (gs / miller) == pytest.approx(sizing.COMPENSATION_FACTOR, rel=1e-6)
+        assert second_pole / (gs / miller) == pytest.approx(transconductors.COMPENSATION_FACTOR, rel=1e-6)
     assert found["out"] > found["x"] > 0
 
 
 @pytest.mark.parametrize("asked_ff", [85.0, 240.0])
 def test_mim_side_gives_the_asked_capacitance(asked_ff):
-    side = sizing.mim_side_um(asked_ff)
+    side = transconductors.mim_side_um(asked_ff)
     assert kit.mim_law("nom").unit_ff(side, side) == pytest.approx(asked_ff, rel=0.005)
 
 
 def test_trim_table_rises_in_equal_steps(committed):
     tail_ua = np.array(committed[0].circuit.tail_ua)
-    assert len(tail_ua) == sizing.CODES
+    assert len(tail_ua) == transconductors.CODES
     steps = np.diff(tail_ua)
     # each entry is rounded to 1 nA
-    assert steps == pytest.approx((tail_ua[-1] - tail_ua[0]) / (sizing.CODES - 1), abs=1.5e-3)
+    assert steps == pytest.approx((tail_ua[-1] - tail_ua[0]) / (transconductors.CODES - 1), abs=1.5e-3)
     assert steps.min() > 0
 
 
-@pytest.mark.parametrize("code, ratio", [(0, sizing.TRIM_GM[0]), (sizing.CODES - 1, sizing.TRIM_GM[1])])
+@pytest.mark.parametrize("code, ratio", [(0, transconductors.TRIM_GM[0]),
+                                         (transconductors.CODES - 1, transconductors.TRIM_GM[1])])
 def test_trim_ends_give_the_gm_range(tables, sizes, code, ratio):
-    gm = sizing.unit_gm(tables, sizes, "tt", 27.0, sizes.trim_factor[code], sizes.bias)
+    gm = transconductors.unit_gm(tables, sizes, "tt", 27.0, sizes.trim_factor[code], sizes.bias)
     assert gm / (sizes.unit_us * 1e-6) == pytest.approx(ratio, rel=0.01)
 
 
 def test_stated_saturation_margin(tables, sizes, committed, corners):
     loaded, data = committed
     stated = data["figures"]["saturation_margin_mv"]
-    assert stated >= sizing.SATURATION_MARGIN * 1e3
-    found = sizing.all_points(tables, sizes, sizes.bias, loaded.circuit.codes, corners)
-    assert sizing.worst_margin(found)[0] * 1e3 == pytest.approx(stated, abs=1)
+    assert stated >= transconductors.SATURATION_MARGIN * 1e3
+    found = transconductors.all_points(tables, sizes, sizes.bias, loaded.circuit.codes, corners)
+    assert transconductors.worst_margin(found)[0] * 1e3 == pytest.approx(stated, abs=1)
 
 
 def tail_vdsat(tables, tail, current, corner):
@@ -297,13 +298,13 @@ def tail_vdsat(tables, tail, current, corner):
 @pytest.mark.parametrize("corner", ["ss", "ff"])
 def test_tail_saturation_voltage_on_the_top_code(tables, sizes, committed, corner):
     top = committed[0].circuit.tail_ua[-1] * 1e-6
-    assert tail_vdsat(tables, sizes.tail, top, corner) <= sizing.TAIL_VDSAT
+    assert tail_vdsat(tables, sizes.tail, top, corner) <= transconductors.TAIL_VDSAT
 
 
 def test_tail_has_the_fewest_fingers(tables, sizes, committed):
     top = committed[0].circuit.tail_ua[-1] * 1e-6
     narrower = dataclasses.replace(sizes.tail, fingers=sizes.tail.fingers - 1)
-    assert max(tail_vdsat(tables, narrower, top, corner) for corner in sizing.PROCESS_CORNERS) > sizing.TAIL_VDSAT
+    assert max(tail_vdsat(tables, narrower, top, corner) for corner in sizing.PROCESS_CORNERS) > transconductors.TAIL_VDSAT
 
 
 def test_worst_margin_takes_the_smallest_in_either_order():
@@ -311,6 +312,6 @@ def test_worst_margin_takes_the_smallest_in_either_order():
     high = {"pair": sizing.Point(0.8, 0.40, 0.3, 1e-5, vdsat=0.20), "tail": sizing.Point(0.6, 0.35, 0.0, 2e-5, vdsat=0.10)}
     one, other = ("ss_high", 0.0, "x", low, {}), ("ff_low", 85.0, "out", high, {})
     for found in ([one, other], [other, one]):
-        margin, where = sizing.worst_margin(found)
+        margin, where = transconductors.worst_margin(found)
         assert margin == pytest.approx(0.10)
         assert where == "pair of node x at ss_high 0 C"
