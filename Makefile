@@ -4,7 +4,7 @@ PY := $(VENV)/bin/python
 # the work tree comes first, so a patched copy of the project runs its own sources
 RUN := PYTHONPATH=$(CURDIR) $(PY) -m badger_sizer
 GDS := build/layout/cap_array_c1.gds build/layout/cap_array_c2.gds
-CELLS := cap_array_c1 cap_array_c2 gm_unit integrator_x integrator_out
+CELLS := cap_array_c1 cap_array_c2 gm_unit integrator_x integrator_out drive
 TABLES := build/gmid/tables.stamp
 
 .PHONY: all venv model synthesize sweep study size netlist layout pictures check-rings extract measured signoff test clean
@@ -40,12 +40,14 @@ study: $(TABLES)
 size: $(TABLES)
 	$(RUN) size
 
-# regenerates design/measured.toml from the integrator and core benches at every corner, on the extracted cells
+# regenerates design/measured.toml from the integrator, core and drive benches at every corner, on the extracted cells
 measured: netlist layout
 	signoff sim signoff/image_filter.toml integrator
 	signoff sim signoff/image_filter.toml core
+	signoff sim signoff/image_filter.toml drive
 	$(RUN) measured build/signoff/image_filter.sim.integrator/spec/values.csv \
-		--core build/signoff/image_filter.sim.core/spec/values.csv
+		--core build/signoff/image_filter.sim.core/spec/values.csv \
+		--drive build/signoff/image_filter.sim.drive/spec/values.csv
 
 netlist: | $(VENV)/stamp
 	$(RUN) netlist
@@ -57,7 +59,7 @@ layout: | $(VENV)/stamp
 pictures: layout
 	mkdir -p doc/layout
 	$(RUN).pictures build/layout/gm_unit.gds gm_unit doc/layout/gm_unit.png
-	for cell in integrator_x integrator_out; do \
+	for cell in integrator_x integrator_out drive; do \
 		$(RUN).pictures --width 1600 build/layout/$$cell.gds $$cell doc/layout/$$cell.png || exit 1; \
 	done
 

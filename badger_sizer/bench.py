@@ -16,8 +16,9 @@ from . import model
 from . import netlist
 from . import spice
 from .devices import ptat
+from .drive import VRN, VRP
 
-BENCHES = ("integrator", "cmfb", "op", "core")
+BENCHES = ("integrator", "cmfb", "op", "core", "drive", "front")
 FOLDER = Path("benches")
 TRIM = Path("design/trim.toml")
 MIXER_FF = 150.0                # load of each output side
@@ -26,6 +27,8 @@ CORE_SWEEP = (6001, 30e6, 150e6)   # points, start and stop of the core bench's 
 FIT_HZ = (40e6, 120e6)          # the zero and pole are fitted over this span
 CAP_CORNERS = {"typ": "nom", "high": "high", "low": "low"}    # signoff's names, the kit's law
 QZ_PRINTED = 1e6                # a zero Q beyond this prints as this, with its sign
+COPY_FINGERS = 4                # fingers of each bias copy of a drive device
+DRIVE_SWEEP = (81, 90e6, 106e6)     # the drive bench's linear sweeps about the carrier
 PLACEHOLDER = re.compile(r"\{\{(\w+)\}\}")
 PRINTED = re.compile(r"^\s*(\S+)\s*=\s*([-+0-9.eE]+)\s*$")
 
@@ -97,6 +100,34 @@ def bias_values(design, setting, code):
         "tail_copy": netlist.transistor("BT", "tail_copy", "vtail", "vss", "vss", circuit.gm_unit["tail"]),
         "cmfb_input_copy": netlist.transistor("BS", "vcmfb", "vcm", "cmfb_copy", "vss", _doubled(circuit.cmfb["sense"])),
         "cmfb_copy": netlist.transistor("BC", "cmfb_copy", "vcmfb", "vss", "vss", circuit.cmfb["tail"]),
+        **drive_bias_values(design, setting),
+    }
+
+
+def drive_bias_values(design, setting):
+    drive = design.circuit.drive
+    scale = ptat(setting.temperature)
+    pair_p, tail_p, load, load_tail = (drive.devices[key] for key in ("pair_p", "tail_p", "load", "load_tail"))
+    pair_p_current = drive.pair_p_ua * 1e-6 * scale
+    load_current = drive.load_ua * 1e-6 * scale
+    # copies of a few fingers, each at its device's current per finger
+    pair_copy = replace(pair_p, fingers=COPY_FINGERS)
+    tail_copy = replace(tail_p, fingers=COPY_FINGERS)
+    tail_current = 2 * pair_p_current * COPY_FINGERS / tail_p.fingers
+    tail_input = replace(pair_p, fingers=max(1, round(tail_current / (pair_p_current / pair_p.fingers))))
+    load_tail_copy = replace(load_tail, fingers=COPY_FINGERS)
+    load_tail_current = 2 * load_current * COPY_FINGERS / load_tail.fingers
+    load_input = replace(load, fingers=max(1, round(load_tail_current / (load_current / load.fingers))))
+    return {
+        "vbn": f"{drive.vbn:g}", "vrn": f"{VRN:g}", "vrp": f"{VRP:g}", "vsp": f"{drive.vsp:g}",
+        "pair_p_a": f"{pair_p_current * COPY_FINGERS / pair_p.fingers:.6e}",
+        "pair_p_copy": netlist.transistor("BPR", "vbp", "vbp", "pair_p_source", "vdd", pair_copy),
+        "tail_p_a": f"{tail_current:.6e}",
+        "tail_p_copy": netlist.transistor("BTP", "tail_p_copy", "vtp", "vdd", "vdd", tail_copy),
+        "tail_p_input_copy": netlist.transistor("BTPI", "vtp", "vbp", "tail_p_copy", "vdd", tail_input),
+        "load_tail_a": f"{load_tail_current:.6e}",
+        "load_tail_copy": netlist.transistor("BTL", "load_tail_copy", "vtl", "vss", "vss", load_tail_copy),
+        "load_tail_input_copy": netlist.transistor("BTLI", "vtl", "vcm", "load_tail_copy", "vss", load_input),
     }
 
 
@@ -109,7 +140,8 @@ def node_loads(design):
     circuit = design.circuit
     gates = circuit.input_ff
     return {"x_gates_ff": f"{circuit.integrators['gm3'] * gates:.2f}",
-            "out_gates_ff": f"{(circuit.integrators['gm2'] + circuit.integrators['gm4']) * gates + MIXER_FF:.2f}"}
+            "out_gates_ff": f"{(circuit.integrators['gm2'] + circuit.integrators['gm4']) * gates + MIXER_FF:.2f}",
+            "d_gates_ff": f"{circuit.integrators['gm1'] * gates + circuit.lead_ff:.2f}"}
 
 
 def deck(name, design, setting, folder=FOLDER):
@@ -127,20 +159,32 @@ def deck(name, design, setting, folder=FOLDER):
     merged.write_text(text)
     values = {"header": setting.header, "netlist": merged, "bias": bias,
               "vcm": f"{design.circuit.bias['vcm']:g}", **node_loads(design)}
-    if name == "core":
+    loads = ("x_gates_ff", "out_gates_ff", "d_gates_ff")
+    if name in ("core", "front"):
         points, start, stop = CORE_SWEEP
         values.update(mixer_ff=f"{MIXER_FF:g}", points=points, start_hz=f"{start:g}", stop_hz=f"{stop:g}")
-        del values["x_gates_ff"], values["out_gates_ff"]
+    if name == "front":
+        values["vdd"] = f"{setting.vdd:g}"
+        del values["vcm"]
+    if name == "drive":
+        values.update(mixer_ff=f"{MIXER_FF:g}", vdd=f"{setting.vdd:g}")
+        del values["vcm"]
     if name == "op":
         values["prints"] = "\n".join(f"print @m.{device}[vds] @m.{device}[vdsat]" for device in saturated(design, text))
         values["vdd"] = f"{setting.vdd:g}"
-        del values["x_gates_ff"], values["out_gates_ff"]
+    if name == "integrator":
+        loads = ("d_gates_ff",)
+    if name == "cmfb":
+        loads = ()
+    for key in loads:
+        del values[key]
     return fill((path / f"{name}.sp").read_text(), values, f"{name}.sp")
 
 
 # DEVICES OF THE CELLS
 
-INSTANCES = {"integrator_x": "xx", "integrator_out": "xo"}    # as the op bench places the cells
+INSTANCES = {"integrator_x": "xx", "integrator_out": "xo", "drive": "xd"}    # as the op bench places the cells
+TRIODE_GATES = ("vrn", "vrp")    # the drive's gate bias devices, in triode by design
 MERGED = "cells.merged.spice"
 
 
@@ -166,13 +210,29 @@ def devices(design, text=None):
 
 
 def saturated(design, text=None):
-    """ngspice's names of the devices meant to be saturated: all but the design's triode list and the dummies."""
+    """ngspice's names of the devices meant to be saturated: all but the design's triode list and the dummies.
+
+    Extraction renames the drive's devices, so its gate bias devices are found by their gates, and
+    there must be as many as the triode list names in the drive.
+    """
     triode = {name.lower() for name in design.circuit.triode}
     found = [(f"{cell}.{device.path}", device) for cell, devices_of in placed(design, text).items() for device in devices_of]
-    missing = triode - {name for name, _ in found}
+    names = {name for name, _ in found}
+    missing = {name for name in triode if not name.startswith("drive.")} - names
     if missing:
         raise BenchError(f"the design's triode device {sorted(missing)[0]} is not in the netlist simulated")
-    return [device.probe for name, device in found if name not in triode and not extracted.shorted(device)]
+    listed = sum(name.startswith("drive.") for name in triode)
+    biasing = sum(_bias_device(name, device) for name, device in found)
+    if biasing != listed:
+        raise BenchError(f"the drive has {biasing} gate bias devices in the netlist simulated and {listed} in the "
+                         "design's triode list")
+    return [device.probe for name, device in found
+            if name not in triode and not extracted.shorted(device) and not _bias_device(name, device)]
+
+
+def _bias_device(name, device):
+    """A gate bias device of the drive, found by its gate because extraction renames it."""
+    return name.startswith("drive.") and device.nets[1] in TRIODE_GATES
 
 
 def gm1_tails(design, text=None):
@@ -262,10 +322,117 @@ def core_figures(folder, design):
             "pole_mhz": pole / 1e6, "pole_q": pole_q}
 
 
+def _printed(log):
+    found = {}
+    for line in log.splitlines():
+        match = PRINTED.match(line)
+        if match:
+            found[match.group(1).lower()] = float(match.group(2))
+    return found
+
+
+def _vectors(raw):
+    vectors = spice.read_raw(raw)[-1][1]
+    if "frequency" not in vectors:
+        raise BenchError(f"{raw} has no frequency")
+    return np.real(vectors["frequency"]), vectors
+
+
+def _difference(vectors, plus, minus, raw):
+    try:
+        return vectors[plus] - vectors[minus]
+    except KeyError as error:
+        raise BenchError(f"{raw} has no vector {error}") from error
+
+
+def coupling_mhz(freq, gate):
+    """Where a gate's gain first rises to 3 dB under its value at the top of the sweep."""
+    gain = measure.db(gate)
+    above = np.flatnonzero(gain >= gain[-1] - 3.0103)
+    if not above.size or above[0] == 0:
+        raise BenchError("the coupling sweep starts above the coupling corner")
+    low, high = above[0] - 1, above[0]
+    level = gain[-1] - 3.0103
+    return float(np.exp(np.interp(level, [gain[low], gain[high]], np.log([freq[low], freq[high]])))) / 1e6
+
+
+def drive_figures(folder, design, setting, log):
+    """Gain into the core, the drive's own transconductance, divider, output admittance and noise."""
+    omega = 2 * math.pi * measure.CARRIER_HZ
+    raw = folder / "drive_input.raw"
+    freq, vectors = _vectors(raw)
+    loaded = _at(freq, _difference(vectors, "v(d_p)", "v(d_n)", raw), measure.CARRIER_HZ)
+    alone = _at(freq, _difference(vectors, "v(e_p)", "v(e_n)", raw), measure.CARRIER_HZ)
+    dividers = {gate: abs(_at(freq, _difference(vectors, f"v(xe.g{gate}_p)", f"v(xe.g{gate}_n)", raw),
+                              measure.CARRIER_HZ)) for gate in ("n", "p")}
+    raw = folder / "drive_node.raw"
+    freq, vectors = _vectors(raw)
+    # one ampere into each side in antiphase: the admittance of one side is 2 / v(difference)
+    own = _at(freq, 2 / _difference(vectors, "v(e_p)", "v(e_n)", raw), measure.CARRIER_HZ)
+    node = _at(freq, 2 / _difference(vectors, "v(d_p)", "v(d_n)", raw), measure.CARRIER_HZ)
+    divider = sum(dividers.values()) / len(dividers)
+    drawn = drawn_coupling_ff(design, setting.cap)
+    raw = folder / "drive_coupling.raw"
+    freq, vectors = _vectors(raw)
+    corner = max(coupling_mhz(freq, _difference(vectors, f"v(xe.{gate}_p)", f"v(xe.{gate}_n)", raw))
+                 for gate in ("gn", "gp"))
+    raw = folder / "drive_noise.raw"
+    freq, vectors = _vectors(raw)
+    if "inoise_spectrum" not in vectors:
+        raise BenchError(f"{raw} has no inoise_spectrum")
+    printed = _printed(log)
+    if "i(vddd)" not in printed:
+        raise BenchError("ngspice printed no drive supply current")
+    return {
+        "gain_db": float(measure.db(loaded)),
+        "gmd_ms": float(abs(alone * own)) / divider * 1e3,
+        "divider_db": float(measure.db(divider)),
+        "coupling_ratio": divider / (1 - divider),
+        "cin_ff": sum(drawn.values()) * (1 / divider - 1),
+        "cin_n_ff": drawn["n"] * (1 / dividers["n"] - 1),
+        "cin_p_ff": drawn["p"] * (1 / dividers["p"] - 1),
+        "coupling_mhz": corner,
+        "gl_ms": float(np.real(own)) * 1e3,
+        "cd_ff": float(np.imag(own)) / omega * 1e15,
+        "gd_ms": float(np.real(node)) * 1e3,
+        "bd_ms": float(np.imag(node)) * 1e3,
+        "noise_nv": measure.band_rms(freq, np.real(vectors["inoise_spectrum"])) * 1e9,
+        "current_ua": -printed["i(vddd)"] * 1e6,
+    }
+
+
+def drawn_coupling_ff(design, cap):
+    """{gate: coupling capacitor of one side} by the kit's law at a cap corner."""
+    law = kits.mim_law(cap)
+    return {gate: part.count * law.unit_ff(part.unit.w_um, part.unit.l_um)
+            for gate, part in design.circuit.drive.coupling.items()}
+
+
+def front_figures(folder, design, log):
+    raw = folder / "front.raw"
+    freq, vectors = _vectors(raw)
+    gain = measure.db(_difference(vectors, "v(out_p)", "v(out_n)", raw))
+    found = measure.notch(freq, gain, measure.notch_window(design.circuit.notch_mhz * 1e6))
+    raw = folder / "front_noise.raw"
+    noise_freq, noise = _vectors(raw)
+    if "inoise_spectrum" not in noise:
+        raise BenchError(f"{raw} has no inoise_spectrum")
+    printed = _printed(log)
+    try:
+        drive, x, out = (-printed[f"i({source})"] for source in ("vddd", "vddx", "vddo"))
+    except KeyError as error:
+        raise BenchError(f"ngspice printed no supply current {error}") from error
+    return {"notch_depth_db": found.depth_db, "notch_mhz": found.freq_hz / 1e6,
+            "flatness_db": measure.flatness(freq, gain), "gain_98_db": measure.gain_at(freq, gain, measure.CARRIER_HZ),
+            "noise_nv": measure.band_rms(noise_freq, np.real(noise["inoise_spectrum"])) * 1e9,
+            "drive_ua": drive * 1e6, "integrators_ua": (x + out) * 1e6}
+
+
 def cmfb_figures(folder):
     figures, margins = {}, []
     for node, plus, minus, sense_plus, sense_minus in (("x", "v(x_p)", "v(x_n)", "v(sx_p)", "v(sx_n)"),
-                                                        ("out", "v(out_p)", "v(out_n)", "v(so_p)", "v(so_n)")):
+                                                        ("out", "v(out_p)", "v(out_n)", "v(so_p)", "v(so_n)"),
+                                                        ("d", "v(dd_p)", "v(dd_n)", "v(sd_p)", "v(sd_n)")):
         vectors = spice.read_raw(folder / f"cmfb_{node}.raw")[-1][1]
         try:
             freq = np.real(vectors["frequency"])
@@ -300,11 +467,12 @@ def op_figures(folder, design, log, text=None):
     margin, where = measure.saturation_margin(point, chosen)
     tail_margin, _ = measure.saturation_margin(point, gm1_tails(design, text))
     try:
-        currents = {cell: -printed[f"i({source})"] for cell, source in (("x", "vddx"), ("out", "vddo"))}
+        currents = {cell: -printed[f"i({source})"] for cell, source in (("x", "vddx"), ("out", "vddo"), ("drive", "vddd"))}
     except KeyError as error:
         raise BenchError(f"ngspice printed no supply current {error}") from error
     return {"sat_margin_mv": margin * 1e3, "gm1_tail_margin_mv": tail_margin * 1e3,
-            "idd_x_ua": currents["x"] * 1e6, "idd_out_ua": currents["out"] * 1e6}, where
+            "idd_x_ua": currents["x"] * 1e6, "idd_out_ua": currents["out"] * 1e6,
+            "idd_drive_ua": currents["drive"] * 1e6}, where
 
 
 def run(name, design, setting, folder=FOLDER):
@@ -315,6 +483,10 @@ def run(name, design, setting, folder=FOLDER):
         return integrator_figures(setting.folder, design, setting), []
     if name == "core":
         return core_figures(setting.folder, design), []
+    if name == "drive":
+        return drive_figures(setting.folder, design, setting, (setting.folder / f"{name}.log").read_text()), []
+    if name == "front":
+        return front_figures(setting.folder, design, (setting.folder / f"{name}.log").read_text()), []
     if name == "cmfb":
         figures, margins = cmfb_figures(setting.folder)
         return figures, [("phase_margin_deg", margin) for margin in margins]

@@ -151,6 +151,8 @@ def diffusions(design: designs.Design, cell):
     if cell == "gm_unit":
         stack, tails = gm_unit_rows(circuit)
         rows_drawn = [stack, *tails]
+    elif cell == "drive":
+        rows_drawn = drive_rows(circuit)
     else:
         rows_drawn = [*load_rows(circuit, cell), *cmfb_rows(circuit.cmfb, cell)]
     found = {}
@@ -162,3 +164,106 @@ def diffusions(design: designs.Design, cell):
                 share[1] += perimeter
     found.pop("dummy", None)
     return found
+
+
+# DRIVE
+
+DRIVE_ROW_SPAN = 50000      # longest row of fingers, nm
+# matched pairs: plus device, minus device, their gates, their drains, the shared source
+DRIVE_PAIRS = {
+    "pair_n": ("MNP", "MNN", "gn_p", "gn_n", "d_n", "d_p", "sn"),
+    "pair_p": ("MPP", "MPN", "gp_p", "gp_n", "d_n", "d_p", "sp"),
+    "load": ("MLP", "MLN", "d_p", "d_n", "d_p", "d_n", "sl"),
+}
+# single devices folded into rows: device, gate, source, drain
+DRIVE_SINGLES = {
+    "tail_n": ("MTN", "control", "vss", "sn"),
+    "tail_p": ("MTP", "vtp", "vdd", "sp"),
+    "load_tail": ("MLT", "vtl", "vss", "sl"),
+}
+# triode gate biases: (device, drain) of each side, gate, source
+DRIVE_BIASES = {
+    "bias_n": (("MBNP", "gn_p"), ("MBNN", "gn_n"), "vrp", "vbn"),
+    "bias_p": (("MBPP", "gp_p"), ("MBPN", "gp_n"), "vrn", "vbp"),
+}
+# bottom to top; the NMOS rows stand below the n-well and the PMOS rows inside it
+DRIVE_ORDER = ("load_tail", "tail_n", "cmfb_tail", "cmfb_sense", "load", "pair_n", "bias_p",
+               "bias_n", "pair_p", "tail_p", "cmfb_mirror")
+
+
+def _split(total, parts):
+    return [total // parts + (index < total % parts) for index in range(parts)]
+
+
+def pair_islands(plus, minus, gates, drains, source, fingers, length):
+    """One row of a matched pair: dummy, A, B, B, A, dummy, the right half mirrored."""
+    dummy = Island((Finger("dummy", source, length),), (source, source))
+    a = device_island(plus, gates[0], fingers, source, drains[0])
+    b = device_island(minus, gates[1], fingers, source, drains[1])
+    mirrored = [Island(island.fingers[::-1], island.nets[::-1]) for island in (b, a)]
+    return (dummy, a, b, *mirrored, dummy)
+
+
+def _pair_rows(transistor, nets):
+    """The fewest rows no longer than DRIVE_ROW_SPAN, each with half of each block's fingers."""
+    plus, minus, gate_p, gate_n, drain_p, drain_n, source = nets
+    length, width, fingers = _device(f"drive.{plus}", transistor, even=True, least=2)
+    for count in range(1, fingers // 2 + 1):
+        found = [Row(transistor.device, length, width,
+                     pair_islands(plus, minus, (gate_p, gate_n), (drain_p, drain_n), source, size, length))
+                 for size in _split(fingers // 2, count)]
+        if max(row.span() for row in found) <= DRIVE_ROW_SPAN:
+            break
+    return found
+
+
+def _folded_rows(transistor, nets):
+    device, gate, source, drain = nets
+    length, width, fingers = _device(f"drive.{device}", transistor)
+    for count in range(1, fingers + 1):
+        found = [Row(transistor.device, length, width, (device_island(device, gate, size, source, drain),))
+                 for size in _split(fingers, count)]
+        if max(row.span() for row in found) <= DRIVE_ROW_SPAN:
+            break
+    return found
+
+
+def _bias_rows(transistor, nets):
+    (plus, drain_p), (minus, drain_n), gate, source = nets
+    length, width, fingers = _device(f"drive.{plus}", transistor)
+    return [Row(transistor.device, length, width, (device_island(plus, gate, fingers, source, drain_p),
+                                                   device_island(minus, gate, fingers, source, drain_n)))]
+
+
+def _drive_cmfb_rows(cmfb):
+    """Sense pairs, their tails and the PMOS mirror of the loop of node D, its tails named apart from the drive's."""
+    sense_l, sense_w, sense_nf = _device("drive.MSP", cmfb["sense"])
+    tail_l, tail_w, tail_nf = _device("drive.MTCP", cmfb["tail"])
+    mirror_l, mirror_w, mirror_nf = _device("drive.MMD", cmfb["mirror"])
+    sense = Row(cmfb["sense"].device, sense_l, sense_w, (
+        device_island("MSP", "sense_p", sense_nf, "cp", "mirror"), device_island("MRP", "vcm", sense_nf, "cp", "control"),
+        device_island("MRN", "vcm", sense_nf, "cn", "control"), device_island("MSN", "sense_n", sense_nf, "cn", "mirror")))
+    tail = Row(cmfb["tail"].device, tail_l, tail_w, (device_island("MTCP", "vcmfb", tail_nf, "vss", "cp"),
+                                                     device_island("MTCN", "vcmfb", tail_nf, "vss", "cn")))
+    mirror = Row(cmfb["mirror"].device, mirror_l, mirror_w, (
+        device_island("MMD", "mirror", mirror_nf, "vdd", "mirror"),
+        device_island("MMO", "mirror", mirror_nf, "vdd", "control")))
+    return {"cmfb_sense": [sense], "cmfb_tail": [tail], "cmfb_mirror": [mirror]}
+
+
+def drive_groups(circuit):
+    """{group: [Row]} of the drive's transistors as drawn, in DRIVE_ORDER."""
+    devices = circuit.drive.devices
+    found = _drive_cmfb_rows(circuit.cmfb)
+    for name, nets in DRIVE_PAIRS.items():
+        found[name] = _pair_rows(devices[name], nets)
+    for name, nets in DRIVE_SINGLES.items():
+        found[name] = _folded_rows(devices[name], nets)
+    for name, nets in DRIVE_BIASES.items():
+        found[name] = _bias_rows(devices[name], nets)
+    return {name: found[name] for name in DRIVE_ORDER}
+
+
+def drive_rows(circuit):
+    """The drive's rows of fingers as drawn."""
+    return [row for group in drive_groups(circuit).values() for row in group]

@@ -34,6 +34,7 @@ def _layout(args):
 
     design = designs.load(args.design)
     known = designs.ARRAYS + (placer.CELLS if design.circuit else ())
+    known += ("drive",) if design.circuit and design.circuit.drive else ()
     built = layout.build(design, args.out, _cells(args, known))
     for name, drawn in built.items():
         if isinstance(drawn, placer.Cell):

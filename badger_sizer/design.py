@@ -28,6 +28,35 @@ class Transistor:
 
 
 @dataclass(frozen=True)
+class Coupling:
+    unit: MimUnit
+    count: int          # in parallel, per side
+
+
+DRIVE_DEVICES = ("pair_n", "pair_p", "tail_n", "tail_p", "load", "load_tail", "bias_n", "bias_p")
+
+
+@dataclass(frozen=True)
+class Drive:
+    """The gain stage at node D, per side."""
+    devices: dict       # DRIVE_DEVICES: Transistor
+    coupling: dict      # n, p: Coupling, to the NMOS and the PMOS gates
+    compensation: MimUnit
+    gmd_ms: float       # both pairs from their gates, tt 27 C
+    gl_ms: float        # load and pair outputs, tt 27 C
+    pair_n_ua: float    # each NMOS pair device at 27 C
+    load_ua: float      # each load device at 27 C; the PMOS pair carries both
+    vbn: float          # NMOS pair gates
+    vsp: float          # PMOS pair source, which the gate replica holds
+    cin_ff: dict        # n, p: gate capacitance of one side from the tables, for the wiring the extraction adds
+    wiring_ff: dict     # n, p: the wiring that the sizing took from the drive measured
+
+    @property
+    def pair_p_ua(self):
+        return self.pair_n_ua + self.load_ua
+
+
+@dataclass(frozen=True)
 class Circuit:
     """The transconductors, their loads and common-mode loops, and the biases."""
     gm_unit: dict       # pair, cascode, tail: Transistor
@@ -45,6 +74,7 @@ class Circuit:
     node_ff: dict       # x, out
     input_ff: float     # gate capacitance of one gm_unit input
     lead: MimUnit = None    # MiM from each side of node D to the same side of node X
+    drive: Drive = None
 
     @property
     def lead_ff(self):
@@ -212,4 +242,35 @@ def _circuit(data, path):
         node_ff={"x": _number(figures, "node_x_ff", "figures", path, 1.0),
                  "out": _number(figures, "node_out_ff", "figures", path, 1.0)},
         input_ff=_number(figures, "input_ff", "figures", path, 0.0),
-        lead=_mim(_table(data, "lead", path), "capacitor", "lead", path) if "lead" in data else None)
+        lead=_mim(_table(data, "lead", path), "capacitor", "lead", path) if "lead" in data else None,
+        drive=_drive(_table(data, "drive", path), path) if "drive" in data else None)
+
+
+def _coupling(table, key, path):
+    unit = _mim(table, key, "drive", path)
+    count = _number(table[key], "count", f"drive.{key}", path, 1)
+    if not isinstance(count, int):
+        raise DesignError(f"{path}: key drive.{key}.count must be a whole number, not {count!r}")
+    return Coupling(unit, count)
+
+
+def _drive(table, path):
+    return Drive(
+        devices={key: _transistor(table, key, "drive", path) for key in DRIVE_DEVICES},
+        coupling={side: _coupling(table, f"coupling_{side}", path) for side in ("n", "p")},
+        compensation=_mim(table, "compensation", "drive", path),
+        gmd_ms=_number(table, "gmd_ms", "drive", path, 0.01),
+        gl_ms=_number(table, "gl_ms", "drive", path, 0.0),
+        pair_n_ua=_number(table, "pair_n_ua", "drive", path, 0.01),
+        load_ua=_number(table, "load_ua", "drive", path, 0.0),
+        vbn=_number(table, "vbn", "drive", path, 0.0, 1.8),
+        vsp=_number(table, "vsp", "drive", path, 0.0, 1.8),
+        cin_ff=_gates(table, "cin_ff", path),
+        wiring_ff=_gates(table, "wiring_ff", path))
+
+
+def _gates(table, key, path):
+    entry = table.get(key)
+    if not isinstance(entry, dict):
+        raise DesignError(f"{path}: missing key drive.{key}")
+    return {side: _number(entry, side, f"drive.{key}", path, 0.0) for side in ("n", "p")}

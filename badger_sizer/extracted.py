@@ -4,7 +4,9 @@ from dataclasses import dataclass
 
 MODELS = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8")
 SUMMED = ("ad", "as", "pd", "ps")
-NUMBER = re.compile(r"^[-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?$")
+NUMBER = re.compile(r"^([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)(meg|[tgkmunpf])?$", re.IGNORECASE)
+# Magic writes a large area or perimeter with a scale letter, such as 1.2642k
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
 class NetlistError(Exception):
@@ -30,9 +32,14 @@ def _lines(text):
 
 
 def _value(word, where):
-    if not NUMBER.match(word):
-        raise NetlistError(f"{where}: {word!r} is not a plain number")
-    return float(word)
+    match = NUMBER.match(word)
+    if not match:
+        raise NetlistError(f"{where}: {word!r} is not a number")
+    try:
+        value = float(match.group(1))
+    except ValueError as error:
+        raise NetlistError(f"{where}: {word!r} is not a number") from error
+    return value * SCALES[match.group(2).lower()] if match.group(2) else value
 
 
 def subcircuits(text):

@@ -2,9 +2,12 @@ import subprocess
 from pathlib import Path
 
 from . import design as designs
+from . import drive_layout
 from . import kit as kits
 from . import placer
 from . import tiler
+
+DRAWN = placer.CELLS + ("drive",)
 
 NETS = {
     "cap_array_c1": {"top_p": "x_p", "top_n": "x_n", "bottom_p": "vss", "bottom_n": "vss", "ground": "vss"},
@@ -130,7 +133,11 @@ def transconductors(design: designs.Design, out_dir: Path, cells):
     for name in cells:
         if name == "gm_unit":
             continue
-        cell = placer.integrator(design, name, unit, capacitors(name, design, out_dir))
+        if name == "drive":
+            cell = drive_layout.drive(design, drive_layout.capacitor_list(
+                design, lambda mim_unit: mim_cell(mim_unit, out_dir, design.kit)))
+        else:
+            cell = placer.integrator(design, name, unit, capacitors(name, design, out_dir))
         _draw(cell, out_dir, design.kit)
         built[name] = cell
     return built
@@ -140,10 +147,10 @@ def build(design: designs.Design, out_dir: Path, cells=designs.ARRAYS):
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     built = {}
-    drawn = [name for name in cells if name in placer.CELLS]
+    drawn = [name for name in cells if name in DRAWN]
     if drawn:
         built.update(transconductors(design, out_dir, drawn))
-    cells = [name for name in cells if name not in placer.CELLS]
+    cells = [name for name in cells if name not in DRAWN]
     if not cells:
         return built
     cell, unit = mim_cell(design.mim_unit, out_dir, design.kit)

@@ -44,13 +44,15 @@ def cap_array(name, design: designs.Design):
 
 MODELS = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8"}
 DIFFUSION_UM = 0.29     # drain and source extension of each finger, as in the gm/ID tables
-CELLS = ("gm_unit", "integrator_x", "integrator_out")
+CELLS = ("gm_unit", "integrator_x", "integrator_out", "drive")
 PORTS = {
     "gm_unit": ("inp", "inn", "outp", "outn", "vtail", "vcasn", "vss"),
     "integrator_x": ("d_p", "d_n", "out_p", "out_n", "x_p", "x_n", "sense_p", "sense_n",
                      "vtail", "vcasn", "vcasp", "vcm", "vcmfb", "vdd", "vss"),
     "integrator_out": ("x_p", "x_n", "fb_p", "fb_n", "out_p", "out_n", "sense_p", "sense_n",
                        "vtail", "vcasn", "vcasp", "vcm", "vcmfb", "vdd", "vss"),
+    "drive": ("inp", "inn", "d_p", "d_n", "sense_p", "sense_n", "vbn", "vbp", "vrn", "vrp", "vtp", "vtl",
+              "vcm", "vcmfb", "vdd", "vss"),
 }
 
 
@@ -141,13 +143,68 @@ def integrator_out(design: designs.Design):
     return integrator("integrator_out", design)
 
 
+# DRIVE
+
+# name, drain, gate, source, bulk, device of the design's [drive] table; the p-side inputs drive d_n,
+# so that node D follows the input
+DRIVE_TRANSISTORS = (
+    ("MBNP", "gn_p", "vrp", "vbn", "vdd", "bias_n"),
+    ("MBNN", "gn_n", "vrp", "vbn", "vdd", "bias_n"),
+    ("MBPP", "gp_p", "vrn", "vbp", "vss", "bias_p"),
+    ("MBPN", "gp_n", "vrn", "vbp", "vss", "bias_p"),
+    ("MNP", "d_n", "gn_p", "sn", "vss", "pair_n"),
+    ("MNN", "d_p", "gn_n", "sn", "vss", "pair_n"),
+    ("MPP", "d_n", "gp_p", "sp", "vdd", "pair_p"),
+    ("MPN", "d_p", "gp_n", "sp", "vdd", "pair_p"),
+    ("MTP", "sp", "vtp", "vdd", "vdd", "tail_p"),
+    ("MTN", "sn", "control", "vss", "vss", "tail_n"),
+    ("MLP", "d_p", "d_p", "sl", "vss", "load"),
+    ("MLN", "d_n", "d_n", "sl", "vss", "load"),
+    ("MLT", "sl", "vtl", "vss", "vss", "load_tail"),
+)
+DRIVE_CMFB = (
+    ("MSP", "mirror", "sense_p", "cp", "vss", "sense"),
+    ("MRP", "control", "vcm", "cp", "vss", "sense"),
+    ("MTCP", "cp", "vcmfb", "vss", "vss", "tail"),
+    ("MSN", "mirror", "sense_n", "cn", "vss", "sense"),
+    ("MRN", "control", "vcm", "cn", "vss", "sense"),
+    ("MTCN", "cn", "vcmfb", "vss", "vss", "tail"),
+    ("MMD", "mirror", "mirror", "vdd", "vdd", "mirror"),
+    ("MMO", "control", "mirror", "vdd", "vdd", "mirror"),
+)
+
+
+def drive(design: designs.Design):
+    circuit = _circuit(design)
+    if circuit.drive is None:
+        raise designs.DesignError(f"{design.path}: no drive sized yet; run badger-sizer size")
+    cell = circuit.drive
+    drawn = cell_rows.diffusions(design, "drive")
+    lines = _header("drive", design) + ["* input coupling: bottom plates on the input, top plates on the gates"]
+    for side, (plus, minus) in (("n", ("gn_p", "gn_n")), ("p", ("gp_p", "gp_n"))):
+        coupling = cell.coupling[side]
+        size = f"w={coupling.unit.w_um:g} l={coupling.unit.l_um:g}"
+        lines += [f"XC{side.upper()}P{index} {plus} inp {MIM} {size}" for index in range(coupling.count)]
+        lines += [f"XC{side.upper()}N{index} {minus} inn {MIM} {size}" for index in range(coupling.count)]
+    lines.append("* gate bias in triode, pairs in current reuse, self-connected load; a rise of inp over inn raises d_p over d_n")
+    for name, drain, gate, source, bulk, key in DRIVE_TRANSISTORS:
+        lines.append(transistor(name, drain, gate, source, bulk, cell.devices[key], drawn.get(name)))
+    lines.append("* common-mode feedback of node D: a rise of the sensed common mode raises the NMOS tail's gate")
+    for name, drain, gate, source, bulk, key in DRIVE_CMFB:
+        lines.append(transistor(name, drain, gate, source, bulk, circuit.cmfb[key], drawn.get(name)))
+    size = f"w={cell.compensation.w_um:g} l={cell.compensation.l_um:g}"
+    lines += ["* Miller compensation of the common-mode loop", f"XCCP d_p control {MIM} {size}",
+              f"XCCN d_n control {MIM} {size}", ".ends drive"]
+    return "\n".join(lines) + "\n"
+
+
 def _circuit(design):
     if design.circuit is None:
         raise designs.DesignError(f"{design.path}: no transconductors sized yet; run badger-sizer size")
     return design.circuit
 
 
-WRITERS = {"gm_unit": gm_unit, "integrator_x": integrator_x, "integrator_out": integrator_out}
+WRITERS = {"gm_unit": gm_unit, "integrator_x": integrator_x, "integrator_out": integrator_out, "drive": drive}
 
 
 def write(design: designs.Design, out_dir, cells=designs.ARRAYS):

@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from . import design as designs
+from . import drive as drives
 from . import gmid
 from . import kit as kits
 from . import measure
@@ -45,6 +46,9 @@ class Result:
     load_gate: float
     lead_um: float = None       # side of the lead capacitor, None for no lead
     lead_ff: float = 0.0        # its nominal capacitance
+    drive: drives.DriveSizes = None
+    drive_margin: tuple = None  # least (margin V, device, corner, temperature) of the drive
+    block_ma: dict = None       # the block's current at ss_high 85 C by part
 
 
 def _synthesized(path):
@@ -62,7 +66,8 @@ def _needed_gm(inputs, units):
     return {corner: float(synthesis.trim(inputs, counts, corner)[0]) for corner in synthesis.CAP_CORNERS}
 
 
-def size(tables, inputs, synthesized=SYNTHESIZED, corners=None):
+def size(tables, inputs, synthesized=SYNTHESIZED, corners=None, measured_drive=None):
+    """measured_drive, the drive of the design measured, gives the gates' wiring: (design drive, measured drive)."""
     units, unit_us, notch_hz, _ = _synthesized(synthesized)
     corners = corners or _corners(inputs)
     finger = float(next(iter(next(iter(tables.tables.values())).values())).header["width_um"])
@@ -154,8 +159,47 @@ def size(tables, inputs, synthesized=SYNTHESIZED, corners=None):
             raise SizingError(f"a lead of {lead:.1f} fF needs a MiM side of {lead_um:g} um, below the "
                               f"kit generator's {LEAD_SIDE_UM:g} um")
         lead = kits.mim_law("nom").unit_ff(lead_um, lead_um)
+
+    # the drive, for the synthesis's gmd and gL on node D's capacitance
+    gmd_ms, gl_ms = _drive_targets(synthesized)
+    cmfb = {"sense": sizes.cmfb_sense, "mirror": sizes.cmfb_mirror, "tail": sizes.cmfb_tail, "tail_ua": CMFB_TAIL_UA}
+    gain = 10 ** (inputs.drive_gain_db / 20) * (inputs.coupling_ratio + 1) / inputs.coupling_ratio
+    node_d_ff = float((capacitance[1] + capacitance[4])[0]) * 1e15
+    wiring = {"n": 0.0, "p": 0.0}
+    if measured_drive is not None and None not in measured_drive:
+        drawn, gates = measured_drive
+        wiring = {side: max(0.0, getattr(gates, f"cin_{side}_ff") - drawn.cin_ff[side]) for side in wiring}
+    drive = drives.size(tables, gmd_ms, gl_ms, inputs.coupling_ratio, gain, bias.vcm, cmfb, node_d_ff, wiring)
+    drive_margin = drives.check_headroom(drives.headroom(tables, drive, bias.vcm, cmfb))
+    block = block_current_ma(sizes, codes, drive, inputs)
+    if sum(block.values()) > inputs.current_budget_ma:
+        raise SizingError(f"the block draws {sum(block.values()):.2f} mA at {CURRENT_CORNER} "
+                          f"{CURRENT_TEMPERATURE:g} C, over the {inputs.current_budget_ma:g} mA budget")
     return Result(sizes, bias, codes, compensation, node_ff, notch_hz, c1_ff, found, conductance, noise,
-                  points["pair"].cgg * 1e15, nodes["control"], lead_um, lead)
+                  points["pair"].cgg * 1e15, nodes["control"], lead_um, lead, drive, drive_margin, block)
+
+
+CURRENT_CORNER = "ss_high"
+CURRENT_TEMPERATURE = 85.0
+
+
+def block_current_ma(sizes, codes, drive, inputs):
+    """Every tail at ss_high 85 C on its code, with the synthesis's share for the bias cell."""
+    scale = ptat(CURRENT_TEMPERATURE)
+    units = sum(sizes.units_per_node.values())
+    tail = 2 * sizes.unit_current * sizes.trim_factor[codes[CURRENT_CORNER]]
+    cmfb = 2 * CMFB_TAIL_UA * 1e-6
+    return {"integrators": (units * tail + 2 * cmfb) * scale * 1e3,
+            "drive": (2 * drive.pair_p_ua * 1e-6 + cmfb) * scale * 1e3,
+            "bias cell": inputs.bias_ma}
+
+
+def _drive_targets(path):
+    data = designs.read_toml(path, SizingError, "the synthesis result")
+    try:
+        return float(data["drive"]["gmd_ms"]), float(data["drive"]["gl_ms"])
+    except (KeyError, TypeError, ValueError) as error:
+        raise SizingError(f"{path}: missing or garbled key drive.{error}") from error
 
 
 def _counts(units):
@@ -240,8 +284,9 @@ def design_toml(result, inputs, design, synthesized=SYNTHESIZED):
         "codes = {" + ", ".join(f"{name} = {code}" for name, code in result.codes.items()) + "}    # from the tables",
         f"tail_ua = {_number_list(tail_ua, 3)}",
         "",
+        *drive_toml(result.drive),
         "[devices]",
-        "triode = []    # CELL.DEVICE, such as integrator_x.xg1_0.xm5; none in the integrator cells",
+        "triode = [" + ", ".join(f'"drive.{name}"' for name in DRIVE_TRIODE) + "]    # CELL.DEVICE: the drive's gate biases",
         "",
         "[figures]    # from the tables, every corner of the specification at 0 and 85 C on its code",
         f"notch_mhz = {fixed(result.notch_hz / 1e6, 2)}      # design notch, from the synthesis",
@@ -255,8 +300,40 @@ def design_toml(result, inputs, design, synthesized=SYNTHESIZED):
         f"load_gate_v = {fixed(result.load_gate, 3)}    # tt 27 C, set by the CMFB",
         f"noise_factor = {{pair = {fixed(result.noise[0], 2)}, load = {fixed(result.noise[1], 2)}}}"
         "    # 100 MHz, 85 C, tt",
+        f"drive_margin_mv = {fixed(result.drive_margin[0] * 1e3, 0)}    # drive {result.drive_margin[1]} at "
+        f"{result.drive_margin[2]} {fixed(result.drive_margin[3], 0)} C",
+        f"block_ma = {fixed(sum(result.block_ma.values()), 2)}    # {CURRENT_CORNER} {fixed(CURRENT_TEMPERATURE, 0)} C: "
+        + ", ".join(f"{name} {fixed(value, 2)}" for name, value in result.block_ma.items()),
     ]
     return "\n".join(lines) + "\n"
+
+
+DRIVE_TRIODE = ("xmbnp", "xmbnn", "xmbpp", "xmbpn")
+
+
+def drive_toml(drive):
+    def mim(side_um, count=None):
+        text = f"w_um = {fixed(side_um, 2)}, l_um = {fixed(side_um, 2)}"
+        return "{" + text + ("" if count is None else f", count = {count}") + "}"
+
+    return [
+        "[drive]    # MiM coupling, NMOS and PMOS pairs in current reuse, self-connected NMOS load, CMFB of node D",
+        f"gmd_ms = {fixed(drive.gmd_ms, 2)}      # both pairs of one side from their gates, tt 27 C",
+        f"gl_ms = {fixed(drive.gl_ms, 2)}       # the load and every output at node D, per side",
+        f"pair_n_ua = {fixed(drive.pair_n_ua, 1)}    # each NMOS pair device at 27 C, PTAT",
+        f"load_ua = {fixed(drive.load_ua, 1)}      # each load device; the PMOS pair carries both",
+        f"vbn = {fixed(drive.vbn, 3)}        # NMOS pair gates",
+        f"vsp = {fixed(drive.vsp, 3)}        # PMOS pair source, held by the gate replica",
+        *(f"{name} = {device.toml()}" for name, device in drive.devices().items()),
+        f"cin_ff = {{n = {fixed(drive.cin_ff['n'], 1)}, p = {fixed(drive.cin_ff['p'], 1)}}}    "
+        "# gates of one side from the tables, Miller included",
+        f"wiring_ff = {{n = {fixed(drive.wiring_ff['n'], 1)}, p = {fixed(drive.wiring_ff['p'], 1)}}}    "
+        "# on the gates, from the drive measured",
+        f"coupling_n = {mim(*drive.coupling['n'])}    # to the NMOS gates",
+        f"coupling_p = {mim(*drive.coupling['p'])}    # to the PMOS gates",
+        f"compensation = {mim(drive.compensation_um)}",
+        "",
+    ]
 
 
 def main(argv):
@@ -272,11 +349,15 @@ def main(argv):
     try:
         inputs = synthesis.load(args.inputs, root=".")
         design = designs.load(inputs.path.parent.parent / "design/image_filter.toml")
-        result = size(gmid.Tables(args.tables), inputs, Path(args.synthesized))
+        measured_drive = None
+        if design.circuit is not None and design.circuit.drive is not None:
+            measured_drive = (design.circuit.drive, measureds.load(inputs.measured_path).drive)
+        result = size(gmid.Tables(args.tables), inputs, Path(args.synthesized), measured_drive=measured_drive)
         text = design_toml(result, inputs, design, Path(args.synthesized))
         report = args.report and report_rst(result, gmid.Tables(args.tables),
                                             bench_values(args.benches) if args.benches else None, args.run)
-    except (SizingError, synthesis.SynthesisError, designs.DesignError, gmid.GmidError, kits.KitError) as error:
+    except (SizingError, synthesis.SynthesisError, designs.DesignError, gmid.GmidError, kits.KitError,
+            measureds.MeasuredError) as error:
         print(f"{COMMAND}: {error}", file=sys.stderr)
         return 2
     Path(args.out).write_text(text)

@@ -22,6 +22,13 @@ BENCH_COLUMNS = (
     ("cmfb_margin_out", "CMFB out margin (deg)", 1),
     ("saturation_margin", "saturation margin (mV)", 0),
     ("integrator_x_current", "integrator_x (uA)", 0),
+    ("drive_gain", "drive gain (dB)", 2),
+    ("drive_coupling_ratio", "Cc/Cin", 2),
+    ("cmfb_margin_d", "CMFB D margin (deg)", 1),
+    ("front_notch_depth", "front notch (dB)", 1),
+    ("front_flatness", "front flatness (dB)", 2),
+    ("front_noise", "front noise (nV/sqrt(Hz))", 2),
+    ("drive_current", "drive (uA)", 0),
 )
 REPORTED = (("tt", ROOM), ("ss", 0.0), ("ss", 85.0), ("ff", 0.0), ("ff", 85.0))
 
@@ -140,9 +147,10 @@ def report_rst(result, tables, benches=None, run=""):
         f"{fixed(result.noise[0] + result.noise[1], 2)} in all, against the 3.2 that the synthesis assumes.",
         "",
     ]
+    lines += drive_rst(result, tables)
     if benches:
         lines += ["Benches", "-------", "",
-                  f"The integrator, core, cmfb and op benches on the extracted cells and arrays, {run}. Each "
+                  f"The integrator, core, cmfb, op, drive and front benches on the extracted cells and arrays, {run}. Each "
                   f"corner runs on its trim code from the tables.", ""]
         corners = sorted({key for values in benches.values() for key in values},
                          key=lambda key: (["tt", "ss_high", "ss_low", "ff_low", "ff_high"].index(key[0])
@@ -174,3 +182,41 @@ def report_rst(result, tables, benches=None, run=""):
                 "",
             ]
     return "\n".join(lines)
+
+
+def drive_rst(result, tables):
+    drive = result.drive
+    law = kits.mim_law("nom")
+    rows = [[name, device.kind, fixed(device.length, 3), device.fingers, significant(device.width)]
+            for name, device in drive.devices().items()]
+    coupling = {side: count * law.unit_ff(side_um, side_um) for side, (side_um, count) in drive.coupling.items()}
+    margin, device, corner, temperature = result.drive_margin
+    lines = [
+        "Drive",
+        "-----",
+        "",
+        "The drive takes the input through a MiM capacitor per gate and side into an NMOS pair and a PMOS "
+        "pair in current reuse, each with its own tail. The PMOS pair carries the NMOS pair's current and "
+        "that of a self-connected NMOS load on its own tail, so the load costs no current of its own. The "
+        "CMFB of node D is the integrators' amplifier driving the NMOS tail's gate. The NMOS gates sit at "
+        f"{fixed(drive.vbn, 2)} V and the PMOS gates come from a diode-connected copy of a pair device whose "
+        f"source is held at {fixed(drive.vsp, 2)} V, each through a triode device.",
+        "",
+        f"From the synthesis's gmd and gL the sizing gives {fixed(drive.gmd_ms, 2)} mS from the gates and "
+        f"{fixed(drive.gl_ms, 2)} mS at node D at tt 27 C, with {fixed(drive.pair_n_ua, 1)} uA in each NMOS "
+        f"pair device and {fixed(drive.load_ua, 1)} uA in each load device.",
+        "",
+    ]
+    lines += _rst_table(["device", "type", "L (um)", "fingers", "W (um)"], rows)
+    lines += _rst_table(["gate", "devices (fF)", "wiring measured (fF)", "Cc (fF)", "MiM units"], [
+        [f"{'NMOS' if side == 'n' else 'PMOS'}", fixed(drive.cin_ff[side], 1), fixed(drive.wiring_ff[side], 1),
+         fixed(coupling[side], 1), f"{drive.coupling[side][1]} of {fixed(drive.coupling[side][0], 2)} um"]
+        for side in ("n", "p")])
+    lines += [
+        f"Over every corner of the specification at 0 and 85 C the drive's smallest margin is "
+        f"{fixed(margin * 1e3, 0)} mV ({device} at {corner} {significant(temperature)} C). At "
+        f"{'ss_high'} 85 C the block draws {fixed(sum(result.block_ma.values()), 2)} mA: "
+        + ", ".join(f"{name} {fixed(value, 2)} mA" for name, value in result.block_ma.items()) + ".",
+        "",
+    ]
+    return lines

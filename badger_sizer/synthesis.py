@@ -9,6 +9,7 @@ from . import design as designs
 from . import kit as kits
 from . import measure
 from . import measured as measureds
+from .network import BOLTZMANN, kelvin
 from .printing import fixed, significant
 from .model import TWO_PI, Filter, fitted_biquad
 
@@ -19,6 +20,7 @@ MARGIN_RESOLUTION_DB = 0.01
 # The cells' figures hold exactly only for the unit counts they were measured with, so those counts
 # stay chosen unless another candidate's worst-case margin is larger by more than this.
 HOLD_DB = 0.1
+COUPLING_RATIO_MIN = 8.0    # Cc over Cin, a divider loss of 1 dB at most
 
 
 class SynthesisError(Exception):
@@ -55,16 +57,21 @@ class Inputs:
     drive_noise_factor: float
     load_noise_factor: float
     drive_gm_id: float
+    drive_input_ff_per_ms: float    # Cin per side, per mS of gmd
     drive_output_ff_per_ms: float
     load_ff_per_ms: float
+    drive_ma_per_ms: float          # drive current per mS of gmd
+    load_ma_per_ms: float           # and per mS of gL
+    measured_drive: object          # the drive bench's figures, None for the assumptions
     coupling_mhz: float
-    coupling_pf: float
+    coupling_ratio: float           # Cc over Cin per side, nominal
     c1_ground_ff: float
     c2_series_ff: float
     c2_out_ff: float
     c2_drive_ff: float
     load_ff: float
-    overhead_ma: float
+    cmfb_ma: float
+    bias_ma: float
     temperature_c: float
     tolerance: float
     tolerance_step: float
@@ -147,14 +154,15 @@ def load(path=DEFAULT_PATH, root=None, unit_ff=None):
     numbers = {}
     layout = {
         "transconductor": ("unit_us", "noise_factor", "gm_id", "gm_exponent"),
-        "drive": ("gain_db", "noise_factor", "load_noise_factor", "gm_id", "output_ff_per_ms",
-                  "load_ff_per_ms", "coupling_mhz", "coupling_pf"),
+        "drive": ("gain_db", "noise_factor", "load_noise_factor", "gm_id", "input_ff_per_ms", "output_ff_per_ms",
+                  "load_ff_per_ms", "coupling_mhz", "coupling_ratio"),
         "arrays": ("c1_ground_ff", "c2_series_ff", "c2_out_ff", "c2_drive_ff"),
-        "block": ("load_ff", "overhead_ma", "temperature_c"),
+        "block": ("load_ff", "cmfb_ma", "bias_ma", "temperature_c"),
         "search": ("tolerance", "tolerance_step", "noise_budget_nv", "current_budget_ma", "shortlist"),
     }
     renamed = {("drive", "gain_db"): "drive_gain_db", ("drive", "noise_factor"): "drive_noise_factor",
-               ("drive", "gm_id"): "drive_gm_id", ("drive", "output_ff_per_ms"): "drive_output_ff_per_ms"}
+               ("drive", "gm_id"): "drive_gm_id", ("drive", "input_ff_per_ms"): "drive_input_ff_per_ms",
+               ("drive", "output_ff_per_ms"): "drive_output_ff_per_ms"}
     for table, keys in layout.items():
         for key in keys:
             numbers[renamed.get((table, key), key)] = _value(tables[table], key, f"{table}.", path)
@@ -163,11 +171,19 @@ def load(path=DEFAULT_PATH, root=None, unit_ff=None):
         numbers[key] = _value(search, key, "search.", path, "range")
     for key in ("sections", "load_over_wc2"):
         numbers[key] = _value(search, key, "search.", path, "list")
+    if numbers["coupling_ratio"] < COUPLING_RATIO_MIN:
+        raise SynthesisError(f"{path}: key drive.coupling_ratio must be at least {COUPLING_RATIO_MIN:g}, "
+                             f"not {numbers['coupling_ratio']:g}")
 
     try:
-        cells = measured_figures(measureds.load(root / data["measured"]), unit_ff["nom"], numbers)
+        found = measureds.load(root / data["measured"])
     except measureds.MeasuredError as error:
         raise SynthesisError(str(error)) from error
+    cells = measured_figures(found, unit_ff["nom"], numbers)
+    numbers.update(drive_ma_per_ms=1 / numbers["drive_gm_id"], load_ma_per_ms=1 / numbers["drive_gm_id"],
+                   measured_drive=found.drive)
+    if found.drive is not None:
+        numbers.update(drive_figures(found.drive, numbers))
     inputs = Inputs(
         path=path,
         flatness_max_db=_limit(specs, "flatness", "max", limits_path),
@@ -227,6 +243,35 @@ def measured_figures(cells, unit_ff, numbers):
                 rest_out_ff=rest_out / (units["gm2"] + units["gm3"] + units["gm4"]))
 
 
+def drive_noise(drive, numbers, noise_factor=1.0):
+    """Band RMS of the drive's and the load's noise referred to the input through the divider, nV/sqrt(Hz).
+
+    Both noise currents meet the signal current gmd v(g) at node D, so nothing after node D counts.
+    """
+    gate = drive.cin_ff * 1e-15
+    coupling = numbers["coupling_ratio"] * gate
+    bias = TWO_PI * numbers["coupling_mhz"] * 1e6 * coupling
+    omega = TWO_PI * BAND_POINTS
+    divider = 1j * omega * coupling / (1j * omega * (coupling + gate) + bias)
+    gmd, gl = drive.gmd_ms * 1e-3, drive.gl_ms * 1e-3
+    four_kt = 4 * BOLTZMANN * kelvin(numbers["temperature_c"])
+    density = np.sqrt(2 * four_kt * noise_factor * (gmd + gl)) / (gmd * np.abs(divider))
+    return measure.band_rms(BAND_POINTS, density) * 1e9
+
+
+def drive_figures(drive, numbers):
+    """The measured drive per mS of its gmd, and one noise factor of the drive and the load that gives
+    back its measured noise in the model at the measured gmd, gL and Cin.
+
+    The load is part of the cell, so its capacitance and current scale with gmd and count in the
+    drive's own figures.
+    """
+    factor = (drive.noise_nv / drive_noise(drive, numbers)) ** 2
+    return dict(drive_input_ff_per_ms=drive.cin_ff / drive.gmd_ms, drive_output_ff_per_ms=drive.cd_ff / drive.gmd_ms,
+                load_ff_per_ms=0.0, drive_ma_per_ms=drive.current_ua * 1e-3 / drive.gmd_ms, load_ma_per_ms=0.0,
+                drive_noise_factor=factor, load_noise_factor=factor)
+
+
 # CANDIDATES
 
 @dataclass(frozen=True)
@@ -262,6 +307,12 @@ def capacitances(inputs, counts, corner="nom"):
     return c1, c2, cx, c3, cd
 
 
+def coupling(inputs, counts, corner="nom"):
+    """Drive gate capacitance Cin and coupling capacitor Cc per side, F, Cc at a capacitor corner."""
+    gate = counts.gmd_ms * inputs.drive_input_ff_per_ms * 1e-15
+    return gate, gate * inputs.coupling_ratio * inputs.unit_ff[corner] / inputs.unit_ff["nom"]
+
+
 def trim(inputs, counts, corner):
     """The gm factor that puts the pole of the ideal biquad back where it is at the nominal corner."""
     if corner == "nom":
@@ -278,6 +329,9 @@ def build(inputs, counts, corner="nom", sections=1, spread=0.0):
     if spread:
         poles = poles_hz({**inputs.lags_deg, "gm1": inputs.lags_deg["gm1"] - math.degrees(spread)}, inputs.notch_hz)
     unit = inputs.unit_us * 1e-6 * trim(inputs, counts, corner)
+    gate, coupling_c = coupling(inputs, counts, corner)
+    # the bias conductance is 2 pi f Cc at nominal and does not follow the MiM corner
+    coupling_hz = inputs.coupling_mhz * 1e6 * inputs.unit_ff["nom"] / inputs.unit_ff[corner]
     return Filter(
         gm1=counts.gm1 * unit, gm2=counts.gm23 * unit, gm3=counts.gm23 * unit, gm4=counts.gm4 * unit,
         c1=c1, c2=c2, cx=cx, c3=c3, cd=cd,
@@ -287,7 +341,7 @@ def build(inputs, counts, corner="nom", sections=1, spread=0.0):
         gout=(counts.gm23 + counts.gm4) * inputs.gout_unit_us * 1e-6,
         noise_factor=inputs.noise_factor, drive_noise_factor=inputs.drive_noise_factor,
         load_noise_factor=inputs.load_noise_factor,
-        coupling_hz=inputs.coupling_mhz * 1e6, coupling_c=inputs.coupling_pf * 1e-12,
+        coupling_hz=coupling_hz, coupling_c=coupling_c, gate_c=gate,
         sections=sections)
 
 
@@ -302,7 +356,10 @@ def _ideal(inputs, counts):
 
 
 def _drive_gm(inputs, counts):
-    """gmd for the drive gain at the carrier, rounded to 0.1 mS. Node D's capacitance depends on gmd."""
+    """gmd for the drive gain at the carrier with the divider in, rounded to 0.1 mS.
+
+    Node D's capacitance and the drive's gate capacitance depend on gmd.
+    """
     gmd = np.full(len(counts), 15.0)
     for _ in range(3):
         probe = replace(counts, gmd_ms=gmd)
@@ -350,13 +407,22 @@ def enumerate_counts(inputs):
 
 # FIGURES
 
-def current_ma(inputs, counts):
-    """Supply current at cap_high on its trim, hot; the drive and its load are not trimmed."""
+def filter_current_ma(inputs, counts):
+    """The filter transconductors at cap_high on its trim, hot."""
     factor = trim(inputs, counts, "high") ** (1 / inputs.gm_exponent)
     filter_units = counts.gm1 + 2 * counts.gm23 + counts.gm4
-    filter_ma = 2 * filter_units * inputs.unit_us * 1e-3 / inputs.gm_id * factor
-    drive_ma = (counts.gmd_ms + counts.gl_ms) / inputs.drive_gm_id
-    return filter_ma + drive_ma + inputs.overhead_ma
+    return 2 * filter_units * inputs.unit_us * 1e-3 / inputs.gm_id * factor
+
+
+def drive_current_ma(inputs, counts):
+    """The drive and its load, which are not trimmed."""
+    return counts.gmd_ms * inputs.drive_ma_per_ms, counts.gl_ms * inputs.load_ma_per_ms
+
+
+def current_ma(inputs, counts):
+    """Supply current of the block, hot, with the filter at cap_high on its trim."""
+    drive, load = drive_current_ma(inputs, counts)
+    return filter_current_ma(inputs, counts) + drive + load + inputs.cmfb_ma + inputs.bias_ma
 
 
 def noise_nv(inputs, counts, sections=1, corners=("nom", "low")):
@@ -514,7 +580,7 @@ def synthesize(inputs, progress=None):
 def cascades(inputs, choice, most=3):
     rows = []
     units = choice.gm1 + 2 * choice.gm23 + choice.gm4
-    filter_ma = current_ma(inputs, choice) - (choice.gmd_ms + choice.gl_ms) / inputs.drive_gm_id - inputs.overhead_ma
+    filter_ma = filter_current_ma(inputs, choice)
     for sections in range(1, most + 1):
         found = margins(inputs, choice, sections)
         current = current_ma(inputs, choice) + (sections - 1) * filter_ma
@@ -533,6 +599,7 @@ def summary(result):
     """The figures of the choice, plain numbers, for the generated files and the report."""
     inputs, counts = result.inputs, result.counts
     c1, c2, cx, c3, cd = (float(value[0]) for value in capacitances(inputs, counts))
+    gate, coupling_c = (float(value[0]) for value in coupling(inputs, counts))
     pole, pole_q, zero = (float(value[0]) for value in _ideal(inputs, counts))
     chosen = choice_filter(result, sections=1)
     freq = np.linspace(40e6, 120e6, 801)
@@ -545,7 +612,8 @@ def summary(result):
     return {
         "gm_us": {"gm1": int(counts.gm1[0]) * unit, "gm2": int(counts.gm23[0]) * unit,
                   "gm3": int(counts.gm23[0]) * unit, "gm4": int(counts.gm4[0]) * unit},
-        "capacitance_ff": {"c1": c1 * 1e15, "c2": c2 * 1e15, "x": cx * 1e15, "out": c3 * 1e15, "d": cd * 1e15},
+        "capacitance_ff": {"c1": c1 * 1e15, "c2": c2 * 1e15, "x": cx * 1e15, "out": c3 * 1e15, "d": cd * 1e15,
+                           "gate": gate * 1e15, "coupling": coupling_c * 1e15},
         "ideal": {"zero_mhz": zero / 1e6, "pole_mhz": pole / 1e6, "pole_q": pole_q},
         "fitted": {"zero_mhz": fitted[2] / 1e6, "zero_q": fitted[3], "pole_mhz": fitted[0] / 1e6,
                    "pole_q": fitted[1]},
@@ -564,11 +632,25 @@ def noise_shares(result, corner="low"):
 
 
 def current_shares(result):
+    """The block's current by part, mA; with a measured drive the load is in the drive's figure."""
     inputs, counts = result.inputs, result.counts
-    drive = float(counts.gmd_ms[0]) / inputs.drive_gm_id
-    load = float(counts.gl_ms[0]) / inputs.drive_gm_id
-    return {"filter transconductors": result.current_ma - drive - load - inputs.overhead_ma,
-            "drive pairs": drive, "drive load": load, "CMFB, bias and replicas": inputs.overhead_ma}
+    drive, load = (float(value[0]) for value in drive_current_ma(inputs, counts))
+    return {"filter": float(filter_current_ma(inputs, counts)[0]), "drive": drive, "load": load,
+            "cmfb": inputs.cmfb_ma, "bias": inputs.bias_ma}
+
+
+def current_labels(inputs):
+    drive = "drive pairs" if inputs.measured_drive is None else "drive cell, load included, measured"
+    return {"filter": "filter transconductors", "drive": drive, "load": "drive load",
+            "cmfb": "CMFB amplifiers", "bias": "bias cell"}
+
+
+def divider_db(inputs, counts, corner="nom"):
+    """Loss of the coupling divider at the carrier, dB, negative."""
+    gate, coupling_c = coupling(inputs, counts, corner)
+    omega = TWO_PI * measure.CARRIER_HZ
+    bias = TWO_PI * inputs.coupling_mhz * 1e6 * gate * inputs.coupling_ratio
+    return measure.db(1j * omega * coupling_c / (1j * omega * (coupling_c + gate) + bias))
 
 
 def generated_toml(result):
@@ -591,6 +673,12 @@ def generated_toml(result):
         "[drive]",
         f"gmd_ms = {fixed(float(counts.gmd_ms[0]), 1)}",
         f"gl_ms = {fixed(float(counts.gl_ms[0]), 1)}",
+        f"gl_over_gmd = {fixed(float(counts.gl_ms[0] / counts.gmd_ms[0]), 3)}",
+        *([] if inputs.measured_drive is None else [
+            f"measured_gl_over_gmd = {fixed(inputs.measured_drive.gl_ms / inputs.measured_drive.gmd_ms, 3)}"
+            "    # of the drive cell measured, which the sizing holds"]),
+        f"cin_ff = {fixed(figures['capacitance_ff']['gate'], 1)}    # drive gates per side",
+        f"coupling_ff = {fixed(figures['capacitance_ff']['coupling'], 1)}    # Cc per side, nominal",
         "",
         "[targets]    # biquad of node D to out, node capacitances included",
         f"zero_mhz = {fixed(figures['ideal']['zero_mhz'], 2)}",
@@ -603,6 +691,9 @@ def generated_toml(result):
         f"notch_depth_db = {fixed(float(result.margins.depth_db[0]), 2)}",
         f"noise_nv = {fixed(result.noise_nv, 2)}",
         f"current_ma = {fixed(result.current_ma, 2)}",
+        "",
+        "[current]    # mA, hot, the filter at cap_high on its trim",
+        *(f"{name} = {fixed(value, 2)}" for name, value in current_shares(result).items()),
     ]
     return "\n".join(lines) + "\n"
 
@@ -618,6 +709,26 @@ def measured_text(inputs):
             f"capacitances scale with the units on each node. The cells measured have the counts {counts}, "
             f"which stay chosen unless another candidate's worst-case margin is larger by more than "
             f"{significant(HOLD_DB)} dB.")
+
+
+def drive_text(result):
+    inputs, counts = result.inputs, result.counts
+    ratio = significant(inputs.coupling_ratio)
+    loss = (f"The coupling capacitor Cc is {ratio} times the drive's gate capacitance Cin and follows the MiM "
+            f"corner, so the divider ahead of the drive takes {fixed(-float(divider_db(inputs, counts)[0]), 2)} dB "
+            f"at nominal and {fixed(-float(divider_db(inputs, counts, 'low')[0]), 2)} dB at cap_low, from the "
+            "signal and from every noise source behind it.")
+    drive = inputs.measured_drive
+    if drive is None:
+        return (f"{loss} The drive's gate and output capacitances, current and noise factors are the assumptions "
+                f"of {inputs.path}, because no drive has been measured yet.")
+    chosen = float(counts.gl_ms[0] / counts.gmd_ms[0])
+    return (f"{loss} The drive is the one that the drive bench measured ({Path(*inputs.measured_path.parts[-2:])}): "
+            f"per mS of gmd, {fixed(inputs.drive_input_ff_per_ms, 1)} fF of gate, "
+            f"{fixed(inputs.drive_output_ff_per_ms, 1)} fF at node D and {fixed(inputs.drive_ma_per_ms * 1e3, 1)} uA "
+            f"at ss_high 85 C, and a noise factor of {fixed(inputs.drive_noise_factor, 2)} for its pairs and load, "
+            f"which gives back its {fixed(drive.noise_nv, 2)} nV/sqrt(Hz). The cell measured has gL/gmd "
+            f"{fixed(drive.gl_ms / drive.gmd_ms, 3)}, which the sizing holds, and the choice {fixed(chosen, 3)}.")
 
 
 def _table(header, rows):
@@ -668,6 +779,8 @@ def report_rst(result):
         "",
         measured_text(inputs),
         "",
+        drive_text(result),
+        "",
     ]
     lines += _table(["element", "units", "value"], [
         ["gm1", int(counts.gm1[0]), f"{significant(figures['gm_us']['gm1'])} uS"],
@@ -680,6 +793,8 @@ def report_rst(result):
         ["node D, other capacitance", "", f"{fixed(figures['capacitance_ff']['d'], 1)} fF"],
         ["gmd", "", f"{fixed(float(counts.gmd_ms[0]), 1)} mS"],
         ["gL", "", f"{fixed(float(counts.gl_ms[0]), 1)} mS"],
+        ["Cin, drive gates", "", f"{fixed(figures['capacitance_ff']['gate'], 1)} fF"],
+        ["Cc, coupling, nominal", "", f"{fixed(figures['capacitance_ff']['coupling'], 1)} fF"],
     ])
     ideal, fitted, nominal = figures["ideal"], figures["fitted"], figures["nominal"]
     lines += _table(["figure", "value"], [
@@ -709,8 +824,11 @@ def report_rst(result):
     lines += ["Noise shares at cap_low and 85 C, band RMS of each source referred to the input:", ""]
     lines += _table(["source", "nV/sqrt(Hz)"],
                     [[name, fixed(value, 2)] for name, value in noise_shares(result).items()])
-    lines += ["Current estimate:", ""]
-    lines += _table(["part", "mA"], [[name, fixed(value, 2)] for name, value in current_shares(result).items()])
+    shares, labels = current_shares(result), current_labels(inputs)
+    lines += ["Current estimate at ss_high and 85 C, the filter at cap_high on its trim:", ""]
+    lines += _table(["part", "mA"], [[labels[name], fixed(value, 2)] for name, value in shares.items()
+                                     if name != "load" or inputs.measured_drive is None]
+                    + [["block", fixed(result.current_ma, 2)]])
     lines += ["The same section cascaded, each after an ideal buffer:", ""]
     lines += _table(["sections", "margin (dB)", "worst flatness (dB)", "worst notch depth (dB)",
                      "noise (nV/sqrt(Hz))", "current (mA)", "gm units"],

@@ -16,6 +16,13 @@ vdq dq 0 {{vcm}}
 cop out_p vss {{out_gates_ff}}f
 con out_n vss {{out_gates_ff}}f
 
+* node D with C2 to a quiet node out, the gates of gm1 and the lead capacitors, inputs quiet
+xd vss vss dd_p dd_n sd_p sd_n vbn vbp vrn vrp vtp vtl vcm vcmfb vdd vss drive
+xc2d oq oq dd_p dd_n vss cap_array_c2
+voq oq 0 {{vcm}}
+cdp dd_p vss {{d_gates_ff}}f
+cdn dd_n vss {{d_gates_ff}}f
+
 * the break: the sense inputs follow their node at DC and take the test signal above it
 lxp x_p sx_p 1g
 lxn x_n sx_n 1g
@@ -27,6 +34,11 @@ lon out_n so_n 1g
 coip so_p oinject 1
 coin so_n oinject 1
 voinject oinject 0 dc 0 ac 0
+ldp dd_p sd_p 1g
+ldn dd_n sd_n 1g
+cdip sd_p dinject 1
+cdin sd_n dinject 1
+vdinject dinject 0 dc 0 ac 0
 
 .control
 op
@@ -38,5 +50,9 @@ alter @vxinject[acmag] = 0
 alter @voinject[acmag] = 1
 ac dec 100 1k 10g
 write cmfb_out.raw v(out_p) v(out_n) v(so_p) v(so_n)
+alter @voinject[acmag] = 0
+alter @vdinject[acmag] = 1
+ac dec 100 1k 10g
+write cmfb_d.raw v(dd_p) v(dd_n) v(sd_p) v(sd_n)
 .endc
 .end

@@ -12,9 +12,13 @@ vdq dq 0 {{vcm}}
 vddx vddx 0 {{vdd}}
 vddo vddo 0 {{vdd}}
 
+* the drive with its own node D held by its CMFB, the input quiet
+xd vss vss d_p d_n d_p d_n vbn vbp vrn vrp vtp vtl vcm vcmfb vddd vss drive
+vddd vddd 0 {{vdd}}
+
 .control
 op
-print i(vddx) i(vddo) v(x_p) v(x_n) v(out_p) v(out_n)
+print i(vddx) i(vddo) i(vddd) v(x_p) v(x_n) v(out_p) v(out_n) v(d_p) v(d_n)
 {{prints}}
 .endc
 .end

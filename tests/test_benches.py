@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from badger_sizer import bench, design, gmid, kit, measure, netlist, sizing, spice, transconductors
+from badger_sizer import bench, design, drive, gmid, kit, measure, netlist, sizing, spice, transconductors
 from badger_sizer.bench import BenchError
 from conftest import ROOT, built
 
@@ -40,7 +40,8 @@ def write_header(path, corner="tt", temperature=TEMPERATURE):
 
 def write_cells(path, loaded):
     arrays = [built(f"build/netlist/{name}.spice").read_text() for name in design.ARRAYS]
-    texts = [netlist.gm_unit(loaded), netlist.integrator_x(loaded), netlist.integrator_out(loaded), *arrays]
+    texts = [netlist.gm_unit(loaded), netlist.integrator_x(loaded), netlist.integrator_out(loaded),
+             netlist.drive(loaded), *arrays]
     path.write_text("\n".join(texts))
     return path
 
@@ -185,7 +186,7 @@ def test_node_x_capacitance_against_hand_sum(filter_design, integrator):
 
 # COMMON-MODE LOOPS BY MIDDLEBROOK'S VOLTAGE INJECTION
 
-LOOPS = (("x", "sx"), ("out", "so"))     # node and its sense inputs in the cmfb bench
+LOOPS = (("x", "x", "sx"), ("out", "out", "so"), ("d", "dd", "sd"))    # loop, its node and its sense inputs
 BREAK = "* the break:"
 
 
@@ -195,11 +196,11 @@ def injection_template(text):
     sweep = re.search(r"^ac .*$", text, re.MULTILINE).group(0)
     lines = [text[:text.index(BREAK)].rstrip(), "",
              "* the injection: one source in series with each sense input, both sides in the same sense"]
-    lines += [f"vi{node}_{side} {sense}_{side} {node}_{side} dc 0 ac 0" for node, sense in LOOPS for side in "pn"]
+    lines += [f"vi{node}_{side} {sense}_{side} {node}_{side} dc 0 ac 0" for _, node, sense in LOOPS for side in "pn"]
 
     # one loop at a time, as in the bench
     lines += ["", ".control", "op"]
-    for node, sense in LOOPS:
+    for _, node, sense in LOOPS:
         sources = [f"vi{node}_{side}" for side in "pn"]
         lines += [f"alter @{source}[acmag] = 1" for source in sources]
         lines += [sweep, f"write injection_{node}.raw v({node}_p) v({node}_n) v({sense}_p) v({sense}_n)"]
@@ -223,8 +224,8 @@ def common_mode(filter_design, tmp_path_factory):
     return figures, injected.folder
 
 
-@pytest.mark.parametrize("node, sense", LOOPS)
-def test_cmfb_loop_against_voltage_injection(common_mode, node, sense):
+@pytest.mark.parametrize("loop_name, node, sense", LOOPS)
+def test_cmfb_loop_against_voltage_injection(common_mode, loop_name, node, sense):
     figures, folder = common_mode
     vectors = spice.read_raw(folder / f"injection_{node}.raw")[-1][1]
     freq = np.real(vectors["frequency"])
@@ -235,9 +236,9 @@ def test_cmfb_loop_against_voltage_injection(common_mode, node, sense):
     loop = -node_mode / sense_mode
     margin, crossing = measure.phase_margin(freq, loop)
 
-    assert float(measure.db(loop[0])) == pytest.approx(figures[f"loop_{node}_db"], abs=0.5)
-    assert margin == pytest.approx(figures[f"pm_{node}_deg"], abs=1)
-    assert crossing / 1e6 == pytest.approx(figures[f"crossing_{node}_mhz"], rel=0.02)
+    assert float(measure.db(loop[0])) == pytest.approx(figures[f"loop_{loop_name}_db"], abs=0.5)
+    assert margin == pytest.approx(figures[f"pm_{loop_name}_deg"], abs=1)
+    assert crossing / 1e6 == pytest.approx(figures[f"crossing_{loop_name}_mhz"], rel=0.02)
 
 
 # DECK FILLING
@@ -350,7 +351,7 @@ WIDE = 0.300     # margin of every device not under test
 
 
 def op_log(loaded, margins, dropped=None):
-    lines = ["i(vddx) = -2.500000e-04", "i(vddo) = -3.000000e-04"]
+    lines = ["i(vddx) = -2.500000e-04", "i(vddo) = -3.000000e-04", "i(vddd) = -1.300000e-03"]
     for device in bench.saturated(loaded):
         vds = VDSAT + margins.get(device, WIDE)
         lines += [f"@m.{device}[vds] = {vds:.6e}", f"@m.{device}[vdsat] = {VDSAT:.6e}"]
@@ -394,7 +395,7 @@ def test_missing_supply_current_fails(filter_design, tmp_path):
 
 
 def test_a_device_listed_in_triode_is_left_out_of_the_margin(filter_design):
-    listed = dataclasses.replace(filter_design.circuit, triode=("integrator_x.xmlp",))
+    listed = dataclasses.replace(filter_design.circuit, triode=(*filter_design.circuit.triode, "integrator_x.xmlp"))
     loaded = dataclasses.replace(filter_design, circuit=listed)
     left = set(bench.saturated(filter_design)) - set(bench.saturated(loaded))
     assert left == {model(filter_design, "xx.xmlp")}
@@ -438,17 +439,27 @@ def test_supply_current_against_hand_calculation(filter_design, op_bench):
     assert {name: figures[name] for name in hand} == pytest.approx(hand, rel=0.03)
 
 
+DRIVE_DEVICES = {
+    "pair_n": "xd.xmnp", "pair_p": "xd.xmpp", "tail_n": "xd.xmtn", "tail_p": "xd.xmtp", "load": "xd.xmlp",
+    "load_tail": "xd.xmlt",
+}
+
+
 def test_saturation_margins_against_the_tables(filter_design, sizes, op_bench):
     figures, point = op_bench
     tables = gmid.Tables(ROOT / "build/gmid")
     code = bench.trim_code(filter_design, "tt")
     points, _ = transconductors.operating_point(tables, sizes, "tt", TEMPERATURE, code, sizes.bias,
                                                 sizes.units_per_node["x"])
+    circuit = filter_design.circuit
+    drive_points, _ = drive.operating_point(tables, drive.sizes_from_design(circuit), "tt", TEMPERATURE,
+                                            circuit.bias["vcm"], drive.cmfb_from_design(circuit))
     predicted = {name: points[name].margin for name in TABLE_DEVICES}
+    predicted.update({f"drive {name}": drive_points[name].margin for name in DRIVE_DEVICES})
     simulated = {}
-    for name, path in TABLE_DEVICES.items():
+    for name, path in (*TABLE_DEVICES.items(), *((f"drive {name}", path) for name, path in DRIVE_DEVICES.items())):
         vds, vdsat = point[model(filter_design, path)]
-        simulated[name] = vds - vdsat
+        simulated[name] = abs(vds) - vdsat
 
     assert simulated == pytest.approx(predicted, abs=0.025)
     assert min(simulated.values()) == pytest.approx(min(predicted.values()), abs=0.025)

@@ -3,8 +3,9 @@ import subprocess
 
 import numpy as np
 import pytest
+from scipy import constants
 
-from badger_sizer import design, measure, measured, spice
+from badger_sizer import design, drive, gmid, kit, measure, measured, spice
 from conftest import ROOT, built, matches_committed
 
 CONFIG = "signoff/image_filter.toml"
@@ -33,6 +34,11 @@ def core():
 
 
 @pytest.fixture(scope="module")
+def drive_bench():
+    return simulated("drive")
+
+
+@pytest.fixture(scope="module")
 def schematic(integrator, core):
     """Both benches on the cells' schematic; after the extracted runs, whose folders these take over."""
     return simulated("integrator", "--schematic"), simulated("core", "--schematic")
@@ -43,9 +49,10 @@ def filter_design():
     return design.load(ROOT / "design/image_filter.toml")
 
 
-def test_measured_file_is_what_a_fresh_run_writes(integrator, core, filter_design):
-    (path, values), (core_path, core_values) = integrator, core
-    fresh = measured.toml_text(measured.from_values(values, core_values, filter_design, path, core_path))
+def test_measured_file_is_what_a_fresh_run_writes(integrator, core, drive_bench, filter_design):
+    (path, values), (core_path, core_values), (drive_path, drive_values) = integrator, core, drive_bench
+    fresh = measured.toml_text(measured.from_values(values, core_values, filter_design, path, core_path,
+                                                    drive_values, drive_path))
     matches_committed("design/measured.toml", fresh, "make measured")
 
 
@@ -140,3 +147,68 @@ def test_lead_simulated_in_ngspice_reads_negative(lag_raw):
     assert measure.lag_deg(freq, current, drive, at_hz) == pytest.approx(
         math.degrees(math.atan(at_hz / 2e9) - lead), abs=0.05)
     assert measure.lag_deg(freq, current, drive, at_hz) < 0
+
+
+# THE DRIVE AGAINST HAND FIGURES FROM THE TABLES
+
+HAND_AT = ("tt", 0.0)
+
+
+@pytest.fixture(scope="module")
+def drive_hand(filter_design):
+    """The drive's pairs and load at tt from the tables, and the dividers of the drawn Cc over the sized gates."""
+    circuit = filter_design.circuit
+    tables = gmid.Tables(ROOT / "build/gmid")
+    sizes = drive.sizes_from_design(circuit)
+    law = kit.mim_law("nom")
+    coupling = {side: part.count * law.unit_ff(part.unit.w_um, part.unit.l_um)
+                for side, part in circuit.drive.coupling.items()}
+    gates = {side: circuit.drive.cin_ff[side] + circuit.drive.wiring_ff[side] for side in coupling}
+    dividers = {side: coupling[side] / (coupling[side] + gates[side]) for side in coupling}
+    found = {}
+    for temperature in (0.0, 85.0):
+        points, _ = drive.operating_point(tables, sizes, "tt", temperature, circuit.bias["vcm"],
+                                          drive.cmfb_from_design(circuit))
+        found[temperature] = points
+    return tables, sizes, coupling, dividers, found
+
+
+def test_drive_gain_against_gm_times_divider_over_node_d(drive_bench, drive_hand):
+    """gmd Cc/(Cc + Cin) over the admittance of node D, with gm from the tables, catches a lost divider."""
+    _, values = drive_bench
+    _, _, _, dividers, points = drive_hand
+    at = points[HAND_AT[1]]
+    transconductance = at["pair_n"].gm * dividers["n"] + at["pair_p"].gm * dividers["p"]
+    node = complex(single(values, "drive_gd", HAND_AT), single(values, "drive_bd", HAND_AT)) * 1e-3
+    hand = float(measure.db(transconductance / abs(node)))
+    assert single(values, "drive_gain", HAND_AT) == pytest.approx(hand, abs=0.4)
+
+
+def test_drive_noise_against_its_devices_noise_factors(drive_bench, drive_hand):
+    """Pairs and load, each 4kT gamma gm with gamma from the tables at 100 MHz, over the transconductance."""
+    _, values = drive_bench
+    tables, sizes, _, dividers, points = drive_hand
+    temperature = 85.0
+    at = points[temperature]
+    sources = 0.0
+    for name in ("pair_n", "pair_p", "load"):
+        device, point = getattr(sizes, name), at[name]
+        gamma = tables.lookup(device.kind, "noise_factor", l=device.length, vgs=point.vgs,
+                              vds=min(max(point.vds, 0.1), 1.8), vsb=point.vsb, corner="tt", temperature=temperature,
+                              frequency=1e8)
+        sources += gamma * point.gm
+    transconductance = at["pair_n"].gm * dividers["n"] + at["pair_p"].gm * dividers["p"]
+    # both halves, independent, referred to the differential input
+    hand = math.sqrt(2 * 4 * constants.k * (temperature + 273.15) * sources) / transconductance * 1e9
+    assert single(values, "drive_noise", ("tt", temperature)) == pytest.approx(hand, rel=0.15)
+
+
+def test_coupling_corner_against_the_triode_resistance(drive_bench, drive_hand, filter_design):
+    """The higher of the two gates' corners, from the triode device's resistance in the tables and Cc."""
+    _, values = drive_bench
+    tables, sizes, coupling, _, _ = drive_hand
+    for temperature in (0.0, 85.0):
+        hand = max(drive.coupling_corner_hz(tables, sizes, side, coupling[side], "tt", temperature)
+                   for side in coupling) / 1e6
+        ratio = single(values, "drive_coupling", ("tt", temperature)) / hand
+        assert 1 / 1.5 < ratio < 1.5, (temperature, ratio)

@@ -47,7 +47,7 @@ def test_merging_keeps_other_lines_and_cells():
 
 
 @pytest.mark.parametrize("line, says", [
-    (f"X9 a g m vss {NFET} w=1 l=0.5 ad=lots", "not a plain number"),
+    (f"X9 a g m vss {NFET} w=1 l=0.5 ad=lots", "not a number"),
     (f"X9 a g m vss {NFET} w=1 l=0.5 mult=2", "cannot be merged"),
 ])
 def test_a_finger_that_cannot_be_merged_fails(line, says):
@@ -109,7 +109,7 @@ def test_merged_gm_unit_simulates_as_its_fingers(tmp_path):
 
 def extracted_cells():
     return extracted.merge_fingers("\n".join(built(f"build/extracted/{name}.spice").read_text()
-                                             for name in ("gm_unit", "integrator_x", "integrator_out")))
+                                             for name in ("gm_unit", "integrator_x", "integrator_out", "drive")))
 
 
 def test_op_bench_finds_every_gm1_tail_and_leaves_the_dummies_out():
@@ -122,10 +122,15 @@ def test_op_bench_finds_every_gm1_tail_and_leaves_the_dummies_out():
     assert len(tails) == loaded.circuit.integrators["gm1"]
     placed = bench.placed(loaded, text)
     dummies = [device.probe for devices in placed.values() for device in devices if extracted.shorted(device)]
-    assert len(dummies) == sum(loaded.circuit.integrators.values())
+    # a dummy island at each end of every gm_unit, and one at each end of the drive's pair rows
+    assert len([probe for probe in dummies if not probe.startswith("xd.")]) == sum(loaded.circuit.integrators.values())
     chosen = bench.saturated(loaded, text)
     assert not set(dummies) & set(chosen)
-    assert len(chosen) == sum(len(devices) for devices in placed.values()) - len(dummies)
+    # the drive's four gate bias devices are in triode by design
+    biasing = [device.probe for device in placed["drive"] if device.nets[1] in bench.TRIODE_GATES]
+    assert len(biasing) == 4
+    assert not set(biasing) & set(chosen)
+    assert len(chosen) == sum(len(devices) for devices in placed.values()) - len(dummies) - len(biasing)
 
 
 def test_a_triode_name_missing_from_the_netlist_fails():
@@ -137,6 +142,23 @@ def test_a_triode_name_missing_from_the_netlist_fails():
     listed = dataclasses.replace(loaded, circuit=dataclasses.replace(loaded.circuit, triode=("integrator_x.xg1_0.xm5",)))
     with pytest.raises(bench.BenchError, match=r"integrator_x\.xg1_0\.xm5 is not in the netlist"):
         bench.saturated(listed, extracted_cells())
+
+
+def test_a_drive_triode_list_that_misses_a_bias_device_fails():
+    import dataclasses
+
+    from badger_sizer import bench
+
+    loaded = design.load(ROOT / "design/image_filter.toml")
+    short = dataclasses.replace(loaded, circuit=dataclasses.replace(loaded.circuit, triode=loaded.circuit.triode[:3]))
+    with pytest.raises(bench.BenchError, match="4 gate bias devices in the netlist simulated and 3"):
+        bench.saturated(short, extracted_cells())
+
+
+@pytest.mark.parametrize("word, value", [("1.2642k", 1264.2), ("142.1", 142.1), ("2.5u", 2.5e-6), ("3meg", 3e6),
+                                         ("1e3", 1000.0)])
+def test_a_scale_letter_reads_as_its_factor(word, value):
+    assert extracted._value(word, "X1") == pytest.approx(value, rel=1e-12)
 
 
 # DRAWN JUNCTIONS AGAINST MAGIC'S

@@ -1,4 +1,5 @@
 import math
+from dataclasses import asdict
 
 import pytest
 
@@ -124,6 +125,85 @@ def test_missing_values_file_fails(tmp_path):
 ])
 def test_garbled_file_fails(tmp_path, old, new, says):
     text = (ROOT / "design/measured.toml").read_text()
+    assert old in text
+    path = tmp_path / "measured.toml"
+    path.write_text(text.replace(old, new, 1))
+    with pytest.raises(MeasuredError, match=says):
+        measured.load(path)
+
+
+# THE DRIVE
+
+DRIVE_FIGURES = {"drive_gmd": 15.0, "drive_gl": 3.6, "drive_cd": 240.0, "drive_cin": 690.0, "drive_cin_n": 150.0,
+                 "drive_cin_p": 540.0, "drive_noise": 3.3}
+
+
+def drive_rows(skip=()):
+    """The drive bench's rows at tt 0 and 85 C and one corner more, the current at ss_high 85 C and tt."""
+    rows = []
+    for row, value in DRIVE_FIGURES.items():
+        if row not in skip:
+            rows += [(row, "tt temp=0", 0.9 * value), (row, "tt temp=85", 1.1 * value), (row, "ss_low temp=0", 2 * value)]
+    if "drive_current" not in skip:
+        rows += [("drive_current", "ss_high temp=85", 1650.0), ("drive_current", "tt temp=85", 1400.0)]
+    return rows
+
+
+def with_drive(folder, filter_design, rows):
+    values = measured.read_values(values_csv(folder / "values.csv", bench_rows()))
+    drive_path = values_csv(folder / "drive.csv", rows)
+    return measured.from_values(values, values, filter_design, drive=measured.read_values(drive_path),
+                                drive_path=drive_path)
+
+
+def test_drive_figures_round_trip(filter_design, tmp_path):
+    found = with_drive(tmp_path, filter_design, drive_rows())
+    assert asdict(found.drive) == pytest.approx(dict(gmd_ms=15.0, gl_ms=3.6, cd_ff=240.0, cin_ff=690.0, cin_n_ff=150.0,
+                                                     cin_p_ff=540.0, noise_nv=3.3, current_ua=1650.0))
+    path = tmp_path / "measured.toml"
+    path.write_text(measured.toml_text(found))
+    assert asdict(measured.load(path).drive) == pytest.approx(asdict(found.drive), abs=0.05)
+
+
+def test_no_drive_leaves_no_drive_table(filter_design, tmp_path):
+    found = from_rows(tmp_path, bench_rows(), filter_design)
+    assert found.drive is None
+    assert "[drive]" not in measured.toml_text(found)
+
+
+def test_command_writes_the_drive_table(tmp_path, capsys):
+    values = values_csv(tmp_path / "values.csv", bench_rows())
+    drive = values_csv(tmp_path / "drive.csv", drive_rows())
+    out = tmp_path / "measured.toml"
+    assert measured.main([str(values), "--core", str(values), "--drive", str(drive),
+                          "--design", str(ROOT / "design/image_filter.toml"), "--out", str(out)]) == 0
+    assert measured.load(out).drive.current_ua == 1650.0
+
+
+@pytest.mark.parametrize("row, says", [
+    ("drive_cin", "no drive_cin at tt"),
+    ("drive_noise", "no drive_noise at tt"),
+    ("drive_current", "no drive_current at ss_high 85 C"),
+])
+def test_drive_values_missing_a_row_fail(filter_design, tmp_path, row, says):
+    with pytest.raises(MeasuredError, match=says):
+        with_drive(tmp_path, filter_design, drive_rows(skip=(row,)))
+
+
+def test_drive_figure_of_zero_fails(filter_design, tmp_path):
+    rows = [row if row[0] != "drive_gl" else (row[0], row[1], 0.0) for row in drive_rows()]
+    with pytest.raises(MeasuredError, match="drive figure gl_ms must be above zero"):
+        with_drive(tmp_path, filter_design, rows)
+
+
+@pytest.mark.parametrize("old, new, says", [
+    ("cin_ff = 690.0\n", "", "drive.cin_ff must be a number, not None"),
+    ("gmd_ms = 15.000", 'gmd_ms = "15"', "drive.gmd_ms must be a number"),
+    ("current_ua = 1650.0", "current_ua = -1650.0", "current_ua must be above zero"),
+    ("[drive]", "[[drive]]", "key drive must be a table"),
+])
+def test_garbled_drive_table_fails(filter_design, tmp_path, old, new, says):
+    text = measured.toml_text(with_drive(tmp_path, filter_design, drive_rows()))
     assert old in text
     path = tmp_path / "measured.toml"
     path.write_text(text.replace(old, new, 1))

@@ -327,8 +327,8 @@ def test_noise_of_one_source_against_hand_value():
     solution = network.solve([1e6])
     # 4kT G into 500 ohm at 27 C, over the gain of 0.25
     four_kt = 4 * 1.380649e-23 * 300.15
-    assert solution.output_noise("b", 27) == pytest.approx(four_kt * 2e-3 * 500 ** 2, rel=1e-12)
-    assert solution.input_noise("b", 27) == pytest.approx(four_kt * 2e-3 * 500 ** 2 / 0.25 ** 2, rel=1e-12)
+    assert solution.output_noise("b", 27) == pytest.approx(four_kt * 2e-3 * 500 ** 2, rel=1e-12, abs=0)
+    assert solution.input_noise("b", 27) == pytest.approx(four_kt * 2e-3 * 500 ** 2 / 0.25 ** 2, rel=1e-12, abs=0)
 
 
 def test_general_form_gives_the_three_filter_types():

@@ -1,5 +1,6 @@
 import dataclasses
 from collections import namedtuple
+from pathlib import Path
 
 import pytest
 
@@ -158,7 +159,40 @@ SIZES = {
 }
 
 
-@pytest.mark.parametrize("cell", netlist.CELLS)
+DRIVE_SIZES = {
+    "drive": {f"X{name}": key for name, _, _, _, _, key in netlist.DRIVE_TRANSISTORS},
+    "cmfb": {f"X{name}": key for name, _, _, _, _, key in netlist.DRIVE_CMFB},
+}
+
+
+def test_drive_widths_are_fingers_by_finger_width(filter_design):
+    circuit = filter_design.circuit
+    found = elements(netlist.drive(filter_design))
+    transistors = {name for name, element in found.items() if element.model in netlist.MODELS.values()}
+    assert transistors == set(DRIVE_SIZES["drive"]) | set(DRIVE_SIZES["cmfb"])
+    for group, table in (("drive", circuit.drive.devices), ("cmfb", circuit.cmfb)):
+        for name, role in DRIVE_SIZES[group].items():
+            device, element = table[role], found[name]
+            assert element.model == f"sky130_fd_pr__{device.device}_01v8", name
+            assert float(element.parameters["l"]) == pytest.approx(device.l_um), name
+            assert float(element.parameters["w"]) == pytest.approx(device.w_um * device.fingers), name
+            assert int(element.parameters["nf"]) == device.fingers, name
+
+
+def test_drive_follows_its_input(filter_design):
+    """The p-side input drives d_n through both pairs, which invert, so node D follows the input."""
+    found = elements(netlist.drive(filter_design))
+    assert found["XMNP"].nodes[:3] == ("d_n", "gn_p", "sn")
+    assert found["XMPP"].nodes[:3] == ("d_n", "gp_p", "sp")
+    coupling = filter_design.circuit.drive.coupling
+    for side in ("N", "P"):
+        plus = [name for name in found if name.startswith(f"XC{side}P")]
+        assert len(plus) == coupling[side.lower()].count
+        # top plate on the gate, bottom plate on the driven input
+        assert {found[name].nodes for name in plus} == {(f"g{side.lower()}_p", "inp")}
+
+
+@pytest.mark.parametrize("cell", [name for name in netlist.CELLS if name != "drive"])
 def test_widths_are_fingers_by_finger_width(filter_design, cell):
     circuit = filter_design.circuit
     tables = {"gm_unit": circuit.gm_unit, "loads": circuit.load, "cmfb": circuit.cmfb}
@@ -230,3 +264,20 @@ def test_rise_of_inp_draws_current_from_outn(root, filter_design, tmp_path):
     # each pair device sees half of the step
     gm_us = design.read_toml(root / "design/image_filter.toml")["gm_unit"]["gm_us"]
     assert (outn - outp) / 2 / (STEP_V / 2) == pytest.approx(gm_us, rel=0.1)
+
+
+def imported(module):
+    """Modules of the package that a module imports, at its top or inside a function."""
+    import ast
+
+    tree = ast.parse(Path(netlist.__file__).with_name(f"{module}.py").read_text())
+    found = set()
+    for node in ast.walk(tree):
+        if isinstance(node, ast.ImportFrom) and node.level == 1:
+            found |= {node.module} if node.module else {alias.name for alias in node.names}
+    return found
+
+
+def test_netlist_and_placer_do_not_import_each_other():
+    assert "placer" not in imported("netlist")
+    assert "netlist" not in imported("placer")

@@ -19,7 +19,8 @@ NOISE_LIMIT_DB = 0.2
 FILTER = model.Filter(gm1=0.735e-3, gm2=1.1e-3, gm3=1.2e-3, gm4=0.5e-3, c1=1.0e-12, c2=3.7e-12, cx=0.3e-12,
                       c3=0.25e-12, cd=0.4e-12, gmd=15e-3, gl=4.5e-3, noise_factor=3.2, drive_noise_factor=3.0,
                       load_noise_factor=3.0, coupling_hz=1e6, coupling_c=2e-12)
-CASES = {"ideal": FILTER, "finite": replace(FILTER, a0=40, pole_hz=1.5e9)}
+CASES = {"ideal": FILTER, "finite": replace(FILTER, a0=40, pole_hz=1.5e9),
+         "gated": replace(FILTER, gate_c=0.6e-12, coupling_c=4.8e-12)}
 
 
 # FIGURE NAMES
@@ -91,9 +92,10 @@ def test_deck_values_are_the_model_values():
     text = DECK.read_text()
     values = {name: float(value) for name, value in re.findall(r"^\.param (\w+) = (\S+)$", text, re.M)}
     names = ["gm1", "gm2", "gm3", "gm4", "c1", "c2", "cx", "c3", "cd", "gmd", "gl", "noise_factor",
-             "drive_noise_factor", "load_noise_factor", "coupling_hz", "coupling_c"]
+             "drive_noise_factor", "load_noise_factor", "coupling_hz", "coupling_c", "gate_c"]
     assert {name: values.get(name) for name in names} == {name: getattr(FILTER, name) for name in names}
     assert (values["finite_a0"], values["finite_pole_hz"]) == (CASES["finite"].a0, CASES["finite"].pole_hz)
+    assert (values["gated_gate_c"], values["gated_coupling_c"]) == (CASES["gated"].gate_c, CASES["gated"].coupling_c)
     assert (values["inverse_a0"], values["pole_tau"]) == (0, 0)
     assert float(re.search(r"^\.temp (\S+)$", text, re.M).group(1)) == TEMP_C
 
@@ -133,6 +135,15 @@ def test_finite_gain_and_second_pole_are_both_seen(simulated):
     finite = CASES["finite"]
     assert misses(simulated, model_figures(replace(finite, a0=None), "finite"), "finite")
     assert misses(simulated, model_figures(replace(finite, pole_hz=None), "finite"), "finite")
+
+
+def test_gate_capacitance_is_seen(simulated):
+    # the divider of 4.8 pF over 5.4 pF takes 1.02 dB from the gain and adds as much to the referred noise
+    found = misses(simulated, model_figures(replace(CASES["gated"], gate_c=0.0), "gated"), "gated")
+    gains = [name for name, _ in gain_names("gated")]
+    assert sorted(found) == sorted(gains + ["gated_band_noise_db"])
+    assert [found[name] for name in gains] == pytest.approx([-1.02] * len(gains), abs=0.01)
+    assert found["gated_band_noise_db"] == pytest.approx(1.02, abs=0.02)
 
 
 # LIMITS

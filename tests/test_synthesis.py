@@ -141,7 +141,8 @@ def test_cells_mim_capacitors_follow_the_cap_corner(inputs):
     counts = measured_counts_of(inputs)
     nominal = synthesis.capacitances(inputs, counts)[2][0]
     high = synthesis.capacitances(inputs, counts, "high")[2][0]
-    assert high - nominal == pytest.approx((inputs.mim_ff["x"]["high"] - inputs.mim_ff["x"]["nom"]) * 1e-15)
+    moved = (inputs.mim_ff["x"]["high"] - inputs.mim_ff["x"]["nom"]) * 1e-15
+    assert high - nominal == pytest.approx(moved, rel=1e-9, abs=0)
 
 
 def test_measured_lags_become_second_poles(inputs):
@@ -151,8 +152,8 @@ def test_measured_lags_become_second_poles(inputs):
     assert inputs.poles_hz["gm1"] < 0 < inputs.poles_hz["gm3"]     # the lead of gm1, the lag of gm3
     counts = measured_counts_of(inputs)
     built = synthesis.build(inputs, counts)
-    assert float(built.gx[0]) == pytest.approx(cells.gx_us * 1e-6, rel=1e-9)
-    assert float(built.gout[0]) == pytest.approx(cells.gout_us * 1e-6, rel=1e-9)
+    assert float(built.gx[0]) == pytest.approx(cells.gx_us * 1e-6, rel=1e-9, abs=0)
+    assert float(built.gout[0]) == pytest.approx(cells.gout_us * 1e-6, rel=1e-9, abs=0)
 
 
 def test_zero_spread_is_the_measured_corners_about_tt(inputs):
@@ -198,15 +199,63 @@ def test_current_against_a_hand_calculation(inputs):
     flat = bare(inputs)
     trim_factor = (151.60 / 132.84) ** (1 / 0.55)
     filter_ma = 2 * (4 + 6 + 6 + 4) * 0.125 / 12.0 * trim_factor
-    hand = filter_ma + (16.7 + 4.3) / 10.0 + 0.42
+    # the measured drive's current per mS of gmd, its load inside it
+    drive = measured.load(ROOT / "design/measured.toml").drive
+    hand = filter_ma + 16.7 * drive.current_ua / 1e3 / drive.gmd_ms + 0.12 + 0.30
     assert synthesis.current_ma(flat, one())[0] == pytest.approx(hand, rel=1e-6)
     assert synthesis.trim(flat, one(), "low")[0] == pytest.approx(115.49 / 132.84)
+
+
+def test_current_counts_the_bias_cell_once(inputs):
+    total = float(synthesis.current_ma(inputs, one())[0])
+    more = float(synthesis.current_ma(replace(inputs, bias_ma=inputs.bias_ma + 1.0), one())[0])
+    assert more - total == pytest.approx(1.0, abs=1e-9)
+    result = synthesis.Result(inputs, 1, one(), None, 0.0, total, 0, 0, 0, [])
+    shares = synthesis.current_shares(result)
+    assert sum(shares.values()) == pytest.approx(total, rel=1e-12)
+    assert shares["bias"] == inputs.bias_ma
 
 
 def test_drive_gain_at_the_carrier(inputs):
     counts = synthesis.enumerate_counts(around_measured(inputs))
     gain = measure.db(synthesis.build(inputs, counts).drive_response([measure.CARRIER_HZ]))[:, 0]
     assert gain == pytest.approx(np.full(len(counts), inputs.drive_gain_db), abs=0.05)
+
+
+def chosen_drive(inputs, corner="nom"):
+    counts = measured_counts_of(inputs)
+    counts = replace(counts, gmd_ms=synthesis._drive_gm(inputs, counts))
+    return synthesis.build(inputs, counts, corner)
+
+
+def test_doubled_gate_capacitance_drops_the_drive_gain_by_the_divider(inputs):
+    chosen = chosen_drive(inputs)
+    gate, coupling = float(chosen.gate_c[0]), float(chosen.coupling_c[0])
+    assert coupling == pytest.approx(inputs.coupling_ratio * gate, rel=1e-9, abs=0)
+    doubled = replace(chosen, gate_c=2 * chosen.gate_c)
+    drop = measure.db(doubled.drive_response([measure.CARRIER_HZ]) / chosen.drive_response([measure.CARRIER_HZ]))
+    assert float(drop.ravel()[0]) == pytest.approx(20 * math.log10((coupling + gate) / (coupling + 2 * gate)),
+                                                   abs=0.01)
+
+
+def test_gate_capacitance_raises_the_noise_by_the_divider(inputs):
+    chosen = chosen_drive(inputs, "low")
+    gate, coupling = float(chosen.gate_c[0]), float(chosen.coupling_c[0])
+    noise = [measure.band_rms(synthesis.BAND_POINTS, built.input_noise(synthesis.BAND_POINTS, 85.0)[0])
+             for built in (chosen, replace(chosen, gate_c=0.0))]
+    assert noise[0] / noise[1] == pytest.approx((coupling + gate) / coupling, rel=0.01)
+
+
+def test_coupling_capacitor_follows_the_mim_corner_and_the_gate_does_not(inputs):
+    gate, coupling = (float(value[0]) for value in synthesis.coupling(inputs, one()))
+    low_gate, low_coupling = (float(value[0]) for value in synthesis.coupling(inputs, one(), "low"))
+    assert gate == pytest.approx(16.7 * inputs.drive_input_ff_per_ms * 1e-15, rel=1e-9, abs=0)
+    assert low_gate == gate
+    assert low_coupling == pytest.approx(coupling * 115.49 / 132.84, rel=1e-9, abs=0)
+    # the bias conductance stays that of the nominal Cc
+    nominal, low = (synthesis.build(inputs, one(), corner) for corner in ("nom", "low"))
+    bias = nominal.coupling_hz * nominal.coupling_c
+    assert low.coupling_hz * low.coupling_c == pytest.approx(bias, rel=1e-9, abs=0)
 
 
 def test_drive_gain_against_a_hand_calculation():
@@ -255,6 +304,9 @@ def write(tmp_path, root, old, new):
     ("c1_units = [4, 16]", "c1_units = [0, 16]", "search.c1_units must be whole numbers from 1"),
     ("sections = [1, 2, 3]", "sections = [1.5]", "search.sections must hold whole numbers"),
     ("shortlist = 300", "shortlist = 0", "search.shortlist must be a whole number from 1"),
+    ("coupling_ratio = 8.0", "coupling_ratio = 7.9", "drive.coupling_ratio must be at least 8"),
+    ("coupling_ratio = 8.0", "", "missing key drive.coupling_ratio"),
+    ("bias_ma = 0.30", "", "missing key block.bias_ma"),
     ("[block]", "[blocks]", "missing table [block]"),
     ("tolerance = 0.06", "tolerance = 0.06 0.07", "not valid TOML"),
     ('limits = "signoff/image_filter.limits.toml"', 'limits = "signoff/absent.toml"', "cannot read the limits"),
@@ -263,6 +315,11 @@ def test_bad_inputs_fail_with_the_key_named(tmp_path, root, old, new, message):
     path = write(tmp_path, root, old, new)
     with pytest.raises(synthesis.SynthesisError, match=message.replace("[", r"\[").replace("]", r"\]")):
         synthesis.load(path, root=tmp_path, unit_ff=UNIT_FF)
+
+
+def test_a_coupling_ratio_of_8_is_taken(tmp_path, root):
+    path = write(tmp_path, root, "coupling_ratio = 8.0", "coupling_ratio = 8.0")
+    assert synthesis.load(path, root=tmp_path, unit_ff=UNIT_FF).coupling_ratio == 8.0
 
 
 def test_a_limits_file_without_the_flatness_row_fails(tmp_path, root):
@@ -294,12 +351,48 @@ def test_committed_synthesis_is_the_one_the_command_makes(root, tmp_path, monkey
 
 
 def test_drive_noise_share_against_a_hand_calculation(inputs):
-    # the drive's own noise meets the signal at node D, so gmd alone refers it to the input
+    # the drive's own noise meets the signal at node D, so gmd and the divider refer it to the input
     chosen = synthesis.build(inputs, one(), "low")
     shares = chosen.noise_contributions(synthesis.BAND_POINTS, inputs.temperature_c)
     four_kt = 4 * 1.380649e-23 * (85 + 273.15)
-    hand = 2 * four_kt * inputs.drive_noise_factor / 16.7e-3
-    assert shares["drive"][0] == pytest.approx(np.full(synthesis.BAND_POINTS.size, hand), rel=1e-9)
+    gate = 16.7 * inputs.drive_input_ff_per_ms * 1e-15
+    coupling = gate * inputs.coupling_ratio * 115.49 / 132.84
+    omega = 2 * math.pi * synthesis.BAND_POINTS
+    bias = 2 * math.pi * 1e6 * gate * inputs.coupling_ratio
+    divider = omega * coupling / np.abs(1j * omega * (coupling + gate) + bias)
+    hand = 2 * four_kt * inputs.drive_noise_factor / 16.7e-3 / divider ** 2
+    assert shares["drive"][0] == pytest.approx(hand, rel=1e-9, abs=0)
+
+
+# MEASURED DRIVE
+
+DRIVE = measured.Drive(gmd_ms=15.0, gl_ms=3.6, cd_ff=240.0, cin_ff=690.0, cin_n_ff=150.0, cin_p_ff=540.0, noise_nv=3.3,
+                       current_ua=1650.0)
+
+
+@pytest.fixture(scope="module")
+def measured_inputs(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("drive")
+    path = write(folder, ROOT, "tolerance = 0.06", "tolerance = 0.06")
+    cells = measured.load(ROOT / "design/measured.toml")
+    (folder / "design" / "measured.toml").write_text(measured.toml_text(replace(cells, drive=DRIVE)))
+    return synthesis.load(path, root=folder, unit_ff=UNIT_FF)
+
+
+def test_measured_drive_replaces_the_assumptions(measured_inputs):
+    assert measured_inputs.drive_input_ff_per_ms == pytest.approx(690.0 / 15.0)
+    assert (measured_inputs.drive_output_ff_per_ms, measured_inputs.load_ff_per_ms) == pytest.approx((16.0, 0.0))
+    counts = one(gmd_ms=15.0, gl_ms=3.6)
+    drive, load = (float(value[0]) for value in synthesis.drive_current_ma(measured_inputs, counts))
+    assert (drive, load) == pytest.approx((1.65, 0.0))
+
+
+def test_measured_drive_noise_comes_back_through_the_model(measured_inputs):
+    chosen = synthesis.build(measured_inputs, one(gmd_ms=15.0, gl_ms=3.6))
+    shares = chosen.noise_contributions(synthesis.BAND_POINTS, measured_inputs.temperature_c)
+    own = np.sqrt(shares["drive"][0] + shares["load"][0])
+    assert measure.band_rms(synthesis.BAND_POINTS, own) * 1e9 == pytest.approx(3.3, rel=1e-6)
+    assert measured_inputs.drive_noise_factor == measured_inputs.load_noise_factor
 
 
 def test_pruning_biquad_matches_the_model_biquad(inputs):

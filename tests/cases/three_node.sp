@@ -19,16 +19,21 @@
 .param drive_noise_factor = 3.0
 .param load_noise_factor = 3.0
 .param coupling_hz = 1e6
-.param coupling_c = 2e-12
 
 * FINITE CASE
 .param finite_a0 = 40
 .param finite_pole_hz = 1.5e9
 
-* Ideal filter transconductors. The finite case sets both by alterparam, which keeps the line
-* where it stands, so the values it reads are placed above.
+* GATED CASE
+.param gated_gate_c = 0.6e-12
+.param gated_coupling_c = 4.8e-12
+
+* Ideal filter transconductors and no gate capacitance. The finite and gated cases set these by
+* alterparam, which keeps the line where it stands, so the values it reads are placed above.
 .param inverse_a0 = 0
 .param pole_tau = 0
+.param coupling_c = 2e-12
+.param gate_c = 0
 
 .temp 85
 
@@ -70,6 +75,8 @@ Ccoupling_p inp gp {coupling_c}
 Ccoupling_n inn gn {coupling_c}
 Rbias_p gp 0 {1/(two_pi*coupling_hz*coupling_c)}
 Rbias_n gn 0 {1/(two_pi*coupling_hz*coupling_c)}
+Cgate_p gp 0 {gate_c}
+Cgate_n gn 0 {gate_c}
 
 * DRIVE
 Xdrive gp gn dp dn transconductor gm={gmd} gamma={drive_noise_factor}
@@ -97,11 +104,19 @@ Xgm4 outn outp outp outn transconductor gm={gm4} gamma={noise_factor} inverse_a0
 Xcommon_out outp outn common_mode
 
 .control
-foreach case ideal finite
+foreach case ideal finite gated
   strcmp differs $case finite
   if $differs = 0
     alterparam inverse_a0 = {1/finite_a0}
     alterparam pole_tau = {1/(two_pi*finite_pole_hz)}
+    reset
+  end
+  strcmp differs $case gated
+  if $differs = 0
+    alterparam inverse_a0 = 0
+    alterparam pole_tau = 0
+    alterparam coupling_c = {gated_coupling_c}
+    alterparam gate_c = {gated_gate_c}
     reset
   end
 
