@@ -14,15 +14,17 @@ Findings
 
 The status gives the state of the project today. So far the behavioural model
 and the synthesis (doc/model.rst), the gm/ID tables (doc/gmid.rst), the sizing
-of the transconductors (doc/sizing.rst), the integration capacitor arrays
-(cap_array_c1 and cap_array_c2), gm_unit and the two integrator cells are
-built. Every one has its netlist, its layout and sign-off DRC, LVS and
-extraction (doc/cap_arrays.rst, doc/layout.rst). The integrator, core, cmfb and
-op benches run on the extracted cells and arrays at every corner of the
-specification at 0 and 85 C. The figures below of those benches come from the
-signoff run of 2026-12-21 at commit 8f410e6 (``--only spec,goals``) that
-doc/sizing.rst tabulates. Most covering tests of the whole filter wait for
-parts that do not exist yet.
+of the transconductors and the drive (doc/sizing.rst), the integration capacitor
+arrays (cap_array_c1 and cap_array_c2), gm_unit, the two integrator cells and the
+drive cell (doc/drive.rst) are built. Every one has its netlist, its layout and
+sign-off DRC, LVS and extraction (doc/cap_arrays.rst, doc/layout.rst). The
+integrator, core, cmfb, op, drive and front benches run on the extracted cells
+and arrays at every corner of the specification at 0 and 85 C. The figures
+below of those benches come from the signoff run of 2026-12-21 at commit
+8f410e6 (``--only spec,goals``). The signoff run named in doc/drive.rst, with
+the drive in place, gives the same integrator and core figures, and its own
+are marked. Most covering tests of the whole filter wait for parts that do not
+exist yet.
 
 .. list-table::
    :header-rows: 1
@@ -39,7 +41,7 @@ parts that do not exist yet.
      - high
      - The drive becomes a gain stage of about 10 dB with current reuse, a load gL near 2 wC2 and its own CMFB at node D. Node D, with gmd, gL and its parasitic, is part of the synthesis, noise and flatness models.
      - Row noise and noise_agreement at every corner. A test holds the three-node model against an ngspice behavioural deck of the same network.
-     - partly covered: the three-node model agrees with a fully differential ngspice deck of the same network (``tests/test_spice_agreement.py``), and the synthesis closes noise and flatness with it. The rows wait for the whole filter
+     - partly covered: the three-node model agrees with a fully differential ngspice deck of the same network, the drive's gate capacitance and coupling capacitor included (``tests/test_spice_agreement.py``), and the synthesis closes noise and flatness with it. The drive cell is built: its gain into the extracted core is 9.09 to 10.68 dB, and the front's flatness 0.12 dB and noise 7.11 nV/sqrt(Hz) at worst (doc/drive.rst). The rows wait for the whole filter
    * - 2
      - The kit's noise factor is 2.3 for the pair at 100 MHz and 85 C (flicker included) plus 0.9 for the shared PMOS load, not 1.75. The first plan's transconductor noise becomes 14.8 nV/sqrt(Hz).
      - high
@@ -69,7 +71,7 @@ parts that do not exist yet.
      - medium
      - Node D has its own CMFB at Vcm, which is near 1.15 V. Tails are sized for a Vdsat of 0.15 V or less at 85 C on the top code, and the operating-point table is corrected.
      - Row saturation_margin at every corner and temperature. The op bench prints the gm1 tail margin.
-     - partly covered: the tails are sized for a Vdsat of 0.15 V or less at 85 C on the top code at ss and ff. The op bench prints the gm1 tail margin, 92.5 mV at least (ss_high 85 C), and the saturation margin of every device of the integrator cells, 89 mV at least (ss_high 0 C), on the extracted cells. Node D's CMFB waits for the drive cell
+     - partly covered: the tails are sized for a Vdsat of 0.15 V or less at 85 C on the top code at ss and ff. The op bench prints the gm1 tail margin, 92.5 mV at least (ss_high 85 C), and the saturation margin of every device of the integrator cells, 89 mV at least (ss_high 0 C), on the extracted cells. Node D's CMFB holds it with the drive in place, and the drive's own devices keep 69 mV at least (ss_high 85 C)
    * - 7
      - The trim is a current trim and gm follows I^0.52 to I^0.6. The +30 % current range gives +14.6 % gm, while ss_high alone needs +13.3 %.
      - medium
@@ -81,7 +83,7 @@ parts that do not exist yet.
      - high
      - The start-up bench prints the common-mode peak-to-peak of X, out and D and the largest common-mode error over the window. The new binding rows are startup_cm_ring and cmfb_margin (60 degrees). A planted unstable-CMFB fault comes with the CMFB cells.
      - Rows startup_cm_ring, startup_settled and cmfb_margin. Fault unstable_cmfb.
-     - partly covered: each integration node has its CMFB with Miller compensation, and the cmfb bench breaks each loop at its sense inputs with the real node load. The smallest phase margin is 68.1 degrees (node out, ff_low 85 C) on the extracted cells. The planted unstable_cmfb, which leaves the Miller capacitors of node X out of the netlist and the layout, fails cmfb_margin on the extracted cells with -10.0 degrees at ss_low 0 C (``signoff run --only faults -v`` on 2026-12-21 at commit 8f410e6). The start-up bench and the startup rows wait for the whole filter
+     - partly covered: each integration node and node D has its CMFB with Miller compensation, and the cmfb bench breaks each loop at its sense inputs with the real node load. On the extracted cells the smallest phase margin of the integrator loops is 68.1 degrees (node out, ff_low 85 C), and node D's loop keeps 64.1 degrees (ss_low 85 C) in the run named in doc/drive.rst. The planted unstable_cmfb, which leaves the Miller capacitors of node X out of the netlist and the layout, fails cmfb_margin on the extracted cells with -10.0 degrees at ss_low 0 C (``signoff run --only faults -v`` on 2026-12-21 at commit 8f410e6). The start-up bench and the startup rows wait for the whole filter
    * - 9
      - The input is AC-coupled, so a notch taken as the minimum below 87.5 MHz lands on the sweep start. With a start at 1 to 15 kHz the half-C1 array still prints 24 to 48 dB and the planted fault passes.
      - high
@@ -93,7 +95,7 @@ parts that do not exist yet.
      - medium
      - Headroom is checked at every corner and both temperatures with each corner's trim code, and a binding row holds it.
      - Row saturation_margin.
-     - partly covered: the sizing checks the headroom from its tables at every corner of the specification at 0 and 85 C on the corner's code, and the op bench holds saturation_margin on the extracted integrator cells at the same conditions (89 mV at least, ss_high 0 C). The row on the whole filter waits for it and the trim of ``badger-sizer trim``
+     - partly covered: the sizing checks the headroom from its tables at every corner of the specification at 0 and 85 C on the corner's code, and the op bench holds saturation_margin on the extracted integrator cells at the same conditions (89 mV at least, ss_high 0 C; with the drive in place 69 mV, its PMOS tail at ss_high 85 C, in the run named in doc/drive.rst). The row on the whole filter waits for it and the trim of ``badger-sizer trim``
 
 Second review: integrator quality
 ---------------------------------
@@ -151,6 +153,57 @@ compensation study recorded there.
      - The goal on the effective Qz is 80 in magnitude.
      - Goal on integrator_qz (the magnitude of the effective Qz) at every corner and temperature.
      - covered on the extracted cells: 123 at least (ss_low 0 C)
+
+Third review: drive cell, node D, bias and trim
+-----------------------------------------------
+
+The plan gained its sections on the drive and node D and on the bias cell and trim. One reviewer
+with no part in them was given the requirements and the plan, and each finding was accepted. The
+drive cell is built: its figures below come from the signoff run named in doc/drive.rst, on the
+extracted drive, integrator cells and arrays at every corner of the specification at 0 and 85 C.
+The bias cell and the trim are not built yet, and the benches still feed the drive's biases
+from benches/bias.inc.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 20 12
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Test or run that covers it
+     - Status
+   * - 1
+     - A self-connected current-reuse load has its PMOS gates at node D, so its PMOS starves its tail at ss_high 0 C when sized at tt, and sized at ss_high 0 C it puts about 8 pF on node D.
+     - high
+     - The load is a self-connected NMOS pair on its own tail, fed through the PMOS input pair, which costs no current of its own. The comparison with the triode loads and with an NMOS pair on its own PMOS sources is in doc/drive.rst.
+     - Op bench saturation margin with the drive in place, and the drive bench's gL and node D capacitance, at every corner and temperature. ``tests/test_benches.py`` holds the drive's margins against the tables at tt 27 C.
+     - covered for the drive on the extracted cells: saturation margin 69 mV at least (ss_high 85 C), gL 3.39 to 4.42 mS, the drive's own capacitance at node D 619 to 685 fF per side
+   * - 2
+     - A fixed 0.6 V PMOS gate leaves the PMOS pair in triode at ff_low 85 C, and a longer device starves the PMOS tail at ss_high 0 C.
+     - medium
+     - The PMOS gates come from a copy of a pair device whose source is held at 1.47 V, and the NMOS gates sit at 1.2 V. The sizing takes the PMOS source where that copy puts it and sizes each tail for 70 mV of margin.
+     - Op bench saturation margin at ff_low 85 C and ss_high 0 C. ``tests/test_drive.py`` refuses a tail or a PMOS source just past the margin and takes one just inside, naming the device.
+     - covered while the copies in benches/bias.inc stand in for the bias cell's replicas; the replicas themselves wait for the bias cell
+   * - 3
+     - The synthesis set no gate capacitance and Cc did not follow the MiM corner, so the noise at cap_low 85 C was 9.0 to 10.3 nV/sqrt(Hz), not about 6.2.
+     - medium
+     - The synthesis models Cin and Cc on its MiM corner behind every noise source. Cc is at least 8 times Cin at nominal, with the gate wiring that the extraction measured.
+     - ``tests/test_spice_agreement.py``: the three-node model with Cin and Cc against an ngspice deck of the same network. ``tests/test_core.py``: the drive gain against gm from the tables times Cc/(Cc + Cin) over node D's admittance, and the drive's noise against 4kT gamma gm of its devices. Front noise at every corner and temperature.
+     - covered on the extracted cells: Cc/Cin 8.37 to 8.44 at tt, 7.21 at ss_low 0 C where Cc is 13 % low; front noise 7.11 nV/sqrt(Hz) at worst (ff_low 85 C). The noise row on the whole filter waits for it
+   * - 4
+     - The CI estimate left out the trim search, the drive and trim benches, and the start-up step at 0.1 ns.
+     - low
+     - The trim search runs outside CI, the start-up bench takes steps of 0.5 ns, and every issue that adds a bench gives the CI time on two cores.
+     - CI time on two cores with each bench's share, in the closing note.
+     - partly covered: the drive and front benches are timed; the trim and start-up benches wait for their issues
+   * - 5
+     - One bias copy sets vtail for every gm_unit, so its mismatch moves every gm together: the notch spread 1 % at one sigma.
+     - medium
+     - The bias cell's master tail and copies are sized by area for 1 % or less at three sigma.
+     - The notch frequency's spread over the ac bench's 30 mismatch samples; the trim bench's tail current over mismatch samples.
+     - open: waits for the bias cell
 
 Flow time
 ---------

@@ -8,7 +8,8 @@ come from the kit's generator, as in the arrays. Every device has the design fil
 finger count. The step refuses a design that it cannot place and names the device, for example
 a length off the 5 nm grid, an odd finger count where the layout splits a device in two, or a
 width below the kit's least. signoff passes DRC (the kit's KLayout deck and Magic's full rules),
-LVS with pins and device sizes, and extraction for all three cells.
+LVS with pins and device sizes, and extraction for all three cells. The drive cell is drawn by
+badger_sizer/drive_layout.py with the same rows, and doc/drive.rst gives its layout notes.
 
 .. list-table::
    :header-rows: 1

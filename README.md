@@ -7,9 +7,11 @@ behavioural model and gm/ID tables to sizing, its own netlister and tiler, Magic
 sign-off.
 
 So far the tool has its behavioural model and synthesis, its gm/ID tables and the sizing of the
-transconductors. The two integration capacitor arrays, the transconductor gm_unit and the two
-integrator cells are built from source, signed off for DRC, LVS and extraction, and characterised
-on their extracted netlists over the corners of the specification.
+transconductors and the drive. The two integration capacitor arrays, the transconductor gm_unit,
+the two integrator cells and the drive cell are built from source, signed off for DRC, LVS and
+extraction, and characterised on their extracted netlists over the corners of the specification.
+The bias cell and the trim DAC are not built yet, so the benches still feed every bias from
+benches/bias.inc.
 
 The behavioural model reproduces the biquad of the FM receiver thesis from its gm/C ratios and
 models our filter as the three-node half circuit of the drive node D and the integration nodes X
@@ -45,7 +47,16 @@ synthesis, sizing and benches were run again until the unit counts, the trim cod
 stopped changing. doc/integrator_phase.rst gives the study and doc/layout.rst the passes after
 extraction.
 
-`badger-sizer layout` draws gm_unit and the integrator cells from the design file. Its own rows
+The drive takes the input through MiM coupling capacitors into NMOS and PMOS pairs in current
+reuse. The PMOS pair carries the NMOS pair's current and that of a self-connected NMOS load, so
+the load costs no current of its own, and a CMFB holds node D at vcm through the NMOS tail. The
+synthesis models the gate capacitance Cin behind the coupling capacitor Cc on its MiM corner, and
+the sizing makes Cc at least 8 times Cin with the gate wiring that the extraction of the drive
+measured. The drive bench measures the drive with the core as its load and on its own, and the
+front bench joins the drive, both integrator cells and both arrays from a differential input.
+doc/drive.rst gives the choice of the load, the passes and the figures per corner.
+
+`badger-sizer layout` draws gm_unit, the integrator cells and the drive from the design file. Its own rows
 of fingers are painted in Magic, and its placer puts them together with the kit's MiM
 capacitors: the pair in common-centroid order with a dummy finger at each end, each pair finger
 beside its own cascode finger in one diffusion, the tail folded below, substrate taps around the
@@ -60,10 +71,14 @@ pictures of the cells, their areas and the extracted node capacitances.
 | gm_unit | inp, inn, outp, outn, vtail, vcasn, vss | NMOS pair with NMOS cascodes and tail, each pair finger over its own cascode finger; a rise of inp over inn draws current from outn |
 | integrator_x | d_p, d_n, out_p, out_n, x_p, x_n, sense_p, sense_n, vtail, vcasn, vcasp, vcm, vcmfb, vdd, vss | gm1 from node D and gm2 from node out into node X, a MiM lead capacitor from each side of node D to node X, cascoded PMOS loads, CMFB of node X |
 | integrator_out | x_p, x_n, fb_p, fb_n, out_p, out_n, sense_p, sense_n, vtail, vcasn, vcasp, vcm, vcmfb, vdd, vss | gm3 from node X and gm4 from fb into node out, loads and CMFB of node out |
+| drive | inp, inn, d_p, d_n, sense_p, sense_n, vbn, vbp, vrn, vrp, vtp, vtl, vcm, vcmfb, vdd, vss | MiM coupling to the NMOS and PMOS gates, triode gate bias devices, NMOS and PMOS pairs in current reuse with their own tails, self-connected NMOS load on its tail, CMFB of node D on the NMOS tail; a rise of inp over inn raises d_p over d_n |
 
-The integrator cells bring out the CMFB sense inputs (sense_p, sense_n) and, on integrator_out,
-the gm4 inputs (fb_p, fb_n). The filter ties them to their node. The benches break the
-common-mode loop at the sense inputs and drive gm4 on its own.
+The integrator cells and the drive bring out the CMFB sense inputs (sense_p, sense_n) and, on
+integrator_out, the gm4 inputs (fb_p, fb_n). The filter ties them to their node. The benches break
+the common-mode loop at the sense inputs and drive gm4 on its own. The drive's bias inputs are
+the NMOS pair gates (vbn), the PMOS pair gates (vbp), the gates of the triode bias devices (vrn for
+the NMOS devices on the PMOS gates, vrp for the PMOS devices on the NMOS gates) and the gates of
+the PMOS tail (vtp) and the load tail (vtl).
 
 Each array is made of sky130_fd_pr__cap_mim_m3_1 units of 8 x 8 um drawn by the kit's Magic
 generator. The + and - units are interleaved about a common centroid inside one ring of dummy
@@ -90,9 +105,9 @@ environment.
 | `badger-sizer study gmid` | doc/gmid.rst and its plots, from the tables |
 | `badger-sizer size [--report doc/sizing.rst --benches values.csv --run WORDS]` | design/image_filter.toml from design/synthesized.toml and the tables, and the sizing notes |
 | `badger-sizer netlist [CELL ...]` | build/netlist/CELL.spice |
-| `badger-sizer bench integrator\|core\|cmfb\|op` | the figures of one bench, run by signoff with its SIGNOFF_ variables |
-| `badger-sizer measured [VALUES] [--core VALUES]` | design/measured.toml from the values.csv of `signoff sim signoff/image_filter.toml integrator` and of `... core`; `make measured` runs all three |
-| `badger-sizer layout [CELL ...]` | build/layout/CELL.tcl, .mag and .gds of the arrays, gm_unit and the integrator cells |
+| `badger-sizer bench integrator\|core\|cmfb\|op\|drive\|front` | the figures of one bench, run by signoff with its SIGNOFF_ variables |
+| `badger-sizer measured [VALUES] [--core VALUES] [--drive VALUES]` | design/measured.toml from the values.csv of `signoff sim signoff/image_filter.toml integrator`, of `... core` and of `... drive`; `make measured` runs all four |
+| `badger-sizer layout [CELL ...]` | build/layout/CELL.tcl, .mag and .gds of the arrays, gm_unit, the integrator cells and the drive |
 | `python -m badger_sizer.pictures GDS CELL PNG` | a picture of a cell; `make pictures` draws those of doc/layout.rst |
 | `badger-sizer check-rings GDS ...` | a pass or the first place where the dummy ring fails |
 
@@ -123,21 +138,22 @@ signoff/pending lists every row of the specification that is not met and every c
 step not built yet. tests/misses.md lists the test cases that fail today. CI prints both.
 
 Until the whole filter exists, signoff measures the lock's cmfb_margin and saturation_margin rows
-on the extracted integrator cells with the extracted arrays. The project's own rows for the cells
-and the core (lags, zero Qs, gX, the gains and phases of thesis table 3.4.7, the core's notch and
-flatness) are stretch rows, because a project row that fails would need a pending row that the
-locked list does not hold. Goals in
-signoff/image_filter.toml hold them on the extracted cells: the magnitude of the effective zero Q
-at 80 or more, the loss-only zero Q at 50 or more, gX at 4.18 uS or less, the core notch depth at
-30 dB or more and the core flatness at 1.5 dB or less.
+on the extracted integrator and drive cells with the extracted arrays. The project's own rows for
+the cells, the core and the front (lags, zero Qs, gX, the gains and phases of thesis table 3.4.7,
+the core's and the front's notch and flatness, the drive's gain, divider and noise) are stretch
+rows, because a project row that fails would need a pending row that the locked list does not
+hold. Goals in signoff/image_filter.toml hold them on the extracted cells: the magnitude of the
+effective zero Q at 80 or more, the loss-only zero Q at 50 or more, gX at 4.18 uS or less, the
+core notch depth at 30 dB or more, the core flatness at 1.5 dB or less, the front notch depth at
+30 dB or more, the front flatness at 1.6 dB or less and the front noise at 9.6 nV/sqrt(Hz) or less.
 
 ## Repository
 
 | path | contents |
 | --- | --- |
-| badger_sizer/ | the package: behavioural model, network solver, measurements, synthesis, gm/ID sweep, lookup and study, design file, kit data, netlister, tiler, transistor rows and the placer of the transconductor cells, Magic driver, ring check, reader of extracted netlists, wire lengths and pictures of layouts, ngspice runner, printing of generated files |
+| badger_sizer/ | the package: behavioural model, network solver, measurements, synthesis, gm/ID sweep, lookup and study, design file, kit data, sizing (shared devices, transconductors, drive, report), netlister, tiler, transistor rows, the finger geometry that the netlister and the placers share, the placers of the transconductor cells and of the drive, Magic driver, ring check, reader of extracted netlists, wire lengths and pictures of layouts, ngspice runner, printing of generated files |
 | design/ | the design file, the synthesis assumptions, the cells' measured figures and the synthesis result (the last two generated) |
 | signoff/ | the sign-off configuration, the locked limits copy and the open items |
-| benches/ | the ngspice decks of the integrator, core, cmfb and op benches and their bias, filled in by `badger-sizer bench` |
+| benches/ | the ngspice decks of the integrator, core, cmfb, op, drive and front benches and their bias, filled in by `badger-sizer bench` |
 | tests/ | pytest; cases/ holds inputs written here (thesis values, an ngspice deck), faults/ the planted fault patches |
 | doc/ | design notes and the project's review table |
