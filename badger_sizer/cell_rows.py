@@ -169,23 +169,47 @@ def diffusions(design: designs.Design, cell):
 # DRIVE
 
 DRIVE_ROW_SPAN = 50000      # longest row of fingers, nm
-# matched pairs: plus device, minus device, their gates, their drains, the shared source
-DRIVE_PAIRS = {
-    "pair_n": ("MNP", "MNN", "gn_p", "gn_n", "d_n", "d_p", "sn"),
-    "pair_p": ("MPP", "MPN", "gp_p", "gp_n", "d_n", "d_p", "sp"),
-    "load": ("MLP", "MLN", "d_p", "d_n", "d_p", "d_n", "sl"),
-}
-# single devices folded into rows: device, gate, source, drain
-DRIVE_SINGLES = {
-    "tail_n": ("MTN", "control", "vss", "sn"),
-    "tail_p": ("MTP", "vtp", "vdd", "sp"),
-    "load_tail": ("MLT", "vtl", "vss", "sl"),
-}
-# triode gate biases: (device, drain) of each side, gate, source
-DRIVE_BIASES = {
-    "bias_n": (("MBNP", "gn_p"), ("MBNN", "gn_n"), "vrp", "vbn"),
-    "bias_p": (("MBPP", "gp_p"), ("MBPN", "gp_n"), "vrn", "vbp"),
-}
+# name, drain, gate, source, bulk, device of the design's [drive] table; the p-side inputs drive d_n,
+# so that node D follows the input
+DRIVE_TRANSISTORS = (
+    ("MBNP", "gn_p", "vrp", "vbn", "vdd", "bias_n"),
+    ("MBNN", "gn_n", "vrp", "vbn", "vdd", "bias_n"),
+    ("MBPP", "gp_p", "vrn", "vbp", "vss", "bias_p"),
+    ("MBPN", "gp_n", "vrn", "vbp", "vss", "bias_p"),
+    ("MNP", "d_n", "gn_p", "sn", "vss", "pair_n"),
+    ("MNN", "d_p", "gn_n", "sn", "vss", "pair_n"),
+    ("MPP", "d_n", "gp_p", "sp", "vdd", "pair_p"),
+    ("MPN", "d_p", "gp_n", "sp", "vdd", "pair_p"),
+    ("MTP", "sp", "vtp", "vdd", "vdd", "tail_p"),
+    ("MTN", "sn", "control", "vss", "vss", "tail_n"),
+    ("MLP", "d_p", "d_p", "sl", "vss", "load"),
+    ("MLN", "d_n", "d_n", "sl", "vss", "load"),
+    ("MLT", "sl", "vtl", "vss", "vss", "load_tail"),
+)
+DRIVE_CMFB = (
+    ("MSP", "mirror", "sense_p", "cp", "vss", "sense"),
+    ("MRP", "control", "vcm", "cp", "vss", "sense"),
+    ("MTCP", "cp", "vcmfb", "vss", "vss", "tail"),
+    ("MSN", "mirror", "sense_n", "cn", "vss", "sense"),
+    ("MRN", "control", "vcm", "cn", "vss", "sense"),
+    ("MTCN", "cn", "vcmfb", "vss", "vss", "tail"),
+    ("MMD", "mirror", "mirror", "vdd", "vdd", "mirror"),
+    ("MMO", "control", "mirror", "vdd", "vdd", "mirror"),
+)
+# matched pairs, plus device first; single devices folded into rows; triode gate biases, one per side
+DRIVE_PAIRS = {"pair_n": ("MNP", "MNN"), "pair_p": ("MPP", "MPN"), "load": ("MLP", "MLN")}
+DRIVE_SINGLES = {"tail_n": "MTN", "tail_p": "MTP", "load_tail": "MLT"}
+DRIVE_BIASES = {"bias_n": ("MBNP", "MBNN"), "bias_p": ("MBPP", "MBPN")}
+
+
+def drive_nets(name):
+    """(drain, gate, source) of one drive device by its name in the netlist."""
+    for device, drain, gate, source, _, _ in (*DRIVE_TRANSISTORS, *DRIVE_CMFB):
+        if device == name:
+            return drain, gate, source
+    raise PlacementError(f"drive has no device {name}")
+
+
 # bottom to top; the NMOS rows stand below the n-well and the PMOS rows inside it
 DRIVE_ORDER = ("load_tail", "tail_n", "cmfb_tail", "cmfb_sense", "load", "pair_n", "bias_p",
                "bias_n", "pair_p", "tail_p", "cmfb_mirror")
@@ -204,9 +228,10 @@ def pair_islands(plus, minus, gates, drains, source, fingers, length):
     return (dummy, a, b, *mirrored, dummy)
 
 
-def _pair_rows(transistor, nets):
+def _pair_rows(transistor, devices):
     """The fewest rows no longer than DRIVE_ROW_SPAN, each with half of each block's fingers."""
-    plus, minus, gate_p, gate_n, drain_p, drain_n, source = nets
+    plus, minus = devices
+    (drain_p, gate_p, source), (drain_n, gate_n, _) = drive_nets(plus), drive_nets(minus)
     length, width, fingers = _device(f"drive.{plus}", transistor, even=True, least=2)
     for count in range(1, fingers // 2 + 1):
         found = [Row(transistor.device, length, width,
@@ -217,8 +242,8 @@ def _pair_rows(transistor, nets):
     return found
 
 
-def _folded_rows(transistor, nets):
-    device, gate, source, drain = nets
+def _folded_rows(transistor, device):
+    drain, gate, source = drive_nets(device)
     length, width, fingers = _device(f"drive.{device}", transistor)
     for count in range(1, fingers + 1):
         found = [Row(transistor.device, length, width, (device_island(device, gate, size, source, drain),))
@@ -228,8 +253,9 @@ def _folded_rows(transistor, nets):
     return found
 
 
-def _bias_rows(transistor, nets):
-    (plus, drain_p), (minus, drain_n), gate, source = nets
+def _bias_rows(transistor, devices):
+    plus, minus = devices
+    (drain_p, gate, source), (drain_n, _, _) = drive_nets(plus), drive_nets(minus)
     length, width, fingers = _device(f"drive.{plus}", transistor)
     return [Row(transistor.device, length, width, (device_island(plus, gate, fingers, source, drain_p),
                                                    device_island(minus, gate, fingers, source, drain_n)))]
@@ -237,18 +263,17 @@ def _bias_rows(transistor, nets):
 
 def _drive_cmfb_rows(cmfb):
     """Sense pairs, their tails and the PMOS mirror of the loop of node D, its tails named apart from the drive's."""
-    sense_l, sense_w, sense_nf = _device("drive.MSP", cmfb["sense"])
-    tail_l, tail_w, tail_nf = _device("drive.MTCP", cmfb["tail"])
-    mirror_l, mirror_w, mirror_nf = _device("drive.MMD", cmfb["mirror"])
-    sense = Row(cmfb["sense"].device, sense_l, sense_w, (
-        device_island("MSP", "sense_p", sense_nf, "cp", "mirror"), device_island("MRP", "vcm", sense_nf, "cp", "control"),
-        device_island("MRN", "vcm", sense_nf, "cn", "control"), device_island("MSN", "sense_n", sense_nf, "cn", "mirror")))
-    tail = Row(cmfb["tail"].device, tail_l, tail_w, (device_island("MTCP", "vcmfb", tail_nf, "vss", "cp"),
-                                                     device_island("MTCN", "vcmfb", tail_nf, "vss", "cn")))
-    mirror = Row(cmfb["mirror"].device, mirror_l, mirror_w, (
-        device_island("MMD", "mirror", mirror_nf, "vdd", "mirror"),
-        device_island("MMO", "mirror", mirror_nf, "vdd", "control")))
-    return {"cmfb_sense": [sense], "cmfb_tail": [tail], "cmfb_mirror": [mirror]}
+    groups = {"cmfb_sense": ("MSP", "MRP", "MRN", "MSN"), "cmfb_tail": ("MTCP", "MTCN"), "cmfb_mirror": ("MMD", "MMO")}
+    found = {}
+    for group, names in groups.items():
+        key = next(key for device, *_, key in DRIVE_CMFB if device == names[0])
+        length, width, fingers = _device(f"drive.{names[0]}", cmfb[key])
+        islands = []
+        for name in names:
+            drain, gate, source = drive_nets(name)
+            islands.append(device_island(name, gate, fingers, source, drain))
+        found[group] = [Row(cmfb[key].device, length, width, tuple(islands))]
+    return found
 
 
 def drive_groups(circuit):

@@ -4,6 +4,7 @@ from dataclasses import dataclass, replace
 from . import gmid
 from . import kit as kits
 from .devices import PROCESS_CORNERS, ROOM, TEMPERATURES, VDD, Device, Lookup, SizingError, ptat
+from .transconductors import cmfb_points
 
 # pairs in current reuse, both at one inversion level
 PAIR_LENGTH = {"pair_n": 0.15, "pair_p": 0.15}
@@ -115,19 +116,9 @@ def operating_point(tables, sizes, corner, temperature, vcm, cmfb):
         return points, nodes
 
     # the CMFB holds node D by the NMOS tail's gate
-    control = tail_n.vgs
-    sense_current = cmfb["tail_ua"] * 1e-6 * scale / 2
-    sense_source = 0.4
-    for _ in range(3):
-        sense_source = vcm - look.vgs(cmfb["sense"], sense_current, 0.3, sense_source)
-    mirror_gate = VDD - look.vgs(cmfb["mirror"], 2 * sense_current, 1.0, 0.0)
-    mirror_gate = VDD - look.vgs(cmfb["mirror"], 2 * sense_current, VDD - mirror_gate, 0.0)
-    points.update({
-        "cmfb_sense_node": look.point(cmfb["sense"], sense_current, mirror_gate - sense_source, sense_source),
-        "cmfb_sense_reference": look.point(cmfb["sense"], sense_current, control - sense_source, sense_source),
-        "cmfb_mirror": look.point(cmfb["mirror"], 2 * sense_current, VDD - control, 0.0),
-        "cmfb_tail": look.point(cmfb["tail"], 2 * sense_current, sense_source, 0.0),
-    })
+    found, _, _ = cmfb_points(look, cmfb["sense"], cmfb["mirror"], cmfb["tail"], cmfb["tail_ua"] * 1e-6 * scale, vcm,
+                              tail_n.vgs)
+    points.update(found)
     return points, nodes
 
 

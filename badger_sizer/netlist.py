@@ -145,35 +145,6 @@ def integrator_out(design: designs.Design):
 
 # DRIVE
 
-# name, drain, gate, source, bulk, device of the design's [drive] table; the p-side inputs drive d_n,
-# so that node D follows the input
-DRIVE_TRANSISTORS = (
-    ("MBNP", "gn_p", "vrp", "vbn", "vdd", "bias_n"),
-    ("MBNN", "gn_n", "vrp", "vbn", "vdd", "bias_n"),
-    ("MBPP", "gp_p", "vrn", "vbp", "vss", "bias_p"),
-    ("MBPN", "gp_n", "vrn", "vbp", "vss", "bias_p"),
-    ("MNP", "d_n", "gn_p", "sn", "vss", "pair_n"),
-    ("MNN", "d_p", "gn_n", "sn", "vss", "pair_n"),
-    ("MPP", "d_n", "gp_p", "sp", "vdd", "pair_p"),
-    ("MPN", "d_p", "gp_n", "sp", "vdd", "pair_p"),
-    ("MTP", "sp", "vtp", "vdd", "vdd", "tail_p"),
-    ("MTN", "sn", "control", "vss", "vss", "tail_n"),
-    ("MLP", "d_p", "d_p", "sl", "vss", "load"),
-    ("MLN", "d_n", "d_n", "sl", "vss", "load"),
-    ("MLT", "sl", "vtl", "vss", "vss", "load_tail"),
-)
-DRIVE_CMFB = (
-    ("MSP", "mirror", "sense_p", "cp", "vss", "sense"),
-    ("MRP", "control", "vcm", "cp", "vss", "sense"),
-    ("MTCP", "cp", "vcmfb", "vss", "vss", "tail"),
-    ("MSN", "mirror", "sense_n", "cn", "vss", "sense"),
-    ("MRN", "control", "vcm", "cn", "vss", "sense"),
-    ("MTCN", "cn", "vcmfb", "vss", "vss", "tail"),
-    ("MMD", "mirror", "mirror", "vdd", "vdd", "mirror"),
-    ("MMO", "control", "mirror", "vdd", "vdd", "mirror"),
-)
-
-
 def drive(design: designs.Design):
     circuit = _circuit(design)
     if circuit.drive is None:
@@ -187,10 +158,10 @@ def drive(design: designs.Design):
         lines += [f"XC{side.upper()}P{index} {plus} inp {MIM} {size}" for index in range(coupling.count)]
         lines += [f"XC{side.upper()}N{index} {minus} inn {MIM} {size}" for index in range(coupling.count)]
     lines.append("* gate bias in triode, pairs in current reuse, self-connected load; a rise of inp over inn raises d_p over d_n")
-    for name, drain, gate, source, bulk, key in DRIVE_TRANSISTORS:
+    for name, drain, gate, source, bulk, key in cell_rows.DRIVE_TRANSISTORS:
         lines.append(transistor(name, drain, gate, source, bulk, cell.devices[key], drawn.get(name)))
     lines.append("* common-mode feedback of node D: a rise of the sensed common mode raises the NMOS tail's gate")
-    for name, drain, gate, source, bulk, key in DRIVE_CMFB:
+    for name, drain, gate, source, bulk, key in cell_rows.DRIVE_CMFB:
         lines.append(transistor(name, drain, gate, source, bulk, circuit.cmfb[key], drawn.get(name)))
     size = f"w={cell.compensation.w_um:g} l={cell.compensation.l_um:g}"
     lines += ["* Miller compensation of the common-mode loop", f"XCCP d_p control {MIM} {size}",

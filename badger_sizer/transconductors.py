@@ -218,22 +218,32 @@ def operating_point(tables, sizes, corner, temperature, code, bias, units):
     load = look.point(sizes.load, load_current, VDD - upper, 0.0)
     control = VDD - load.vgs
 
-    # common-mode sense pairs, their mirror and tails
-    sense_current = CMFB_TAIL_UA * 1e-6 * scale / 2
-    sense_source = 0.4
-    for _ in range(3):
-        sense_source = vcm - look.vgs(sizes.cmfb_sense, sense_current, 0.3, sense_source)
-    mirror_gate = VDD - look.vgs(sizes.cmfb_mirror, 2 * sense_current, 1.0, 0.0)
-    mirror_gate = VDD - look.vgs(sizes.cmfb_mirror, 2 * sense_current, VDD - mirror_gate, 0.0)
-    points = {
-        "pair": pair, "cascode": cascode, "tail": tail, "load": load, "load_cascode": load_cascode,
-        "cmfb_sense_node": look.point(sizes.cmfb_sense, sense_current, mirror_gate - sense_source, sense_source),
-        "cmfb_sense_reference": look.point(sizes.cmfb_sense, sense_current, control - sense_source, sense_source),
-        "cmfb_mirror": look.point(sizes.cmfb_mirror, 2 * sense_current, VDD - control, 0.0),
-        "cmfb_tail": look.point(sizes.cmfb_tail, 2 * sense_current, sense_source, 0.0),
-    }
+    points = {"pair": pair, "cascode": cascode, "tail": tail, "load": load, "load_cascode": load_cascode}
+    cmfb, sense_source, mirror_gate = cmfb_points(look, sizes.cmfb_sense, sizes.cmfb_mirror, sizes.cmfb_tail,
+                                                  CMFB_TAIL_UA * 1e-6 * scale, vcm, control)
+    points.update(cmfb)
     return points, {"pair_source": source, "cascode_source": middle, "load_drain": upper, "control": control,
                     "cmfb_source": sense_source, "cmfb_mirror_gate": mirror_gate}
+
+
+def cmfb_points(look, sense, mirror, tail, tail_current, vcm, control):
+    """The sense pairs, mirror and tails of a common-mode loop whose output sits at control.
+
+    Returns the points, the sense pairs' source and the mirror's gate.
+    """
+    sense_current = tail_current / 2
+    sense_source = 0.4
+    for _ in range(3):
+        sense_source = vcm - look.vgs(sense, sense_current, 0.3, sense_source)
+    mirror_gate = VDD - look.vgs(mirror, 2 * sense_current, 1.0, 0.0)
+    mirror_gate = VDD - look.vgs(mirror, 2 * sense_current, VDD - mirror_gate, 0.0)
+    points = {
+        "cmfb_sense_node": look.point(sense, sense_current, mirror_gate - sense_source, sense_source),
+        "cmfb_sense_reference": look.point(sense, sense_current, control - sense_source, sense_source),
+        "cmfb_mirror": look.point(mirror, 2 * sense_current, VDD - control, 0.0),
+        "cmfb_tail": look.point(tail, 2 * sense_current, sense_source, 0.0),
+    }
+    return points, sense_source, mirror_gate
 
 
 def node_conductance(points, units):

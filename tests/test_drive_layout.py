@@ -48,7 +48,8 @@ def centroid(placed, device):
 
 @pytest.mark.parametrize("group", sorted(cell_rows.DRIVE_PAIRS))
 def test_each_pair_row_is_common_centroid_between_dummies(loaded, group):
-    plus, minus, *_, source = cell_rows.DRIVE_PAIRS[group]
+    plus, minus = cell_rows.DRIVE_PAIRS[group]
+    source = cell_rows.drive_nets(plus)[2]
     for row in cell_rows.drive_groups(loaded.circuit)[group]:
         dummies = [row.islands[0], row.islands[-1]]
         for dummy in dummies:
@@ -64,7 +65,7 @@ def test_each_pair_row_is_common_centroid_between_dummies(loaded, group):
 
 def test_drawn_pairs_keep_their_order(loaded):
     cell = drive_layout.drive(loaded, handmade_capacitors(loaded))
-    for group, (plus, minus, *_) in cell_rows.DRIVE_PAIRS.items():
+    for group, (plus, minus) in cell_rows.DRIVE_PAIRS.items():
         for order in cell.order[group]:
             assert order[0] == order[-1] == "dummy"
             inner = order[1:-1]

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from badger_sizer import design, kit, netlist, spice
+from badger_sizer import cell_rows, design, kit, netlist, spice
 
 Element = namedtuple("Element", "nodes model parameters")
 TEMPERATURE = 27.0
@@ -160,8 +160,8 @@ SIZES = {
 
 
 DRIVE_SIZES = {
-    "drive": {f"X{name}": key for name, _, _, _, _, key in netlist.DRIVE_TRANSISTORS},
-    "cmfb": {f"X{name}": key for name, _, _, _, _, key in netlist.DRIVE_CMFB},
+    "drive": {f"X{name}": key for name, _, _, _, _, key in cell_rows.DRIVE_TRANSISTORS},
+    "cmfb": {f"X{name}": key for name, _, _, _, _, key in cell_rows.DRIVE_CMFB},
 }
 
 
