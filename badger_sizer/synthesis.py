@@ -676,7 +676,7 @@ def generated_toml(result):
         f"gl_over_gmd = {fixed(float(counts.gl_ms[0] / counts.gmd_ms[0]), 3)}",
         *([] if inputs.measured_drive is None else [
             f"measured_gl_over_gmd = {fixed(inputs.measured_drive.gl_ms / inputs.measured_drive.gmd_ms, 3)}"
-            "    # of the drive cell measured, which the sizing holds"]),
+            "    # of the drive cell measured"]),
         f"cin_ff = {fixed(figures['capacitance_ff']['gate'], 1)}    # drive gates per side",
         f"coupling_ff = {fixed(figures['capacitance_ff']['coupling'], 1)}    # Cc per side, nominal",
         "",
@@ -728,7 +728,8 @@ def drive_text(result):
             f"{fixed(inputs.drive_output_ff_per_ms, 1)} fF at node D and {fixed(inputs.drive_ma_per_ms * 1e3, 1)} uA "
             f"at ss_high 85 C, and a noise factor of {fixed(inputs.drive_noise_factor, 2)} for its pairs and load, "
             f"which gives back its {fixed(drive.noise_nv, 2)} nV/sqrt(Hz). The cell measured has gL/gmd "
-            f"{fixed(drive.gl_ms / drive.gmd_ms, 3)}, which the sizing holds, and the choice {fixed(chosen, 3)}.")
+            f"{fixed(drive.gl_ms / drive.gmd_ms, 3)}, and the choice {fixed(chosen, 3)}, which the sizing takes as "
+            "its gmd and gL.")
 
 
 def _table(header, rows):
