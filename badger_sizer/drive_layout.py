@@ -197,18 +197,6 @@ def _collectors(sheet, group_straps, minus_run):
     return [(net, "m2", run, start) for net, run in runs.items()]
 
 
-def _tap_column(sheet, kind, x, y0, y1, net, metal):
-    diffusion, contact = ("psd", "psc") if kind == "p" else ("nsd", "nsc")
-    half = CONTACT // 2
-    centre = x + TAP // 2
-    sheet.add(diffusion, x, y0, x + TAP, y1, net)
-    sheet.add(contact, centre - half, y0 + TAP + 200, centre + half, y1 - TAP - 200, net)
-    sheet.add("li", centre - half, y0 + TAP // 2 - half, centre + half, y1 - TAP // 2 + half, net)
-    if metal:
-        sheet.add("mcon", centre - half, y0 + TAP + 200, centre + half, y1 - TAP - 200, net)
-        sheet.add("m1", x, y0, x + TAP, y1, net)
-
-
 def _spine_positions(nets, start):
     positions, cursor, previous, last = {}, start, None, None
     for net in nets:
@@ -336,8 +324,8 @@ def drive(design: designs.Design, capacitors):
     bottom_n, top_n = min(centre for kind, centre in strips if kind == "n"), strips[-1][1]
     for kind, low, high in (("p", bottom_p, top_p), ("n", bottom_n, top_n)):
         net = "vss" if kind == "p" else "vdd"
-        _tap_column(sheet, kind, column_left, low - TAP // 2, high + TAP // 2, net, metal=True)
-        _tap_column(sheet, kind, column_right, low - TAP // 2, high + TAP // 2, net, metal=False)
+        rows.tap_column(sheet, kind, column_left, low - TAP // 2, high + TAP // 2, net)
+        rows.tap_column(sheet, kind, column_right, low - TAP // 2, high + TAP // 2, net, metal=False)
     sheet.add("nwell", column_left - rows.WELL_ENCLOSURE, well_bottom,
               column_right + TAP + rows.WELL_ENCLOSURE, well_top)
 

@@ -146,7 +146,8 @@ def gm_unit(design: designs.Design):
     height = top_tap + TAP
     bottom_tap = tap_strip(sheet, "p", 0, width, 0, "vss")
     tap_strip(sheet, "p", 0, width, top_tap, "vss")
-    _side_taps(sheet, 0, width, height)
+    for x in (0, width - TAP):
+        rows.tap_column(sheet, "p", x, 0, height, "vss")
 
     # lines across the cell for the integrators, on third metal
     pins = {
@@ -184,18 +185,6 @@ def _dummy_gates(sheet, placed):
 def _middle(placed):
     xs = [x for x, _ in placed.stripes]
     return (min(xs) + max(xs)) // 2
-
-
-def _side_taps(sheet, x0, x1, height):
-    sheet.add("psd", x0, 0, x0 + TAP, height, "vss")
-    sheet.add("psd", x1 - TAP, 0, x1, height, "vss")
-    half = CONTACT // 2
-    for x in (x0 + TAP // 2, x1 - TAP // 2):
-        low, high = TAP + 200, height - TAP - 200
-        sheet.add("psc", x - half, low, x + half, high, "vss")
-        sheet.add("li", x - half, TAP // 2 - half, x + half, height - TAP // 2 + half, "vss")
-        sheet.add("mcon", x - half, low, x + half, high, "vss")
-        sheet.add("m1", x - TAP // 2, 0, x + TAP // 2, height, "vss")
 
 
 # MAGIC

@@ -253,6 +253,19 @@ def tap_strip(sheet: Sheet, kind, x0, x1, y0, net, height=TAP):
     return sheet.add("m1", x0, y0, x1, y0 + height, net)
 
 
+def tap_column(sheet: Sheet, kind, x, y0, y1, net, metal=True):
+    """Substrate (p) or well (n) tap column from y0 to y1 at x, contacted to li, and to first metal if metal."""
+    diffusion, contact = ("psd", "psc") if kind == "p" else ("nsd", "nsc")
+    half = CONTACT // 2
+    centre = x + TAP // 2
+    sheet.add(diffusion, x, y0, x + TAP, y1, net)
+    sheet.add(contact, centre - half, y0 + TAP + 200, centre + half, y1 - TAP - 200, net)
+    sheet.add("li", centre - half, y0 + TAP // 2 - half, centre + half, y1 - TAP // 2 + half, net)
+    if metal:
+        sheet.add("mcon", centre - half, y0 + TAP + 200, centre + half, y1 - TAP - 200, net)
+        sheet.add("m1", x, y0, x + TAP, y1, net)
+
+
 # CHECKS
 
 def shorts(sheet: Sheet):
