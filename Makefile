@@ -4,10 +4,10 @@ PY := $(VENV)/bin/python
 # the work tree comes first, so a patched copy of the project runs its own sources
 RUN := PYTHONPATH=$(CURDIR) $(PY) -m badger_sizer
 GDS := build/layout/cap_array_c1.gds build/layout/cap_array_c2.gds
-CELLS := cap_array_c1 cap_array_c2 gm_unit integrator_x integrator_out drive
+CELLS := cap_array_c1 cap_array_c2 gm_unit integrator_x integrator_out drive bias
 TABLES := build/gmid/tables.stamp
 
-.PHONY: all venv model synthesize sweep study size netlist layout pictures check-rings extract measured signoff test clean
+.PHONY: all venv model synthesize sweep study size netlist layout pictures check-rings extract measured trim signoff test clean
 
 all: sweep netlist layout check-rings signoff
 
@@ -49,6 +49,16 @@ measured: netlist layout
 		--core build/signoff/image_filter.sim.core/spec/values.csv \
 		--drive build/signoff/image_filter.sim.drive/spec/values.csv
 
+# regenerates design/trim.toml from the front bench of every corner, or of CORNERS="tt ss_high"; outside CI, it
+# takes minutes per corner
+EMPTY :=
+COMMA := ,
+trim: netlist layout
+	test -f design/trim.toml || $(RUN) trim --first-guess
+	signoff sim signoff/image_filter.toml front --samples 0 \
+		$(if $(CORNERS),--corner $(subst $(EMPTY) $(EMPTY),$(COMMA),$(strip $(CORNERS))))
+	$(RUN) trim --workers 2 $(if $(CORNERS),--corner $(CORNERS))
+
 netlist: | $(VENV)/stamp
 	$(RUN) netlist
 
@@ -59,7 +69,7 @@ layout: | $(VENV)/stamp
 pictures: layout
 	mkdir -p doc/layout
 	$(RUN).pictures build/layout/gm_unit.gds gm_unit doc/layout/gm_unit.png
-	for cell in integrator_x integrator_out drive; do \
+	for cell in integrator_x integrator_out drive bias; do \
 		$(RUN).pictures --width 1600 build/layout/$$cell.gds $$cell doc/layout/$$cell.png || exit 1; \
 	done
 

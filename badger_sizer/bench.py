@@ -16,9 +16,9 @@ from . import model
 from . import netlist
 from . import spice
 from .devices import ptat
-from .drive import VRN, VRP
+from .cell_rows import BIAS_BITS as BITS, BIAS_BRANCHES
 
-BENCHES = ("integrator", "cmfb", "op", "core", "drive", "front")
+BENCHES = ("integrator", "cmfb", "op", "core", "drive", "front", "trim")
 FOLDER = Path("benches")
 TRIM = Path("design/trim.toml")
 MIXER_FF = 150.0                # load of each output side
@@ -27,7 +27,6 @@ CORE_SWEEP = (6001, 30e6, 150e6)   # points, start and stop of the core bench's 
 FIT_HZ = (40e6, 120e6)          # the zero and pole are fitted over this span
 CAP_CORNERS = {"typ": "nom", "high": "high", "low": "low"}    # signoff's names, the kit's law
 QZ_PRINTED = 1e6                # a zero Q beyond this prints as this, with its sign
-COPY_FINGERS = 4                # fingers of each bias copy of a drive device
 DRIVE_SWEEP = (81, 90e6, 106e6)     # the drive bench's linear sweeps about the carrier
 PLACEHOLDER = re.compile(r"\{\{(\w+)\}\}")
 PRINTED = re.compile(r"^\s*(\S+)\s*=\s*([-+0-9.eE]+)\s*$")
@@ -46,6 +45,7 @@ class Setting:
     header: Path
     netlist: Path
     folder: Path
+    seed: int = 0       # a mismatch sample's, 0 for none
 
 
 def from_environment(environment=os.environ):
@@ -61,9 +61,12 @@ def from_environment(environment=os.environ):
     cap = environment.get("SIGNOFF_CAP") or "typ"
     if cap not in CAP_CORNERS:
         raise BenchError(f"SIGNOFF_CAP {cap!r} is none of {', '.join(CAP_CORNERS)}")
+    seed = environment.get("SIGNOFF_SEED") or "0"
+    if not seed.isdigit():
+        raise BenchError(f"SIGNOFF_SEED {seed!r} is not a whole number")
     return Setting(environment["SIGNOFF_CORNER"], CAP_CORNERS[cap], temperature, vdd,
                    Path(environment["SIGNOFF_HEADER"]), Path(environment["SIGNOFF_NETLIST"]),
-                   Path(environment["SIGNOFF_DIR"]))
+                   Path(environment["SIGNOFF_DIR"]), int(seed))
 
 
 def fill(template, values, name="deck"):
@@ -77,62 +80,45 @@ def fill(template, values, name="deck"):
 
 
 def trim_code(design, corner, trim_path=TRIM):
-    """The corner's code from the trim table, or the sizing's code from the tables until there is one."""
-    codes = design.circuit.codes
-    if Path(trim_path).is_file():
-        codes = designs.read_toml(trim_path, BenchError, "the trim table").get("codes", {})
+    """The corner's code from the trim table. A missing or garbled table, or a code outside 1 to 62, fails."""
+    path = Path(trim_path)
+    if not path.is_file():
+        raise BenchError(f"{path}: no trim table; run make trim")
+    codes = designs.read_toml(path, BenchError, "the trim table").get("codes")
+    if not isinstance(codes, dict):
+        raise BenchError(f"{path}: no table [codes]")
     if corner not in codes:
-        raise BenchError(f"no trim code for corner {corner}")
-    return codes[corner]
+        raise BenchError(f"{path}: no trim code for corner {corner}")
+    code, last = codes[corner], len(design.circuit.tail_ua) - 1
+    if not isinstance(code, int) or isinstance(code, bool) or not 0 < code < last:
+        raise BenchError(f"{path}: the code of corner {corner} is {code!r}, not a whole number from 1 to {last - 1}")
+    return code
 
 
 def bias_values(design, setting, code):
-    circuit = design.circuit
-    scale = ptat(setting.temperature)
-    return {
-        "vdd": f"{setting.vdd:g}",
-        "vcm": f"{circuit.bias['vcm']:g}",
-        "vcasn": f"{circuit.bias['vcasn']:g}",
-        "vcasp": f"{circuit.bias['vcasp']:g}",
-        "tail_a": f"{circuit.tail_ua[code] * scale * 1e-6:.6e}",
-        "cmfb_a": f"{circuit.cmfb_tail_ua * scale * 1e-6:.6e}",
-        "tail_input_copy": netlist.transistor("BP", "vtail", "vcm", "tail_copy", "vss", _doubled(circuit.gm_unit["pair"])),
-        "tail_copy": netlist.transistor("BT", "tail_copy", "vtail", "vss", "vss", circuit.gm_unit["tail"]),
-        "cmfb_input_copy": netlist.transistor("BS", "vcmfb", "vcm", "cmfb_copy", "vss", _doubled(circuit.cmfb["sense"])),
-        "cmfb_copy": netlist.transistor("BC", "cmfb_copy", "vcmfb", "vss", "vss", circuit.cmfb["tail"]),
-        **drive_bias_values(design, setting),
-    }
+    """The supply, the PTAT reference and the trim levels of a code, for bias.inc."""
+    cell = design.circuit.bias_cell
+    if cell is None:
+        raise BenchError(f"{design.path}: no bias cell sized yet; run badger-sizer size")
+    if not 0 <= code < len(design.circuit.tail_ua):
+        raise BenchError(f"trim code {code} is outside 0 to {len(design.circuit.tail_ua) - 1}")
+    levels = {f"level{bit}": f"{setting.vdd:g}" if code >> bit & 1 else "0" for bit in range(BITS)}
+    return {"vdd": f"{setting.vdd:g}", "iref_a": f"{cell.reference_ua * 1e-6 * ptat(setting.temperature):.6e}",
+            **levels}
 
 
-def drive_bias_values(design, setting):
-    drive = design.circuit.drive
-    scale = ptat(setting.temperature)
-    pair_p, tail_p, load, load_tail = (drive.devices[key] for key in ("pair_p", "tail_p", "load", "load_tail"))
-    pair_p_current = drive.pair_p_ua * 1e-6 * scale
-    load_current = drive.load_ua * 1e-6 * scale
-    # copies of a few fingers, each at its device's current per finger
-    pair_copy = replace(pair_p, fingers=COPY_FINGERS)
-    tail_copy = replace(tail_p, fingers=COPY_FINGERS)
-    tail_current = 2 * pair_p_current * COPY_FINGERS / tail_p.fingers
-    tail_input = replace(pair_p, fingers=max(1, round(tail_current / (pair_p_current / pair_p.fingers))))
-    load_tail_copy = replace(load_tail, fingers=COPY_FINGERS)
-    load_tail_current = 2 * load_current * COPY_FINGERS / load_tail.fingers
-    load_input = replace(load, fingers=max(1, round(load_tail_current / (load_current / load.fingers))))
-    return {
-        "vbn": f"{drive.vbn:g}", "vrn": f"{VRN:g}", "vrp": f"{VRP:g}", "vsp": f"{drive.vsp:g}",
-        "pair_p_a": f"{pair_p_current * COPY_FINGERS / pair_p.fingers:.6e}",
-        "pair_p_copy": netlist.transistor("BPR", "vbp", "vbp", "pair_p_source", "vdd", pair_copy),
-        "tail_p_a": f"{tail_current:.6e}",
-        "tail_p_copy": netlist.transistor("BTP", "tail_p_copy", "vtp", "vdd", "vdd", tail_copy),
-        "tail_p_input_copy": netlist.transistor("BTPI", "vtp", "vbp", "tail_p_copy", "vdd", tail_input),
-        "load_tail_a": f"{load_tail_current:.6e}",
-        "load_tail_copy": netlist.transistor("BTL", "load_tail_copy", "vtl", "vss", "vss", load_tail_copy),
-        "load_tail_input_copy": netlist.transistor("BTLI", "vtl", "vcm", "load_tail_copy", "vss", load_input),
-    }
+UNITS = 8      # gm_units on vtail in the trim bench
 
 
-def _doubled(device):
-    return replace(device, fingers=2 * device.fingers)
+def code_sweep(design, setting):
+    """Control lines that set every code in turn and print the gm_unit's tail current and gm at each."""
+    lines = ["* every code"]
+    for code in range(len(design.circuit.tail_ua)):
+        lines += [f"alterparam level{bit} = {setting.vdd:g}" if code >> bit & 1 else f"alterparam level{bit} = 0"
+                  for bit in range(BITS)]
+        lines += ["reset", "op", f"let tail_{code} = -(i(vop) + i(von)) / {UNITS}", f"print tail_{code}", "ac lin 1 1k 1k",
+                  f"let gm_{code} = mag(i(vop) - i(von)) / {UNITS}", f"print gm_{code}"]
+    return "\n".join(lines)
 
 
 def node_loads(design):
@@ -163,15 +149,18 @@ def deck(name, design, setting, folder=FOLDER):
     if name in ("core", "front"):
         points, start, stop = CORE_SWEEP
         values.update(mixer_ff=f"{MIXER_FF:g}", points=points, start_hz=f"{start:g}", stop_hz=f"{stop:g}")
+        del values["vcm"]
     if name == "front":
         values["vdd"] = f"{setting.vdd:g}"
-        del values["vcm"]
     if name == "drive":
         values.update(mixer_ff=f"{MIXER_FF:g}", vdd=f"{setting.vdd:g}")
         del values["vcm"]
     if name == "op":
-        values["prints"] = "\n".join(f"print @m.{device}[vds] @m.{device}[vdsat]" for device in saturated(design, text))
+        values["prints"] = "\n".join(f"print @m.{device}[vds] @m.{device}[vdsat]" for device in saturated(design, text, code))
         values["vdd"] = f"{setting.vdd:g}"
+    if name == "trim":
+        values.update(vdd=f"{setting.vdd:g}", codes=code_sweep(design, setting) if not setting.seed else "")
+        del values["vcm"]
     if name == "integrator":
         loads = ("d_gates_ff",)
     if name == "cmfb":
@@ -183,9 +172,10 @@ def deck(name, design, setting, folder=FOLDER):
 
 # DEVICES OF THE CELLS
 
-INSTANCES = {"integrator_x": "xx", "integrator_out": "xo", "drive": "xd"}    # as the op bench places the cells
+INSTANCES = {"integrator_x": "xx", "integrator_out": "xo", "drive": "xd", "bias": "xb"}    # as the op bench places the cells
 TRIODE_GATES = ("vrn", "vrp")    # the drive's gate bias devices, in triode by design
 MERGED = "cells.merged.spice"
+BIAS_OUTPUTS = ("vtail", "vcasn", "vcasp", "vcm", "vcmfb", "vbn", "vbp", "vtp", "vtl")
 
 
 def cell_text(design):
@@ -209,30 +199,42 @@ def devices(design, text=None):
     return [(f"{cell}.{device.path}", device.probe) for cell, found in placed(design, text).items() for device in found]
 
 
-def saturated(design, text=None):
-    """ngspice's names of the devices meant to be saturated: all but the design's triode list and the dummies.
+def saturated(design, text=None, code=None):
+    """ngspice's names of the devices meant to be saturated: all but the design's triode list, the dummies
+    and, at a trim code, the DAC branches that it switches off.
 
-    Extraction renames the drive's devices, so its gate bias devices are found by their gates, and
-    there must be as many as the triode list names in the drive.
+    Extraction renames the devices of the drive and the bias cell, so the drive's gate bias devices and
+    the DAC's switches are found by their gates, and there must be as many of each as the triode list
+    names in that cell.
     """
     triode = {name.lower() for name in design.circuit.triode}
     found = [(f"{cell}.{device.path}", device) for cell, devices_of in placed(design, text).items() for device in devices_of]
     names = {name for name, _ in found}
-    missing = {name for name in triode if not name.startswith("drive.")} - names
+    missing = {name for name in triode if not name.startswith(FOUND_BY_GATE)} - names
     if missing:
         raise BenchError(f"the design's triode device {sorted(missing)[0]} is not in the netlist simulated")
-    listed = sum(name.startswith("drive.") for name in triode)
-    biasing = sum(_bias_device(name, device) for name, device in found)
-    if biasing != listed:
-        raise BenchError(f"the drive has {biasing} gate bias devices in the netlist simulated and {listed} in the "
-                         "design's triode list")
+    for cell, what in (("drive", "gate bias devices"), ("bias", "DAC switches")):
+        listed = sum(name.startswith(f"{cell}.") for name in triode)
+        counted = sum(name.startswith(f"{cell}.") and _triode_by_gate(name, device) for name, device in found)
+        if counted != listed:
+            raise BenchError(f"the {cell} has {counted} {what} in the netlist simulated and {listed} in the "
+                             "design's triode list")
+    off = set() if code is None else {BIAS_BRANCHES[bit] for bit in range(BITS) if not code >> bit & 1}
     return [device.probe for name, device in found
-            if name not in triode and not extracted.shorted(device) and not _bias_device(name, device)]
+            if name not in triode and not extracted.shorted(device) and not _triode_by_gate(name, device)
+            and not (name.startswith("bias.") and off & {device.nets[0], device.nets[2]})]
 
 
-def _bias_device(name, device):
-    """A gate bias device of the drive, found by its gate because extraction renames it."""
-    return name.startswith("drive.") and device.nets[1] in TRIODE_GATES
+FOUND_BY_GATE = ("drive.", "bias.")
+SWITCH_GATES = ("vdd", *(f"trim{bit}" for bit in range(BITS)))    # the base's switch is always on
+
+
+def _triode_by_gate(name, device):
+    """A gate bias device of the drive or a switch of the DAC, found by its gate because extraction
+    renames it."""
+    if name.startswith("drive."):
+        return device.nets[1] in TRIODE_GATES
+    return name.startswith("bias.") and device.nets[1] in SWITCH_GATES
 
 
 def gm1_tails(design, text=None):
@@ -419,13 +421,44 @@ def front_figures(folder, design, log):
         raise BenchError(f"{raw} has no inoise_spectrum")
     printed = _printed(log)
     try:
-        drive, x, out = (-printed[f"i({source})"] for source in ("vddd", "vddx", "vddo"))
+        drive, x, out, bias = (-printed[f"i({source})"] for source in ("vddd", "vddx", "vddo", "vddb"))
     except KeyError as error:
         raise BenchError(f"ngspice printed no supply current {error}") from error
     return {"notch_depth_db": found.depth_db, "notch_mhz": found.freq_hz / 1e6,
+            "notch_shift_pct": (found.freq_hz / (design.circuit.notch_mhz * 1e6) - 1) * 100,
             "flatness_db": measure.flatness(freq, gain), "gain_98_db": measure.gain_at(freq, gain, measure.CARRIER_HZ),
             "noise_nv": measure.band_rms(noise_freq, np.real(noise["inoise_spectrum"])) * 1e9,
-            "drive_ua": drive * 1e6, "integrators_ua": (x + out) * 1e6}
+            "drive_ua": drive * 1e6, "integrators_ua": (x + out) * 1e6, "bias_ua": bias * 1e6}
+
+
+def trim_figures(design, setting, log):
+    """The corner's code: the tail current, gm and bias outputs. Without a mismatch seed, also every code:
+    the gm step and its spread, monotonicity and the range in gm about the nominal code."""
+    printed = _printed(log)
+    code = trim_code(design, setting.corner)
+    try:
+        figures = {"code": float(code), "tail_ua": printed["tail"] * 1e6, "gm_us": printed["gm"] * 1e6,
+                   "bias_ua": -printed["i(vddb)"] * 1e6,
+                   **{f"{net}_v": printed[f"v({net})"] for net in BIAS_OUTPUTS}}
+    except KeyError as error:
+        raise BenchError(f"ngspice printed no {error} in the trim bench") from error
+    if setting.seed:
+        return figures
+    codes = len(design.circuit.tail_ua)
+    try:
+        tails = np.array([printed[f"tail_{index}"] for index in range(codes)])
+        gms = np.array([printed[f"gm_{index}"] for index in range(codes)])
+    except KeyError as error:
+        raise BenchError(f"ngspice printed no {error} in the trim bench's code sweep") from error
+    steps = (gms[1:] / gms[:-1] - 1) * 100
+    nominal = gms[design.circuit.nominal_code]
+    figures.update({
+        "step_min_pct": float(steps.min()), "step_max_pct": float(steps.max()),
+        "monotonic": float(np.all(np.diff(tails) > 0) and np.all(steps > 0)),
+        "gm_low_pct": float((gms[0] / nominal - 1) * 100), "gm_high_pct": float((gms[-1] / nominal - 1) * 100),
+        "tail_low_ua": float(tails[0] * 1e6), "tail_high_ua": float(tails[-1] * 1e6),
+    })
+    return figures
 
 
 def cmfb_figures(folder):
@@ -447,7 +480,7 @@ def cmfb_figures(folder):
     return figures, margins
 
 
-def op_figures(folder, design, log, text=None):
+def op_figures(folder, design, log, text=None, code=None):
     printed = {}
     for line in log.splitlines():
         match = PRINTED.match(line)
@@ -455,7 +488,7 @@ def op_figures(folder, design, log, text=None):
             printed[match.group(1).lower()] = float(match.group(2))
     # Magic names either end of a finger its drain, so a finger may read a negative VDS
     rows = []
-    chosen = saturated(design, text)
+    chosen = saturated(design, text, code)
     for device in chosen:
         try:
             rows.append(f"{device} {abs(printed[f'@m.{device}[vds]']):.6e} {printed[f'@m.{device}[vdsat]']:.6e}")
@@ -467,12 +500,14 @@ def op_figures(folder, design, log, text=None):
     margin, where = measure.saturation_margin(point, chosen)
     tail_margin, _ = measure.saturation_margin(point, gm1_tails(design, text))
     try:
-        currents = {cell: -printed[f"i({source})"] for cell, source in (("x", "vddx"), ("out", "vddo"), ("drive", "vddd"))}
+        currents = {cell: -printed[f"i({source})"] for cell, source in (("x", "vddx"), ("out", "vddo"), ("drive", "vddd"),
+                                                                        ("bias", "vddb"))}
+        voltages = {f"{net}_v": printed[f"v({net})"] for net in BIAS_OUTPUTS}
     except KeyError as error:
-        raise BenchError(f"ngspice printed no supply current {error}") from error
+        raise BenchError(f"ngspice printed no {error} in the op bench") from error
     return {"sat_margin_mv": margin * 1e3, "gm1_tail_margin_mv": tail_margin * 1e3,
             "idd_x_ua": currents["x"] * 1e6, "idd_out_ua": currents["out"] * 1e6,
-            "idd_drive_ua": currents["drive"] * 1e6}, where
+            "idd_drive_ua": currents["drive"] * 1e6, "idd_bias_ua": currents["bias"] * 1e6, **voltages}, where
 
 
 def run(name, design, setting, folder=FOLDER):
@@ -487,11 +522,14 @@ def run(name, design, setting, folder=FOLDER):
         return drive_figures(setting.folder, design, setting, (setting.folder / f"{name}.log").read_text()), []
     if name == "front":
         return front_figures(setting.folder, design, (setting.folder / f"{name}.log").read_text()), []
+    if name == "trim":
+        return trim_figures(design, setting, (setting.folder / f"{name}.log").read_text()), []
     if name == "cmfb":
         figures, margins = cmfb_figures(setting.folder)
         return figures, [("phase_margin_deg", margin) for margin in margins]
     log = (setting.folder / f"{name}.log").read_text()
-    figures, _ = op_figures(setting.folder, design, log, (setting.folder / MERGED).read_text())
+    figures, _ = op_figures(setting.folder, design, log, (setting.folder / MERGED).read_text(),
+                            trim_code(design, setting.corner))
     return figures, []
 
 

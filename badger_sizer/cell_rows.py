@@ -72,15 +72,15 @@ def stack_fingers(fingers):
     return LETTERS[:fingers]
 
 
-def tail_rows(fingers):
+def tail_rows(fingers, device="M5", drain="tail", gate="vtail", source="vss"):
     """The tail folded into an odd number of rows, so that the top row's tail bar faces the pair."""
     count = math.ceil(fingers / TAIL_ROW_FINGERS)
     count += 1 - count % 2
     sizes = [fingers // count + (index < fingers % count) for index in range(count)]
     found = []
     for size in sizes:
-        nets = tuple("vss" if index % 2 == 0 else "tail" for index in range(size + 1))
-        found.append(Island(tuple(Finger("M5", "vtail") for _ in range(size)), nets))
+        nets = tuple(source if index % 2 == 0 else drain for index in range(size + 1))
+        found.append(Island(tuple(Finger(device, gate) for _ in range(size)), nets))
     return found
 
 
@@ -153,6 +153,8 @@ def diffusions(design: designs.Design, cell):
         rows_drawn = [stack, *tails]
     elif cell == "drive":
         rows_drawn = drive_rows(circuit)
+    elif cell == "bias":
+        rows_drawn = bias_rows(circuit)
     else:
         rows_drawn = [*load_rows(circuit, cell), *cmfb_rows(circuit.cmfb, cell)]
     found = {}
@@ -292,3 +294,297 @@ def drive_groups(circuit):
 def drive_rows(circuit):
     """The drive's rows of fingers as drawn."""
     return [row for group in drive_groups(circuit).values() for row in group]
+
+
+# BIAS
+
+BIAS_BITS = 6
+# name, drain, gate, source, bulk, device of the design's [bias_cell] table. iref is drawn out of the
+# cell; the DAC's branches are switched into the master tail, whose pair copy holds the tail copy at
+# the gm_unit tail's VDS.
+BIAS_TRANSISTORS = (
+    ("MR", "iref", "iref", "vdd", "vdd", "reference"),
+    ("MDB", "db", "iref", "vdd", "vdd", "dac_base"),
+    *((f"MD{bit}", f"d{bit}", "iref", "vdd", "vdd", f"dac_{bit}") for bit in range(BIAS_BITS)),
+    ("MSB", "db", "vdd", "vtail", "vss", "switch_base"),
+    *((f"MS{bit}", f"d{bit}", f"trim{bit}", "vtail", "vss", f"switch_{bit}") for bit in range(BIAS_BITS)),
+    ("MMP", "vtail", "vcm", "mt", "vss", "master_pair"),
+    ("MMT", "mt", "vtail", "vss", "vss", "master_tail"),
+    ("MFC", "vcmfb", "iref", "vdd", "vdd", "feed_cmfb"),
+    ("MCS", "vcmfb", "vcm", "cs", "vss", "cmfb_sense"),
+    ("MCT", "cs", "vcmfb", "vss", "vss", "cmfb_tail"),
+    ("MFL", "vtl", "iref", "vdd", "vdd", "feed_load_tail"),
+    ("MLC", "vtl", "vcm", "ls", "vss", "load_copy"),
+    ("MLT", "ls", "vtl", "vss", "vss", "load_tail_copy"),
+    ("MFN", "nref", "iref", "vdd", "vdd", "feed_n"),
+    ("MN", "nref", "nref", "vss", "vss", "ref_n"),
+    ("MNW", "pw", "nref", "vss", "vss", "sink_weak"),
+    ("MW", "pw", "pw", "vdd", "vdd", "ref_weak"),
+    ("MNT", "vtp", "nref", "vss", "vss", "sink_tail_p"),
+    ("MTC", "tc", "vtp", "vdd", "vdd", "tail_p_copy"),
+    ("MPC", "vtp", "vbp", "tc", "vdd", "pair_p_copy"),
+    ("MNB", "vbp", "nref", "vss", "vss", "sink_vbp"),
+    ("MBP", "vbp", "vbp", "vdd", "vdd", "vbp_diode"),
+    ("MWB", "vbn", "pw", "vdd", "vdd", "feed_vbn"),
+    ("MBN", "vbn", "vbn", "vss", "vss", "vbn_diode"),
+    ("MWK", "vcasn", "pw", "vdd", "vdd", "feed_vcasn"),
+    ("MKN", "vcasn", "vcasn", "kp", "vss", "vcasn_n"),
+    ("MKP", "kp", "kp", "vdd", "vdd", "vcasn_p"),
+    ("MNK", "kp", "nref", "vss", "vss", "sink_vcasn"),
+    ("MNC", "vcasp", "nref", "vss", "vss", "sink_vcasp"),
+    ("MCP", "vcasp", "vcasp", "vdd", "vdd", "vcasp_diode"),
+    ("MWV", "vcm", "pw", "vdd", "vdd", "feed_vcm"),
+    ("MVN", "vcm", "vcm", "vp", "vss", "vcm_n"),
+    ("MVP", "vp", "vp", "vdd", "vdd", "vcm_p"),
+    ("MNV", "vp", "nref", "vss", "vss", "sink_vcm"),
+)
+BIAS_SWITCHES = tuple(name for name, *_, key in BIAS_TRANSISTORS if key.startswith("switch"))
+BIAS_BRANCHES = {bit: f"d{bit}" for bit in range(BIAS_BITS)}     # the drain of each bit's branch
+
+
+def bias_nets(name):
+    """(drain, gate, source) of one bias cell device by its name in the netlist."""
+    for device, drain, gate, source, _, _ in BIAS_TRANSISTORS:
+        if device == name:
+            return drain, gate, source
+    raise PlacementError(f"bias has no device {name}")
+
+
+BIAS_ROW_SPAN = 100000      # longest row of fingers, nm
+MIRROR_ROW_PITCH = 6000     # a mirror row with its bars, roughly, for the distance of a slot to the centre
+
+
+def _bias_sizes(circuit):
+    if circuit.bias_cell is None:
+        raise PlacementError("no bias cell sized yet; run badger-sizer size")
+    return {name: circuit.bias_cell.devices[key] for name, *_, key in BIAS_TRANSISTORS}
+
+
+def _same_size(one, other):
+    return (one.device, one.l_um, one.w_um) == (other.device, other.l_um, other.w_um)
+
+
+def bias_mirrors(circuit):
+    """{gate: (reference, branches, feeds)} of every diode-connected device whose gate drives devices of its own size
+    and source: the branches are those whose drain a DAC switch takes, the feeds the others."""
+    sizes = _bias_sizes(circuit)
+    switched = {bias_nets(name)[0] for name in BIAS_SWITCHES}
+    found = {}
+    for name, drain, gate, source, _, _ in BIAS_TRANSISTORS:
+        if drain != gate:
+            continue
+        copies = [other for other, _, other_gate, other_source, _, _ in BIAS_TRANSISTORS
+                  if other != name and (other_gate, other_source) == (gate, source)
+                  and _same_size(sizes[other], sizes[name])]
+        if copies:
+            branches = tuple(copy for copy in copies if bias_nets(copy)[0] in switched)
+            found[gate] = ((name,), branches, tuple(copy for copy in copies if copy not in branches))
+    return found
+
+
+def shared_islands(devices, gate, source, length):
+    """Islands of fingers in the given order, each two neighbours sharing a stripe: the source between any two
+    devices, a drain only between two fingers of one device. An island ends where a drain cannot be shared."""
+    islands, fingers, nets = [], [], []
+    for index, name in enumerate(devices):
+        drain = bias_nets(name)[0]
+        following = devices[index + 1] if index + 1 < len(devices) else None
+        if not fingers:
+            nets.append(source if following == name else drain)
+        fingers.append(Finger(name, gate, length))
+        nets.append(drain if nets[-1] == source else source)
+        if nets[-1] != source and following != name:
+            islands.append(Island(tuple(fingers), tuple(nets)))
+            fingers, nets = [], []
+    if fingers:
+        islands.append(Island(tuple(fingers), tuple(nets)))
+    return islands
+
+
+def _dummies(count, source, length):
+    return Island(tuple(Finger("dummy", source, length) for _ in range(count)), (source,) * (count + 1))
+
+
+def _mirror_units(sizes, rings):
+    """(ring, devices) of each slot of two fingers: two of one device sharing their drain, or two devices' odd fingers
+    sharing the source, or a last odd finger alone."""
+    units = []
+    for ring, names in enumerate(rings):
+        singles = []
+        for name in names:
+            units += [(ring, (name, name))] * (sizes[name].fingers // 2)
+            if sizes[name].fingers % 2:
+                singles.append(name)
+        units += [(ring, tuple(singles[index:index + 2])) for index in range(0, len(singles), 2)]
+    return units
+
+
+def _mirror_grid(units, count, per_row, slot):
+    """{(row, column): devices}: the slots nearest the centre of the grid go to the reference, the next ones to the
+    branches and the outer ones to the feeds. A slot and its image through the centre take one device, so that its
+    centroid is the centre. The odd slots of a ring go first, two to a slot and its image, and one left over ends
+    the ring, its image beginning the next ring."""
+    def distance(position):
+        row, column = position
+        return ((2 * column - per_row + 1) * slot) ** 2 + ((2 * row - count + 1) * MIRROR_ROW_PITCH) ** 2
+
+    images, seen = [], set()
+    for position in sorted(((row, column) for row in range(count) for column in range(per_row)),
+                           key=lambda position: (distance(position), position)):
+        if position not in seen:
+            image = (count - 1 - position[0], per_row - 1 - position[1])
+            images.append([position] if image == position else [position, image])
+            seen |= {position, image}
+    rings = []
+    for ring in sorted({ring for ring, _ in units}):
+        counted = {}
+        for _, unit in (entry for entry in units if entry[0] == ring):
+            counted[unit] = counted.get(unit, 0) + 1
+        rings.append({"singles": [unit for unit, number in counted.items() if number % 2],
+                      "pairs": {unit: number // 2 for unit, number in counted.items()},
+                      "total": {unit: number // 2 for unit, number in counted.items()}})
+
+    def best(ring):
+        left = [unit for unit, number in ring["pairs"].items() if number]
+        return max(left, key=lambda unit: ring["pairs"][unit] / ring["total"][unit])
+
+    def single(ring):
+        if ring["singles"]:
+            return ring["singles"].pop(0)
+        # a pair of the ring is split, and its other half ends the ring
+        unit = best(ring)
+        ring["pairs"][unit] -= 1
+        ring["singles"].append(unit)
+        return unit
+
+    grid = {}
+    for positions in images:
+        while positions:
+            ring = next((ring for ring in rings if ring["singles"] or any(ring["pairs"].values())), None)
+            if ring is None:
+                return grid
+            if len(positions) == 2 and len(ring["singles"]) >= 2:
+                chosen = [ring["singles"].pop(0), ring["singles"].pop(0)]
+            elif len(positions) == 2 and any(ring["pairs"].values()):
+                unit = best(ring)
+                ring["pairs"][unit] -= 1
+                chosen = [unit, unit]
+            else:
+                chosen = [single(ring)]
+            for unit in chosen:
+                grid[positions.pop(0)] = unit
+    return grid
+
+
+def mirror_rows(circuit, gate):
+    """Rows of a mirror's reference and copies, the reference in the middle, the DAC branches about it and the
+    feeds outside, a dummy at each end of every row. Every device has the reference's L and W."""
+    sizes = _bias_sizes(circuit)
+    rings = [ring for ring in bias_mirrors(circuit)[gate] if ring]
+    reference = rings[0][0]
+    source = bias_nets(reference)[2]
+    length, width, _ = _device(f"bias.{reference}", sizes[reference])
+    for name in (name for ring in rings for name in ring):
+        _device(f"bias.{name}", sizes[name])
+    units = _mirror_units(sizes, rings)
+    slot = 2 * (length + rows.STRIPE)
+    ends = 2 * (length + 2 * rows.STRIPE + rows.DIFF_SPACE) + rows.STRIPE
+    per_row = max(1, (BIAS_ROW_SPAN - ends) // slot)
+    count = math.ceil(len(units) / per_row)
+    per_row = math.ceil(len(units) / count)
+    grid = _mirror_grid(units, count, per_row, slot)
+    found = []
+    for row in range(count):
+        # empty slots become dummies, and a dummy closes each end
+        islands, run, empty = [], [], 1
+        for column in range(per_row + 1):
+            unit = grid.get((row, column)) if column < per_row else None
+            if unit is not None:
+                if empty:
+                    islands.append(_dummies(empty, source, length))
+                    empty = 0
+                run += unit
+                continue
+            if run:
+                islands += shared_islands(run, gate, source, length)
+                run = []
+            empty += 2 if column < per_row else 1
+        islands.append(_dummies(empty, source, length))
+        found.append(Row(sizes[reference].device, length, width, tuple(islands)))
+    return found
+
+
+def _fitted(islands, length=0):
+    """Islands packed in turn into rows no longer than BIAS_ROW_SPAN, fingers without a length of their own
+    taking length."""
+    found = [[]]
+    for island in islands:
+        if found[-1] and Row("", length, 0, tuple(found[-1] + [island])).span() > BIAS_ROW_SPAN:
+            found.append([])
+        found[-1].append(island)
+    return found
+
+
+def _device_islands(name, transistor):
+    """One device's fingers in the fewest islands no longer than BIAS_ROW_SPAN, each finger with its length."""
+    drain, gate, source = bias_nets(name)
+    length, width, fingers = _device(f"bias.{name}", transistor)
+    for count in range(1, fingers + 1):
+        found = [Island(tuple(Finger(name, gate, length) for _ in range(size)),
+                        tuple(source if index % 2 == 0 else drain for index in range(size + 1)))
+                 for size in _split(fingers, count)]
+        if max(Row("", length, width, (island,)).span() for island in found) <= BIAS_ROW_SPAN:
+            break
+    return found
+
+
+def master_rows(circuit):
+    """The master tail in islands as gm_unit folds its tail, and its pair copy in a row amid them."""
+    sizes = _bias_sizes(circuit)
+    tail, pair = "MMT", "MMP"
+    length, width, fingers = _device(f"bias.{tail}", sizes[tail])
+    unit_length, unit_width, _ = _device("gm_unit.M5", circuit.gm_unit["tail"])
+    if (length, width) != (unit_length, unit_width):
+        raise PlacementError(f"bias.{tail}: L {length / 1000:g} um and W {width / 1000:g} um; as the copy of gm_unit's "
+                             f"tail it needs L {unit_length / 1000:g} um and W {unit_width / 1000:g} um")
+    islands = tail_rows(fingers, tail, *bias_nets(tail))
+    tails, start = [], 0
+    for size in _split(len(islands), len(_fitted(islands, length))):
+        tails.append(Row(sizes[tail].device, length, width, tuple(islands[start:start + size])))
+        start += size
+    copies = [row for group in _packed_rows(sizes, [pair]).values() for row in group]
+    middle = len(tails) // 2
+    return tails[:middle] + copies + tails[middle:]
+
+
+def _packed_rows(sizes, names):
+    """{group: [Row]} of devices packed by kind and finger width, each device in islands of its own."""
+    by_width = {}
+    for name in names:
+        width = nm(f"bias.{name}", "W", sizes[name].w_um)
+        by_width.setdefault((sizes[name].device, width), []).extend(_device_islands(name, sizes[name]))
+    found = {}
+    for (kind, width), islands in by_width.items():
+        found[f"{kind}_w{width}"] = [Row(kind, group[0].fingers[0].length, width, tuple(group))
+                                     for group in _fitted(islands)]
+    return found
+
+
+def bias_groups(circuit):
+    """{group: [Row]} of the bias cell's transistors as drawn, bottom up: the master tail and its pair copy, the other
+    NMOS and PMOS devices by finger width, then the mirrors, the largest last."""
+    sizes = _bias_sizes(circuit)
+    mirrors = bias_mirrors(circuit)
+    apart = {name for rings in mirrors.values() for ring in rings for name in ring} | {"MMT", "MMP"}
+    rest = [name for name, *_ in BIAS_TRANSISTORS if name not in apart]
+    found = {"master": master_rows(circuit)}
+    for kind in ("nfet", "pfet"):
+        found.update(_packed_rows(sizes, [name for name in rest if sizes[name].device == kind]))
+    for gate in sorted(mirrors, key=lambda gate: sum(sizes[name].fingers for ring in mirrors[gate] for name in ring)):
+        found[f"mirror_{gate}"] = mirror_rows(circuit, gate)
+    return found
+
+
+def bias_rows(circuit):
+    """The bias cell's rows of fingers as drawn."""
+    return [row for group in bias_groups(circuit).values() for row in group]

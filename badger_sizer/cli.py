@@ -35,6 +35,7 @@ def _layout(args):
     design = designs.load(args.design)
     known = designs.ARRAYS + (placer.CELLS if design.circuit else ())
     known += ("drive",) if design.circuit and design.circuit.drive else ()
+    known += ("bias",) if design.circuit and design.circuit.bias_cell else ()
     built = layout.build(design, args.out, _cells(args, known))
     for name, drawn in built.items():
         if isinstance(drawn, placer.Cell):
@@ -80,6 +81,10 @@ def main(argv=None):
         from . import synthesis
 
         return synthesis.main(argv[1:])
+    if argv[:1] == ["trim"]:
+        from . import trim
+
+        return trim.main(argv[1:])
 
     parser = argparse.ArgumentParser(prog="badger-sizer")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -99,6 +104,7 @@ def main(argv=None):
     commands.add_parser("size", help="size the transconductors from the gm/ID tables and the synthesis")
     commands.add_parser("bench", help="run a bench of the integrator cells under signoff (integrator, core, cmfb, op)")
     commands.add_parser("study", help="write a study from the gm/ID tables (study gmid)")
+    commands.add_parser("trim", help="choose each corner's trim code on the front bench and write design/trim.toml")
 
     args = parser.parse_args(argv)
     try:

@@ -33,6 +33,13 @@ class Coupling:
     count: int          # in parallel, per side
 
 
+# the bias cell's devices; its DAC has six bits
+BIAS_DEVICES = ("reference", "dac_base", *(f"dac_{bit}" for bit in range(6)), "switch_base",
+                *(f"switch_{bit}" for bit in range(6)), "master_tail",
+                "master_pair", "feed_cmfb", "cmfb_sense", "cmfb_tail", "feed_load_tail", "load_tail_copy",
+                "load_copy", "feed_n", "ref_n", "sink_weak", "ref_weak", "sink_tail_p", "tail_p_copy",
+                "pair_p_copy", "sink_vbp", "vbp_diode", "feed_vbn", "vbn_diode", "feed_vcasn",
+                "vcasn_n", "vcasn_p", "sink_vcasn", "sink_vcasp", "vcasp_diode", "feed_vcm", "vcm_n", "vcm_p", "sink_vcm")
 DRIVE_DEVICES = ("pair_n", "pair_p", "tail_n", "tail_p", "load", "load_tail", "bias_n", "bias_p")
 
 
@@ -57,6 +64,16 @@ class Drive:
 
 
 @dataclass(frozen=True)
+class BiasCell:
+    """PTAT mirrors from iref, the trim DAC into the master tail, and the replicas of every bias."""
+    devices: dict       # bias.BIAS_DEVICES: Transistor
+    reference_ua: float     # iref at 27 C
+    base_units: int     # DAC units on at every code; bit k adds 2^k units
+    master_ratio: float     # master tail current over one gm_unit tail's
+    voltages: dict      # vcm, vcasn, vcasp, vbn, vbp: the replicas' outputs at tt 27 C from the tables
+
+
+@dataclass(frozen=True)
 class Circuit:
     """The transconductors, their loads and common-mode loops, and the biases."""
     gm_unit: dict       # pair, cascode, tail: Transistor
@@ -75,6 +92,7 @@ class Circuit:
     input_ff: float     # gate capacitance of one gm_unit input
     lead: MimUnit = None    # MiM from each side of node D to the same side of node X
     drive: Drive = None
+    bias_cell: BiasCell = None
 
     @property
     def lead_ff(self):
@@ -243,7 +261,8 @@ def _circuit(data, path):
                  "out": _number(figures, "node_out_ff", "figures", path, 1.0)},
         input_ff=_number(figures, "input_ff", "figures", path, 0.0),
         lead=_mim(_table(data, "lead", path), "capacitor", "lead", path) if "lead" in data else None,
-        drive=_drive(_table(data, "drive", path), path) if "drive" in data else None)
+        drive=_drive(_table(data, "drive", path), path) if "drive" in data else None,
+        bias_cell=_bias_cell(_table(data, "bias_cell", path), path) if "bias_cell" in data else None)
 
 
 def _coupling(table, key, path):
@@ -274,3 +293,21 @@ def _gates(table, key, path):
     if not isinstance(entry, dict):
         raise DesignError(f"{path}: missing key drive.{key}")
     return {side: _number(entry, side, f"drive.{key}", path, 0.0) for side in ("n", "p")}
+
+
+BIAS_VOLTAGES = ("vcm", "vcasn", "vcasp", "vbn", "vbp")
+
+
+def _bias_cell(table, path):
+    base = _number(table, "base_units", "bias_cell", path, 1)
+    if not isinstance(base, int):
+        raise DesignError(f"{path}: key bias_cell.base_units must be a whole number, not {base!r}")
+    voltages = table.get("voltages")
+    if not isinstance(voltages, dict):
+        raise DesignError(f"{path}: missing key bias_cell.voltages")
+    return BiasCell(
+        devices={key: _transistor(table, key, "bias_cell", path) for key in BIAS_DEVICES},
+        reference_ua=_number(table, "reference_ua", "bias_cell", path, 0.1, 1000.0),
+        base_units=base,
+        master_ratio=_number(table, "master_ratio", "bias_cell", path, 1.0),
+        voltages={key: _number(voltages, key, "bias_cell.voltages", path, 0.0, 1.8) for key in BIAS_VOLTAGES})

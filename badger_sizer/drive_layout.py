@@ -4,8 +4,8 @@ from . import tiler
 from .cell_rows import PlacementError, drive_groups
 from .netlist import PORTS
 from .placer import Capacitor, Cell
-from .rows import (BAR, CONTACT, TAP, Placed, Row, Sheet, bar, gate_contacts, on_grid, place_row, tap_strip, via1_at,
-                   via2_at, via3_at)
+from .rows import (BAR, CONTACT, DIFFUSION_FIRST, GATE_FIRST, LATCHUP, PITCH, STRIP_CLEARANCE, TAP, WELL_GAP, Sheet,
+                   bar, bar_to_spine, draw_row, on_grid, row_nets, tap_frame, twin_of, via1_at, via2_at, via3_at)
 
 TWINS = (("d_p", "d_n"), ("gn_p", "gn_n"), ("gp_p", "gp_n"), ("inp", "inn"))
 GATES = ("gn_p", "gn_n", "gp_p", "gp_n")
@@ -14,12 +14,8 @@ QUIET = ("vss", "vdd", "sn", "sp", "sl")        # spines between twins
 
 # DRAWING
 
-PITCH = BAR + rows.SPACING["m1"]            # between the bars of one side of a row
-GATE_FIRST = rows.POLY_CONTACT + CONTACT // 2   # diffusion edge to the first gate bar, on the straps
-DIFFUSION_FIRST = 300                       # diffusion edge to the first source or drain bar
 EDGE = 600                                  # rows to the tap columns
 LEFT = 400                                  # cell edge to the left tap column, past the well's enclosure
-WELL_GAP = 400                              # substrate tap strip to the n-well
 NODE_SPINE = 800                            # node D, short and wide
 SPINE_GAP = 300
 GATE_GAP = 1500                             # beside a gate spine, which no neighbour should load
@@ -28,16 +24,10 @@ SPINE = LANDING             # so that no via pad leaves a notch beside a spine
 TRACK = 380
 TRACK_PITCH = 760
 CAP_GAP = 1200                              # between plates, past the capm rule
-HALF_PAD = rows.VIA1_PAD // 2
-STRIP_CLEARANCE = 100                       # past the gate bar, keeps the poly contacts 0.235 um from a tap
-LATCHUP = 26000                             # between tap strips, so that no diffusion is 15 um from a tap
 
 
 def _twin(net):
-    for pair in TWINS:
-        if net in pair:
-            return pair
-    return (net,)
+    return twin_of(net, TWINS)
 
 
 def _shielded(nets, shield):
@@ -57,14 +47,7 @@ def _gate_pair(row):
 
 def _row_nets(row):
     """The bars above the row (gates) and below it (stripes), bottom up and top down."""
-    gates, diffusion = [], []
-    for island in row.islands:
-        for finger in island.fingers:
-            if finger.device != "dummy" and finger.gate not in gates:
-                gates.append(finger.gate)
-        for net in island.nets:
-            if net not in diffusion:
-                diffusion.append(net)
+    gates, diffusion = row_nets(row)
     shield = next((net for net in diffusion if not any(net in pair for pair in TWINS)), None)
     gate_twins = [pair for pair in TWINS if pair[0] in diffusion and pair[0] in GATES]
     if gate_twins:
@@ -81,86 +64,9 @@ def _row_nets(row):
     return gates, diffusion
 
 
-def _dummy_tie(sheet, placed, x0, x1, stripes, net):
-    """A dummy's gate joined to both its stripes through a poly contact and li below the row."""
-    half = CONTACT // 2
-    centre = on_grid((x0 + x1) // 2)
-    y = placed.y
-    sheet.add("poly", x0, y - rows.ENDCAP, x1, y - rows.PAD_FAR, net)
-    sheet.add("poly", centre - 165, y - rows.PAD_NEAR, centre + 165, y - rows.PAD_FAR, net)
-    sheet.add("pc", centre - half, y - rows.POLY_CONTACT - CONTACT, centre + half, y - rows.POLY_CONTACT, net)
-    low, high = min(stripes), max(stripes)
-    sheet.add("li", low - half, y - rows.POLY_CONTACT - CONTACT, high + half, y - rows.POLY_CONTACT, net)
-    for x in stripes:
-        sheet.add("li", x - half, y - rows.POLY_CONTACT - CONTACT, x + half, y, net)
-
-
-def _draw_row(sheet, row: Row, x, y):
-    """Gates strapped per island up to first-metal bars above the row, stripes down to second-metal bars
-    below it. The gates of an input pair keep only their straps, for collectors drawn over the whole group.
-    Returns the placed row, its bars as (net, layer, y, x start), the top bar's centre and the straps
-    left to the collectors as (net, strap)."""
-    placed = place_row(sheet, row, x, y)
-    straps = []
-    gates, diffusion = _row_nets(row)
-    gate_levels = [y + row.width + GATE_FIRST + index * PITCH for index in range(len(gates))]
-    gate_y = {}
-    for net, level in zip(gates, gate_levels):
-        if net is not None:
-            gate_y.setdefault(net, level)
-    diffusion_levels = [y - DIFFUSION_FIRST - index * PITCH for index in range(len(diffusion))]
-    bottom = min(diffusion_levels) - BAR // 2
-    starts = {}
-
-    # gates, island by island
-    cursor, stripe_cursor = 0, 0
-    every = list(placed.stripes)
-    for island in row.islands:
-        own = placed.gates[cursor:cursor + len(island.fingers)]
-        stripes = every[stripe_cursor:stripe_cursor + len(island.nets)]
-        cursor += len(island.fingers)
-        stripe_cursor += len(island.nets)
-        if island.fingers[0].device == "dummy":
-            outer = [x for x, _ in stripes]
-            _dummy_tie(sheet, placed, own[0][0], own[-1][1], outer, island.nets[0])
-            # the inner stripe joins through the li below, so only the outer one runs to the bar
-            index = 0 if stripes[0][0] < (every[0][0] + every[-1][0]) // 2 else -1
-            keep = stripes[index][0]
-            placed.stripes = [(sx, net) for sx, net in placed.stripes if sx == keep or sx not in outer]
-            continue
-        net = island.fingers[0].gate
-        strap = gate_contacts(sheet, Placed(row, x, y, [], own), net, "top")
-        if net in GATES:
-            straps.append((net, strap))
-            continue
-        riser = on_grid((strap.x0 + strap.x1) // 2)
-        level = gate_y[net]
-        middle = (strap.y0 + strap.y1) // 2
-        if level != middle:
-            sheet.add("li", riser - CONTACT // 2, strap.y0, riser + CONTACT // 2, level + CONTACT // 2, net)
-        sheet.add("mcon", riser - CONTACT // 2, level - CONTACT // 2, riser + CONTACT // 2, level + CONTACT // 2, net)
-        starts[("m1", net)] = min(starts.get(("m1", net), riser), riser)
-
-    # stripes down to their bars, every column as long as the others
-    for stripe_x, net in placed.stripes:
-        sheet.add("m1", stripe_x - rows.M1_COLUMN // 2, bottom, stripe_x + rows.M1_COLUMN // 2, y, net)
-        for other, level in zip(diffusion, diffusion_levels):
-            if other == net:
-                via1_at(sheet, stripe_x, level, net)
-        starts[("m2", net)] = min(starts.get(("m2", net), stripe_x), stripe_x)
-
-    # twins start together, and a shield bar of the gates spans the row
-    for (layer, net), start in list(starts.items()):
-        for other in _twin(net):
-            if (layer, other) in starts:
-                starts[(layer, net)] = min(starts[(layer, net)], starts[(layer, other)])
-    row_start = min(stripe_x for stripe_x, _ in placed.stripes)
-    found = [(net, "m1", level, starts.get(("m1", net), row_start)) for net, level in zip(gates, gate_levels)
-             if net is not None]
-    found += [(net, "m2", level, starts[("m2", net)]) for net, level in zip(diffusion, diffusion_levels)
-              if net is not None]
-    top = max(gate_levels) if gates else y + row.width
-    return placed, found, top, straps
+def _draw_row(sheet, row, x, y):
+    """A row of the drive with its bars, the gates of an input pair left to collectors drawn over the whole group."""
+    return draw_row(sheet, row, x, y, *_row_nets(row), twins=TWINS, collected=GATES)
 
 
 def _collectors(sheet, group_straps, minus_run):
@@ -315,19 +221,8 @@ def drive(design: designs.Design, capacitors):
         bars += _collectors(sheet, group_straps, minus_runs[name])
     well_top = level + TAP // 2 + rows.WELL_ENCLOSURE
 
-    # taps: strips across, columns at both ends, li only on the right where the bars cross
-    for kind, centre in strips:
-        net = "vss" if kind == "p" else "vdd"
-        tap_strip(sheet, kind, column_left, column_right + TAP, centre - TAP // 2, net)
-        bars.append((net, "m1", centre, column_right + TAP))
-    bottom_p, top_p = strips[0][1], max(centre for kind, centre in strips if kind == "p")
-    bottom_n, top_n = min(centre for kind, centre in strips if kind == "n"), strips[-1][1]
-    for kind, low, high in (("p", bottom_p, top_p), ("n", bottom_n, top_n)):
-        net = "vss" if kind == "p" else "vdd"
-        rows.tap_column(sheet, kind, column_left, low - TAP // 2, high + TAP // 2, net)
-        rows.tap_column(sheet, kind, column_right, low - TAP // 2, high + TAP // 2, net, metal=False)
-    sheet.add("nwell", column_left - rows.WELL_ENCLOSURE, well_bottom,
-              column_right + TAP + rows.WELL_ENCLOSURE, well_top)
+    # taps: strips across, columns at both ends
+    bars += tap_frame(sheet, strips, column_left, column_right, (well_bottom, well_top))
 
     # SPINES: node D first, the inputs last beside the capacitors, each twin a quiet spine away from the other
     found = []
@@ -357,13 +252,7 @@ def drive(design: designs.Design, capacitors):
         return min(spines[member][0] for member in _twin(net) if member in spines)
 
     for net, layer, y, start in bars:
-        x = spines[net][0]
-        end = far(net)
-        pad = HALF_PAD if layer == "m1" else rows.VIA2_PAD // 2
-        bar(sheet, layer, start - HALF_PAD, end + pad, y, net)
-        if layer == "m1":
-            via1_at(sheet, x, y, net)
-        via2_at(sheet, x, y, net)
+        bar_to_spine(sheet, layer, start, far(net), y, spines[net][0], net)
         reach[net].append(y)
 
     # CAPACITORS in rows beyond the spines, each row over a channel of fourth-metal tracks

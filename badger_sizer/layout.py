@@ -1,13 +1,14 @@
 import subprocess
 from pathlib import Path
 
+from . import bias_layout
 from . import design as designs
 from . import drive_layout
 from . import kit as kits
 from . import placer
 from . import tiler
 
-DRAWN = placer.CELLS + ("drive",)
+DRAWN = placer.CELLS + ("drive", "bias")
 
 NETS = {
     "cap_array_c1": {"top_p": "x_p", "top_n": "x_n", "bottom_p": "vss", "bottom_n": "vss", "ground": "vss"},
@@ -98,10 +99,12 @@ def mim_cell(unit: designs.MimUnit, out_dir: Path, kit):
     return cell, read_unit_shape(out_dir / f"{cell}_shape.gds")
 
 
-def _draw(cell: placer.Cell, out_dir: Path, kit):
+def _draw(cell: placer.Cell, out_dir: Path, kit, text=None):
     script = out_dir / f"{cell.name}.tcl"
-    labels = [(net, box) for net, box in cell.pins.items()]
-    script.write_text(placer.magic_script(cell, labels))
+    if text is None:
+        labels = [(net, box) for net, box in cell.pins.items()]
+        text = placer.magic_script(cell, labels)
+    script.write_text(text)
     run_magic(script, out_dir, kit)
     if not (out_dir / f"{cell.name}.gds").is_file():
         raise LayoutError(f"magic wrote no {cell.name}.gds; see {out_dir / (cell.name + '.log')}")
@@ -132,6 +135,11 @@ def transconductors(design: designs.Design, out_dir: Path, cells):
     built["gm_unit"] = unit
     for name in cells:
         if name == "gm_unit":
+            continue
+        if name == "bias":
+            cell, names = bias_layout.bias(design)
+            _draw(cell, out_dir, design.kit, bias_layout.magic_script(cell, names))
+            built[name] = cell
             continue
         if name == "drive":
             cell = drive_layout.drive(design, drive_layout.capacitor_list(

@@ -44,7 +44,7 @@ def cap_array(name, design: designs.Design):
 
 MODELS = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8"}
 DIFFUSION_UM = 0.29     # drain and source extension of each finger, as in the gm/ID tables
-CELLS = ("gm_unit", "integrator_x", "integrator_out", "drive")
+CELLS = ("gm_unit", "integrator_x", "integrator_out", "drive", "bias")
 PORTS = {
     "gm_unit": ("inp", "inn", "outp", "outn", "vtail", "vcasn", "vss"),
     "integrator_x": ("d_p", "d_n", "out_p", "out_n", "x_p", "x_n", "sense_p", "sense_n",
@@ -53,6 +53,8 @@ PORTS = {
                        "vtail", "vcasn", "vcasp", "vcm", "vcmfb", "vdd", "vss"),
     "drive": ("inp", "inn", "d_p", "d_n", "sense_p", "sense_n", "vbn", "vbp", "vrn", "vrp", "vtp", "vtl",
               "vcm", "vcmfb", "vdd", "vss"),
+    "bias": ("iref", *(f"trim{bit}" for bit in range(cell_rows.BIAS_BITS)), "vtail", "vcasn", "vcasp", "vcm", "vcmfb",
+             "vbn", "vbp", "vtp", "vtl", "vdd", "vss"),
 }
 
 
@@ -169,13 +171,32 @@ def drive(design: designs.Design):
     return "\n".join(lines) + "\n"
 
 
+# BIAS
+
+def bias(design: designs.Design):
+    circuit = _circuit(design)
+    if circuit.bias_cell is None:
+        raise designs.DesignError(f"{design.path}: no bias cell sized yet; run badger-sizer size")
+    cell = circuit.bias_cell
+    drawn = cell_rows.diffusions(design, "bias")
+    lines = _header("bias", design) + [
+        "* iref is drawn out of the cell. The DAC's branches copy the reference a finger a unit, and the",
+        "* base and each bit whose trim input is high flow into the master tail, which sets vtail. Every",
+        "* other output is a replica of the device that it biases, fed by an untrimmed PTAT copy."]
+    for name, drain, gate, source, bulk, key in cell_rows.BIAS_TRANSISTORS:
+        lines.append(transistor(name, drain, gate, source, bulk, cell.devices[key], drawn.get(name)))
+    lines.append(".ends bias")
+    return "\n".join(lines) + "\n"
+
+
 def _circuit(design):
     if design.circuit is None:
         raise designs.DesignError(f"{design.path}: no transconductors sized yet; run badger-sizer size")
     return design.circuit
 
 
-WRITERS = {"gm_unit": gm_unit, "integrator_x": integrator_x, "integrator_out": integrator_out, "drive": drive}
+WRITERS = {"gm_unit": gm_unit, "integrator_x": integrator_x, "integrator_out": integrator_out, "drive": drive,
+           "bias": bias}
 
 
 def write(design: designs.Design, out_dir, cells=designs.ARRAYS):

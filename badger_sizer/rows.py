@@ -29,6 +29,15 @@ TAP_INSET = 120         # tap beyond its contact along the strip
 
 SPACING = {"li": 170, "m1": 140, "m2": 140, "m3": 300, "m4": 300, "poly": 210}
 
+# ROW WIRING, nm
+PITCH = BAR + SPACING["m1"]             # between the bars of one side of a row
+GATE_FIRST = POLY_CONTACT + CONTACT // 2    # diffusion edge to the first gate bar, on the straps
+DIFFUSION_FIRST = 300                   # diffusion edge to the first source or drain bar
+HALF_PAD = VIA1_PAD // 2
+WELL_GAP = 400                          # substrate tap strip to the n-well
+STRIP_CLEARANCE = 100                   # past the gate bar, keeps the poly contacts 0.235 um from a tap
+LATCHUP = 26000                         # between tap strips, so that no diffusion is 15 um from a tap
+
 
 class RowError(Exception):
     pass
@@ -264,6 +273,139 @@ def tap_column(sheet: Sheet, kind, x, y0, y1, net, metal=True):
     if metal:
         sheet.add("mcon", centre - half, y0 + TAP + 200, centre + half, y1 - TAP - 200, net)
         sheet.add("m1", x, y0, x + TAP, y1, net)
+
+
+# ROWS WITH BARS
+
+def row_nets(row: Row):
+    """The gate nets of a row's devices and the nets of its stripes, each once, in the order they appear."""
+    gates, diffusion = [], []
+    for island in row.islands:
+        for finger in island.fingers:
+            if finger.device != "dummy" and finger.gate not in gates:
+                gates.append(finger.gate)
+        for net in island.nets:
+            if net not in diffusion:
+                diffusion.append(net)
+    return gates, diffusion
+
+
+def twin_of(net, twins):
+    for pair in twins:
+        if net in pair:
+            return pair
+    return (net,)
+
+
+def dummy_tie(sheet: Sheet, placed: Placed, x0, x1, stripes, net):
+    """A dummy's gate joined to both its stripes through a poly contact and li below the row."""
+    half = CONTACT // 2
+    centre = on_grid((x0 + x1) // 2)
+    y = placed.y
+    sheet.add("poly", x0, y - ENDCAP, x1, y - PAD_FAR, net)
+    sheet.add("poly", centre - 165, y - PAD_NEAR, centre + 165, y - PAD_FAR, net)
+    sheet.add("pc", centre - half, y - POLY_CONTACT - CONTACT, centre + half, y - POLY_CONTACT, net)
+    low, high = min(stripes), max(stripes)
+    sheet.add("li", low - half, y - POLY_CONTACT - CONTACT, high + half, y - POLY_CONTACT, net)
+    for x in stripes:
+        sheet.add("li", x - half, y - POLY_CONTACT - CONTACT, x + half, y, net)
+
+
+def draw_row(sheet: Sheet, row: Row, x, y, gates, diffusion, twins=(), collected=()):
+    """Gates strapped per island up to first-metal bars above the row, stripes down to second-metal bars
+    below it, one level for each entry of gates and of diffusion (None leaves a level empty).
+
+    The gates named in collected keep only their straps, for collectors that the caller draws. Twins
+    start their bars together. Returns the placed row, its bars as (net, layer, y, x start), the top bar's
+    centre and the straps left to the collectors as (net, strap)."""
+    placed = place_row(sheet, row, x, y)
+    straps = []
+    gate_levels = [y + row.width + GATE_FIRST + index * PITCH for index in range(len(gates))]
+    gate_y = {}
+    for net, level in zip(gates, gate_levels):
+        if net is not None:
+            gate_y.setdefault(net, level)
+    diffusion_levels = [y - DIFFUSION_FIRST - index * PITCH for index in range(len(diffusion))]
+    bottom = min(diffusion_levels) - BAR // 2
+    starts = {}
+
+    # gates, island by island
+    cursor, stripe_cursor = 0, 0
+    every = list(placed.stripes)
+    for island in row.islands:
+        own = placed.gates[cursor:cursor + len(island.fingers)]
+        stripes = every[stripe_cursor:stripe_cursor + len(island.nets)]
+        cursor += len(island.fingers)
+        stripe_cursor += len(island.nets)
+        if island.fingers[0].device == "dummy":
+            outer = [x for x, _ in stripes]
+            dummy_tie(sheet, placed, own[0][0], own[-1][1], outer, island.nets[0])
+            # the inner stripe joins through the li below, so only the outer one runs to the bar
+            index = 0 if stripes[0][0] < (every[0][0] + every[-1][0]) // 2 else -1
+            keep = stripes[index][0]
+            placed.stripes = [(sx, net) for sx, net in placed.stripes if sx == keep or sx not in outer]
+            continue
+        net = island.fingers[0].gate
+        strap = gate_contacts(sheet, Placed(row, x, y, [], own), net, "top")
+        if net in collected:
+            straps.append((net, strap))
+            continue
+        riser = on_grid((strap.x0 + strap.x1) // 2)
+        level = gate_y[net]
+        middle = (strap.y0 + strap.y1) // 2
+        if level != middle:
+            sheet.add("li", riser - CONTACT // 2, strap.y0, riser + CONTACT // 2, level + CONTACT // 2, net)
+        sheet.add("mcon", riser - CONTACT // 2, level - CONTACT // 2, riser + CONTACT // 2, level + CONTACT // 2, net)
+        starts[("m1", net)] = min(starts.get(("m1", net), riser), riser)
+
+    # stripes down to their bars, every column as long as the others
+    for stripe_x, net in placed.stripes:
+        sheet.add("m1", stripe_x - M1_COLUMN // 2, bottom, stripe_x + M1_COLUMN // 2, y, net)
+        for other, level in zip(diffusion, diffusion_levels):
+            if other == net:
+                via1_at(sheet, stripe_x, level, net)
+        starts[("m2", net)] = min(starts.get(("m2", net), stripe_x), stripe_x)
+
+    # twins start together, and a shield bar of the gates spans the row
+    for (layer, net), start in list(starts.items()):
+        for other in twin_of(net, twins):
+            if (layer, other) in starts:
+                starts[(layer, net)] = min(starts[(layer, net)], starts[(layer, other)])
+    row_start = min(stripe_x for stripe_x, _ in placed.stripes)
+    found = [(net, "m1", level, starts.get(("m1", net), row_start)) for net, level in zip(gates, gate_levels)
+             if net is not None]
+    found += [(net, "m2", level, starts[("m2", net)]) for net, level in zip(diffusion, diffusion_levels)
+              if net is not None]
+    top = max(gate_levels) if gates else y + row.width
+    return placed, found, top, straps
+
+
+def tap_frame(sheet: Sheet, strips, left, right, well):
+    """Tap strips across from the left column to past the right one, and a column at each end of the substrate
+    strips and of the well strips, li only on the right where the bars cross. strips are (kind, centre), well
+    the n-well's bottom and top. Returns the strips' first-metal bars as (net, layer, y, x start)."""
+    bars = []
+    for kind, centre in strips:
+        net = "vss" if kind == "p" else "vdd"
+        tap_strip(sheet, kind, left, right + TAP, centre - TAP // 2, net)
+        bars.append((net, "m1", centre, right + TAP))
+    bottom_p, top_p = strips[0][1], max(centre for kind, centre in strips if kind == "p")
+    bottom_n, top_n = min(centre for kind, centre in strips if kind == "n"), strips[-1][1]
+    for kind, low, high in (("p", bottom_p, top_p), ("n", bottom_n, top_n)):
+        net = "vss" if kind == "p" else "vdd"
+        tap_column(sheet, kind, left, low - TAP // 2, high + TAP // 2, net)
+        tap_column(sheet, kind, right, low - TAP // 2, high + TAP // 2, net, metal=False)
+    sheet.add("nwell", left - WELL_ENCLOSURE, well[0], right + TAP + WELL_ENCLOSURE, well[1])
+    return bars
+
+
+def bar_to_spine(sheet: Sheet, layer, start, end, y, x, net):
+    """A row's bar from start to end, joined to the third-metal spine at x."""
+    pad = HALF_PAD if layer == "m1" else VIA2_PAD // 2
+    bar(sheet, layer, start - HALF_PAD, end + pad, y, net)
+    if layer == "m1":
+        via1_at(sheet, x, y, net)
+    via2_at(sheet, x, y, net)
 
 
 # CHECKS

@@ -6,6 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
+from . import bias as bias_cells
 from . import design as designs
 from . import drive as drives
 from . import gmid
@@ -16,6 +17,7 @@ from . import synthesis
 # what the sizing of every cell shares, importable from here as before
 from .devices import (COMMAND, PROCESS_CORNERS, ROOM, TEMPERATURES, VDD, Bias, Device, Lookup, Point, SizingError,
                       kelvin, ptat)
+from .cell_rows import BIAS_SWITCHES
 from .printing import fixed, significant
 from .sizing_report import bench_values, report_rst
 from .transconductors import (CASCODE_LAG_DEG, CASCODE_LENGTHS, CMFB_MIRROR_GM_ID, CMFB_MIRROR_LENGTH,
@@ -49,6 +51,7 @@ class Result:
     drive: drives.DriveSizes = None
     drive_margin: tuple = None  # least (margin V, device, corner, temperature) of the drive
     block_ma: dict = None       # the block's current at ss_high 85 C by part
+    bias_cell: bias_cells.BiasSizes = None
 
 
 def _synthesized(path):
@@ -111,13 +114,16 @@ def size(tables, inputs, synthesized=SYNTHESIZED, corners=None, measured_drive=N
     bias = Bias(1.15, 0.0, 0.0)
     sizes.trim_factor, sizes.nominal_code = trim_factors(tables, sizes, bias)
     sizes.tail = _tail_fingers(tables, sizes.tail, 2 * current * sizes.trim_factor[-1])
+    _quantize(sizes)
     sizes.cmfb_tail = _tail_fingers(tables, sizes.cmfb_tail, CMFB_TAIL_UA * 1e-6)
 
     # codes, biases, then the codes again at the chosen common mode
     needed = _needed_gm(inputs, units)
     codes = corner_codes(tables, sizes, bias, corners, needed)
     bias = choose_bias(tables, sizes, codes, corners)
+    bias = Bias(bias.vcm, min(bias.vcasn, bias_cells.VCASN_HIGHEST), bias.vcasp)
     sizes.trim_factor, sizes.nominal_code = trim_factors(tables, sizes, bias)
+    _quantize(sizes)
     codes = corner_codes(tables, sizes, bias, corners, needed)
     sizes.bias = bias
 
@@ -171,27 +177,35 @@ def size(tables, inputs, synthesized=SYNTHESIZED, corners=None, measured_drive=N
         wiring = {side: max(0.0, getattr(gates, f"cin_{side}_ff") - drawn.cin_ff[side]) for side in wiring}
     drive = drives.size(tables, gmd_ms, gl_ms, inputs.coupling_ratio, gain, bias.vcm, cmfb, node_d_ff, wiring)
     drive_margin = drives.check_headroom(drives.headroom(tables, drive, bias.vcm, cmfb))
-    block = block_current_ma(sizes, codes, drive, inputs)
+    gm_unit = {"pair": sizes.pair, "cascode": sizes.cascode, "tail": sizes.tail}
+    bias_cell, _ = bias_cells.size(tables, gm_unit, sizes.load_cascode, cmfb, drive, bias, current, sizes.trim_factor)
+    block = block_current_ma(sizes, codes, drive, bias_cell)
     if sum(block.values()) > inputs.current_budget_ma:
         raise SizingError(f"the block draws {sum(block.values()):.2f} mA at {CURRENT_CORNER} "
                           f"{CURRENT_TEMPERATURE:g} C, over the {inputs.current_budget_ma:g} mA budget")
     return Result(sizes, bias, codes, compensation, node_ff, notch_hz, c1_ff, found, conductance, noise,
-                  points["pair"].cgg * 1e15, nodes["control"], lead_um, lead, drive, drive_margin, block)
+                  points["pair"].cgg * 1e15, nodes["control"], lead_um, lead, drive, drive_margin, block, bias_cell)
+
+
+def _quantize(sizes):
+    """The trim ladder as the bias cell's DAC makes it: whole units of the reference into the master tail."""
+    _, _, sizes.trim_factor = bias_cells.ladder(sizes.trim_factor, sizes.unit_current, sizes.tail)
+    sizes.nominal_code = int(np.argmin([abs(factor - 1) for factor in sizes.trim_factor]))
 
 
 CURRENT_CORNER = "ss_high"
 CURRENT_TEMPERATURE = 85.0
 
 
-def block_current_ma(sizes, codes, drive, inputs):
-    """Every tail at ss_high 85 C on its code, with the synthesis's share for the bias cell."""
+def block_current_ma(sizes, codes, drive, bias_cell):
+    """Every tail at ss_high 85 C on its code, and the bias cell's supply current there."""
     scale = ptat(CURRENT_TEMPERATURE)
     units = sum(sizes.units_per_node.values())
     tail = 2 * sizes.unit_current * sizes.trim_factor[codes[CURRENT_CORNER]]
     cmfb = 2 * CMFB_TAIL_UA * 1e-6
     return {"integrators": (units * tail + 2 * cmfb) * scale * 1e3,
             "drive": (2 * drive.pair_p_ua * 1e-6 + cmfb) * scale * 1e3,
-            "bias cell": inputs.bias_ma}
+            "bias cell": bias_cell.current_ua(codes[CURRENT_CORNER], CURRENT_TEMPERATURE) * 1e-3}
 
 
 def _drive_targets(path):
@@ -274,7 +288,7 @@ def design_toml(result, inputs, design, synthesized=SYNTHESIZED):
         f"compensation_x = {{w_um = {side_x}, l_um = {side_x}}}",
         f"compensation_out = {{w_um = {side_out}, l_um = {side_out}}}",
         "",
-        "[bias]    # the tail and CMFB tail gates come from copies of the tails fed with PTAT currents",
+        "[bias]    # the replicas of the bias cell make these at tt 27 C",
         f"vcm = {fixed(bias.vcm, 3)}",
         f"vcasn = {fixed(bias.vcasn, 3)}",
         f"vcasp = {fixed(bias.vcasp, 3)}",
@@ -285,8 +299,11 @@ def design_toml(result, inputs, design, synthesized=SYNTHESIZED):
         f"tail_ua = {_number_list(tail_ua, 3)}",
         "",
         *drive_toml(result.drive),
+        *bias_toml(result.bias_cell),
         "[devices]",
-        "triode = [" + ", ".join(f'"drive.{name}"' for name in DRIVE_TRIODE) + "]    # CELL.DEVICE: the drive's gate biases",
+        "triode = [" + ", ".join(f'"drive.{name}"' for name in DRIVE_TRIODE) + ",\n          "
+        + ", ".join(f'"bias.x{name.lower()}"' for name in BIAS_SWITCHES)
+        + "]    # CELL.DEVICE: the drive's gate biases, the DAC's switches",
         "",
         "[figures]    # from the tables, every corner of the specification at 0 and 85 C on its code",
         f"notch_mhz = {fixed(result.notch_hz / 1e6, 2)}      # design notch, from the synthesis",
@@ -309,6 +326,19 @@ def design_toml(result, inputs, design, synthesized=SYNTHESIZED):
 
 
 DRIVE_TRIODE = ("xmbnp", "xmbnn", "xmbpp", "xmbpn")
+
+
+def bias_toml(cell):
+    voltages = ", ".join(f"{name} = {fixed(value, 3)}" for name, value in cell.voltages.items())
+    return [
+        "[bias_cell]    # PTAT mirrors from iref, the trim DAC into the master tail, replicas of every bias",
+        f"reference_ua = {significant(bias_cells.REFERENCE_UA)}    # iref at 27 C, PTAT, drawn out of the cell",
+        f"base_units = {cell.base_units}    # DAC units on at every code; bit k adds 2^k",
+        f"master_ratio = {fixed(cell.master_ratio, 4)}    # master tail current over one gm_unit tail's",
+        f"voltages = {{{voltages}}}    # the replicas' outputs at tt 27 C from the tables",
+        *(f"{name} = {device.toml()}" for name, device in cell.devices.items()),
+        "",
+    ]
 
 
 def drive_toml(drive):

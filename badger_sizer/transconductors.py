@@ -19,7 +19,10 @@ GM_ID_CHOICES = np.arange(10.0, 16.01, 0.5)    # then refined by a quarter about
 PAIR_FINGERS = (2, 4, 6, 8)         # even, for a common-centroid pair
 # trim
 CODES = 64
-TRIM_GM = (0.75, 1.25)              # gm range about the unit, at tt 27 C
+# gm range about the unit at tt 27 C, a little wider than plus or minus 25 %: the gm of the extracted
+# cells follows the current a little more slowly than the tables', and the binary DAC's steps,
+# 0.5 to 1.5 % of gm, only fit when its range is this wide
+TRIM_GM = (0.74, 1.265)
 # headroom
 SATURATION_MARGIN = 0.050
 TAIL_VDSAT = 0.150
@@ -33,7 +36,10 @@ LEAD_SIDE_UM = 2.0                  # smallest MiM side of the kit's generator
 # A lead within this of the measured cells' own is kept, so that the passes of synthesis, sizing and
 # benches settle. It is about 2 % of the lead, 0.04 degree at the notch.
 LEAD_HOLD_FF = 1.0
-TAIL_LENGTH = 1.0
+# Long tails: the bias cell's master tail copies the gm_unit tail at the same W/L, and its mismatch
+# falls with its area, so a tail twice as long and twice as wide needs a quarter of the master's
+# current for the same spread of every gm (design review 3, finding 5).
+TAIL_LENGTH = 2.0
 LOAD_LENGTH = 0.5                   # short, so that the CMFB drives little gate capacitance
 LOAD_GM_ID = 10.0
 LOAD_CASCODE_LENGTH = 0.5
@@ -468,7 +474,10 @@ def _tail_fingers(tables, device, current_27):
     hot = current_27 * ptat(85.0)
     for fingers in range(1, 200):
         trial = replace(device, fingers=fingers)
-        worst = max(Lookup(tables, corner, 85.0).point(trial, hot, 0.3, 0.0).vdsat for corner in PROCESS_CORNERS)
+        try:
+            worst = max(Lookup(tables, corner, 85.0).point(trial, hot, 0.3, 0.0).vdsat for corner in PROCESS_CORNERS)
+        except gmid.GmidError:
+            continue    # denser than the tables reach
         if worst <= TAIL_VDSAT:
             return trial
     raise SizingError(f"no tail of up to 200 fingers keeps Vdsat within {TAIL_VDSAT} V")

@@ -3,21 +3,27 @@
 .include {{netlist}}
 .include {{bias}}
 
+* the bias cell
+xb iref trim0 trim1 trim2 trim3 trim4 trim5 vtail vcasn vcasp vcm vcmfb vbn vbp vtp vtl vdd vss bias
+
+* vcm as the bias cell makes it, copied without loading it, for every signal input
+ecm vcm_copy 0 vcm 0 1
+
 * node X with C1 and the gates of gm3, every signal input at vcm
-xx vcm vcm vcm vcm x_p x_n sx_p sx_n vtail vcasn vcasp vcm vcmfb vdd vss integrator_x
+xx vcm_copy vcm_copy vcm_copy vcm_copy x_p x_n sx_p sx_n vtail vcasn vcasp vcm vcmfb vdd vss integrator_x
 xc1 x_p x_n vss cap_array_c1
 cxp x_p vss {{x_gates_ff}}f
 cxn x_n vss {{x_gates_ff}}f
 
 * node out with C2 to a quiet node D, gm4 fed back, the gates of gm2 and gm4 and the mixer
-xo vcm vcm out_p out_n out_p out_n so_p so_n vtail vcasn vcasp vcm vcmfb vdd vss integrator_out
+xo vcm_copy vcm_copy out_p out_n out_p out_n so_p so_n vtail vcasn vcasp vcm vcmfb vdd vss integrator_out
 xc2 out_p out_n dq dq vss cap_array_c2
 vdq dq 0 {{vcm}}
 cop out_p vss {{out_gates_ff}}f
 con out_n vss {{out_gates_ff}}f
 
 * node D with C2 to a quiet node out, the gates of gm1 and the lead capacitors, inputs quiet
-xd vss vss dd_p dd_n sd_p sd_n vbn vbp vrn vrp vtp vtl vcm vcmfb vdd vss drive
+xd vss vss dd_p dd_n sd_p sd_n vbn vbp vdd vss vtp vtl vcm vcmfb vdd vss drive
 xc2d oq oq dd_p dd_n vss cap_array_c2
 voq oq 0 {{vcm}}
 cdp dd_p vss {{d_gates_ff}}f

@@ -3,9 +3,14 @@
 .include {{netlist}}
 .include {{bias}}
 
+* the bias cell
+xb iref trim0 trim1 trim2 trim3 trim4 trim5 vtail vcasn vcasp vcm vcmfb vbn vbp vtp vtl vdd vss bias
+* vcm as the bias cell makes it, copied without loading it
+ecm vcm_copy 0 vcm 0 1
+
 * node D: the drive, at vcm
-vdp d_p 0 dc {{vcm}} ac 0.5
-vdn d_n 0 dc {{vcm}} ac 0.5 180
+vdp d_p vcm_copy dc 0 ac 0.5
+vdn d_n vcm_copy dc 0 ac 0.5 180
 
 * node X: gm1 from D, gm2 from out, C1, CMFB closed on its node
 xx d_p d_n out_p out_n x_p x_n x_p x_n vtail vcasn vcasp vcm vcmfb vdd vss integrator_x

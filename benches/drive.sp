@@ -3,8 +3,11 @@
 .include {{netlist}}
 .include {{bias}}
 
+* the bias cell
+xb iref trim0 trim1 trim2 trim3 trim4 trim5 vtail vcasn vcasp vcm vcmfb vbn vbp vtp vtl vdd vss bias
+
 * the drive into the core, on its own supply
-xd ip in d_p d_n d_p d_n vbn vbp vrn vrp vtp vtl vcm vcmfb vddd vss drive
+xd ip in d_p d_n d_p d_n vbn vbp vdd vss vtp vtl vcm vcmfb vddd vss drive
 xx d_p d_n out_p out_n x_p x_n x_p x_n vtail vcasn vcasp vcm vcmfb vdd vss integrator_x
 xc1 x_p x_n vss cap_array_c1
 xo x_p x_n out_p out_n out_p out_n out_p out_n vtail vcasn vcasp vcm vcmfb vdd vss integrator_out
@@ -18,7 +21,7 @@ idp 0 d_p dc 0 ac 0
 idn 0 d_n dc 0 ac 0 180
 
 * the drive alone: node E carries only the cell itself
-xe ep en e_p e_n e_p e_n vbn vbp vrn vrp vtp vtl vcm vcmfb vdd vss drive
+xe ep en e_p e_n e_p e_n vbn vbp vdd vss vtp vtl vcm vcmfb vdd vss drive
 vep ep 0 dc 0 ac 0.5
 ven en 0 dc 0 ac 0.5 180
 iep 0 e_p dc 0 ac 0

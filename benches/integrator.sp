@@ -3,15 +3,20 @@
 .include {{netlist}}
 .include {{bias}}
 
+* the bias cell
+xb iref trim0 trim1 trim2 trim3 trim4 trim5 vtail vcasn vcasp vcm vcmfb vbn vbp vtp vtl vdd vss bias
+* vcm as the bias cell makes it, copied without loading it
+ecm vcm_copy 0 vcm 0 1
+
 * node X: gm1 from D, gm2 from out, C1 and the gates of gm3
 xx d_p d_n o_p o_n x_p x_n x_p x_n vtail vcasn vcasp vcm vcmfb vdd vss integrator_x
 xc1 x_p x_n vss cap_array_c1
 cxp x_p vss {{x_gates_ff}}f
 cxn x_n vss {{x_gates_ff}}f
-vdp d_p 0 dc {{vcm}} ac 0
-vdn d_n 0 dc {{vcm}} ac 0 180
-vop o_p 0 dc {{vcm}} ac 0
-von o_n 0 dc {{vcm}} ac 0 180
+vdp d_p vcm_copy dc 0 ac 0
+vdn d_n vcm_copy dc 0 ac 0 180
+vop o_p vcm_copy dc 0 ac 0
+von o_n vcm_copy dc 0 ac 0 180
 ixp 0 x_p dc 0 ac 0
 ixn 0 x_n dc 0 ac 0 180
 
@@ -21,20 +26,20 @@ xc2 out_p out_n dq dq vss cap_array_c2
 vdq dq 0 {{vcm}}
 cop out_p vss {{out_gates_ff}}f
 con out_n vss {{out_gates_ff}}f
-vip i_p 0 dc {{vcm}} ac 0
-vin i_n 0 dc {{vcm}} ac 0 180
-vfp f_p 0 dc {{vcm}} ac 0
-vfn f_n 0 dc {{vcm}} ac 0 180
+vip i_p vcm_copy dc 0 ac 0
+vin i_n vcm_copy dc 0 ac 0 180
+vfp f_p vcm_copy dc 0 ac 0
+vfn f_n vcm_copy dc 0 ac 0 180
 iop 0 out_p dc 0 ac 0
 ion 0 out_n dc 0 ac 0 180
 
 * copies of both cells with their outputs held at vcm: the current of each transconductor into an AC short
-xxs d_p d_n o_p o_n xs_p xs_n vcm vcm vtail vcasn vcasp vcm vcmfb vdd vss integrator_x
-vxs_p xs_p 0 {{vcm}}
-vxs_n xs_n 0 {{vcm}}
-xos i_p i_n f_p f_n os_p os_n vcm vcm vtail vcasn vcasp vcm vcmfb vdd vss integrator_out
-vos_p os_p 0 {{vcm}}
-vos_n os_n 0 {{vcm}}
+xxs d_p d_n o_p o_n xs_p xs_n vcm_copy vcm_copy vtail vcasn vcasp vcm vcmfb vdd vss integrator_x
+vxs_p xs_p vcm_copy 0
+vxs_n xs_n vcm_copy 0
+xos i_p i_n f_p f_n os_p os_n vcm_copy vcm_copy vtail vcasn vcasp vcm vcmfb vdd vss integrator_out
+vos_p os_p vcm_copy 0
+vos_n os_n vcm_copy 0
 
 .control
 op

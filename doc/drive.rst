@@ -32,8 +32,9 @@ follows the input.
 
 The NMOS gates sit at vbn (1.2 V). The PMOS gates come from a diode-connected copy of a pair
 device whose source is held at vsp (1.47 V), so that the PMOS pair's source stays near 1.47 V at
-every corner (design review 3, finding 2). Until the bias cell exists, benches/bias.inc holds
-these copies, the tail copies and vbn.
+every corner (design review 3, finding 2). The sizing and the figures of this note were made with
+these copies, the tail copies and vbn in benches/bias.inc. The bias cell now makes them from
+replicas (doc/bias.rst), whose figures with the drive are in that note.
 
 The load
 --------
@@ -234,9 +235,9 @@ Checks against hand figures
 Not done
 --------
 
-- The bias cell. The drive's gate biases, tail gates and the triode devices' gates come from
-  ideal sources and copies in benches/bias.inc, so the replicas' own headroom and mismatch are not
-  checked.
+- The drive's figures above were taken with the bench copies of benches/bias.inc. doc/bias.rst
+  gives the drive's margins and the front with the bias cell's replicas. The triode devices' gates
+  are tied to vdd and vss.
 - The PMOS triode load, which would save about 5 % of the drive's noise, was not built, because
   its gL needs a gate that follows the corner.
 - Mismatch of the drive was not run. The front bench runs at the corners only.

@@ -328,16 +328,30 @@ def test_trim_table_overrides_the_design(filter_design, tmp_path):
     assert bench.trim_code(filter_design, "ss_high", table) == 50
 
 
-def test_trim_falls_back_to_the_design_codes(filter_design, tmp_path):
-    for corner, code in filter_design.circuit.codes.items():
-        assert bench.trim_code(filter_design, corner, tmp_path / "trim.toml") == code
+def test_missing_trim_table_fails(filter_design, tmp_path):
+    with pytest.raises(BenchError, match=r"no trim table; run make trim"):
+        bench.trim_code(filter_design, "tt", tmp_path / "trim.toml")
+
+
+@pytest.mark.parametrize("text, message", [
+    ("[codes]\ntt = 0\n", "not a whole number from 1 to 62"),
+    ("[codes]\ntt = 63\n", "not a whole number from 1 to 62"),
+])
+def test_end_codes_in_the_trim_table_fail(filter_design, tmp_path, text, message):
+    table = tmp_path / "trim.toml"
+    table.write_text(text)
+    with pytest.raises(BenchError, match=message):
+        bench.trim_code(filter_design, "tt", table)
+
+
+@pytest.mark.parametrize("code", [1, 62])
+def test_trim_codes_next_to_the_ends_are_taken(filter_design, tmp_path, code):
+    table = tmp_path / "trim.toml"
+    table.write_text(f"[codes]\ntt = {code}\n")
+    assert bench.trim_code(filter_design, "tt", table) == code
 
 
 def test_unknown_corner_is_named(filter_design, tmp_path):
-    with pytest.raises(BenchError, match=r"no trim code for corner sf_high"):
-        bench.trim_code(filter_design, "sf_high", tmp_path / "trim.toml")
-
-    # a trim table replaces the design codes as a whole
     table = tmp_path / "trim.toml"
     table.write_text("[codes]\ntt = 31\n")
     with pytest.raises(BenchError, match=r"no trim code for corner ff_low"):

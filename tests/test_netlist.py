@@ -192,7 +192,7 @@ def test_drive_follows_its_input(filter_design):
         assert {found[name].nodes for name in plus} == {(f"g{side.lower()}_p", "inp")}
 
 
-@pytest.mark.parametrize("cell", [name for name in netlist.CELLS if name != "drive"])
+@pytest.mark.parametrize("cell", [name for name in netlist.CELLS if name not in ("drive", "bias")])
 def test_widths_are_fingers_by_finger_width(filter_design, cell):
     circuit = filter_design.circuit
     tables = {"gm_unit": circuit.gm_unit, "loads": circuit.load, "cmfb": circuit.cmfb}
@@ -281,3 +281,16 @@ def imported(module):
 def test_netlist_and_placer_do_not_import_each_other():
     assert "placer" not in imported("netlist")
     assert "netlist" not in imported("placer")
+
+
+def test_bias_widths_are_fingers_by_finger_width(filter_design):
+    devices = filter_design.circuit.bias_cell.devices
+    found = elements(netlist.bias(filter_design))
+    assert set(found) == {f"X{name}" for name, *_ in cell_rows.BIAS_TRANSISTORS}
+    for name, drain, gate, source, bulk, key in cell_rows.BIAS_TRANSISTORS:
+        element, device = found[f"X{name}"], devices[key]
+        assert element.nodes == (drain, gate, source, bulk)
+        assert element.model == netlist.MODELS[device.device]
+        assert int(element.parameters["nf"]) == device.fingers
+        assert float(element.parameters["w"]) == pytest.approx(device.w_um * device.fingers)
+        assert float(element.parameters["l"]) == pytest.approx(device.l_um)

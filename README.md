@@ -7,11 +7,12 @@ behavioural model and gm/ID tables to sizing, its own netlister and tiler, Magic
 sign-off.
 
 So far the tool has its behavioural model and synthesis, its gm/ID tables and the sizing of the
-transconductors and the drive. The two integration capacitor arrays, the transconductor gm_unit,
-the two integrator cells and the drive cell are built from source, signed off for DRC, LVS and
-extraction, and characterised on their extracted netlists over the corners of the specification.
-The bias cell and the trim DAC are not built yet, so the benches still feed every bias from
-benches/bias.inc.
+transconductors, the drive and the bias cell. The two integration capacitor arrays, the
+transconductor gm_unit, the two integrator cells, the drive cell and the bias cell are built from
+source, signed off for DRC, LVS and extraction, and characterised on their extracted netlists over
+the corners of the specification. benches/bias.inc holds only the supply, the PTAT reference
+current and the trim levels; the bias cell makes every other bias. The whole filter is not joined
+yet.
 
 The behavioural model reproduces the biquad of the FM receiver thesis from its gm/C ratios and
 models our filter as the three-node half circuit of the drive node D and the integration nodes X
@@ -56,7 +57,15 @@ measured. The drive bench measures the drive with the core as its load and on it
 front bench joins the drive, both integrator cells and both arrays from a differential input.
 doc/drive.rst gives the choice of the load, the passes and the figures per corner.
 
-`badger-sizer layout` draws gm_unit, the integrator cells and the drive from the design file. Its own rows
+The bias cell copies the PTAT reference at iref into a 6-bit binary-weighted DAC that feeds the
+master tail, which every gm_unit tail copies through vtail, and into replicas that make the
+cascode gates, vcm, the CMFB tail gates and the drive's biases. `badger-sizer trim` chooses one
+code per process corner on the extracted front by the worst margin of flatness and notch depth at
+0 and 85 C, and writes design/trim.toml, from which every bench takes its code. The trim bench
+measures the DAC at every code. doc/bias.rst gives the cell, the sizing of its master tail by
+area, the trim and the figures per corner.
+
+`badger-sizer layout` draws gm_unit, the integrator cells, the drive and the bias cell from the design file. Its own rows
 of fingers are painted in Magic, and its placer puts them together with the kit's MiM
 capacitors: the pair in common-centroid order with a dummy finger at each end, each pair finger
 beside its own cascode finger in one diffusion, the tail folded below, substrate taps around the
@@ -72,13 +81,15 @@ pictures of the cells, their areas and the extracted node capacitances.
 | integrator_x | d_p, d_n, out_p, out_n, x_p, x_n, sense_p, sense_n, vtail, vcasn, vcasp, vcm, vcmfb, vdd, vss | gm1 from node D and gm2 from node out into node X, a MiM lead capacitor from each side of node D to node X, cascoded PMOS loads, CMFB of node X |
 | integrator_out | x_p, x_n, fb_p, fb_n, out_p, out_n, sense_p, sense_n, vtail, vcasn, vcasp, vcm, vcmfb, vdd, vss | gm3 from node X and gm4 from fb into node out, loads and CMFB of node out |
 | drive | inp, inn, d_p, d_n, sense_p, sense_n, vbn, vbp, vrn, vrp, vtp, vtl, vcm, vcmfb, vdd, vss | MiM coupling to the NMOS and PMOS gates, triode gate bias devices, NMOS and PMOS pairs in current reuse with their own tails, self-connected NMOS load on its tail, CMFB of node D on the NMOS tail; a rise of inp over inn raises d_p over d_n |
+| bias | iref, trim0 to trim5, vtail, vcasn, vcasp, vcm, vcmfb, vbn, vbp, vtp, vtl, vdd, vss | PMOS reference diode for iref (drawn out of the cell), the trim DAC of reference copies switched into the master tail, untrimmed PTAT copies, and replicas of every other bias |
 
 The integrator cells and the drive bring out the CMFB sense inputs (sense_p, sense_n) and, on
 integrator_out, the gm4 inputs (fb_p, fb_n). The filter ties them to their node. The benches break
 the common-mode loop at the sense inputs and drive gm4 on its own. The drive's bias inputs are
 the NMOS pair gates (vbn), the PMOS pair gates (vbp), the gates of the triode bias devices (vrn for
 the NMOS devices on the PMOS gates, vrp for the PMOS devices on the NMOS gates) and the gates of
-the PMOS tail (vtp) and the load tail (vtl).
+the PMOS tail (vtp) and the load tail (vtl). The bias cell makes all of them but vrn and vrp,
+which the benches tie to vdd and vss.
 
 Each array is made of sky130_fd_pr__cap_mim_m3_1 units of 8 x 8 um drawn by the kit's Magic
 generator. The + and - units are interleaved about a common centroid inside one ring of dummy
@@ -105,14 +116,15 @@ environment.
 | `badger-sizer study gmid` | doc/gmid.rst and its plots, from the tables |
 | `badger-sizer size [--report doc/sizing.rst --benches values.csv --run WORDS]` | design/image_filter.toml from design/synthesized.toml and the tables, and the sizing notes |
 | `badger-sizer netlist [CELL ...]` | build/netlist/CELL.spice |
-| `badger-sizer bench integrator\|core\|cmfb\|op\|drive\|front` | the figures of one bench, run by signoff with its SIGNOFF_ variables |
+| `badger-sizer bench integrator\|core\|cmfb\|op\|drive\|front\|trim` | the figures of one bench, run by signoff with its SIGNOFF_ variables |
+| `badger-sizer trim [--corner ...] [--first-guess]` | design/trim.toml from signoff's last runs of the front bench, one ngspice process per corner; `make trim` runs the front bench and the search, outside CI. --first-guess writes the design file's codes with no search |
 | `badger-sizer measured [VALUES] [--core VALUES] [--drive VALUES]` | design/measured.toml from the values.csv of `signoff sim signoff/image_filter.toml integrator`, of `... core` and of `... drive`; `make measured` runs all four |
-| `badger-sizer layout [CELL ...]` | build/layout/CELL.tcl, .mag and .gds of the arrays, gm_unit, the integrator cells and the drive |
+| `badger-sizer layout [CELL ...]` | build/layout/CELL.tcl, .mag and .gds of the arrays, gm_unit, the integrator cells, the drive and the bias cell |
 | `python -m badger_sizer.pictures GDS CELL PNG` | a picture of a cell; `make pictures` draws those of doc/layout.rst |
 | `badger-sizer check-rings GDS ...` | a pass or the first place where the dummy ring fails |
 
 The generated files that are committed (the design file, design/measured.toml,
-design/synthesized.toml, doc/gmid.rst, doc/sizing.rst and the reports under doc/model/) print every
+design/synthesized.toml, design/trim.toml, doc/gmid.rst, doc/sizing.rst and the reports under doc/model/) print every
 figure through
 badger_sizer/printing.py. It rounds to the printed precision and prints a figure that rounds to
 zero without a sign, because a result that is zero on one host can be -1e-15 on another. The tests
@@ -152,8 +164,8 @@ core notch depth at 30 dB or more, the core flatness at 1.5 dB or less, the fron
 | path | contents |
 | --- | --- |
 | badger_sizer/ | the package: behavioural model, network solver, measurements, synthesis, gm/ID sweep, lookup and study, design file, kit data, sizing (shared devices, transconductors, drive, report), netlister, tiler, transistor rows, the finger geometry that the netlister and the placers share, the placers of the transconductor cells and of the drive, Magic driver, ring check, reader of extracted netlists, wire lengths and pictures of layouts, ngspice runner, printing of generated files |
-| design/ | the design file, the synthesis assumptions, the cells' measured figures and the synthesis result (the last two generated) |
+| design/ | the design file, the synthesis assumptions, the cells' measured figures, the synthesis result and the trim table (the last three generated) |
 | signoff/ | the sign-off configuration, the locked limits copy and the open items |
-| benches/ | the ngspice decks of the integrator, core, cmfb, op, drive and front benches and their bias, filled in by `badger-sizer bench` |
+| benches/ | the ngspice decks of the integrator, core, cmfb, op, drive, front and trim benches, and bias.inc with the supply, the PTAT reference and the trim levels, filled in by `badger-sizer bench` |
 | tests/ | pytest; cases/ holds inputs written here (thesis values, an ngspice deck), faults/ the planted fault patches |
 | doc/ | design notes and the project's review table |
