@@ -215,7 +215,8 @@ def saturated(design, text=None, code=None):
         raise BenchError(f"the design's triode device {sorted(missing)[0]} is not in the netlist simulated")
     for cell, what in (("drive", "gate bias devices"), ("bias", "DAC switches")):
         listed = sum(name.startswith(f"{cell}.") for name in triode)
-        counted = sum(name.startswith(f"{cell}.") and _triode_by_gate(name, device) for name, device in found)
+        counted = sum(name.startswith(f"{cell}.") and _triode_by_gate(name, device) and not extracted.shorted(device)
+                      for name, device in found)
         if counted != listed:
             raise BenchError(f"the {cell} has {counted} {what} in the netlist simulated and {listed} in the "
                              "design's triode list")

@@ -498,11 +498,17 @@ def _trim(args):
         with lock:
             print(text, flush=True)
 
+    # the search starts from the last trim where there is one, else from the tables' first guess
+    starts = dict(design.circuit.codes)
+    if out.is_file():
+        previous = designs.read_toml(out, TrimError, "the trim table").get("codes")
+        if isinstance(previous, dict):
+            starts.update({name: code for name, code in previous.items() if isinstance(code, int)})
+
     def one(name):
-        if name not in design.circuit.codes:
+        if name not in starts:
             raise TrimError(f"{name}: {args.design} gives no code to start from")
-        return trim_corner(design, runs[name], Path(args.work) / name, design.circuit.codes[name], args.step,
-                           args.codes, say)
+        return trim_corner(design, runs[name], Path(args.work) / name, starts[name], args.step, args.codes, say)
 
     results, failures = {}, []
     with concurrent.futures.ThreadPoolExecutor(max_workers=args.workers) as pool:

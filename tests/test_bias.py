@@ -1,3 +1,4 @@
+import dataclasses
 import re
 import subprocess
 
@@ -159,3 +160,25 @@ def test_garbled_bias_cell_fails(tmp_path):
     path.write_text(re.sub(r"^master_tail = .*$", "", text, flags=re.M))
     with pytest.raises(design.DesignError, match="bias_cell.master_tail"):
         design.load(path)
+
+
+# OP BENCH DEVICES
+
+def branch_probes(probes):
+    return {probe.split(".")[1] for probe in probes if probe.startswith("xb.xmd") and probe.split(".")[1] != "xmdb"}
+
+
+@pytest.mark.parametrize("code, on", [(0, set()), (1, {"xmd0"}), (38, {"xmd1", "xmd2", "xmd5"}),
+                                      (63, {f"xmd{bit}" for bit in range(6)})])
+def test_op_bench_leaves_out_the_branches_a_code_switches_off(filter_design, code, on):
+    probes = bench.saturated(filter_design, code=code)
+    assert branch_probes(probes) == on
+    assert any(probe.startswith("xb.xmdb.") for probe in probes)
+    assert not any(probe.startswith("xb.xms") for probe in probes)
+
+
+def test_op_bench_refuses_a_switch_missing_from_the_triode_list(filter_design):
+    circuit = dataclasses.replace(filter_design.circuit, triode=tuple(name for name in filter_design.circuit.triode
+                                                                      if name != "bias.xms3"))
+    with pytest.raises(bench.BenchError, match="the bias has 7 DAC switches in the netlist simulated and 6"):
+        bench.saturated(dataclasses.replace(filter_design, circuit=circuit), code=1)
