@@ -133,7 +133,7 @@ def size(tables, gm_unit, load_cascode, cmfb, drive, bias, unit_current, factors
     devices["master_pair"] = replace(pair, fingers=max(1, round(2 * pair.fingers * master_fingers / tail.fingers)))
 
     # CMFB tails: a copy of the sense pair at twice its width on a copy of the tail, at the tail's current
-    cmfb_ua = 2 * cmfb["tail_ua"]
+    cmfb_ua = cmfb["tail_ua"]
     devices["feed_cmfb"] = _strong(round(cmfb_ua / LINE_UA))
     devices["cmfb_sense"] = replace(cmfb["sense"], fingers=2 * cmfb["sense"].fingers)
     devices["cmfb_tail"] = cmfb["tail"]

@@ -182,3 +182,28 @@ def test_op_bench_refuses_a_switch_missing_from_the_triode_list(filter_design):
                                                                       if name != "bias.xms3"))
     with pytest.raises(bench.BenchError, match="the bias has 7 DAC switches in the netlist simulated and 6"):
         bench.saturated(dataclasses.replace(filter_design, circuit=circuit), code=1)
+
+
+# COPIES AGAINST THE DEVICES THEY BIAS
+
+def test_cmfb_tail_copy_carries_one_tail_current(filter_design):
+    circuit = filter_design.circuit
+    devices = circuit.bias_cell.devices
+    # the feed is whole reference fingers of 1 uA; the copy is the CMFB tail itself under a sense copy
+    assert devices["feed_cmfb"].fingers * bias.LINE_UA == pytest.approx(circuit.cmfb_tail_ua)
+    assert devices["cmfb_tail"] == circuit.cmfb["tail"]
+    assert devices["cmfb_sense"].fingers == 2 * circuit.cmfb["sense"].fingers
+
+
+@pytest.mark.parametrize("copy, feed, tail, per_device", [
+    ("load_tail_copy", "feed_load_tail", "load_tail", "load_ua"),
+    ("tail_p_copy", "sink_tail_p", "tail_p", "pair_p_ua"),
+])
+def test_drive_tail_copies_run_at_their_tail_density(filter_design, copy, feed, tail, per_device):
+    circuit = filter_design.circuit
+    cell, drive = circuit.bias_cell, circuit.drive
+    density = 2 * getattr(drive, per_device) / drive.devices[tail].fingers
+    line = bias.NREF if feed.startswith("sink") else bias.STRONG
+    fed = bias.LINE_UA * cell.devices[feed].fingers * cell.devices[feed].w_um / line.finger_width
+    # whole fingers of the line round the feed by up to half a microampere
+    assert fed == pytest.approx(density * cell.devices[copy].fingers, abs=0.5)
