@@ -384,8 +384,9 @@ def drive_figures(folder, design, setting, log):
     if "inoise_spectrum" not in vectors:
         raise BenchError(f"{raw} has no inoise_spectrum")
     printed = _printed(log)
-    if "i(vddd)" not in printed:
-        raise BenchError("ngspice printed no drive supply current")
+    for name in ("i(vddd)", "v(vbn)", "v(vbp)"):
+        if name not in printed:
+            raise BenchError(f"ngspice printed no {name} in the drive bench")
     return {
         "gain_db": float(measure.db(loaded)),
         "gmd_ms": float(abs(alone * own)) / divider * 1e3,
@@ -401,6 +402,8 @@ def drive_figures(folder, design, setting, log):
         "bd_ms": float(np.imag(node)) * 1e3,
         "noise_nv": measure.band_rms(freq, np.real(vectors["inoise_spectrum"])) * 1e9,
         "current_ua": -printed["i(vddd)"] * 1e6,
+        "vbn_v": printed["v(vbn)"],
+        "vbp_v": printed["v(vbp)"],
     }
 
 

@@ -151,8 +151,9 @@ def report_rst(result, tables, benches=None, run=""):
     if benches:
         lines += ["Benches", "-------", "",
                   f"The integrator, core, cmfb, op, drive and front benches on the extracted cells and arrays, {run}. Each "
-                  f"corner runs on its trim code from the tables.", ""]
-        corners = sorted({key for values in benches.values() for key in values},
+                  f"corner runs on its trim code from design/trim.toml.", ""]
+        # rows over mismatch samples have no temperature, and stay out of the table
+        corners = sorted({key for values in benches.values() for key in values if not math.isnan(key[1])},
                          key=lambda key: (["tt", "ss_high", "ss_low", "ff_low", "ff_high"].index(key[0])
                                           if key[0] in ("tt", "ss_high", "ss_low", "ff_low", "ff_high") else 9, key[1]))
         rows = []

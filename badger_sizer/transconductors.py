@@ -19,9 +19,10 @@ GM_ID_CHOICES = np.arange(10.0, 16.01, 0.5)    # then refined by a quarter about
 PAIR_FINGERS = (2, 4, 6, 8)         # even, for a common-centroid pair
 # trim
 CODES = 64
-# gm range about the unit at tt 27 C, a little wider than plus or minus 25 %: the gm of the extracted
-# cells follows the current a little more slowly than the tables', and the binary DAC's steps,
-# 0.5 to 1.5 % of gm, only fit when its range is this wide
+# gm range about the unit at tt 27 C. A binary DAC's step in gm falls from the bottom code to the
+# top, so steps of 0.5 to 1.5 % and a range of plus or minus 25 % fit together only for a few base
+# counts. This range gives 46 base units, where the trim bench on the schematic measured steps of
+# 0.50 to 1.48 % and a range of -25.2 to +27.0 %.
 TRIM_GM = (0.74, 1.265)
 # headroom
 SATURATION_MARGIN = 0.050

@@ -29,7 +29,7 @@ ien 0 e_n dc 0 ac 0 180
 
 .control
 op
-print i(vddd)
+print i(vddd) v(vbn) v(vbp)
 * from the input
 ac lin 81 90e6 106e6
 write drive_input.raw v(d_p) v(d_n) v(e_p) v(e_n) v(xe.gn_p) v(xe.gn_n) v(xe.gp_p) v(xe.gp_n)

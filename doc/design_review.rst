@@ -159,10 +159,10 @@ Third review: drive cell, node D, bias and trim
 
 The plan gained its sections on the drive and node D and on the bias cell and trim. One reviewer
 with no part in them was given the requirements and the plan, and each finding was accepted. The
-drive cell is built: its figures below come from the signoff run named in doc/drive.rst, on the
-extracted drive, integrator cells and arrays at every corner of the specification at 0 and 85 C.
-The bias cell and the trim are not built yet, and the benches still feed the drive's biases
-from benches/bias.inc.
+drive cell and the bias cell are built. The figures of findings 1 and 3 come from the signoff run
+named in doc/drive.rst, those of findings 2, 4 and 5 from the signoff run named in doc/bias.rst, on
+the extracted cells at every corner of the specification at 0 and 85 C, each corner on its code of
+design/trim.toml.
 
 .. list-table::
    :header-rows: 1
@@ -183,9 +183,9 @@ from benches/bias.inc.
    * - 2
      - A fixed 0.6 V PMOS gate leaves the PMOS pair in triode at ff_low 85 C, and a longer device starves the PMOS tail at ss_high 0 C.
      - medium
-     - The PMOS gates come from a copy of a pair device whose source is held at 1.47 V, and the NMOS gates sit at 1.2 V. The sizing takes the PMOS source where that copy puts it and sizes each tail for 70 mV of margin.
-     - Op bench saturation margin at ff_low 85 C and ss_high 0 C. ``tests/test_drive.py`` refuses a tail or a PMOS source just past the margin and takes one just inside, naming the device.
-     - covered while the copies in benches/bias.inc stand in for the bias cell's replicas; the replicas themselves wait for the bias cell
+     - The bias cell makes the PMOS gates from a PMOS diode of the pair's length that puts the pair's source near 1.47 V, and the NMOS gates from a long NMOS diode at 1.2 V. The sizing sizes each tail for 70 mV of margin with the source held at 1.47 V.
+     - Op bench saturation margin with the bias cell at every corner and temperature. ``tests/test_drive.py`` refuses a tail or a PMOS source just past the margin and takes one just inside, naming the device. ``tests/test_benches.py`` holds the op bench's margins against the tables at the bias cell's simulated outputs at tt 27 C.
+     - covered on the extracted cells with the bias cell: saturation margin 57.5 mV at least (ss_high 85 C); every drive device keeps 125 mV or more at ff_low 85 C and 99 mV or more at ss_high 0 C
    * - 3
      - The synthesis set no gate capacitance and Cc did not follow the MiM corner, so the noise at cap_low 85 C was 9.0 to 10.3 nV/sqrt(Hz), not about 6.2.
      - medium
@@ -197,13 +197,13 @@ from benches/bias.inc.
      - low
      - The trim search runs outside CI, the start-up bench takes steps of 0.5 ns, and every issue that adds a bench gives the CI time on two cores.
      - CI time on two cores with each bench's share, in the closing note.
-     - partly covered: the drive and front benches are timed; the trim and start-up benches wait for their issues
+     - partly covered: the trim search runs outside CI (``make trim``, one ngspice process per corner, 4 min for five corners on eight cores), and the trim bench is timed in the closing note of the bias cell's issue; the start-up bench waits for its issue
    * - 5
      - One bias copy sets vtail for every gm_unit, so its mismatch moves every gm together: the notch spread 1 % at one sigma.
      - medium
-     - The bias cell's master tail and copies are sized by area for 1 % or less at three sigma.
-     - The notch frequency's spread over the ac bench's 30 mismatch samples; the trim bench's tail current over mismatch samples.
-     - open: waits for the bias cell
+     - The bias cell's master tail copies the gm_unit tail, now 2 um long, at 3.5 tails, and the DAC copies a long strong-inversion reference.
+     - The front bench's notch frequency over 30 mismatch samples (row front_notch_spread); the trim bench's tail current over 30 samples (row trim_tail_spread). The ac bench's samples wait for the whole filter.
+     - open: the tail current spreads 0.45 % at one sigma with eight gm_units, but the front's notch spreads 1.72 % at three sigma, mostly from the vcasn and vcm replicas (doc/bias.rst)
 
 Flow time
 ---------

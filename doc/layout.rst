@@ -9,7 +9,8 @@ finger count. The step refuses a design that it cannot place and names the devic
 a length off the 5 nm grid, an odd finger count where the layout splits a device in two, or a
 width below the kit's least. signoff passes DRC (the kit's KLayout deck and Magic's full rules),
 LVS with pins and device sizes, and extraction for all three cells. The drive cell is drawn by
-badger_sizer/drive_layout.py with the same rows, and doc/drive.rst gives its layout notes.
+badger_sizer/drive_layout.py and the bias cell by badger_sizer/bias_layout.py with the same rows;
+doc/drive.rst and doc/bias.rst give their layout notes.
 
 .. list-table::
    :header-rows: 1
@@ -18,18 +19,24 @@ badger_sizer/drive_layout.py with the same rows, and doc/drive.rst gives its lay
      - drawn (um)
      - area (um2)
    * - gm_unit
-     - 12.305 x 13.940
-     - 178.16
+     - 21.845 x 19.060
+     - 416.37
    * - integrator_x
-     - 247.180 x 34.545
-     - 8578.4
+     - 383.175 x 39.590
+     - 15170
    * - integrator_out
-     - 247.180 x 38.395
-     - 9531
+     - 317.490 x 43.400
+     - 13779
+   * - drive
+     - 171.640 x 98.105
+     - 16839
+   * - bias
+     - 113.630 x 142.960
+     - 16245
 
 The areas are the figures line of ``signoff run signoff/image_filter.toml`` on 2026-12-21 at
-commit 5853853, whose only failure was a pending row that had to leave the list (commit
-8f410e6). The drawn sizes are what ``badger-sizer layout`` printed for the same design. The
+commit 7213c41 (doc/bias.rst). The drawn sizes are the bounding boxes of the same GDS. The gm_unit
+grew with its 2 um tail, which the bias cell's master copies (doc/bias.rst). The
 pictures are drawn from the GDS by ``make pictures`` (badger_sizer/pictures.py, KLayout with
 the kit's layer properties).
 

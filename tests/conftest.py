@@ -1,3 +1,4 @@
+import dataclasses
 import os
 import sys
 from pathlib import Path
@@ -30,3 +31,12 @@ def built(path):
     if not path.is_file():
         pytest.fail(f"{path} is not built; run make extract first")
     return path
+
+
+def with_cell_device(loaded, part, key, **changes):
+    """A copy of the design with one transistor of a cell's table (the drive or the bias cell) changed."""
+    cell = getattr(loaded.circuit, part)
+    devices = dict(cell.devices)
+    devices[key] = dataclasses.replace(devices[key], **changes)
+    circuit = dataclasses.replace(loaded.circuit, **{part: dataclasses.replace(cell, devices=devices)})
+    return dataclasses.replace(loaded, circuit=circuit)

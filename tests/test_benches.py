@@ -7,6 +7,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from scipy.optimize import brentq
+
+from badger_sizer.devices import Bias, Lookup, ptat
+
 from badger_sizer import bench, design, drive, gmid, kit, measure, netlist, sizing, spice, transconductors
 from badger_sizer.bench import BenchError
 from conftest import ROOT, built
@@ -41,7 +45,7 @@ def write_header(path, corner="tt", temperature=TEMPERATURE):
 def write_cells(path, loaded):
     arrays = [built(f"build/netlist/{name}.spice").read_text() for name in design.ARRAYS]
     texts = [netlist.gm_unit(loaded), netlist.integrator_x(loaded), netlist.integrator_out(loaded),
-             netlist.drive(loaded), *arrays]
+             netlist.drive(loaded), netlist.bias(loaded), *arrays]
     path.write_text("\n".join(texts))
     return path
 
@@ -145,8 +149,6 @@ def test_hand_gx_against_node_x_at_low_frequency(filter_design, integrator):
     assert hand_gx_us(filter_design, values) == pytest.approx(low_us, rel=0.05)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss in tests/misses.md: node X conductance at the notch "
-                                       "against the operating-point hand formula")
 def test_gx_and_qz_against_hand_formula(filter_design, integrator):
     figures, _, values, _ = integrator
     gx = hand_gx_us(filter_design, values)
@@ -365,7 +367,8 @@ WIDE = 0.300     # margin of every device not under test
 
 
 def op_log(loaded, margins, dropped=None):
-    lines = ["i(vddx) = -2.500000e-04", "i(vddo) = -3.000000e-04", "i(vddd) = -1.300000e-03"]
+    lines = ["i(vddx) = -2.500000e-04", "i(vddo) = -3.000000e-04", "i(vddd) = -1.300000e-03",
+             "i(vddb) = -2.000000e-04", *(f"v({net}) = 1.000000e+00" for net in bench.BIAS_OUTPUTS)]
     for device in bench.saturated(loaded):
         vds = VDSAT + margins.get(device, WIDE)
         lines += [f"@m.{device}[vds] = {vds:.6e}", f"@m.{device}[vdsat] = {VDSAT:.6e}"]
@@ -463,11 +466,20 @@ def test_saturation_margins_against_the_tables(filter_design, sizes, op_bench):
     figures, point = op_bench
     tables = gmid.Tables(ROOT / "build/gmid")
     code = bench.trim_code(filter_design, "tt")
-    points, _ = transconductors.operating_point(tables, sizes, "tt", TEMPERATURE, code, sizes.bias,
+    # the tables at the bias cell's outputs as the bench simulated them
+    biased = Bias(figures["vcm_v"], figures["vcasn_v"], figures["vcasp_v"])
+    points, _ = transconductors.operating_point(tables, sizes, "tt", TEMPERATURE, code, biased,
                                                 sizes.units_per_node["x"])
     circuit = filter_design.circuit
-    drive_points, _ = drive.operating_point(tables, drive.sizes_from_design(circuit), "tt", TEMPERATURE,
-                                            circuit.bias["vcm"], drive.cmfb_from_design(circuit))
+    drive_sizes = dataclasses.replace(drive.sizes_from_design(circuit), vbn=figures["vbn_v"])
+    # the PMOS pair's source where a replica of the drive's sizing would put it for the simulated vbp
+    look = Lookup(tables, "tt", TEMPERATURE)
+    current = drive_sizes.pair_p_ua * 1e-6 * ptat(TEMPERATURE)
+    source = brentq(lambda vsp: vsp - drive.replica_vsg(look, drive_sizes.pair_p, current, vsp) - figures["vbp_v"],
+                    1.2, 1.75)
+    drive_sizes = dataclasses.replace(drive_sizes, vsp=source)
+    drive_points, _ = drive.operating_point(tables, drive_sizes, "tt", TEMPERATURE, figures["vcm_v"],
+                                            drive.cmfb_from_design(circuit))
     predicted = {name: points[name].margin for name in TABLE_DEVICES}
     predicted.update({f"drive {name}": drive_points[name].margin for name in DRIVE_DEVICES})
     simulated = {}

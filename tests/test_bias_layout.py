@@ -1,11 +1,9 @@
-import dataclasses
-
 import klayout.db as kdb
 import pytest
 
 from badger_sizer import bias_layout, cell_rows, design, extracted, netlist, rows
 from badger_sizer.cell_rows import PlacementError
-from conftest import ROOT, built
+from conftest import ROOT, built, with_cell_device
 
 
 @pytest.fixture(scope="module")
@@ -19,12 +17,7 @@ def sizes(loaded):
 
 
 def with_bias_device(loaded, key, **changes):
-    """A copy of the design with one transistor of the bias cell changed."""
-    cell = loaded.circuit.bias_cell
-    devices = dict(cell.devices)
-    devices[key] = dataclasses.replace(devices[key], **changes)
-    circuit = dataclasses.replace(loaded.circuit, bias_cell=dataclasses.replace(cell, devices=devices))
-    return dataclasses.replace(loaded, circuit=circuit)
+    return with_cell_device(loaded, "bias_cell", key, **changes)
 
 
 # MATCHED ROWS

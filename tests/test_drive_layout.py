@@ -1,11 +1,9 @@
-import dataclasses
-
 import klayout.db as kdb
 import pytest
 
 from badger_sizer import cell_rows, design, drive_layout, extracted, layout, netlist, rows, tiler, wires
 from badger_sizer.cell_rows import PlacementError
-from conftest import ROOT, built
+from conftest import ROOT, built, with_cell_device
 
 TWINS = [("inp", "inn"), ("gn_p", "gn_n"), ("gp_p", "gp_n"), ("d_p", "d_n")]
 
@@ -16,12 +14,7 @@ def loaded():
 
 
 def with_drive_device(loaded, name, **changes):
-    """A copy of the design with one transistor of the drive changed."""
-    drive = loaded.circuit.drive
-    devices = dict(drive.devices)
-    devices[name] = dataclasses.replace(devices[name], **changes)
-    circuit = dataclasses.replace(loaded.circuit, drive=dataclasses.replace(drive, devices=devices))
-    return dataclasses.replace(loaded, circuit=circuit)
+    return with_cell_device(loaded, "drive", name, **changes)
 
 
 def built_capacitors(loaded):

@@ -109,7 +109,8 @@ def test_merged_gm_unit_simulates_as_its_fingers(tmp_path):
 
 def extracted_cells():
     return extracted.merge_fingers("\n".join(built(f"build/extracted/{name}.spice").read_text()
-                                             for name in ("gm_unit", "integrator_x", "integrator_out", "drive")))
+                                             for name in ("gm_unit", "integrator_x", "integrator_out", "drive",
+                                                          "bias")))
 
 
 def test_op_bench_finds_every_gm1_tail_and_leaves_the_dummies_out():
@@ -122,15 +123,20 @@ def test_op_bench_finds_every_gm1_tail_and_leaves_the_dummies_out():
     assert len(tails) == loaded.circuit.integrators["gm1"]
     placed = bench.placed(loaded, text)
     dummies = [device.probe for devices in placed.values() for device in devices if extracted.shorted(device)]
-    # a dummy island at each end of every gm_unit, and one at each end of the drive's pair rows
-    assert len([probe for probe in dummies if not probe.startswith("xd.")]) == sum(loaded.circuit.integrators.values())
+    # a dummy island at each end of every gm_unit; the drive's pair rows and the bias cell's mirrors have their own
+    assert len([probe for probe in dummies if not probe.startswith(("xd.", "xb."))]) == sum(loaded.circuit.integrators.values())
     chosen = bench.saturated(loaded, text)
     assert not set(dummies) & set(chosen)
     # the drive's four gate bias devices are in triode by design
     biasing = [device.probe for device in placed["drive"] if device.nets[1] in bench.TRIODE_GATES]
     assert len(biasing) == 4
     assert not set(biasing) & set(chosen)
-    assert len(chosen) == sum(len(devices) for devices in placed.values()) - len(dummies) - len(biasing)
+    # and the DAC's seven switches, found by their gates, with no code: every branch counts
+    switches = [device.probe for device in placed["bias"]
+                if device.nets[1] in bench.SWITCH_GATES and not extracted.shorted(device)]
+    assert len(switches) == 7
+    assert not set(switches) & set(chosen)
+    assert len(chosen) == sum(len(devices) for devices in placed.values()) - len(dummies) - len(biasing) - len(switches)
 
 
 def test_a_triode_name_missing_from_the_netlist_fails():

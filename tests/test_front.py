@@ -21,20 +21,37 @@ def front_folders(tmp_path_factory):
     for path in ("build/layout/bias.gds", "build/layout/integrator_x.gds", "build/layout/drive.gds"):
         built(path)
     found = {}
-    for corner in sorted({corner for corner, _ in POINTS}):
+    for corner, temperature in POINTS:
         out = tmp_path_factory.mktemp(f"front_{corner}")
-        result = subprocess.run(["signoff", "sim", CONFIG, "front", "--corner", corner, "--samples", "0", "--out",
-                                 str(out)], cwd=ROOT, capture_output=True, text=True, timeout=1200)
+        result = subprocess.run(["signoff", "sim", CONFIG, "front", "--corner", corner, "--at", f"temp={temperature}",
+                                 "--samples", "0", "--out", str(out)], cwd=ROOT, capture_output=True, text=True,
+                                timeout=1200)
         assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
-        for folder in out.rglob(f"{corner}_temp_*"):
-            found[(corner, int(folder.name.rsplit("_", 1)[1]))] = folder
+        folders = list(out.rglob(f"{corner}_temp_*"))
+        assert len(folders) == 1, folders
+        found[(corner, temperature)] = folders[0]
     return found
 
 
+SWEEP = "ac lin 401 57e6 67e6"      # the notch window and a little more, enough to place the notch to 0.05 %
+
+
 def notch_hz(folder, filter_design):
+    """The gain minimum inside the notch row's window."""
     freq, vectors = bench._vectors(folder / "front.raw")
     gain = measure.db(vectors["v(out_p)"] - vectors["v(out_n)"])
-    return measure.notch(freq, gain, measure.notch_window(filter_design.circuit.notch_mhz * 1e6)).freq_hz
+    low, high = measure.notch_window(filter_design.circuit.notch_mhz * 1e6)
+    inside = (freq >= low) & (freq <= high)
+    return float(freq[inside][np.argmin(gain[inside])])
+
+
+def short_deck(text, netlist):
+    """The bench's deck on a netlist, with only a narrow ac sweep: every finger of the extracted front takes
+    minutes over the bench's own sweep."""
+    head, control = text.split(".control", 1)
+    ac = next(line for line in control.splitlines() if line.startswith("ac "))
+    write = next(line for line in control.splitlines() if line.startswith("write front.raw"))
+    return head.replace(netlist[0], netlist[1]) + f".control\nop\n{SWEEP}\n{write}\n.endc\n.end\n"
 
 
 @pytest.mark.parametrize("corner, temperature", POINTS)
@@ -44,9 +61,8 @@ def test_merged_fingers_against_every_finger(front_folders, filter_design, corne
     text = (folder / "front.sp").read_text()
     merged = str(folder / bench.MERGED)
     assert merged in text
-    # the noise analysis is left out: only the response is compared
-    deck = text.replace(merged, str(folder / "cells.spice")).split("noise v(out_p,out_n)")[0] + ".endc\n.end\n"
-    spice.run(deck, folder / "unmerged", name="front", timeout=1800)
-    ratio = notch_hz(folder / "unmerged", filter_design) / notch_hz(folder, filter_design)
-    assert ratio == pytest.approx(1.0, abs=0.005)
-    assert np.isfinite(ratio)
+    found = {}
+    for name, netlist in (("merged", merged), ("unmerged", str(folder / "cells.spice"))):
+        spice.run(short_deck(text, (merged, netlist)), folder / name, name="front", timeout=1800)
+        found[name] = notch_hz(folder / name, filter_design)
+    assert found["unmerged"] / found["merged"] == pytest.approx(1.0, abs=0.005)

@@ -6,7 +6,7 @@ import tomllib
 import numpy as np
 import pytest
 
-from badger_sizer import bench, design, gmid, kit, netlist, sizing, spice, transconductors
+from badger_sizer import bench, bias, design, gmid, kit, netlist, sizing, spice, transconductors
 from conftest import ROOT, matches_committed
 
 SETTING = bench.Setting("tt", "nom", 27.0, 1.8, None, None, None)
@@ -37,8 +37,10 @@ def corners():
 
 
 def test_trim_table_is_the_sizing_of_the_committed_pair(tables, sizes, committed):
-    factors, nominal = transconductors.trim_factors(tables, sizes, sizes.bias)
-    assert nominal == sizes.nominal_code
+    factors, _ = transconductors.trim_factors(tables, sizes, sizes.bias)
+    # the bias cell's DAC makes the nearest ladder of whole units
+    _, _, factors = bias.ladder(factors, sizes.unit_current, sizes.tail)
+    assert int(np.argmin([abs(factor - 1) for factor in factors])) == sizes.nominal_code
     assert np.array(factors) == pytest.approx(sizes.trim_factor, abs=1e-4)
     assert 2 * sizes.unit_current * factors[-1] * 1e6 == pytest.approx(committed[0].circuit.tail_ua[-1], abs=1e-3)
 
@@ -61,7 +63,10 @@ def operating_point_deck(loaded, tail_a):
         "vss vss 0 0", *(f"v{node} {node} 0 {vcm:g}" for node in ("inp", "inn", "outp", "outn")),
         f"vcasn vcasn 0 {circuit.bias['vcasn']:g}",
         f"vcm vcm 0 {vcm:g}", f"itail 0 vtail {tail_a:.6e}",
-        *(bench.bias_values(loaded, SETTING, circuit.nominal_code)[name] for name in ("tail_input_copy", "tail_copy")),
+        # a copy of the tail under a copy of the pair at twice its width, as the bias cell's master
+        netlist.transistor("BP", "vtail", "vcm", "tail_copy", "vss",
+                           dataclasses.replace(circuit.gm_unit["pair"], fingers=2 * circuit.gm_unit["pair"].fingers)),
+        netlist.transistor("BT", "tail_copy", "vtail", "vss", "vss", circuit.gm_unit["tail"]),
         f"x1 {ports} gm_unit", f"x2 {ports} gm_unit_ideal",
         ".control", "op",
     ]
@@ -203,7 +208,7 @@ def edited(root, tmp_path, pattern, replacement):
     (r"^codes = .*\n", "", "trim.codes"),
     (r"^codes = .*", 'codes = "tt 28"', "trim.codes"),
     (r"^codes = \{tt = \d+", 'codes = {tt = "28"', "trim.codes"),
-    (r"^triode = .*", 'triode = "none"', "devices.triode"),
+    (r"^triode = \[[^\]]*\]", 'triode = "none"', "devices.triode"),
     (r"^current_ua = .*\n", "", "gm_unit.current_ua"),
     (r"^(tail_ua = \[\n    )[\d.]+", r"\g<1>99.000", "trim.tail_ua"),
     (r"^nominal_code = \d+", "nominal_code = 64", "trim.nominal_code"),

@@ -6,7 +6,16 @@ it does not fail CI, and is dropped from this list when it passes.
 | test | what it asks | what we measure | why it misses |
 | --- | --- | --- | --- |
 | tests/test_capacitance.py::test_extracted_c1_with_wiring_against_kit_law | cap_array_c1 seen from x_p after Magic's extraction, within 2 % of its units by the kit's law (8 units, 1062.8 fF at nominal) | 1125.7 fF, 5.9 % high (ngspice on `signoff extract` of the 8-unit layout, test run of 2026-12-21 at commit 8f410e6; the 4-unit layout gave 561.2 fF, 5.6 % high) | Magic counts met4 over the capm as coupling to the met3 plate, about 2 fF per unit with the contact over a fifth of the plate, and the full-width met4 tracks fringe onto the met3 plate edges and the substrate. The device part alone agrees exactly. Seven attempts are recorded in doc/cap_arrays.rst, section Capacitance. |
-| tests/test_benches.py::test_gx_and_qz_against_hand_formula | gx_us and qz_loss of the integrator bench at tt, 27 C, within 5 % of the hand formula Qz = wz C1/gX, with gX from the operating-point conductances of the cascode stacks and the PMOS load on node X and C1 as 8 units of the kit's nominal law | gx_us 1.447 uS against 1.367 uS (5.8 % high), qz_loss 289 against 305 (test run of 2026-12-21 at commit 8f410e6, the netlist with the drawn junctions; 7.2 % high at 078f9f2 with a junction of its own on every finger) | The bench takes the real part of the node X admittance at the design notch, 62.53 MHz. At 1 kHz the same node meets the hand value within 5 % (test_hand_gx_against_node_x_at_low_frequency). Above 1 MHz the real part rises with the square of frequency through the capacitance on the source node of each cascode: each stack's conductance becomes gds_c (g_s G + w^2 C^2)/(G^2 + w^2 C^2), with G the cascode's gm and g_s the conductance below it. The PMOS load cascode of 146 fingers carries the most. |
+| tests/test_core.py::test_effective_zero_q_against_the_core_fit | the integrator bench's effective zero Q against the zero Q fitted to the core bench's response at ss_low 0 C, same sign and within 20 % | -103.7 against -157.5 (1000/Qz -9.64 against -6.35), test run of 2026-12-21 at commit 7213c41 with the bias cell in both benches | Both benches now take vcm, vcasn, vcasp, vtail and vcmfb from the bias cell. With the ideal biases of the drive's issue they agreed within 20 %. The cause is not found yet: overriding the bias cell's outputs with ideal sources moved the common-mode loops by under a degree, but was not tried on these two benches. |
+
+Two cases asked by the bias cell's issue are signoff stretch rows rather than pytest cases, because
+they take 30 mismatch samples of benches that signoff already runs, and the tests must not repeat a
+signoff simulation. Both miss in the signoff run of 2026-12-21 at commit 7213c41 named in doc/bias.rst.
+
+| row | what it asks | what we measure | why it misses |
+| --- | --- | --- | --- |
+| front_notch_spread (signoff/image_filter.toml) | the front's notch frequency over 30 mismatch samples at tt 27 C, three sigma within 1 % of the design notch | 1.72 % | The master tail and the DAC move the tail current 0.45 % at one sigma (row trim_tail_spread, eight gm_units), about 0.25 % of notch frequency. The vcasn and vcm replicas spread 16.6 and 12.3 mV at one sigma, and the pairs' gm follows vcasn by about 1.8 % per 85 mV. doc/bias.rst, section Figures. |
+| trim_step_least (signoff/image_filter.toml) | the smallest step of gm between codes at tt 27 C, at least 0.5 % | 0.4998 % | A binary DAC's step in gm falls from the bottom code to the top, and steps of 0.5 to 1.5 % with a range of plus or minus 25 % fit only in a narrow band of base counts. The largest step is 1.478 %. |
 
 The thesis misses below are cases of `tests/test_thesis.py::test_thesis_value`, named by their id
 in tests/cases/thesis.toml, which gives each case's source and tolerance. The model values are
