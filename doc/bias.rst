@@ -206,7 +206,7 @@ signoff/pending; drc, lvs, pex, lock and goals passed.
    * - front notch frequency over 30 mismatch samples, tt 27 C
      - 1.72 % of the design notch at three sigma
 
-Three figures miss what the plan asks:
+Three figures miss their targets:
 
 - The notch frequency spreads 1.72 % at three sigma over the mismatch samples, against 1 %. The
   master and the DAC now move the tail current 0.45 % at one sigma with eight gm_units averaged,
