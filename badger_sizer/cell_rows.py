@@ -204,12 +204,16 @@ DRIVE_SINGLES = {"tail_n": "MTN", "tail_p": "MTP", "load_tail": "MLT"}
 DRIVE_BIASES = {"bias_n": ("MBNP", "MBNN"), "bias_p": ("MBPP", "MBPN")}
 
 
-def drive_nets(name):
-    """(drain, gate, source) of one drive device by its name in the netlist."""
-    for device, drain, gate, source, _, _ in (*DRIVE_TRANSISTORS, *DRIVE_CMFB):
+def table_nets(cell, table, name):
+    """(drain, gate, source) of one device of a cell's connectivity table by its name in the netlist."""
+    for device, drain, gate, source, _, _ in table:
         if device == name:
             return drain, gate, source
-    raise PlacementError(f"drive has no device {name}")
+    raise PlacementError(f"{cell} has no device {name}")
+
+
+def drive_nets(name):
+    return table_nets("drive", (*DRIVE_TRANSISTORS, *DRIVE_CMFB), name)
 
 
 # bottom to top; the NMOS rows stand below the n-well and the PMOS rows inside it
@@ -343,11 +347,7 @@ BIAS_BRANCHES = {bit: f"d{bit}" for bit in range(BIAS_BITS)}     # the drain of 
 
 
 def bias_nets(name):
-    """(drain, gate, source) of one bias cell device by its name in the netlist."""
-    for device, drain, gate, source, _, _ in BIAS_TRANSISTORS:
-        if device == name:
-            return drain, gate, source
-    raise PlacementError(f"bias has no device {name}")
+    return table_nets("bias", BIAS_TRANSISTORS, name)
 
 
 BIAS_ROW_SPAN = 100000      # longest row of fingers, nm
