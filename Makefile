@@ -3,8 +3,8 @@ VENV := .venv
 PY := $(VENV)/bin/python
 # the work tree comes first, so a patched copy of the project runs its own sources
 RUN := PYTHONPATH=$(CURDIR) $(PY) -m badger_sizer
-GDS := build/layout/cap_array_c1.gds build/layout/cap_array_c2.gds
-CELLS := cap_array_c1 cap_array_c2 gm_unit integrator_x integrator_out drive bias
+GDS := build/layout/cap_array_c1.gds build/layout/cap_array_c2.gds build/layout/image_filter.gds
+CELLS := cap_array_c1 cap_array_c2 gm_unit integrator_x integrator_out drive bias image_filter
 TABLES := build/gmid/tables.stamp
 
 .PHONY: all venv model synthesize sweep study size netlist layout pictures check-rings extract measured trim signoff test clean

@@ -18,7 +18,7 @@ from . import spice
 from .devices import ptat
 from .cell_rows import BIAS_BITS as BITS, BIAS_BRANCHES
 
-BENCHES = ("integrator", "cmfb", "op", "core", "drive", "front", "trim")
+BENCHES = ("integrator", "cmfb", "op", "core", "drive", "front", "trim", "ac")
 FOLDER = Path("benches")
 TRIM = Path("design/trim.toml")
 MIXER_FF = 150.0                # load of each output side
@@ -28,6 +28,8 @@ FIT_HZ = (40e6, 120e6)          # the zero and pole are fitted over this span
 CAP_CORNERS = {"typ": "nom", "high": "high", "low": "low"}    # signoff's names, the kit's law
 QZ_PRINTED = 1e6                # a zero Q beyond this prints as this, with its sign
 DRIVE_SWEEP = (81, 90e6, 106e6)     # the drive bench's linear sweeps about the carrier
+AC_SWEEP = (701, 50e6, 120e6)       # the ac bench's coarse sweep, and a finer one over the notch window
+WINDOW_STEP_HZ = 20e3
 PLACEHOLDER = re.compile(r"\{\{(\w+)\}\}")
 PRINTED = re.compile(r"^\s*(\S+)\s*=\s*([-+0-9.eE]+)\s*$")
 
@@ -137,7 +139,11 @@ def deck(name, design, setting, folder=FOLDER):
     bias.write_text(fill((path / "bias.inc").read_text(), bias_values(design, setting, code), "bias.inc"))
     merged = setting.folder / MERGED
     try:
-        text = extracted.merge_fingers(setting.netlist.read_text())
+        text = setting.netlist.read_text()
+        if name == "cmfb":
+            text = break_loops(extracted.merge_fingers(extracted.flatten(text, BLOCK_CELL)))
+        else:
+            text = extracted.merge_fingers(text)
     except OSError as error:
         raise BenchError(f"netlist {setting.netlist}: {error.strerror}") from error
     except extracted.NetlistError as error:
@@ -157,97 +163,156 @@ def deck(name, design, setting, folder=FOLDER):
         del values["vcm"]
     if name == "op":
         values["prints"] = "\n".join(f"print @m.{device}[vds] @m.{device}[vdsat]" for device in saturated(design, text, code))
-        values["vdd"] = f"{setting.vdd:g}"
+        del values["vcm"]
+    if name in ("ac", "cmfb"):
+        values["mixer_ff"] = f"{MIXER_FF:g}"
+        del values["vcm"]
+    if name == "ac":
+        points, start, stop = AC_SWEEP
+        low, high = measure.notch_window(design.circuit.notch_mhz * 1e6)
+        values.update(points=points, start_hz=f"{start:g}", stop_hz=f"{stop:g}", window_low_hz=f"{low:.6g}",
+                      window_high_hz=f"{high:.6g}", window_points=round((high - low) / WINDOW_STEP_HZ) + 1)
     if name == "trim":
         values.update(vdd=f"{setting.vdd:g}", codes=code_sweep(design, setting) if not setting.seed else "")
         del values["vcm"]
     if name == "integrator":
         loads = ("d_gates_ff",)
-    if name == "cmfb":
-        loads = ()
     for key in loads:
         del values[key]
     return fill((path / f"{name}.sp").read_text(), values, f"{name}.sp")
 
 
-# DEVICES OF THE CELLS
+# DEVICES OF THE BLOCK
 
-INSTANCES = {"integrator_x": "xx", "integrator_out": "xo", "drive": "xd", "bias": "xb"}    # as the op bench places the cells
-TRIODE_GATES = ("vrn", "vrp")    # the drive's gate bias devices, in triode by design
+BLOCK = "xf"                # the block's instance in the ac, op and cmfb benches
+BLOCK_CELL = "image_filter"
 MERGED = "cells.merged.spice"
 BIAS_OUTPUTS = ("vtail", "vcasn", "vcasp", "vcm", "vcmfb", "vbn", "vbp", "vtp", "vtl")
+FOUND_BY_GATE = ("drive.", "bias.")
+# the drive's gate bias devices sit on the rails in the block, and the DAC's switches on vdd and the trim inputs
+TRIODE_GATES = ("vdd", "vss", *(f"trim{bit}" for bit in range(BITS)))
+RAILS = ("vdd", "vss")
 
 
 def cell_text(design):
     return "\n".join(netlist.WRITERS[name](design) for name in netlist.CELLS)
 
 
-def placed(design, text=None):
-    """Every transistor of both integrator cells as the op bench places them, from the netlist simulated.
+def block_devices(design, text=None):
+    """Every transistor of the block as the block benches place it, from the netlist simulated.
 
     Without a text the netlister's own cells are read, so the list follows every cell as it is written.
     """
     text = cell_text(design) if text is None else text
     try:
-        return {cell: extracted.devices(text, cell, instance) for cell, instance in INSTANCES.items()}
+        return extracted.devices(text, BLOCK_CELL, BLOCK)
     except extracted.NetlistError as error:
         raise BenchError(str(error)) from error
 
 
 def devices(design, text=None):
-    """(cell.path, ngspice's model instance in the op bench) of every transistor."""
-    return [(f"{cell}.{device.path}", device.probe) for cell, found in placed(design, text).items() for device in found]
+    """(path in the block, ngspice's model instance in the block benches) of every transistor."""
+    return [(device.path, device.probe) for device in block_devices(design, text)]
 
 
 def saturated(design, text=None, code=None):
     """ngspice's names of the devices meant to be saturated: all but the design's triode list, the dummies
     and, at a trim code, the DAC branches that it switches off.
 
-    Extraction renames the devices of the drive and the bias cell, so the drive's gate bias devices and
-    the DAC's switches are found by their gates, and there must be as many of each as the triode list
-    names in that cell.
+    Extraction renames every device of the block, so the triode devices are found by their gates: the
+    drive's gate biases on the rails and the DAC's switches on vdd and the trim inputs. There must be as
+    many of them as the triode list names, and each switch that a code turns off marks its branch.
     """
-    triode = {name.lower() for name in design.circuit.triode}
-    found = [(f"{cell}.{device.path}", device) for cell, devices_of in placed(design, text).items() for device in devices_of]
-    names = {name for name, _ in found}
-    missing = {name for name in triode if not name.startswith(FOUND_BY_GATE)} - names
-    if missing:
-        raise BenchError(f"the design's triode device {sorted(missing)[0]} is not in the netlist simulated")
-    for cell, what in (("drive", "gate bias devices"), ("bias", "DAC switches")):
-        listed = sum(name.startswith(f"{cell}.") for name in triode)
-        counted = sum(name.startswith(f"{cell}.") and _triode_by_gate(name, device) and not extracted.shorted(device)
-                      for name, device in found)
-        if counted != listed:
-            raise BenchError(f"the {cell} has {counted} {what} in the netlist simulated and {listed} in the "
-                             "design's triode list")
-    off = set() if code is None else {BIAS_BRANCHES[bit] for bit in range(BITS) if not code >> bit & 1}
-    return [device.probe for name, device in found
-            if name not in triode and not extracted.shorted(device) and not _triode_by_gate(name, device)
-            and not (name.startswith("bias.") and off & {device.nets[0], device.nets[2]})]
-
-
-FOUND_BY_GATE = ("drive.", "bias.")
-SWITCH_GATES = ("vdd", *(f"trim{bit}" for bit in range(BITS)))    # the base's switch is always on
-
-
-def _triode_by_gate(name, device):
-    """A gate bias device of the drive or a switch of the DAC, found by its gate because extraction
-    renames it."""
-    if name.startswith("drive."):
-        return device.nets[1] in TRIODE_GATES
-    return name.startswith("bias.") and device.nets[1] in SWITCH_GATES
+    triode = [name.lower() for name in design.circuit.triode]
+    outside = [name for name in triode if not name.startswith(FOUND_BY_GATE)]
+    if outside:
+        raise BenchError(f"the design's triode device {outside[0]} is in neither the drive nor the bias cell, and "
+                         "the extracted block does not name its devices")
+    found = [device for device in block_devices(design, text) if not extracted.shorted(device)]
+    by_gate = [device for device in found if device.nets[1] in TRIODE_GATES]
+    if len(by_gate) != len(triode):
+        raise BenchError(f"the block has {len(by_gate)} devices gated by a rail or a trim input in the netlist "
+                         f"simulated and {len(triode)} in the design's triode list")
+    off = set()
+    for bit in range(BITS):
+        if code is None or code >> bit & 1:
+            continue
+        switches = [device for device in by_gate if device.nets[1] == f"trim{bit}"]
+        branches = {net for device in switches for net in (device.nets[0], device.nets[2])} - {"vtail"}
+        if len(switches) != 1 or len(branches) != 1:
+            raise BenchError(f"trim{bit} gates {len(switches)} switches on {len(branches)} branches in the netlist "
+                             "simulated, not one")
+        off |= branches
+    return [device.probe for device in found
+            if device not in by_gate and not off & {device.nets[0], device.nets[2]}]
 
 
 def gm1_tails(design, text=None):
     """The tails under the gm1 pairs of integrator_x, found by their nets."""
-    inputs = set(netlist.INTEGRATORS["integrator_x"][2][0][1].split())
-    found = placed(design, text)["integrator_x"]
+    inputs = set(netlist.BLOCK["xx"][1].split()[:2])
+    found = block_devices(design, text)
     sources = {net for device in found if device.nets[1] in inputs for net in (device.nets[0], device.nets[2])}
+    sources -= set(RAILS)
     tails = [device.probe for device in found
              if device.nets[1] == "vtail" and {device.nets[0], device.nets[2]} & sources]
     if not tails:
         raise BenchError("no tail under a gm1 pair in the netlist simulated")
     return tails
+
+
+# COMMON-MODE LOOPS OF THE BLOCK
+
+LOOPS = {"x": ("x_p", "x_n", "sx_p", "sx_n"), "out": ("outp", "outn", "so_p", "so_n"),
+         "d": ("d_p", "d_n", "sd_p", "sd_n")}      # loop: its node and its sense inputs
+# Below a few kHz the loops of X and out, broken one at a time, feel each other through gm2 and gm3: each has a
+# right-half-plane pole there and a phase near 180 degrees. The bench's sweep starts above it, where every loop
+# integrates.
+LOOP_GAIN_HZ = 10e3
+LOOP_START_DEG = -90
+# the ports that the cmfb bench adds to the block, in the order of its deck
+LOOP_PORTS = ("x_p", "x_n", "d_p", "d_n", "sx_p", "sx_n", "so_p", "so_n", "sd_p", "sd_n")
+
+
+def break_loops(text):
+    """The flat block with the gates of each common-mode sense pair moved to sense nets of their own.
+
+    The sense devices are the NMOS whose gate is on a loop's node and whose drain feeds a diode-connected
+    PMOS, the CMFB's mirror. The nodes and the sense nets become ports, so that the bench closes each loop
+    at DC and breaks it above.
+    """
+    cells = extracted.subcircuits(text)
+    if BLOCK_CELL not in cells:
+        raise BenchError(f"no subcircuit {BLOCK_CELL} in the netlist")
+    ports, lines = cells[BLOCK_CELL]
+    mosfets = []
+    for words in lines:
+        nets, model, _ = extracted._split(words)
+        if model in extracted.MODELS and len(nets) == 4:
+            mosfets.append((words[0], model, nets))
+    diodes = {nets[1] for _, model, nets in mosfets if model.endswith("pfet_01v8") and nets[1] in (nets[0], nets[2])}
+    moved, nets_seen = {}, {net for _, _, nets in mosfets for net in nets}
+    for loop, (plus, minus, sense_plus, sense_minus) in LOOPS.items():
+        for node, sense in ((plus, sense_plus), (minus, sense_minus)):
+            if node not in nets_seen:
+                raise BenchError(f"the block has no net {node}; label it in the top cell")
+            found = [name for name, model, nets in mosfets if model.endswith("nfet_01v8") and nets[1] == node
+                     and {nets[0], nets[2]} & diodes]
+            if not found:
+                raise BenchError(f"no common-mode sense device on {node} in the netlist simulated")
+            moved.update({name: sense for name in found})
+    taken = set(LOOP_PORTS) & set(ports)
+    if taken:
+        raise BenchError(f"the block already has a port {sorted(taken)[0]}")
+    out = []
+    for line in extracted._lines(text):
+        words = line.split()
+        if words[0].lower() == ".subckt" and words[1] == BLOCK_CELL:
+            line = " ".join(words + list(LOOP_PORTS))
+        elif words[0] in moved:
+            words[2] = moved[words[0]]
+            line = " ".join(words)
+        out.append(line)
+    return "\n".join(out) + "\n"
 
 
 # FIGURES
@@ -467,29 +532,24 @@ def trim_figures(design, setting, log):
 
 def cmfb_figures(folder):
     figures, margins = {}, []
-    for node, plus, minus, sense_plus, sense_minus in (("x", "v(x_p)", "v(x_n)", "v(sx_p)", "v(sx_n)"),
-                                                        ("out", "v(out_p)", "v(out_n)", "v(so_p)", "v(so_n)"),
-                                                        ("d", "v(dd_p)", "v(dd_n)", "v(sd_p)", "v(sd_n)")):
+    for node, (plus, minus, sense_plus, sense_minus) in LOOPS.items():
         vectors = spice.read_raw(folder / f"cmfb_{node}.raw")[-1][1]
         try:
             freq = np.real(vectors["frequency"])
-            loop = -(vectors[plus] + vectors[minus]) / (vectors[sense_plus] + vectors[sense_minus])
+            loop = -(vectors[f"v({plus})"] + vectors[f"v({minus})"]) / (vectors[f"v({sense_plus})"]
+                                                                         + vectors[f"v({sense_minus})"])
         except KeyError as error:
             raise BenchError(f"cmfb_{node}.raw has no vector {error}") from error
-        margin, crossing = measure.phase_margin(freq, loop)
+        margin, crossing = measure.phase_margin(freq, loop, start_deg=LOOP_START_DEG)
         figures[f"pm_{node}_deg"] = margin
         figures[f"crossing_{node}_mhz"] = crossing / 1e6
-        figures[f"loop_{node}_db"] = float(measure.db(loop[0]))
+        figures[f"loop_{node}_db"] = float(np.interp(np.log10(LOOP_GAIN_HZ), np.log10(freq), measure.db(loop)))
         margins.append(margin)
     return figures, margins
 
 
 def op_figures(folder, design, log, text=None, code=None):
-    printed = {}
-    for line in log.splitlines():
-        match = PRINTED.match(line)
-        if match:
-            printed[match.group(1).lower()] = float(match.group(2))
+    printed = _printed(log)
     # Magic names either end of a finger its drain, so a finger may read a negative VDS
     rows = []
     chosen = saturated(design, text, code)
@@ -504,14 +564,33 @@ def op_figures(folder, design, log, text=None, code=None):
     margin, where = measure.saturation_margin(point, chosen)
     tail_margin, _ = measure.saturation_margin(point, gm1_tails(design, text))
     try:
-        currents = {cell: -printed[f"i({source})"] for cell, source in (("x", "vddx"), ("out", "vddo"), ("drive", "vddd"),
-                                                                        ("bias", "vddb"))}
-        voltages = {f"{net}_v": printed[f"v({net})"] for net in BIAS_OUTPUTS}
+        current = -printed["i(vdd)"]
+        voltages = {f"{net}_v": printed[f"v({BLOCK}.{net})"] for net in BIAS_OUTPUTS}
     except KeyError as error:
         raise BenchError(f"ngspice printed no {error} in the op bench") from error
-    return {"sat_margin_mv": margin * 1e3, "gm1_tail_margin_mv": tail_margin * 1e3,
-            "idd_x_ua": currents["x"] * 1e6, "idd_out_ua": currents["out"] * 1e6,
-            "idd_drive_ua": currents["drive"] * 1e6, "idd_bias_ua": currents["bias"] * 1e6, **voltages}, where
+    return {"idd_ma": current * 1e3, "sat_margin_mv": margin * 1e3, "gm1_tail_margin_mv": tail_margin * 1e3,
+            **voltages}, where
+
+
+def ac_figures(folder, design):
+    """Flatness, notch and image rejection of the block, from a coarse sweep and a fine one over the notch
+    window."""
+    freq, vectors = _vectors(folder / "ac.raw")
+    raw_window = folder / "ac_window.raw"
+    window_freq, window = _vectors(raw_window)
+    response = np.concatenate([_difference(vectors, "v(outp)", "v(outn)", folder / "ac.raw"),
+                               _difference(window, "v(outp)", "v(outn)", raw_window)])
+    freq = np.concatenate([freq, window_freq])
+    order = np.argsort(freq, kind="stable")
+    freq, response = freq[order], response[order]
+    keep = np.concatenate([[True], np.diff(freq) > 0])
+    freq, gain = freq[keep], measure.db(response[keep])
+    notch_hz = design.circuit.notch_mhz * 1e6
+    found = measure.notch(freq, gain, measure.notch_window(notch_hz))
+    return {"flatness_db": measure.flatness(freq, gain), "notch_depth_db": found.depth_db,
+            "notch_mhz": found.freq_hz / 1e6, "notch_shift_pct": (found.freq_hz / notch_hz - 1) * 100,
+            "image_rejection_db": measure.image_rejection(freq, gain),
+            "gain_98_db": measure.gain_at(freq, gain, measure.CARRIER_HZ)}
 
 
 def run(name, design, setting, folder=FOLDER):
@@ -531,6 +610,8 @@ def run(name, design, setting, folder=FOLDER):
     if name == "cmfb":
         figures, margins = cmfb_figures(setting.folder)
         return figures, [("phase_margin_deg", margin) for margin in margins]
+    if name == "ac":
+        return ac_figures(setting.folder, design), []
     log = (setting.folder / f"{name}.log").read_text()
     figures, _ = op_figures(setting.folder, design, log, (setting.folder / MERGED).read_text(),
                             trim_code(design, setting.corner))

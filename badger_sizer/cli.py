@@ -2,13 +2,14 @@ import argparse
 import sys
 
 from . import design as designs
+from .block_layout import BlockError
 from .kit import KitError
 from .layout import LayoutError
 from .placer import PlacementError
 from .rows import RowError
 from .tiler import TilerError
 
-ERRORS = (designs.DesignError, KitError, LayoutError, PlacementError, RowError, TilerError)
+ERRORS = (BlockError, designs.DesignError, KitError, LayoutError, PlacementError, RowError, TilerError)
 
 
 def _cells(args, known=designs.ARRAYS):
@@ -36,6 +37,7 @@ def _layout(args):
     known = designs.ARRAYS + (placer.CELLS if design.circuit else ())
     known += ("drive",) if design.circuit and design.circuit.drive else ()
     known += ("bias",) if design.circuit and design.circuit.bias_cell else ()
+    known += (layout.BLOCK,) if "drive" in known and "bias" in known else ()
     built = layout.build(design, args.out, _cells(args, known))
     for name, drawn in built.items():
         if isinstance(drawn, placer.Cell):

@@ -148,3 +148,52 @@ def devices(text, cell, instance):
 def shorted(device: Device):
     """A dummy, whose drain and source are one net."""
     return device.nets[0] == device.nets[2]
+
+
+def flatten(text, top):
+    """The subcircuit top with every instance of another subcircuit of the text expanded in place.
+
+    Inner nets and elements take the instance path joined by underscores, as in x1_n. A netlist that is
+    flat already comes back with only its top subcircuit.
+    """
+    bodies, ports, current = {}, {}, None
+    for line in _lines(text):
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            current = words[1]
+            ports[current] = [word for word in words[2:] if "=" not in word]
+            bodies[current] = []
+        elif head == ".ends":
+            current = None
+        elif current is not None:
+            bodies[current].append(words)
+    if top not in bodies:
+        raise NetlistError(f"no subcircuit {top} in the netlist")
+    out = [f".subckt {top} {' '.join(ports[top])}"]
+
+    def expand(name, prefix, scope, depth):
+        if depth > 20:
+            raise NetlistError(f"subcircuit {name} nests more than 20 deep")
+        for words in bodies[name]:
+            label = words[0]
+            if label[0].lower() == "x":
+                nets, model, params = _split(words)
+                local = [scope.get(net, f"{prefix}{net}") for net in nets]
+                if model in bodies:
+                    if len(local) != len(ports[model]):
+                        raise NetlistError(f"{prefix}{label}: {len(local)} nets for the {len(ports[model])} ports "
+                                           f"of {model}")
+                    expand(model, f"{prefix}{label}_", dict(zip(ports[model], local)), depth + 1)
+                    continue
+                rest = [word for word in words[1:] if "=" in word]
+                out.append(" ".join([f"{prefix}{label}" if prefix else label, *local, model, *rest]))
+            elif label[0].lower() in "crl":
+                local = [scope.get(net, f"{prefix}{net}") for net in words[1:3]]
+                out.append(" ".join([f"{label[0]}{prefix}{label[1:]}" if prefix else label, *local, *words[3:]]))
+            elif not label.startswith("."):
+                raise NetlistError(f"{prefix}{label}: element {label[0]} cannot be flattened")
+
+    expand(top, "", {port: port for port in ports[top]}, 0)
+    out.append(f".ends {top}")
+    return "\n".join(out) + "\n"

@@ -2,6 +2,7 @@ import subprocess
 from pathlib import Path
 
 from . import bias_layout
+from . import block_layout
 from . import design as designs
 from . import drive_layout
 from . import kit as kits
@@ -9,6 +10,7 @@ from . import placer
 from . import tiler
 
 DRAWN = placer.CELLS + ("drive", "bias")
+BLOCK = "image_filter"
 
 NETS = {
     "cap_array_c1": {"top_p": "x_p", "top_n": "x_n", "bottom_p": "vss", "bottom_n": "vss", "ground": "vss"},
@@ -155,15 +157,20 @@ def build(design: designs.Design, out_dir: Path, cells=designs.ARRAYS):
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     built = {}
+
+    # the block is drawn from every one of its cells as this run builds them
+    with_block = BLOCK in cells
+    cells = [name for name in cells if name != BLOCK]
+    if with_block:
+        cells += [cell for cell in block_layout.CELLS if cell not in cells]
+
     drawn = [name for name in cells if name in DRAWN]
     if drawn:
         built.update(transconductors(design, out_dir, drawn))
-    cells = [name for name in cells if name not in DRAWN]
-    if not cells:
-        return built
-    cell, unit = mim_cell(design.mim_unit, out_dir, design.kit)
-
-    for name in cells:
+    arrays = [name for name in cells if name not in DRAWN]
+    if arrays:
+        cell, unit = mim_cell(design.mim_unit, out_dir, design.kit)
+    for name in arrays:
         array = tiler.tile(name, design.units_per_side[name], unit, NETS[name])
         script = out_dir / f"{name}.tcl"
         script.write_text(tiler.magic_script(array, cell))
@@ -171,4 +178,17 @@ def build(design: designs.Design, out_dir: Path, cells=designs.ARRAYS):
         if not (out_dir / f"{name}.gds").is_file():
             raise LayoutError(f"magic wrote no {name}.gds; see {out_dir / (name + '.log')}")
         built[name] = array
+    if with_block:
+        built[BLOCK] = filter_block(built, out_dir, design.kit)
     return built
+
+
+def filter_block(built, out_dir: Path, kit):
+    """image_filter from the cells in built, whose GDS this run wrote to out_dir."""
+    drawn = block_layout.plan(built, out_dir)
+    script = out_dir / f"{BLOCK}.tcl"
+    script.write_text(block_layout.magic_script(drawn))
+    run_magic(script, out_dir, kit)
+    if not (out_dir / f"{BLOCK}.gds").is_file():
+        raise LayoutError(f"magic wrote no {BLOCK}.gds; see {out_dir / (BLOCK + '.log')}")
+    return block_layout.as_cell(drawn)

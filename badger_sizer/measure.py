@@ -189,22 +189,27 @@ def smallest(results):
     return min(results)
 
 
-def phase_margin(freq, loop):
+def phase_margin(freq, loop, start_deg=0.0):
     """180 degrees plus the phase of the loop gain where its magnitude crosses unity, the least over every crossing.
 
-    The loop gain is T = -v(return)/v(injected), near a large positive number at low frequency. Its magnitude and
-    phase, unwrapped from the first sample, are interpolated linearly in log f between the samples around a crossing.
+    The loop gain is T = -v(return)/v(injected). At the start of the sweep its phase must lie within 90 degrees of
+    start_deg: 0 for a loop that is still flat there, -90 for one that integrates. The phase is unwrapped from
+    there, and the magnitude and phase are interpolated linearly in log f between the samples around a crossing.
     """
     loop = np.asarray(loop, dtype=complex)
     freq, magnitude = _samples(freq, np.abs(loop), "phase margin")
     if freq.ndim != 1:
         raise MeasureError(f"phase margin: one sweep at a time, not sweeps of shape {freq.shape}")
-    phase = np.degrees(np.unwrap(np.angle(loop)))
 
     # loop sign and a crossing inside the sweep
-    if abs(phase[0]) > 90:
-        raise MeasureError(f"phase margin: T has a phase of {phase[0]:.1f} degrees at {freq[0]:g} Hz, more than 90 "
-                           "degrees from 0. The loop is inverted or not broken at a negative-feedback point.")
+    first = math.degrees(np.angle(loop[0]))
+    offset = (first - start_deg + 180) % 360 - 180
+    if abs(offset) > 90:
+        raise MeasureError(f"phase margin: T has a phase of {first:.1f} degrees at {freq[0]:g} Hz, more than 90 "
+                           f"degrees from {start_deg:g}. The loop is inverted or not broken at a negative-feedback "
+                           "point.")
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    phase += start_deg + offset - phase[0]
     if not magnitude[0] > 1 or magnitude[-1] > 1:
         raise MeasureError(f"phase margin: |T| of {magnitude[0]:.3g} at {freq[0]:g} Hz and {magnitude[-1]:.3g} at "
                            f"{freq[-1]:g} Hz does not fall through unity inside the sweep")

@@ -44,7 +44,7 @@ def cap_array(name, design: designs.Design):
 
 MODELS = {"nfet": "sky130_fd_pr__nfet_01v8", "pfet": "sky130_fd_pr__pfet_01v8"}
 DIFFUSION_UM = 0.29     # drain and source extension of each finger, as in the gm/ID tables
-CELLS = ("gm_unit", "integrator_x", "integrator_out", "drive", "bias")
+CELLS = ("gm_unit", "integrator_x", "integrator_out", "drive", "bias", "image_filter")
 PORTS = {
     "gm_unit": ("inp", "inn", "outp", "outn", "vtail", "vcasn", "vss"),
     "integrator_x": ("d_p", "d_n", "out_p", "out_n", "x_p", "x_n", "sense_p", "sense_n",
@@ -55,6 +55,8 @@ PORTS = {
               "vcm", "vcmfb", "vdd", "vss"),
     "bias": ("iref", *(f"trim{bit}" for bit in range(cell_rows.BIAS_BITS)), "vtail", "vcasn", "vcasp", "vcm", "vcmfb",
              "vbn", "vbp", "vtp", "vtl", "vdd", "vss"),
+    "image_filter": ("inp", "inn", "outp", "outn", "iref", *(f"trim{bit}" for bit in range(cell_rows.BIAS_BITS)),
+                     "vdd", "vss"),
 }
 
 
@@ -189,6 +191,35 @@ def bias(design: designs.Design):
     return "\n".join(lines) + "\n"
 
 
+# BLOCK
+
+TRIMS = " ".join(f"trim{bit}" for bit in range(cell_rows.BIAS_BITS))
+BIASES = "vtail vcasn vcasp vcm vcmfb"
+# instance: (cell, nets in the order of its ports)
+BLOCK = {
+    "xb": ("bias", f"iref {TRIMS} {BIASES} vbn vbp vtp vtl vdd vss"),
+    "xd": ("drive", "inp inn d_p d_n d_p d_n vbn vbp vdd vss vtp vtl vcm vcmfb vdd vss"),
+    "xx": ("integrator_x", f"d_p d_n outp outn x_p x_n x_p x_n {BIASES} vdd vss"),
+    "xc1": ("cap_array_c1", "x_p x_n vss"),
+    "xo": ("integrator_out", f"x_p x_n outp outn outp outn outp outn {BIASES} vdd vss"),
+    "xc2": ("cap_array_c2", "outp outn d_p d_n vss"),
+}
+
+
+def image_filter(design: designs.Design):
+    _circuit(design)
+    lines = _header("image_filter", design) + [
+        "* node D between the drive and C2, node X on C1, node out at the outputs; each CMFB senses its own node",
+        "* and the drive's triode gate biases sit at the rails"]
+    for instance, (cell, nets) in BLOCK.items():
+        ports = ARRAYS[cell]["ports"] if cell in ARRAYS else PORTS[cell]
+        if len(nets.split()) != len(ports):
+            raise designs.DesignError(f"image_filter: {len(nets.split())} nets for the {len(ports)} ports of {cell}")
+        lines.append(f"{instance} {nets} {cell}")
+    lines.append(".ends image_filter")
+    return "\n".join(lines) + "\n"
+
+
 def _circuit(design):
     if design.circuit is None:
         raise designs.DesignError(f"{design.path}: no transconductors sized yet; run badger-sizer size")
@@ -196,7 +227,7 @@ def _circuit(design):
 
 
 WRITERS = {"gm_unit": gm_unit, "integrator_x": integrator_x, "integrator_out": integrator_out, "drive": drive,
-           "bias": bias}
+           "bias": bias, "image_filter": image_filter}
 
 
 def write(design: designs.Design, out_dir, cells=designs.ARRAYS):

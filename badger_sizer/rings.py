@@ -58,6 +58,7 @@ class RingReport:
     arrays: int
     units: int
     dummies: int
+    others: int = 0     # MiM capacitors of another size, which belong to no array
 
     @property
     def passed(self) -> bool:
@@ -65,7 +66,8 @@ class RingReport:
 
     def line(self) -> str:
         if self.passed:
-            return f"{self.path}: pass ({self.arrays} arrays, {self.units} units, {self.dummies} dummies)"
+            others = f", {self.others} other MiM capacitors left out" if self.others else ""
+            return f"{self.path}: pass ({self.arrays} arrays, {self.units} units, {self.dummies} dummies{others})"
         line = f"{self.path}: FAIL: {self.failures[0]}"
         if len(self.failures) > 1:
             line += f" (and {len(self.failures) - 1} more)"
@@ -180,6 +182,19 @@ def extract_units(layout: kdb.Layout, cell: kdb.Cell, ground: str) -> list[Unit]
 
         units.append(Unit(box, centre.x, centre.y, top, bottom, top_ground, bottom_ground))
     return sorted(units, key=Unit.sort_key)
+
+
+def array_units(units: list[Unit]) -> tuple[list[Unit], int]:
+    """The plates of the size that most plates share, the integration arrays' unit, and how many are left out.
+
+    A whole filter also holds single MiM capacitors of other sizes (lead, Miller and coupling capacitors), which
+    stand in no array. Ties go to the smaller plate.
+    """
+    sizes = collections.Counter((unit.box.width(), unit.box.height()) for unit in units)
+    best = max(sizes.values())
+    size = min((size for size, count in sizes.items() if count == best), key=lambda pair: (pair[0] * pair[1], pair))
+    chosen = [unit for unit in units if (unit.box.width(), unit.box.height()) == size]
+    return chosen, len(units) - len(chosen)
 
 
 def group_arrays(units: list[Unit]) -> list[list[Unit]]:
@@ -317,10 +332,11 @@ def check_layout(path: str | Path, ground: str = "vss", cell: str | None = None)
     units = extract_units(layout, target, ground)
     if not units:
         return RingReport(str(path), target.name, [f"no MiM unit in cell {target.name}"], 0, 0, 0)
+    units, others = array_units(units)
 
     arrays, failures = check_units(units, layout.dbu)
     dummies = sum(1 for unit in units if unit.dummy)
-    return RingReport(str(path), target.name, failures, arrays, len(units), dummies)
+    return RingReport(str(path), target.name, failures, arrays, len(units), dummies, others)
 
 
 def main(argv: list[str]) -> int:

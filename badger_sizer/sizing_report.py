@@ -21,7 +21,7 @@ BENCH_COLUMNS = (
     ("cmfb_margin_x", "CMFB X margin (deg)", 1),
     ("cmfb_margin_out", "CMFB out margin (deg)", 1),
     ("saturation_margin", "saturation margin (mV)", 0),
-    ("integrator_x_current", "integrator_x (uA)", 0),
+    ("supply_current", "block (mA)", 2),
     ("drive_gain", "drive gain (dB)", 2),
     ("drive_coupling_ratio", "Cc/Cin", 2),
     ("cmfb_margin_d", "CMFB D margin (deg)", 1),
@@ -150,7 +150,8 @@ def report_rst(result, tables, benches=None, run=""):
     lines += drive_rst(result, tables)
     if benches:
         lines += ["Benches", "-------", "",
-                  f"The integrator, core, cmfb, op, drive and front benches on the extracted cells and arrays, {run}. Each "
+                  f"The integrator, core, drive and front benches on the extracted cells and arrays, and the cmfb and op "
+                  f"benches on the extracted block, {run}. Each "
                   f"corner runs on its trim code from design/trim.toml.", ""]
         # rows over mismatch samples have no temperature, and stay out of the table
         corners = sorted({key for values in benches.values() for key in values if not math.isnan(key[1])},

@@ -456,16 +456,19 @@ def _um(value):
     return f"{value / 1000:.3f}um"
 
 
-def script(name, instances, boxes, labels, preload=()):
+def script(name, instances, boxes, labels, preload=(), names=()):
     """Magic commands that place subcells, paint boxes and label pins, then save the cell and its GDS.
 
-    instances are (cell, name, x, y), boxes have a layer and x0, y0, x1, y1, labels are (net, box), in nm.
+    instances are (cell, name, x, y), or (cell, name, x, y, orientation) with one of getcell's orientations
+    ("v" turns the child upside down and "h" mirrors it, both about its origin at x, y). boxes have a layer
+    and x0, y0, x1, y1, labels are (net, box), in nm. names are (net, box) labelled as names and not as ports.
     """
     lines = ["drc off", *(f"load {cell}" for cell in preload), f"cellname rename (UNNAMED) {name}", f"load {name}"]
-    for cell, instance, x, y in instances:
+    for cell, instance, x, y, *turn in instances:
+        orientation = f" {turn[0]}" if turn and turn[0] else ""
         lines += [
             "box 0 0 0 0",
-            f"getcell {cell} child 0 0 parent {_um(x)} {_um(y)}",
+            f"getcell {cell}{orientation} child 0 0 parent {_um(x)} {_um(y)}",
             f"identify {instance}",
             "select clear",
         ]
@@ -476,6 +479,9 @@ def script(name, instances, boxes, labels, preload=()):
         lines.append(f"box {_um(box.x0)} {_um(box.y0)} {_um(box.x1)} {_um(box.y1)}")
         lines.append(f"label {net} c {box.layer}")
         lines.append(f"port make {index}")
+    for net, box in names:
+        lines.append(f"box {_um(box.x0)} {_um(box.y0)} {_um(box.x1)} {_um(box.y1)}")
+        lines.append(f"label {net} c {box.layer}")
     lines += [
         "select top cell",
         f"save {name}",

@@ -214,7 +214,7 @@ Three figures miss their targets:
   the trim bench's 30 samples of the run below vcasn spreads 16.6 mV and vcm 12.3 mV at one sigma, and on the extracted
   gm_unit at ff 85 C the gm rises 1.8 % from a vcasn of 1.50 V to 1.585 V (a probe with the trim
   bench's gm_units and an ideal vcasn). Larger replica devices, or a vcasn that the pairs' gm does
-  not follow, are the next step. The row front_notch_spread prints it.
+  not follow, are the next step. The whole filter's row notch_spread prints it (doc/block.rst).
 - The smallest trim step is 0.4998 %, 0.0002 % under 0.5 %. A binary DAC's step in gm falls from
   the bottom code to the top, and the two ends of the window fit only in a narrow band of base
   counts.

@@ -159,10 +159,10 @@ Third review: drive cell, node D, bias and trim
 
 The plan gained its sections on the drive and node D and on the bias cell and trim. One reviewer
 with no part in them was given the requirements and the plan, and each finding was accepted. The
-drive cell and the bias cell are built. The figures of findings 1 and 3 come from the signoff run
-named in doc/drive.rst, those of findings 2, 4 and 5 from the signoff run named in doc/bias.rst, on
-the extracted cells at every corner of the specification at 0 and 85 C, each corner on its code of
-design/trim.toml.
+drive cell, the bias cell and the whole filter are built. The figures of findings 1, 2 and 5 come
+from the signoff run named in doc/block.rst, on the extracted block, that of finding 3 from the
+signoff run named in doc/drive.rst, on the extracted cells, all at every corner of the
+specification at 0 and 85 C, each corner on its code of design/trim.toml.
 
 .. list-table::
    :header-rows: 1
@@ -178,32 +178,32 @@ design/trim.toml.
      - A self-connected current-reuse load has its PMOS gates at node D, so its PMOS starves its tail at ss_high 0 C when sized at tt, and sized at ss_high 0 C it puts about 8 pF on node D.
      - high
      - The load is a self-connected NMOS pair on its own tail, fed through the PMOS input pair, which costs no current of its own. The comparison with the triode loads and with an NMOS pair on its own PMOS sources is in doc/drive.rst.
-     - Op bench saturation margin with the drive in place, and the drive bench's gL and node D capacitance, at every corner and temperature. ``tests/test_benches.py`` holds the drive's margins against the tables at tt 27 C.
-     - covered for the drive on the extracted cells: saturation margin 69 mV at least (ss_high 85 C), gL 3.39 to 4.42 mS, the drive's own capacitance at node D 619 to 685 fF per side
+     - The op bench's saturation margin on the whole filter, and the drive bench's gL and node D capacitance, at every corner and temperature. ``tests/test_benches.py`` holds the drive's margins against the tables at tt 27 C.
+     - covered on the extracted block: saturation margin 57.3 mV at least (ss_high 85 C); on the extracted cells gL 3.39 to 4.42 mS, the drive's own capacitance at node D 619 to 685 fF per side
    * - 2
      - A fixed 0.6 V PMOS gate leaves the PMOS pair in triode at ff_low 85 C, and a longer device starves the PMOS tail at ss_high 0 C.
      - medium
      - The bias cell makes the PMOS gates from a PMOS diode of the pair's length that puts the pair's source near 1.47 V, and the NMOS gates from a long NMOS diode at 1.2 V. The sizing sizes each tail for 70 mV of margin with the source held at 1.47 V.
-     - Op bench saturation margin with the bias cell at every corner and temperature. ``tests/test_drive.py`` refuses a tail or a PMOS source just past the margin and takes one just inside, naming the device. ``tests/test_benches.py`` holds the op bench's margins against the tables at the bias cell's simulated outputs at tt 27 C.
-     - covered on the extracted cells with the bias cell: saturation margin 57.5 mV at least (ss_high 85 C); every drive device keeps 125 mV or more at ff_low 85 C and 99 mV or more at ss_high 0 C
+     - The op bench's saturation margin on the whole filter at every corner and temperature. ``tests/test_drive.py`` refuses a tail or a PMOS source just past the margin and takes one just inside, naming the device. ``tests/test_benches.py`` holds the op bench's margins against the tables at the bias cell's simulated outputs at tt 27 C.
+     - covered on the extracted block: saturation margin 57.3 mV at least (ss_high 85 C), 73.9 mV at ff_low 85 C and 90.3 mV at ss_high 0 C
    * - 3
      - The synthesis set no gate capacitance and Cc did not follow the MiM corner, so the noise at cap_low 85 C was 9.0 to 10.3 nV/sqrt(Hz), not about 6.2.
      - medium
      - The synthesis models Cin and Cc on its MiM corner behind every noise source. Cc is at least 8 times Cin at nominal, with the gate wiring that the extraction measured.
      - ``tests/test_spice_agreement.py``: the three-node model with Cin and Cc against an ngspice deck of the same network. ``tests/test_core.py``: the drive gain against gm from the tables times Cc/(Cc + Cin) over node D's admittance, and the drive's noise against 4kT gamma gm of its devices. Front noise at every corner and temperature.
-     - covered on the extracted cells: Cc/Cin 8.37 to 8.44 at tt, 7.21 at ss_low 0 C where Cc is 13 % low; front noise 7.11 nV/sqrt(Hz) at worst (ff_low 85 C). The noise row on the whole filter waits for it
+     - covered on the extracted cells: Cc/Cin 8.37 to 8.44 at tt, 7.21 at ss_low 0 C where Cc is 13 % low; front noise 7.11 nV/sqrt(Hz) at worst (ff_low 85 C). open on the whole filter, which has no noise bench yet
    * - 4
      - The CI estimate left out the trim search, the drive and trim benches, and the start-up step at 0.1 ns.
      - low
      - The trim search runs outside CI, the start-up bench takes steps of 0.5 ns, and every issue that adds a bench gives the CI time on two cores.
      - CI time on two cores with each bench's share, in the closing note.
-     - partly covered: the trim search runs outside CI (``make trim``, one ngspice process per corner, 4 min for five corners on eight cores), and the trim bench is timed in the closing note of the bias cell's issue; the start-up bench waits for its issue
+     - partly covered: the trim search runs outside CI (``make trim``, one ngspice process per corner, 4 min for five corners on eight cores); CI on two cores with the whole filter's benches is timed in doc/block.rst; the start-up bench waits for its issue
    * - 5
      - One bias copy sets vtail for every gm_unit, so its mismatch moves every gm together: the notch spread 1 % at one sigma.
      - medium
      - The bias cell's master tail copies the gm_unit tail, now 2 um long, at 3.5 tails, and the DAC copies a long strong-inversion reference.
-     - The front bench's notch frequency over 30 mismatch samples (row front_notch_spread); the trim bench's tail current over 30 samples (row trim_tail_spread). The ac bench's samples wait for the whole filter.
-     - open: the tail current spreads 0.45 % at one sigma with eight gm_units, but the front's notch spreads 1.72 % at three sigma, mostly from the vcasn and vcm replicas (doc/bias.rst)
+     - The whole filter's notch frequency over the ac bench's 30 mismatch samples (row notch_spread); the trim bench's tail current over 12 samples (row trim_tail_spread).
+     - open: the block's notch spreads 1.46 % at three sigma against 1 %, mostly from the vcasn and vcm replicas (doc/bias.rst)
 
 Flow time
 ---------

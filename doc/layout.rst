@@ -10,7 +10,8 @@ a length off the 5 nm grid, an odd finger count where the layout splits a device
 width below the kit's least. signoff passes DRC (the kit's KLayout deck and Magic's full rules),
 LVS with pins and device sizes, and extraction for all three cells. The drive cell is drawn by
 badger_sizer/drive_layout.py and the bias cell by badger_sizer/bias_layout.py with the same rows;
-doc/drive.rst and doc/bias.rst give their layout notes.
+doc/drive.rst and doc/bias.rst give their layout notes. The whole filter, image_filter, is placed
+and routed from these cells and the arrays (section image_filter below).
 
 .. list-table::
    :header-rows: 1
@@ -307,9 +308,132 @@ outline of every metal shape of x_p and of the CMFB input tied to it, with the k
 coefficients, and the coupling of the two output buses counted twice in antiphase
 (tests/test_extraction.py, run of 2026-12-21 at commit 8f410e6).
 
+image_filter
+------------
+
+``badger-sizer layout`` draws the whole filter from the six cells of the same run
+(badger_sizer/block_layout.py), so ``make layout`` writes build/layout/image_filter.tcl, .mag
+and .gds after the cells. The capacitor arrays stand in the middle, C2 on the left and C1 on the
+right with their bottoms in line. integrator_out stands above them and integrator_x below,
+turned upside down, so that both rows of gm_units face the arrays. The drive cell stands at the
+input edge on the left, mirrored so that its coupling capacitors are outermost and its
+transistors face the block, and the bias cell stands above it. Between the drive and
+integrator_x a bundle of five trunks carries vtail, vcasn, vcasp, vcm and vcmfb.
+
+Long wires run on fifth metal across and on fourth metal up and down, so two nets never cross on
+one layer. The cells use neither metal except over their MiM capacitors (and C2's strap to its
+inner dummy, on fifth metal). A wire reaches a cell's pin through a stack of vias at a point of
+the pin's own net where every layer it passes is clear. The builder finds that point on the
+cell's metal as read back from its GDS with KLayout, and checks every block wire against the
+flattened cells and against the other block wires: 0.14 um on first and second metal, 0.3 um on
+third and fourth, 0.4 um beside metal wider than 3 um, 1.6 um on fifth, and 1.34 um from third
+metal to a MiM top plate. It writes no block with a wire closer than that.
+
+- Node D runs on two fifth-metal straps 3.2 um wide from the drive's spines, d_n below d_p. Each
+  drops on fourth metal onto integrator_x's gm1 input bus and climbs into the bottom unit row of
+  C2 onto a bottom-plate track. The d_n climb stands right of every d_p wire, so the straps
+  never cross, and as far left as the d_p bus allows, so node D stays short.
+- The top-plate spines of each array join fourth-metal trunks 1 um beside the array, which run
+  from integrator_out's buses down to integrator_x's. Both trunks of a pair span the same
+  levels. A grounded line runs 1 um outside every trunk: between the arrays it shields the out_p
+  trunk from the x_n trunk, and outside the outer trunks it gives them the same neighbours.
+- At each integrator's right end the CMFB's sense inputs join their node's buses, and vcm and
+  vcmfb leave on fifth-metal lines for the bundle. The drive's bias inputs rise on nested
+  fourth-metal wires to fifth-metal lines from the bias cell's spines.
+- The vss ring lies outside the vdd ring, each 5 um wide, on fifth metal along the top and bottom
+  and on fourth metal up the sides, so a wire crosses a side on the other metal. Each
+  integrator's vss edge lies under a fifth-metal strap out to the vss ring, with vias down every
+  20 um and jumpers onto the arrays' ground straps. Its vdd strip reaches the vdd ring past its
+  capacitors on second-metal drops every 25 um. The bias cell's supplies run on 3.2 um lines to
+  the left sides. No block wire crosses the drive's capacitors, which would load their gate
+  plates: the drive's vss and vrp run down past its bottom to the vss ring, its vdd rises to the
+  bias cell's vdd line, and vrn joins its own vdd spine.
+- The ports are labelled in the order of the .subckt line: inp and inn on pads over the drive's
+  input spines, outp and outn on the out trunks, iref and the trim code on pads over the bias
+  cell's spines, vdd and vss on the rings. The inner nets (d_p, d_n, x_p, x_n and the biases)
+  carry plain labels, so that extraction names them as the schematic does.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - figure
+   * - drawn
+     - 596.815 x 274.065 um
+   * - area
+     - 0.1636 mm2
+   * - the cells alone
+     - 0.0889 mm2
+
+The area is the figures line of ``signoff run signoff/image_filter.toml --only drc,lvs,pex`` on
+2026-12-21, on the working tree of commit f078600 with the block added; DRC, LVS and extraction
+passed there for all eight cells. The drive and the bias cell stacked set the height and
+integrator_x the width. The block stays under the stretch row of 0.3 mm2, but not under the
+plan's 0.06 mm2, which the cells alone exceed.
+
+The length of each differential pair on the GDS of the same build, as metal area over drawn
+width (block_layout.wire_lengths, with the cells' own labels left out). The whole nets include
+the cells' wiring and the MiM plates, and the CMFB sense wires make the rest of the difference.
+
+.. list-table::
+   :header-rows: 1
+
+   * - nets
+     - whole nets (um)
+     - mismatch
+     - block wiring (um)
+     - mismatch
+   * - d_p, d_n
+     - 13073, 13069
+     - 0.03 %
+     - 413.5, 416.6
+     - 0.75 %
+   * - x_p, x_n
+     - 2837, 2854
+     - 0.61 %
+     - 232.9, 232.9
+     - 0.00 %
+   * - outp, outn
+     - 5769, 5796
+     - 0.46 %
+     - 235.1, 235.1
+     - 0.00 %
+   * - inp, inn
+     - 8496, 8496
+     - 0.00 %
+     - 1.1, 1.1
+     - 0.00 %
+
+The wiring capacitance that the block adds to each node over the cells' own, from the extracted
+netlist of that run (fF):
+
+.. list-table::
+   :header-rows: 1
+
+   * - node
+     - plus
+     - minus
+   * - X
+     - 24.6
+     - 26.5
+   * - out
+     - 20.8
+     - 22.6
+   * - D
+     - 48.4
+     - 52.0
+   * - input
+     - 0.3
+     - 0.9
+
 Not done
 --------
 
+- The block's ports are labelled over the cells' pins inside the rings and not brought out to its
+  edge.
+- Each supply joins a cell through single vias of each kind, and wire resistance is not extracted,
+  so no IR drop is estimated. The drive's vdd current runs through the bias cell's vdd line.
+- ``make pictures`` does not draw the block.
 - The loads and the CMFB devices are not interdigitated finger by finger. Each load device is
   two blocks about the middle of its row.
 - The cells have no guard rings beyond the substrate taps around gm_unit, the tap strips of the

@@ -33,6 +33,21 @@ def built(path):
     return path
 
 
+def signoff_run():
+    """The folder of a whole signoff run made from this tree just before the tests, or None.
+
+    CI runs signoff first and names its folder in BADGER_SIGNOFF_RUN, so that the tests read the bench
+    runs that signoff made instead of simulating them again. Without it the tests run their own.
+    """
+    folder = os.environ.get("BADGER_SIGNOFF_RUN")
+    if not folder:
+        return None
+    folder = ROOT / folder
+    if not (folder / "spec" / "values.csv").is_file():
+        pytest.fail(f"BADGER_SIGNOFF_RUN names {folder}, which holds no spec/values.csv")
+    return folder
+
+
 def with_cell_device(loaded, part, key, **changes):
     """A copy of the design with one transistor of a cell's table (the drive or the bias cell) changed."""
     cell = getattr(loaded.circuit, part)

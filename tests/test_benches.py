@@ -9,8 +9,9 @@ import pytest
 
 from scipy.optimize import brentq
 
-from badger_sizer.devices import Bias, Lookup, ptat
+from badger_sizer.devices import Bias, Device, Lookup, ptat
 
+from badger_sizer import bias as bias_cells
 from badger_sizer import bench, design, drive, gmid, kit, measure, netlist, sizing, spice, transconductors
 from badger_sizer.bench import BenchError
 from conftest import ROOT, built
@@ -45,7 +46,7 @@ def write_header(path, corner="tt", temperature=TEMPERATURE):
 def write_cells(path, loaded):
     arrays = [built(f"build/netlist/{name}.spice").read_text() for name in design.ARRAYS]
     texts = [netlist.gm_unit(loaded), netlist.integrator_x(loaded), netlist.integrator_out(loaded),
-             netlist.drive(loaded), netlist.bias(loaded), *arrays]
+             netlist.drive(loaded), netlist.bias(loaded), netlist.image_filter(loaded), *arrays]
     path.write_text("\n".join(texts))
     return path
 
@@ -65,10 +66,15 @@ def setting(folder):
 # INTEGRATOR BENCH AGAINST ITS OPERATING POINT
 
 def model(loaded, path):
-    """ngspice's model instance of the device at an op-bench path such as xx.xmlp."""
-    probes = [probe for _, probe in bench.devices(loaded) if probe.rsplit(".", 1)[0] == path]
+    """ngspice's model instance in the block benches of the device at a path in the block such as xx.xmlp."""
+    probes = [probe for found, probe in bench.devices(loaded) if found == path]
     assert len(probes) == 1, path
     return probes[0]
+
+
+def cell_model(loaded, path):
+    """The same device's model instance in the integrator bench, which places the cells without the block."""
+    return model(loaded, path).removeprefix(f"{bench.BLOCK}.")
 
 
 def x_side_stacks(loaded):
@@ -79,10 +85,10 @@ def x_side_stacks(loaded):
         for index in range(loaded.circuit.integrators[f"gm{prefix[1]}"]):
             for side, output in (("x_p", on_plus), ("x_n", OTHER[on_plus])):
                 pair, cascode = STACKS[output]
-                sides[side] += [(model(loaded, f"xx.x{prefix}_{index}.{pair}{letter}"),
-                                 model(loaded, f"xx.x{prefix}_{index}.{cascode}{letter}")) for letter in letters]
-    sides["x_p"].append((model(loaded, "xx.xmlp"), model(loaded, "xx.xmcp")))
-    sides["x_n"].append((model(loaded, "xx.xmln"), model(loaded, "xx.xmcn")))
+                sides[side] += [(cell_model(loaded, f"xx.x{prefix}_{index}.{pair}{letter}"),
+                                 cell_model(loaded, f"xx.x{prefix}_{index}.{cascode}{letter}")) for letter in letters]
+    sides["x_p"].append((cell_model(loaded, "xx.xmlp"), cell_model(loaded, "xx.xmcp")))
+    sides["x_n"].append((cell_model(loaded, "xx.xmln"), cell_model(loaded, "xx.xmcn")))
     return sides
 
 
@@ -168,7 +174,7 @@ def test_gm1_integrator_at_100_mhz_against_hand_calculation(filter_design, integ
     figures, _, values, _ = integrator
     count = filter_design.circuit.integrators["gm1"]
     letters = LETTERS[:filter_design.circuit.gm_unit["pair"].fingers]
-    gm1 = sum(values[model(filter_design, f"xx.xg1_{index}.xm1{letter}"), "gm"]
+    gm1 = sum(values[cell_model(filter_design, f"xx.xg1_{index}.xm1{letter}"), "gm"]
               for index in range(count) for letter in letters)
     hand_db = 20 * math.log10(gm1 / (2 * math.pi * GAIN_HZ * figures["cx_ff"] * 1e-15))
 
@@ -188,7 +194,6 @@ def test_node_x_capacitance_against_hand_sum(filter_design, integrator):
 
 # COMMON-MODE LOOPS BY MIDDLEBROOK'S VOLTAGE INJECTION
 
-LOOPS = (("x", "x", "sx"), ("out", "out", "so"), ("d", "dd", "sd"))    # loop, its node and its sense inputs
 BREAK = "* the break:"
 
 
@@ -198,14 +203,15 @@ def injection_template(text):
     sweep = re.search(r"^ac .*$", text, re.MULTILINE).group(0)
     lines = [text[:text.index(BREAK)].rstrip(), "",
              "* the injection: one source in series with each sense input, both sides in the same sense"]
-    lines += [f"vi{node}_{side} {sense}_{side} {node}_{side} dc 0 ac 0" for _, node, sense in LOOPS for side in "pn"]
+    for loop, (plus, minus, sense_plus, sense_minus) in bench.LOOPS.items():
+        lines += [f"vi{loop}_p {sense_plus} {plus} dc 0 ac 0", f"vi{loop}_n {sense_minus} {minus} dc 0 ac 0"]
 
     # one loop at a time, as in the bench
     lines += ["", ".control", "op"]
-    for _, node, sense in LOOPS:
-        sources = [f"vi{node}_{side}" for side in "pn"]
+    for loop, nets in bench.LOOPS.items():
+        sources = [f"vi{loop}_{side}" for side in "pn"]
         lines += [f"alter @{source}[acmag] = 1" for source in sources]
-        lines += [sweep, f"write injection_{node}.raw v({node}_p) v({node}_n) v({sense}_p) v({sense}_n)"]
+        lines += [sweep, f"write injection_{loop}.raw {' '.join(f'v({net})' for net in nets)}"]
         lines += [f"alter @{source}[acmag] = 0" for source in sources]
     return "\n".join(lines + [".endc", ".end"]) + "\n"
 
@@ -226,19 +232,22 @@ def common_mode(filter_design, tmp_path_factory):
     return figures, injected.folder
 
 
-@pytest.mark.parametrize("loop_name, node, sense", LOOPS)
-def test_cmfb_loop_against_voltage_injection(common_mode, loop_name, node, sense):
+@pytest.mark.parametrize("loop_name", list(bench.LOOPS))
+def test_cmfb_loop_against_voltage_injection(common_mode, loop_name):
     figures, folder = common_mode
-    vectors = spice.read_raw(folder / f"injection_{node}.raw")[-1][1]
+    plus, minus, sense_plus, sense_minus = bench.LOOPS[loop_name]
+    vectors = spice.read_raw(folder / f"injection_{loop_name}.raw")[-1][1]
     freq = np.real(vectors["frequency"])
 
     # the sense inputs are gates and draw no signal current, so T is the voltage ratio alone
-    node_mode = (vectors[f"v({node}_p)"] + vectors[f"v({node}_n)"]) / 2
-    sense_mode = (vectors[f"v({sense}_p)"] + vectors[f"v({sense}_n)"]) / 2
+    node_mode = (vectors[f"v({plus})"] + vectors[f"v({minus})"]) / 2
+    sense_mode = (vectors[f"v({sense_plus})"] + vectors[f"v({sense_minus})"]) / 2
     loop = -node_mode / sense_mode
-    margin, crossing = measure.phase_margin(freq, loop)
+    margin, crossing = measure.phase_margin(freq, loop, start_deg=bench.LOOP_START_DEG)
 
-    assert float(measure.db(loop[0])) == pytest.approx(figures[f"loop_{loop_name}_db"], abs=0.5)
+    at = np.flatnonzero(freq >= bench.LOOP_GAIN_HZ * (1 - 1e-9))[0]
+    assert freq[at] == pytest.approx(bench.LOOP_GAIN_HZ)
+    assert float(measure.db(loop[at])) == pytest.approx(figures[f"loop_{loop_name}_db"], abs=0.5)
     assert margin == pytest.approx(figures[f"pm_{loop_name}_deg"], abs=1)
     assert crossing / 1e6 == pytest.approx(figures[f"crossing_{loop_name}_mhz"], rel=0.02)
 
@@ -272,7 +281,9 @@ def test_bench_decks_are_filled(filter_design, tmp_path, name):
     # the cells as signoff gives them, with each device's fingers joined
     merged = chosen.folder / bench.MERGED
     assert f".include {merged}" in text
-    assert merged.read_text().count(".subckt") == chosen.netlist.read_text().count(".subckt")
+    # the cmfb bench's block is flattened to break its loops
+    subcircuits = 1 if name == "cmfb" else chosen.netlist.read_text().count(".subckt")
+    assert merged.read_text().count(".subckt") == subcircuits
 
 
 def test_a_missing_netlist_fails_by_name(filter_design, tmp_path):
@@ -367,8 +378,7 @@ WIDE = 0.300     # margin of every device not under test
 
 
 def op_log(loaded, margins, dropped=None):
-    lines = ["i(vddx) = -2.500000e-04", "i(vddo) = -3.000000e-04", "i(vddd) = -1.300000e-03",
-             "i(vddb) = -2.000000e-04", *(f"v({net}) = 1.000000e+00" for net in bench.BIAS_OUTPUTS)]
+    lines = ["i(vdd) = -2.500000e-03", *(f"v(xf.{net}) = 1.000000e+00" for net in bench.BIAS_OUTPUTS)]
     for device in bench.saturated(loaded):
         vds = VDSAT + margins.get(device, WIDE)
         lines += [f"@m.{device}[vds] = {vds:.6e}", f"@m.{device}[vdsat] = {VDSAT:.6e}"]
@@ -386,7 +396,7 @@ def test_margin_just_either_side_of_50_mv(filter_design, tmp_path, margin_mv):
     assert figures["sat_margin_mv"] == pytest.approx(margin_mv, abs=1e-3)
     assert figures["gm1_tail_margin_mv"] == pytest.approx(margin_mv, abs=1e-3)
     assert where == tail
-    assert (figures["idd_x_ua"], figures["idd_out_ua"]) == pytest.approx((250, 300))
+    assert figures["idd_ma"] == pytest.approx(2.5)
 
 
 def test_smallest_margin_in_both_orders(filter_design, tmp_path):
@@ -407,15 +417,24 @@ def test_missing_device_line_is_named(filter_design, tmp_path):
 
 
 def test_missing_supply_current_fails(filter_design, tmp_path):
-    with pytest.raises(BenchError, match=r"i\(vddo\)"):
-        bench.op_figures(tmp_path, filter_design, op_log(filter_design, {}, dropped="i(vddo)"))
+    with pytest.raises(BenchError, match=r"i\(vdd\)"):
+        bench.op_figures(tmp_path, filter_design, op_log(filter_design, {}, dropped="i(vdd)"))
 
 
-def test_a_device_listed_in_triode_is_left_out_of_the_margin(filter_design):
+# The extracted block names no device, so a triode device is known only by its gate.
+def test_a_triode_device_outside_the_drive_and_the_bias_cell_fails(filter_design):
     listed = dataclasses.replace(filter_design.circuit, triode=(*filter_design.circuit.triode, "integrator_x.xmlp"))
-    loaded = dataclasses.replace(filter_design, circuit=listed)
-    left = set(bench.saturated(filter_design)) - set(bench.saturated(loaded))
-    assert left == {model(filter_design, "xx.xmlp")}
+    with pytest.raises(BenchError, match=r"integrator_x\.xmlp is in neither the drive nor the bias cell"):
+        bench.saturated(dataclasses.replace(filter_design, circuit=listed))
+
+
+def test_the_drive_and_dac_devices_on_rails_and_trims_are_left_out(filter_design):
+    chosen = set(bench.saturated(filter_design))
+    left = {probe for _, probe in bench.devices(filter_design)} - chosen
+    triode = {model(filter_design, name.replace("drive.", "xd.").replace("bias.", "xb."))
+              for name in filter_design.circuit.triode}
+    dummies = {device.probe for device in bench.block_devices(filter_design) if device.nets[0] == device.nets[2]}
+    assert left == triode | dummies
 
 
 # OPERATING-POINT BENCH AGAINST HAND CALCULATION AND THE TABLES
@@ -442,18 +461,22 @@ def sizes(filter_design):
     return transconductors.sizes_from_design(filter_design.circuit)
 
 
-# Each cell sinks its gm_unit tails and its two sense-pair tails, and every current it draws from its
-# own supply leaves through them. The bench sets the tails through mirror copies, whose error counts
-# against the limit.
+# Each integrator sinks its gm_unit tails and its two sense-pair tails, the drive its PMOS pair's current and
+# two sense-pair tails, and the bias cell draws what its own model states. The copies' errors and the
+# drive's load-tail copies, which draw about 8 % over the sizing's figure, count against the bound.
 def test_supply_current_against_hand_calculation(filter_design, op_bench):
     figures, _ = op_bench
     circuit = filter_design.circuit
     scale = sizing.ptat(TEMPERATURE)
-    tail_ua = circuit.tail_ua[bench.trim_code(filter_design, "tt")] * scale
-    units = {"x": circuit.integrators["gm1"] + circuit.integrators["gm2"],
-             "out": circuit.integrators["gm3"] + circuit.integrators["gm4"]}
-    hand = {f"idd_{node}_ua": count * tail_ua + 2 * circuit.cmfb_tail_ua * scale for node, count in units.items()}
-    assert {name: figures[name] for name in hand} == pytest.approx(hand, rel=0.03)
+    code = bench.trim_code(filter_design, "tt")
+    units = sum(circuit.integrators.values())
+    cmfb_ua = 2 * circuit.cmfb_tail_ua * scale
+    integrators_ua = units * circuit.tail_ua[code] * scale + 2 * cmfb_ua
+    drive_ua = 2 * circuit.drive.pair_p_ua * scale + cmfb_ua
+    cell = circuit.bias_cell
+    devices = {name: Device(item.device, item.l_um, item.fingers, item.w_um) for name, item in cell.devices.items()}
+    bias_ua = bias_cells.current_ua(devices, cell.base_units, code, TEMPERATURE)
+    assert figures["idd_ma"] == pytest.approx((integrators_ua + drive_ua + bias_ua) / 1e3, rel=0.06)
 
 
 DRIVE_DEVICES = {

@@ -165,7 +165,7 @@ def test_garbled_bias_cell_fails(tmp_path):
 # OP BENCH DEVICES
 
 def branch_probes(probes):
-    return {probe.split(".")[1] for probe in probes if probe.startswith("xb.xmd") and probe.split(".")[1] != "xmdb"}
+    return {probe.split(".")[2] for probe in probes if probe.startswith("xf.xb.xmd") and probe.split(".")[2] != "xmdb"}
 
 
 @pytest.mark.parametrize("code, on", [(0, set()), (1, {"xmd0"}), (38, {"xmd1", "xmd2", "xmd5"}),
@@ -173,14 +173,15 @@ def branch_probes(probes):
 def test_op_bench_leaves_out_the_branches_a_code_switches_off(filter_design, code, on):
     probes = bench.saturated(filter_design, code=code)
     assert branch_probes(probes) == on
-    assert any(probe.startswith("xb.xmdb.") for probe in probes)
-    assert not any(probe.startswith("xb.xms") for probe in probes)
+    assert any(probe.startswith("xf.xb.xmdb.") for probe in probes)
+    assert not any(probe.startswith("xf.xb.xms") for probe in probes)
 
 
 def test_op_bench_refuses_a_switch_missing_from_the_triode_list(filter_design):
     circuit = dataclasses.replace(filter_design.circuit, triode=tuple(name for name in filter_design.circuit.triode
                                                                       if name != "bias.xms3"))
-    with pytest.raises(bench.BenchError, match="the bias has 7 DAC switches in the netlist simulated and 6"):
+    with pytest.raises(bench.BenchError, match="the block has 11 devices gated by a rail or a trim input in the "
+                                               "netlist simulated and 10"):
         bench.saturated(dataclasses.replace(filter_design, circuit=circuit), code=1)
 
 

@@ -9,14 +9,25 @@ from scipy.optimize import brentq
 
 from badger_sizer import design, drive, gmid, kit, measure, measured, spice
 from badger_sizer.devices import ptat
-from conftest import ROOT, built, matches_committed
+from conftest import ROOT, built, matches_committed, signoff_run
 
 CONFIG = "signoff/image_filter.toml"
 COMPARED = ("ss_low", 0.0)      # the point where the effective zero Q is held against the core's fit
+POINTS = 10                     # five corners at 0 and 85 C
+SHOWN_BY = {"integrator": "integrator_qz_effective", "core": "core_zero_q", "drive": "drive_current"}
 
 
 def simulated(bench, *options):
-    """Every corner and temperature of one bench, on the extracted cells unless told --schematic."""
+    """Every corner and temperature of one bench, on the extracted cells unless told --schematic.
+
+    The values of a whole signoff run serve when CI names one and it holds the bench at every point.
+    """
+    run = signoff_run()
+    if run is not None and not options:
+        path = run / "spec" / "values.csv"
+        values = measured.read_values(path)
+        if len(values.get(SHOWN_BY[bench], {})) == POINTS:
+            return path, values
     for path in ("build/netlist/integrator_x.spice", "build/layout/integrator_x.gds", "build/layout/cap_array_c1.gds"):
         built(path)
     result = subprocess.run(["signoff", "sim", CONFIG, bench, *options], cwd=ROOT, capture_output=True, text=True,

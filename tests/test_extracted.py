@@ -105,60 +105,45 @@ def test_merged_gm_unit_simulates_as_its_fingers(tmp_path):
     assert found["im_two"] == pytest.approx(found["im_one"], rel=1e-3, abs=1e-3 * abs(found["re_one"]))
 
 
-# THE OP BENCH ON EXTRACTED CELLS
+# THE OP BENCH ON THE EXTRACTED BLOCK
 
-def extracted_cells():
-    return extracted.merge_fingers("\n".join(built(f"build/extracted/{name}.spice").read_text()
-                                             for name in ("gm_unit", "integrator_x", "integrator_out", "drive",
-                                                          "bias")))
+def extracted_block():
+    return extracted.merge_fingers(built("build/extracted/image_filter.spice").read_text())
 
 
 def test_op_bench_finds_every_gm1_tail_and_leaves_the_dummies_out():
     from badger_sizer import bench
 
     loaded = design.load(ROOT / "design/image_filter.toml")
-    text = extracted_cells()
+    text = extracted_block()
     tails = bench.gm1_tails(loaded, text)
     # one merged tail under each gm1 unit, each on its own tail net
     assert len(tails) == loaded.circuit.integrators["gm1"]
-    placed = bench.placed(loaded, text)
-    dummies = [device.probe for devices in placed.values() for device in devices if extracted.shorted(device)]
-    # a dummy island at each end of every gm_unit; the drive's pair rows and the bias cell's mirrors have their own
-    assert len([probe for probe in dummies if not probe.startswith(("xd.", "xb."))]) == sum(loaded.circuit.integrators.values())
+    found = bench.block_devices(loaded, text)
+    dummies = [device.probe for device in found if extracted.shorted(device)]
+    # a dummy island at each end of every gm_unit at least
+    assert len(dummies) >= sum(loaded.circuit.integrators.values())
     chosen = bench.saturated(loaded, text)
     assert not set(dummies) & set(chosen)
-    # the drive's four gate bias devices are in triode by design
-    biasing = [device.probe for device in placed["drive"] if device.nets[1] in bench.TRIODE_GATES]
-    assert len(biasing) == 4
-    assert not set(biasing) & set(chosen)
-    # and the DAC's seven switches, found by their gates, with no code: every branch counts
-    switches = [device.probe for device in placed["bias"]
-                if device.nets[1] in bench.SWITCH_GATES and not extracted.shorted(device)]
-    assert len(switches) == 7
-    assert not set(switches) & set(chosen)
-    assert len(chosen) == sum(len(devices) for devices in placed.values()) - len(dummies) - len(biasing) - len(switches)
+    # the drive's four gate bias devices and the DAC's seven switches, found by their gates; with no code
+    # every branch counts
+    triode = [device.probe for device in found
+              if device.nets[1] in bench.TRIODE_GATES and not extracted.shorted(device)]
+    assert len(triode) == 11
+    assert not set(triode) & set(chosen)
+    assert len(chosen) == len(found) - len(dummies) - len(triode)
 
 
-def test_a_triode_name_missing_from_the_netlist_fails():
-    import dataclasses
-
-    from badger_sizer import bench
-
-    loaded = design.load(ROOT / "design/image_filter.toml")
-    listed = dataclasses.replace(loaded, circuit=dataclasses.replace(loaded.circuit, triode=("integrator_x.xg1_0.xm5",)))
-    with pytest.raises(bench.BenchError, match=r"integrator_x\.xg1_0\.xm5 is not in the netlist"):
-        bench.saturated(listed, extracted_cells())
-
-
-def test_a_drive_triode_list_that_misses_a_bias_device_fails():
+def test_a_triode_list_that_misses_a_device_fails_on_the_block():
     import dataclasses
 
     from badger_sizer import bench
 
     loaded = design.load(ROOT / "design/image_filter.toml")
     short = dataclasses.replace(loaded, circuit=dataclasses.replace(loaded.circuit, triode=loaded.circuit.triode[:3]))
-    with pytest.raises(bench.BenchError, match="4 gate bias devices in the netlist simulated and 3"):
-        bench.saturated(short, extracted_cells())
+    with pytest.raises(bench.BenchError, match="11 devices gated by a rail or a trim input in the netlist simulated "
+                                               "and 3"):
+        bench.saturated(short, extracted_block())
 
 
 @pytest.mark.parametrize("word, value", [("1.2642k", 1264.2), ("142.1", 142.1), ("2.5u", 2.5e-6), ("3meg", 3e6),
@@ -197,3 +182,87 @@ def test_netlist_diffusions_are_those_magic_extracts(cell, nets):
     if cell == "gm_unit":
         bare = sorted(round(area, 4) for net, area in found.items() if net not in netlist.PORTS[cell] and net != "tail")
         assert bare == sorted(round(area, 4) for net, area in drawn.items() if net.startswith(("a_n", "a_p")))
+
+
+# FLATTENING
+
+def test_flatten_expands_every_instance_with_its_path():
+    flat = extracted.flatten(FINGERS, "outer")
+    lines = flat.splitlines()
+    assert lines[0] == ".subckt outer p q vss"
+    assert lines[-1] == ".ends outer"
+    assert f"X7_X0 p X7_g X7_m vss {NFET} ad=0.29 pd=2.58 as=0.145 ps=1.29 w=1 l=0.5" in lines
+    assert "CX7_0 p vss 1.5e-15" in lines
+    # the outer device keeps its name, and its continuation line joins it
+    assert f"X8 q p vss vss {NFET} ad=0.29 pd=2.58 as=0.29 ps=2.58 w=2 l=0.5 nf=2" in lines
+    assert len(lines) == 2 + 4 + 1 + 1
+
+
+def test_flatten_of_a_flat_netlist_keeps_its_top():
+    flat = extracted.flatten(FINGERS, "inner")
+    assert extracted.flatten(flat, "inner") == flat
+
+
+@pytest.mark.parametrize("text, message", [
+    (FINGERS, "no subcircuit missing"),
+    (FINGERS.replace("X7 p q vss inner", "X7 p q inner"), "X7: 2 nets for the 3 ports of inner"),
+    (FINGERS.replace("C0 a vss 1.5e-15", "V0 a vss 1"), "X7_V0: element V cannot be flattened"),
+])
+def test_flatten_refuses_what_it_cannot_expand(text, message):
+    top = "missing" if message.startswith("no subcircuit") else "outer"
+    with pytest.raises(extracted.NetlistError, match=message):
+        extracted.flatten(text, top)
+
+
+# BREAKING THE COMMON-MODE LOOPS
+
+PFET = "sky130_fd_pr__pfet_01v8"
+SIZE = "l=0.5 w=1 nf=1"
+
+
+def loop_block(skip=None):
+    """A flat block with a sense pair on each side of X, out and D into a diode-connected mirror, and a pair
+    of another transconductor on x_p."""
+    lines = [".subckt image_filter inp inn outp outn vdd vss"]
+    for node, plus, minus in (("x", "x_p", "x_n"), ("o", "outp", "outn"), ("d", "d_p", "d_n")):
+        for side, net in (("p", plus), ("n", minus)):
+            if net != skip:
+                lines.append(f"X{node}s{side} {node}_mirror {net} {node}_s vss {NFET} {SIZE}")
+        lines.append(f"X{node}m {node}_mirror {node}_mirror vdd vdd {PFET} {SIZE}")
+    lines += [f"Xg3 g3_a x_p g3_t vss {NFET} {SIZE}", f"Xg3c outn vcasn g3_a vss {NFET} {SIZE}", ".ends image_filter"]
+    return "\n".join(lines) + "\n"
+
+
+def test_every_sense_pair_moves_to_its_own_nets():
+    from badger_sizer import bench
+
+    broken = extracted.subcircuits(bench.break_loops(loop_block()))["image_filter"]
+    assert broken[0] == ["inp", "inn", "outp", "outn", "vdd", "vss", *bench.LOOP_PORTS]
+    gates = {words[0]: words[2] for words in broken[1]}
+    assert (gates["Xxsp"], gates["Xxsn"], gates["Xosp"], gates["Xosn"], gates["Xdsp"], gates["Xdsn"]) == (
+        "sx_p", "sx_n", "so_p", "so_n", "sd_p", "sd_n")
+    # the other transconductor's input stays on the node
+    assert gates["Xg3"] == "x_p"
+
+
+def test_a_node_with_no_sense_device_fails():
+    from badger_sizer import bench
+
+    with pytest.raises(bench.BenchError, match="no common-mode sense device on outn"):
+        bench.break_loops(loop_block(skip="outn"))
+
+
+def test_a_block_without_an_inner_node_fails():
+    from badger_sizer import bench
+
+    text = loop_block().replace("d_n", "dn")
+    with pytest.raises(bench.BenchError, match="no net d_n"):
+        bench.break_loops(text)
+
+
+def test_a_block_that_has_a_loop_port_already_fails():
+    from badger_sizer import bench
+
+    text = loop_block().replace(".subckt image_filter inp", ".subckt image_filter x_p inp")
+    with pytest.raises(bench.BenchError, match="already has a port x_p"):
+        bench.break_loops(text)

@@ -192,7 +192,7 @@ def test_drive_follows_its_input(filter_design):
         assert {found[name].nodes for name in plus} == {(f"g{side.lower()}_p", "inp")}
 
 
-@pytest.mark.parametrize("cell", [name for name in netlist.CELLS if name not in ("drive", "bias")])
+@pytest.mark.parametrize("cell", [name for name in netlist.CELLS if name not in ("drive", "bias", "image_filter")])
 def test_widths_are_fingers_by_finger_width(filter_design, cell):
     circuit = filter_design.circuit
     tables = {"gm_unit": circuit.gm_unit, "loads": circuit.load, "cmfb": circuit.cmfb}
@@ -294,3 +294,85 @@ def test_bias_widths_are_fingers_by_finger_width(filter_design):
         assert int(element.parameters["nf"]) == device.fingers
         assert float(element.parameters["w"]) == pytest.approx(device.w_um * device.fingers)
         assert float(element.parameters["l"]) == pytest.approx(device.l_um)
+
+
+# BLOCK
+
+def block_instances(text):
+    """{instance: (cell, nets)} of the block's .subckt."""
+    inside, found = False, {}
+    for line in text.splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", "image_filter"]:
+            inside = True
+        elif words[:1] == [".ends"]:
+            inside = False
+        elif inside and words and words[0].startswith("x"):
+            found[words[0]] = (words[-1], words[1:-1])
+    return found
+
+
+def cell_ports(cell):
+    return netlist.ARRAYS[cell]["ports"] if cell in netlist.ARRAYS else netlist.PORTS[cell]
+
+
+def floating_ports(text):
+    """(instance, port) of every cell port whose net no other pin or block port reaches."""
+    instances = block_instances(text)
+    block_ports = set(ports(text, "image_filter"))
+    pins = {}
+    for instance, (cell, nets) in instances.items():
+        for port, net in zip(cell_ports(cell), nets):
+            pins.setdefault(net, []).append((instance, port))
+    return [pin for net, found in pins.items() if len(found) == 1 and net not in block_ports for pin in found]
+
+
+def test_block_ports_follow_the_architecture(filter_design):
+    text = netlist.image_filter(filter_design)
+    trims = tuple(f"trim{bit}" for bit in range(cell_rows.BIAS_BITS))
+    assert ports(text, "image_filter") == ("inp", "inn", "outp", "outn", "iref", *trims, "vdd", "vss")
+
+
+def test_every_cell_port_is_connected_and_none_floats(filter_design):
+    text = netlist.image_filter(filter_design)
+    instances = block_instances(text)
+    assert sorted(cell for cell, _ in instances.values()) == sorted(
+        ("bias", "drive", "integrator_x", "integrator_out", "cap_array_c1", "cap_array_c2"))
+    for instance, (cell, nets) in instances.items():
+        assert len(nets) == len(cell_ports(cell)), instance
+    assert floating_ports(text) == []
+    # every block port reaches a cell
+    reached = {net for _, nets in instances.values() for net in nets}
+    assert set(ports(text, "image_filter")) <= reached
+
+
+def test_a_port_left_on_its_own_net_is_found(filter_design):
+    text = netlist.image_filter(filter_design)
+    # the drive's vbn on a net of its own leaves the bias cell's vbn output alone as well
+    line = next(line for line in text.splitlines() if line.startswith("xd "))
+    broken = text.replace(line, line.replace(" vbn ", " vbn_open ", 1))
+    assert sorted(floating_ports(broken)) == [("xb", "vbn"), ("xd", "vbn")]
+
+
+def test_block_nodes_join_the_cells_as_the_biquad_needs(filter_design):
+    instances = block_instances(netlist.image_filter(filter_design))
+
+    def net(instance, port):
+        cell, nets = instances[instance]
+        return nets[cell_ports(cell).index(port)]
+
+    # node D: the drive's output and its own sense, gm1's inputs and the lead, C2's bottom plates
+    assert {net("xd", "d_p"), net("xd", "sense_p"), net("xx", "d_p"), net("xc2", "d_p")} == {"d_p"}
+    # node X: C1, the CMFB of integrator_x and gm3's inputs
+    assert {net("xx", "x_p"), net("xx", "sense_p"), net("xo", "x_p"), net("xc1", "x_p")} == {"x_p"}
+    # node out: the output, gm2's and gm4's inputs, its CMFB and C2's top plates
+    assert {net("xo", "out_p"), net("xo", "fb_p"), net("xo", "sense_p"), net("xx", "out_p"),
+            net("xc2", "out_p")} == {"outp"}
+    # the drive's triode gates sit at the rails
+    assert (net("xd", "vrn"), net("xd", "vrp")) == ("vdd", "vss")
+
+
+def test_a_cell_with_the_wrong_port_count_fails(filter_design, monkeypatch):
+    monkeypatch.setitem(netlist.BLOCK, "xc1", ("cap_array_c1", "x_p vss"))
+    with pytest.raises(design.DesignError, match="2 nets for the 3 ports of cap_array_c1"):
+        netlist.image_filter(filter_design)

@@ -327,3 +327,40 @@ def test_no_arguments_is_a_usage_error():
     with pytest.raises(SystemExit) as raised:
         rings.main([])
     assert raised.value.code == 2
+
+
+# UNITS OF THE ARRAYS AMONG OTHER MIM CAPACITORS
+
+def plate(width: int, height: int, x: int) -> rings.Unit:
+    return rings.Unit(kdb.Box(x, 0, x + width, height), x + width // 2, height // 2, "a", "b", False, False)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_most_common_plate_is_the_unit_in_either_order(order):
+    units = [plate(8000, 8000, 10000 * index) for index in range(3)] + [plate(5000, 5000, 40000),
+                                                                        plate(15000, 15000, 50000)]
+    chosen, others = rings.array_units(units[::order])
+    assert {(unit.box.width(), unit.box.height()) for unit in chosen} == {(8000, 8000)}
+    assert (len(chosen), others) == (3, 2)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_tie_of_plate_sizes_goes_to_the_smaller(order):
+    units = [plate(8000, 8000, 0), plate(9000, 9000, 20000)]
+    chosen, others = rings.array_units(units[::order])
+    assert [unit.box.width() for unit in chosen] == [8000]
+    assert others == 1
+
+
+def test_a_single_capacitor_beside_an_array_is_left_out(tmp_path):
+    path = write_array(tmp_path / "array.gds")
+    layout = kdb.Layout()
+    layout.read(path)
+    top = layout.top_cell()
+    lone = kdb.Box(-60000, -60000, -55000, -55000)
+    top.shapes(layout.layer(*rings.CAPM)).insert(lone)
+    top.shapes(layout.layer(*rings.MET3)).insert(lone.enlarged(500, 500))
+    layout.write(str(tmp_path / "with_lone.gds"))
+    report = rings.check_layout(tmp_path / "with_lone.gds")
+    assert report.passed, report.failures
+    assert report.others == 1

@@ -130,16 +130,19 @@ def test_smallest_margin_of_two_loops_in_both_orders(order):
     assert results[0][0] == pytest.approx(45, abs=1)
 
 
-@pytest.mark.parametrize("rotation, passes", [(89, True), (-89, True), (91, False), (-91, False)])
-def test_first_phase_limit(rotation, passes):
+# The loop starts at -0.57 degrees.
+@pytest.mark.parametrize("start, rotation, passes", [(0, 89, True), (0, -89, True), (0, 91, False), (0, -91, False),
+                                                      (-90, -1, True), (-90, -178, True), (-90, 2, False),
+                                                      (-90, -181, False)])
+def test_first_phase_limit(start, rotation, passes):
     loop = loop_gain(SWEEP, **two_pole(45))
     rotated = loop * np.exp(1j * math.radians(rotation))
     if passes:
-        assert measure.phase_margin(SWEEP, rotated)[0] == pytest.approx(measure.phase_margin(SWEEP, loop)[0] + rotation,
-                                                                        abs=1e-9)
+        margin = measure.phase_margin(SWEEP, rotated, start_deg=start)[0]
+        assert margin == pytest.approx(measure.phase_margin(SWEEP, loop)[0] + rotation, abs=1e-9)
     else:
         with pytest.raises(MeasureError, match="more than 90 degrees"):
-            measure.phase_margin(SWEEP, rotated)
+            measure.phase_margin(SWEEP, rotated, start_deg=start)
 
 
 def test_inverted_loop_fails():
@@ -152,8 +155,9 @@ def test_crossing_one_sample_inside_either_end():
     loop = loop_gain(SWEEP, poles_hz=(10e6,), gain=10)
     first_below = np.flatnonzero(np.abs(loop) < 1)[0]
     inside = measure.phase_margin(SWEEP[:first_below + 1], loop[:first_below + 1])
-    assert inside == measure.phase_margin(SWEEP[first_below - 1:], loop[first_below - 1:])
-    assert inside == measure.phase_margin(SWEEP, loop)
+    # the phase is placed at each sweep's start, which rounds in the last digits
+    assert inside == pytest.approx(measure.phase_margin(SWEEP[first_below - 1:], loop[first_below - 1:]), rel=1e-12)
+    assert inside == pytest.approx(measure.phase_margin(SWEEP, loop), rel=1e-12)
 
     with pytest.raises(MeasureError, match="does not fall through unity"):
         measure.phase_margin(SWEEP[:first_below], loop[:first_below])
@@ -280,3 +284,39 @@ def test_file_without_devices_fails(tmp_path, lines):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(MeasureError, match="op.txt: No such file"):
         measure.read_operating_point(tmp_path / "op.txt")
+
+
+# A loop with a right-half-plane pole below the sweep's start, as the block's X and out loops have when each
+# is broken with the other closed: T = K p1 / (s - p1) / (1 + s / p2). At the crossing its phase is
+# -180 + atan(fc / p1) - atan(fc / p2).
+def test_margin_of_a_loop_with_a_low_right_half_plane_pole():
+    right_hz, second_hz, crossing_hz = 300.0, 30e6, 10e6
+    gain = crossing_hz / right_hz
+
+    def loop(freq):
+        s = 1j * np.asarray(freq, dtype=float)
+        return gain * right_hz / (s - right_hz) / (1 + s / second_hz)
+
+    exact = brentq(lambda freq: abs(loop(freq)) - 1, 1e6, 1e8, xtol=1e-3, rtol=1e-13)
+    expected = math.degrees(math.atan(exact / right_hz) - math.atan(exact / second_hz))
+    assert -135 < math.degrees(np.angle(loop(SWEEP[0]))) < -90
+    margin, at = measure.phase_margin(SWEEP, loop(SWEEP), start_deg=-90)
+    assert margin == pytest.approx(expected, abs=0.05)
+    assert at == pytest.approx(exact, rel=1e-3)
+
+
+# Without its Miller capacitors a common-mode loop has two poles below the sweep: it starts near -180 degrees,
+# and taken as an integrator its margin must come out small, not as an inverted loop.
+@pytest.mark.parametrize("sign, inverted", [(1, False), (-1, True)])
+def test_two_poles_below_the_sweep_give_a_small_margin(sign, inverted):
+    loop = dict(poles_hz=(100.0, 200.0), gain=1e7)
+    gain = sign * loop_gain(SWEEP, **loop)
+    if inverted:
+        with pytest.raises(MeasureError, match="inverted"):
+            measure.phase_margin(SWEEP, gain, start_deg=-90)
+        return
+    (expected, at_hz), = exact_margins(**loop)
+    margin, at = measure.phase_margin(SWEEP, gain, start_deg=-90)
+    assert margin == pytest.approx(expected, abs=0.05)
+    assert 0 < margin < 10
+    assert at == pytest.approx(at_hz, rel=1e-3)

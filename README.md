@@ -70,8 +70,10 @@ of fingers are painted in Magic, and its placer puts them together with the kit'
 capacitors: the pair in common-centroid order with a dummy finger at each end, each pair finger
 beside its own cascode finger in one diffusion, the tail folded below, substrate taps around the
 cell, and in the integrators a row of gm_unit instances, buses whose + and - wires are equally
-long, the loads in an n-well, the CMFB beside them and the capacitors above. doc/layout.rst gives
-pictures of the cells, their areas and the extracted node capacitances.
+long, the loads in an n-well, the CMFB beside them and the capacitors above. It then places the
+cells as the whole filter and routes it on fourth and fifth metal inside supply and ground rings.
+doc/layout.rst gives pictures of the cells, their areas, the extracted node capacitances and the
+block's floorplan.
 
 | cell | ports | contents |
 | --- | --- | --- |
@@ -82,6 +84,7 @@ pictures of the cells, their areas and the extracted node capacitances.
 | integrator_out | x_p, x_n, fb_p, fb_n, out_p, out_n, sense_p, sense_n, vtail, vcasn, vcasp, vcm, vcmfb, vdd, vss | gm3 from node X and gm4 from fb into node out, loads and CMFB of node out |
 | drive | inp, inn, d_p, d_n, sense_p, sense_n, vbn, vbp, vrn, vrp, vtp, vtl, vcm, vcmfb, vdd, vss | MiM coupling to the NMOS and PMOS gates, triode gate bias devices, NMOS and PMOS pairs in current reuse with their own tails, self-connected NMOS load on its tail, CMFB of node D on the NMOS tail; a rise of inp over inn raises d_p over d_n |
 | bias | iref, trim0 to trim5, vtail, vcasn, vcasp, vcm, vcmfb, vbn, vbp, vtp, vtl, vdd, vss | PMOS reference diode for iref (drawn out of the cell), the trim DAC of reference copies switched into the master tail, untrimmed PTAT copies, and replicas of every other bias |
+| image_filter | inp, inn, outp, outn, iref, trim0 to trim5, vdd, vss | the whole filter: the drive into node D, integrator_x and C1 at node X, integrator_out and C2 at node out, the bias cell, supply and ground rings |
 
 The integrator cells and the drive bring out the CMFB sense inputs (sense_p, sense_n) and, on
 integrator_out, the gm4 inputs (fb_p, fb_n). The filter ties them to their node. The benches break
@@ -89,7 +92,15 @@ the common-mode loop at the sense inputs and drive gm4 on its own. The drive's b
 the NMOS pair gates (vbn), the PMOS pair gates (vbp), the gates of the triode bias devices (vrn for
 the NMOS devices on the PMOS gates, vrp for the PMOS devices on the NMOS gates) and the gates of
 the PMOS tail (vtp) and the load tail (vtl). The bias cell makes all of them but vrn and vrp,
-which the benches tie to vdd and vss.
+which the filter ties to vdd and vss.
+
+image_filter joins the cells as the specification judges them: node D between the drive, the gm1
+inputs, the lead capacitors and C2's bottom plates, node X on C1, node out at the outputs. The ac,
+op and cmfb benches run on the block as signoff extracts it whole: the ac bench from a
+differential input into the mixer's 150 fF per side, the op bench for the supply current and the
+saturation margin of every device meant to be saturated, and the cmfb bench with each
+common-mode loop broken at its sense pair while the other two stay closed. doc/block.rst gives the
+floorplan's figures, the benches and the results per corner.
 
 Each array is made of sky130_fd_pr__cap_mim_m3_1 units of 8 x 8 um drawn by the kit's Magic
 generator. The + and - units are interleaved about a common centroid inside one ring of dummy
@@ -106,7 +117,9 @@ sizing step.
 
 Both create a Python environment in .venv and install what the package imports (numpy, scipy,
 matplotlib, klayout, pytest) from PyPI. `badger-sizer` is the package's command in that
-environment.
+environment. CI runs signoff first and then `BADGER_SIGNOFF_RUN=build/signoff/image_filter make
+test`: the tests that check the integrator, core, drive, front and ac benches then read that run's
+bench runs instead of simulating them again. Without the variable they run their own.
 
 | command | writes |
 | --- | --- |
@@ -116,12 +129,12 @@ environment.
 | `badger-sizer study gmid` | doc/gmid.rst and its plots, from the tables |
 | `badger-sizer size [--report doc/sizing.rst --benches values.csv --run WORDS]` | design/image_filter.toml from design/synthesized.toml and the tables, and the sizing notes |
 | `badger-sizer netlist [CELL ...]` | build/netlist/CELL.spice |
-| `badger-sizer bench integrator\|core\|cmfb\|op\|drive\|front\|trim` | the figures of one bench, run by signoff with its SIGNOFF_ variables |
+| `badger-sizer bench ac\|op\|cmfb\|integrator\|core\|drive\|front\|trim` | the figures of one bench, run by signoff with its SIGNOFF_ variables |
 | `badger-sizer trim [--corner ...] [--first-guess]` | design/trim.toml from signoff's last runs of the front bench, one ngspice process per corner; `make trim` runs the front bench and the search, outside CI. --first-guess writes the design file's codes with no search |
 | `badger-sizer measured [VALUES] [--core VALUES] [--drive VALUES]` | design/measured.toml from the values.csv of `signoff sim signoff/image_filter.toml integrator`, of `... core` and of `... drive`; `make measured` runs all four |
-| `badger-sizer layout [CELL ...]` | build/layout/CELL.tcl, .mag and .gds of the arrays, gm_unit, the integrator cells, the drive and the bias cell |
+| `badger-sizer layout [CELL ...]` | build/layout/CELL.tcl, .mag and .gds of the arrays, gm_unit, the integrator cells, the drive, the bias cell and image_filter, which is drawn from all of them |
 | `python -m badger_sizer.pictures GDS CELL PNG` | a picture of a cell; `make pictures` draws those of doc/layout.rst |
-| `badger-sizer check-rings GDS ...` | a pass or the first place where the dummy ring fails |
+| `badger-sizer check-rings GDS ...` | a pass or the first place where the dummy ring fails; in the whole filter it checks the plates of the arrays' unit size and leaves the other MiM capacitors out |
 
 The generated files that are committed (the design file, design/measured.toml,
 design/synthesized.toml, design/trim.toml, doc/gmid.rst, doc/sizing.rst and the reports under doc/model/) print every
@@ -131,8 +144,8 @@ zero without a sign, because a result that is zero on one host can be -1e-15 on 
 compare each of these files with a fresh run. Words and integers must match exactly, and a number
 with a decimal point or an exponent may differ by one unit of its last printed digit. The bench
 table of doc/sizing.rst comes from a signoff run that no test repeats, so the comparison stops at
-that table. The test of design/measured.toml runs the integrator bench through `signoff sim` and
-writes the file again. It prints 1000/Qz rather than Qz, because a zero Q near its change of sign
+that table. The test of design/measured.toml takes the integrator, core and drive benches of the
+signoff run or runs them through `signoff sim`, and writes the file again. It prints 1000/Qz rather than Qz, because a zero Q near its change of sign
 is a large number whose last digits move between hosts.
 
 ## Tools the project needs
@@ -149,8 +162,7 @@ is a large number whose last digits move between hosts.
 signoff/pending lists every row of the specification that is not met and every cell, fault and
 step not built yet. tests/misses.md lists the test cases that fail today. CI prints both.
 
-Until the whole filter exists, signoff measures the lock's cmfb_margin and saturation_margin rows
-on the extracted integrator and drive cells with the extracted arrays. The project's own rows for
+signoff measures the rows of the specification on the extracted block. The project's own rows for
 the cells, the core and the front (lags, zero Qs, gX, the gains and phases of thesis table 3.4.7,
 the core's and the front's notch and flatness, the drive's gain, divider and noise) are stretch
 rows, because a project row that fails would need a pending row that the locked list does not
@@ -158,6 +170,8 @@ hold. Goals in signoff/image_filter.toml hold them on the extracted cells: the m
 effective zero Q at 80 or more, the loss-only zero Q at 50 or more, gX at 4.18 uS or less, the
 core notch depth at 30 dB or more, the core flatness at 1.5 dB or less, the front notch depth at
 30 dB or more, the front flatness at 1.6 dB or less and the front noise at 9.6 nV/sqrt(Hz) or less.
+Two goals hold the block itself to the same margins: its notch depth at 30 dB or more and its
+flatness at 1.6 dB or less.
 
 ## Repository
 
@@ -166,6 +180,6 @@ core notch depth at 30 dB or more, the core flatness at 1.5 dB or less, the fron
 | badger_sizer/ | the package: behavioural model, network solver, measurements, synthesis, gm/ID sweep, lookup and study, design file, kit data, sizing (shared devices, transconductors, drive, report), netlister, tiler, transistor rows, the finger geometry that the netlister and the placers share, the placers of the transconductor cells and of the drive, Magic driver, ring check, reader of extracted netlists, wire lengths and pictures of layouts, ngspice runner, printing of generated files |
 | design/ | the design file, the synthesis assumptions, the cells' measured figures, the synthesis result and the trim table (the last three generated) |
 | signoff/ | the sign-off configuration, the locked limits copy and the open items |
-| benches/ | the ngspice decks of the integrator, core, cmfb, op, drive, front and trim benches, and bias.inc with the supply, the PTAT reference and the trim levels, filled in by `badger-sizer bench` |
+| benches/ | the ngspice decks of the block's ac, op and cmfb benches, of the cells' integrator, core, drive, front and trim benches, and bias.inc with the supply, the PTAT reference and the trim levels, filled in by `badger-sizer bench` |
 | tests/ | pytest; cases/ holds inputs written here (thesis values, an ngspice deck), faults/ the planted fault patches |
 | doc/ | design notes and the project's review table |

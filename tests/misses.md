@@ -8,13 +8,14 @@ it does not fail CI, and is dropped from this list when it passes.
 | tests/test_capacitance.py::test_extracted_c1_with_wiring_against_kit_law | cap_array_c1 seen from x_p after Magic's extraction, within 2 % of its units by the kit's law (8 units, 1062.8 fF at nominal) | 1125.7 fF, 5.9 % high (ngspice on `signoff extract` of the 8-unit layout, test run of 2026-12-21 at commit 8f410e6; the 4-unit layout gave 561.2 fF, 5.6 % high) | Magic counts met4 over the capm as coupling to the met3 plate, about 2 fF per unit with the contact over a fifth of the plate, and the full-width met4 tracks fringe onto the met3 plate edges and the substrate. The device part alone agrees exactly. Seven attempts are recorded in doc/cap_arrays.rst, section Capacitance. |
 | tests/test_core.py::test_effective_zero_q_against_the_core_fit | the integrator bench's effective zero Q against the zero Q fitted to the core bench's response at ss_low 0 C, same sign and within 20 % | -103.7 against -157.5 (1000/Qz -9.64 against -6.35), test run of 2026-12-21 at commit 7213c41 with the bias cell in both benches | Both benches now take vcm, vcasn, vcasp, vtail and vcmfb from the bias cell. With the ideal biases of the drive's issue they agreed within 20 %. The cause is not found yet: overriding the bias cell's outputs with ideal sources moved the common-mode loops by under a degree, but was not tried on these two benches. |
 
-Two cases asked by the bias cell's issue are signoff stretch rows rather than pytest cases, because
-they take 30 mismatch samples of benches that signoff already runs, and the tests must not repeat a
-signoff simulation. Both miss in the signoff run of 2026-12-21 at commit 7213c41 named in doc/bias.rst.
+Two cases asked by the bias cell's and the whole filter's issues are signoff stretch rows rather than
+pytest cases, because they take mismatch samples or every code of benches that signoff already runs,
+and the tests must not repeat a signoff simulation. notch_spread misses in the signoff run named in
+doc/block.rst, trim_step_least in the signoff run of 2026-12-21 at commit 7213c41 named in doc/bias.rst.
 
 | row | what it asks | what we measure | why it misses |
 | --- | --- | --- | --- |
-| front_notch_spread (signoff/image_filter.toml) | the front's notch frequency over 30 mismatch samples at tt 27 C, three sigma within 1 % of the design notch | 1.72 % | The master tail and the DAC move the tail current 0.45 % at one sigma (row trim_tail_spread, eight gm_units), about 0.25 % of notch frequency. The vcasn and vcm replicas spread 16.6 and 12.3 mV at one sigma, and the pairs' gm follows vcasn by about 1.8 % per 85 mV. doc/bias.rst, section Figures. |
+| notch_spread (signoff/image_filter.toml) | the whole filter's notch frequency over the ac bench's 30 mismatch samples at tt 27 C, three sigma within 1 % of the design notch | 1.46 % about a mean of -0.20 % (bounds -1.66 and +1.26 %), signoff run named in doc/block.rst | The master tail and the DAC move the tail current 0.36 % at one sigma (row trim_tail_spread, eight gm_units, 12 samples), about 0.2 % of notch frequency. The vcasn and vcm replicas spread 16.6 and 12.3 mV at one sigma, and the pairs' gm follows vcasn by about 1.8 % per 85 mV. doc/bias.rst, section Figures. The front's notch spread over 30 samples was 1.72 % at three sigma. |
 | trim_step_least (signoff/image_filter.toml) | the smallest step of gm between codes at tt 27 C, at least 0.5 % | 0.4998 % | A binary DAC's step in gm falls from the bottom code to the top, and steps of 0.5 to 1.5 % with a range of plus or minus 25 % fit only in a narrow band of base counts. The largest step is 1.478 %. |
 
 The thesis misses below are cases of `tests/test_thesis.py::test_thesis_value`, named by their id
