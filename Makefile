@@ -69,7 +69,7 @@ layout: | $(VENV)/stamp
 pictures: layout
 	mkdir -p doc/layout
 	$(RUN).pictures build/layout/gm_unit.gds gm_unit doc/layout/gm_unit.png
-	for cell in integrator_x integrator_out drive bias; do \
+	for cell in integrator_x integrator_out drive bias image_filter; do \
 		$(RUN).pictures --width 1600 build/layout/$$cell.gds $$cell doc/layout/$$cell.png || exit 1; \
 	done
 

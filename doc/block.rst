@@ -190,6 +190,80 @@ shallowest notch, the block reads 30.6 dB at 61.32 MHz and the front 31.1 dB at 
 block's wiring and the bias cell's place move the notch down by 0.8 % and take 0.5 dB of its depth
 (tests/test_front.py holds the two benches together at that point).
 
+CI time
+-------
+
+CI ran on a clean clone of commit 857ef83 pinned to two cores (taskset -c 0,1) with an empty HOME,
+on 2026-12-21: exit 0 in 44 min 2 s. It builds the netlists and layouts, runs signoff, and then
+runs the tests with BADGER_SIGNOFF_RUN, so that the tests of the integrator, core, drive, front and
+ac benches read signoff's runs instead of simulating them again.
+
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - time
+   * - environment, netlists, layouts, ring check
+     - about 2 min
+   * - signoff: DRC, LVS and extraction of the eight cells
+     - 79 to 99 s each, side by side
+   * - signoff: the specification's benches
+     - 972 s
+   * - signoff: the three faults
+     - 311 s
+   * - gm/ID sweep and extraction for the tests
+     - about 6 min
+   * - pytest (944 passed, 26 expected failures)
+     - 1014 s
+
+The benches' share of the specification, from the run folders' times on the two cores:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - runs
+     - seconds
+     - share
+   * - ac (block; 10 points, 5 corner points for the agreement rows, 30 samples)
+     - 45
+     - 612
+     - 32 %
+   * - trim (10 points, the code sweep, 12 samples)
+     - 23
+     - 306
+     - 16 %
+   * - front
+     - 10
+     - 243
+     - 13 %
+   * - integrator
+     - 10
+     - 188
+     - 10 %
+   * - core
+     - 10
+     - 167
+     - 9 %
+   * - cmfb (block)
+     - 10
+     - 162
+     - 9 %
+   * - drive
+     - 10
+     - 156
+     - 8 %
+   * - op (block)
+     - 10
+     - 53
+     - 3 %
+
+Two cuts made room for the block's benches. The trim bench's spread row takes 12 mismatch samples
+instead of 30, and the front's notch spread over 12 samples left, because the block's ac bench
+prints the notch spread over its 30. The tests' every-finger comparison of the front sweeps 21
+frequencies within 1 % of the merged notch instead of 401 across the window, with both corners side
+by side, and the ac bench's coarse sweep covers 50 to 120 MHz instead of 30 to 150 MHz.
+
 Not done
 --------
 

@@ -320,6 +320,9 @@ input edge on the left, mirrored so that its coupling capacitors are outermost a
 transistors face the block, and the bias cell stands above it. Between the drive and
 integrator_x a bundle of five trunks carries vtail, vcasn, vcasp, vcm and vcmfb.
 
+.. image:: layout/image_filter.png
+   :width: 100%
+
 Long wires run on fifth metal across and on fourth metal up and down, so two nets never cross on
 one layer. The cells use neither metal except over their MiM capacitors (and C2's strap to its
 inner dummy, on fifth metal). A wire reaches a cell's pin through a stack of vias at a point of

@@ -1,12 +1,14 @@
 import dataclasses
+import json
 import re
 import shutil
+import subprocess
 
 import klayout.db as kdb
 import pytest
 
 from badger_sizer import bias_layout, block_layout, design, drive_layout, layout, netlist, placer, tiler, wires
-from conftest import ROOT, built
+from conftest import ROOT, built, signoff_run
 
 GDS = "build/layout/image_filter.gds"
 PAIRS = [("d_p", "d_n"), ("x_p", "x_n"), ("outp", "outn"), ("inp", "inn")]
@@ -74,6 +76,25 @@ def test_area_is_the_outline_of_the_plan(block):
     area = box.width() * box.height()
     assert area < 0.3e6, "over the stretch row of 0.3 mm2"
     assert sum(placed.dbbox().area() for placed in top.each_inst()) < area
+
+
+@pytest.fixture(scope="module")
+def area_figure(tmp_path_factory):
+    """signoff's image_filter.area_um2: from CI's signoff run, or from an LVS run of its own."""
+    run = signoff_run()
+    if run is None:
+        run = tmp_path_factory.mktemp("lvs")
+        result = subprocess.run(["signoff", "run", "signoff/image_filter.toml", "--only", "lvs", "--out", str(run)],
+                                cwd=ROOT, capture_output=True, text=True, timeout=1200)
+        assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    return json.loads((run / "report.json").read_text())["figures"]["image_filter.area_um2"]
+
+
+def test_area_figure_against_the_drawn_outline(area_figure):
+    # by hand: the outer ring's corners, read from the GDS, width times height
+    _, top = top_cell()
+    box = top.dbbox()
+    assert area_figure == pytest.approx(box.width() * box.height(), rel=1e-4)
 
 
 def test_every_cell_is_placed_once_under_its_schematic_name():
