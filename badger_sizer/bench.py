@@ -16,7 +16,7 @@ from . import model
 from . import netlist
 from . import spice
 from .devices import ptat
-from .cell_rows import BIAS_BITS as BITS, BIAS_BRANCHES
+from .cell_rows import BIAS_BITS as BITS
 
 BENCHES = ("integrator", "cmfb", "op", "core", "drive", "front", "trim", "ac")
 FOLDER = Path("benches")

@@ -343,7 +343,6 @@ BIAS_TRANSISTORS = (
     ("MNV", "vp", "nref", "vss", "vss", "sink_vcm"),
 )
 BIAS_SWITCHES = tuple(name for name, *_, key in BIAS_TRANSISTORS if key.startswith("switch"))
-BIAS_BRANCHES = {bit: f"d{bit}" for bit in range(BIAS_BITS)}     # the drain of each bit's branch
 
 
 def bias_nets(name):

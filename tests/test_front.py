@@ -141,3 +141,9 @@ def test_block_against_the_front(front_folders, block_folder):
     assert block["flatness_db"] == pytest.approx(front["flatness_db"], abs=0.3)
     assert block["notch_depth_db"] == pytest.approx(front["notch_depth_db"], abs=6)
     assert block["notch_shift_pct"] == pytest.approx(front["notch_shift_pct"], abs=1.5)
+
+    # the front prints no image rejection: its gain at 98 MHz over its gain at the image, read off its sweep
+    freq, vectors = bench._vectors(front_folders[BLOCK_POINT] / "front.raw")
+    magnitude = np.abs(vectors["v(out_p)"] - vectors["v(out_n)"])
+    rejection = 20 * np.log10(np.interp(measure.CARRIER_HZ, freq, magnitude) / np.interp(measure.IMAGE_HZ, freq, magnitude))
+    assert block["image_rejection_db"] == pytest.approx(rejection, abs=0.5)
