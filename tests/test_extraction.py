@@ -91,3 +91,34 @@ def test_hand_estimate_sees_the_bus_coupling():
     _, fringe, side, offset = coefficients["met3"]
     # 100 um of two buses 0.38 um apart couple about ten times more than they fringe on that edge
     assert 100 * 2 * side / (0.38 + offset) > 3 * 100 * fringe
+
+
+# BALANCE OF THE EXTRACTED NODES
+
+def wiring_ff(cell, nets):
+    """Capacitance that Magic's extraction hangs on each net of a cell, summed over its capacitors, fF."""
+    from badger_sizer import extracted
+
+    found = dict.fromkeys(nets, 0.0)
+    for line in extracted._lines(built(f"build/extracted/{cell}.spice").read_text()):
+        words = line.split()
+        if words[0][0].upper() == "C":
+            for net in nets:
+                if net in words[1:3]:
+                    found[net] += extracted._value(words[3], words[0]) * 1e15
+    return found
+
+
+BALANCE = 0.05      # a differential node's two sides, against the larger
+
+
+@pytest.mark.parametrize("cell, plus, minus", [
+    ("integrator_x", "x_p", "x_n"), ("integrator_x", "d_p", "d_n"),
+    pytest.param("integrator_x", "out_p", "out_n", marks=pytest.mark.xfail(
+        strict=True, reason="listed miss in tests/misses.md: the gm2 input buses of integrator_x")),
+    ("integrator_out", "out_p", "out_n"), ("integrator_out", "x_p", "x_n")])
+def test_differential_nodes_carry_equal_wiring(cell, plus, minus):
+    found = wiring_ff(cell, (plus, minus))
+    print(cell, found)
+    assert found[plus] > 0 and found[minus] > 0
+    assert abs(found[plus] - found[minus]) <= BALANCE * max(found.values())

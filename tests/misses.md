@@ -7,6 +7,7 @@ it does not fail CI, and is dropped from this list when it passes.
 | --- | --- | --- | --- |
 | tests/test_capacitance.py::test_extracted_c1_with_wiring_against_kit_law | cap_array_c1 seen from x_p after Magic's extraction, within 2 % of its units by the kit's law (8 units, 1062.8 fF at nominal) | 1125.7 fF, 5.9 % high (ngspice on `signoff extract` of the 8-unit layout, test run of 2026-12-21 at commit 8f410e6; the 4-unit layout gave 561.2 fF, 5.6 % high) | Magic counts met4 over the capm as coupling to the met3 plate, about 2 fF per unit with the contact over a fifth of the plate, and the full-width met4 tracks fringe onto the met3 plate edges and the substrate. The device part alone agrees exactly. Seven attempts are recorded in doc/cap_arrays.rst, section Capacitance. |
 | tests/test_core.py::test_effective_zero_q_against_the_core_fit | the integrator bench's effective zero Q against the zero Q fitted to the core bench's response at ss_low 0 C, same sign and within 20 % | -103.7 against -157.5 (1000/Qz -9.64 against -6.35), test run of 2026-12-21 at commit 7213c41 with the bias cell in both benches | Both benches now take vcm, vcasn, vcasp, vtail and vcmfb from the bias cell. With the ideal biases of the drive's issue they agreed within 20 %. The cause is not found yet: overriding the bias cell's outputs with ideal sources moved the common-mode loops by under a degree, but was not tried on these two benches. |
+| tests/test_extraction.py::test_differential_nodes_carry_equal_wiring[integrator_x-out_p-out_n] | the capacitance that Magic's extraction hangs on integrator_x's out_p and out_n (the gm2 input buses), within 5 % of each other | 85.1 fF on out_p against 95.0 fF on out_n, 10.4 % apart (test run of 2026-12-21 on the cells of commit e8def5b) | Found while the whole filter was laid out; the cause lies in the integrator's placer and is not looked for yet. The other pairs of both integrator cells agree within 5 %. |
 
 Two cases asked by the bias cell's and the whole filter's issues are signoff stretch rows rather than
 pytest cases, because they take mismatch samples or every code of benches that signoff already runs,
