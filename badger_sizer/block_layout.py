@@ -1059,36 +1059,12 @@ def as_cell(block: Block):
 # WIRE LENGTHS
 
 def wire_lengths(gds, nets, own=False):
-    """Length in um of each net named by a label of the top cell, as wires.net_lengths measures it: merged metal
-    area over the drawn width of each layer. The cells' own labels are left out, because a gm_unit's outp
-    lies on another net in each integrator. With own, only the top cell's wiring counts."""
-    import klayout.db as kdb
-
+    """Length in um of each net named by a label of the top cell, as wires.net_lengths measures it. The cells' own
+    labels are left out, because a gm_unit's outp lies on another net in each integrator. With own, only the top
+    cell's wiring counts."""
     from . import wires
 
-    widths = dict(wires.ROUTING, met5=(72, 20, LINE))
-    layout = kdb.Layout()
-    layout.read(str(gds))
-    top = layout.cell("image_filter")
-    if top is None:
-        raise BlockError(f"{gds} has no cell image_filter")
-    labels = wires.labels_of(layout, top)
-    if own:
-        for placed in list(top.each_inst()):
-            placed.delete()
-    layout.flatten(top.cell_index(), -1, True)
-    traced, regions = wires.trace(layout, top)
-    lengths = {}
-    for net in nets:
-        found = [traced.probe_net(regions[conductor], position) for text, conductor, position in labels if text == net]
-        found = [piece for piece in found if piece is not None]
-        if not found:
-            raise BlockError(f"net {net} has no label on metal in the top cell of {gds}")
-        total = 0.0
-        for name, (number, datatype, width_nm) in widths.items():
-            shapes = kdb.Region()
-            for piece in found:
-                shapes += traced.shapes_of_net(piece, regions[name], True)
-            total += shapes.merged().area() * layout.dbu ** 2 / (width_nm / 1000)
-        lengths[net] = total
-    return lengths
+    try:
+        return wires.net_lengths(gds, "image_filter", nets, dict(wires.ROUTING, met5=(72, 20, LINE)), top=True, own=own)
+    except wires.WireError as error:
+        raise BlockError(str(error)) from error

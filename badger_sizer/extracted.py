@@ -178,7 +178,7 @@ def flatten(text, top):
         for words in bodies[name]:
             label = words[0]
             if label[0].lower() == "x":
-                nets, model, params = _split(words)
+                nets, model, _ = _split(words)
                 local = [scope.get(net, f"{prefix}{net}") for net in nets]
                 if model in bodies:
                     if len(local) != len(ports[model]):

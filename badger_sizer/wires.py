@@ -33,7 +33,7 @@ class WireError(Exception):
     pass
 
 
-def read_cell(gds_path, cell_name):
+def read_cell(gds_path, cell_name, flat=True):
     path = Path(gds_path)
     if not path.is_file():
         raise WireError(f"{path} does not exist")
@@ -45,7 +45,8 @@ def read_cell(gds_path, cell_name):
     cell = layout.cell(cell_name)
     if cell is None:
         raise WireError(f"{path} has no cell {cell_name}")
-    layout.flatten(cell.cell_index(), -1, True)
+    if flat:
+        layout.flatten(cell.cell_index(), -1, True)
     return layout, cell
 
 
@@ -89,11 +90,20 @@ def trace(layout, cell):
     return netlist, regions
 
 
-def net_lengths(gds_path, cell_name, nets, layers=ROUTING):
-    """Length in um of each labelled net as merged metal area over drawn width, so pads and vias count as their area."""
-    layout, cell = read_cell(gds_path, cell_name)
+def net_lengths(gds_path, cell_name, nets, layers=ROUTING, top=False, own=False):
+    """Length in um of each labelled net as merged metal area over drawn width, so pads and vias count as their area.
+
+    With top, only the cell's own labels name the nets, because a subcell's label may lie on another net in each
+    place the cell is used. With own, only the cell's own wiring counts, not its subcells'.
+    """
+    layout, cell = read_cell(gds_path, cell_name, flat=False)
+    labels = labels_of(layout, cell) if top else None
+    if own:
+        for placed in list(cell.each_inst()):
+            placed.delete()
+    layout.flatten(cell.cell_index(), -1, True)
     netlist, regions = trace(layout, cell)
-    labels = labels_of(layout, cell)
+    labels = labels_of(layout, cell) if labels is None else labels
 
     # nets under each label
     probed = {}
