@@ -68,9 +68,11 @@ def merge_fingers(text):
     """Fingers of one device joined as one instance, W and the diffusions summed over nf.
 
     Magic extracts every finger as its own transistor. Fingers with the same nets, L and W
-    become one instance with nf fingers, as the netlister writes a device, so a bench runs
-    the same model with the same junctions on far fewer instances. A finger drawn with its
-    source and drain the other way round joins with its drain and source areas exchanged.
+    become one instance with nf fingers, as the netlister writes a device, so a bench keeps
+    the junctions on far fewer instances. The kit's corner threshold shift (delvto) scales
+    with the instance's w, so at ss and ff the merged instance sees less of it than its
+    fingers as drawn. A finger drawn with its source and drain the other way round joins
+    with its drain and source areas exchanged.
     """
     out, groups, order, inside = [], {}, [], False
     for line in _lines(text):

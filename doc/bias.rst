@@ -1,5 +1,5 @@
 Bias cell and trim
-=================
+==================
 
 The bias cell takes the PTAT reference at iref and makes every bias of the block. The receiver's
 bias block draws 10 uA at 27 C out of iref, proportional to absolute temperature, through a
@@ -14,7 +14,9 @@ master through vtail.
    * - port
      - what the cell does with it
    * - iref
-     - the reference, drawn out of the cell by the receiver's bias block
+     - the reference, drawn out of the cell's diode-connected PMOS by the receiver's bias block. The
+       pin sits one PMOS source-gate voltage below vdd, and the receiver's sink must keep its current
+       there
    * - trim0 to trim5
      - static levels of 0 or 1.8 V; bit k switches 2^k DAC units into the master tail
    * - vtail
@@ -150,6 +152,11 @@ alterparam and reset and the temperature in the same process, and writes design/
 run that made it and each corner's figures. A corner whose best code is 0 or 63 fails. The benches
 take their codes from design/trim.toml. `make trim` runs it. CI does not.
 
+The code must follow the MiM corner as well as the transistor corner, because the MiM capacitance
+sets the notch as much as gm does. The codes of design/trim.toml therefore serve the five corners of
+the specification only, each of which pairs one transistor corner with one MiM and resistor
+corner. A die whose MiM corner differs from those needs a code of its own.
+
 Layout
 ------
 
@@ -190,7 +197,7 @@ signoff/pending; drc, lvs, pex, lock and goals passed.
    * - front noise, referred to the input
      - 7.36 nV/sqrt(Hz) at worst (ff_low 85 C)
    * - saturation margin, every cell in the op bench
-     - 57.5 mV at worst (ss_high 85 C, the bias cell's copy of the drive's load tail; the gm_unit tails keep 57.6 mV there)
+     - 57.5 mV at worst (ss_high 85 C, the bias cell's copy of the drive's load tail; the gm_unit tails keep 57.6 mV there), on the merged netlist. With every finger its own instance, the drive's load tail and this copy fail the 50 mV row at ss_high and ss_low 85 C (doc/block.rst)
    * - CMFB phase margin
      - 63.9 degrees at worst (node D, ff_low 85 C); node X 70.2 and node out 67.3 at worst
    * - current at ss_high 85 C

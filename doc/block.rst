@@ -16,7 +16,8 @@ the same design file as the cells, and signoff extracts the layout as one flat n
    * - outp, outn
      - node out, loaded by the mixer's 150 fF per side in the benches
    * - iref
-     - the PTAT reference, drawn out of the bias cell
+     - the PTAT reference, drawn out of the bias cell's diode-connected PMOS. The pin sits one PMOS
+       source-gate voltage below vdd, and the receiver's sink must keep its current there
    * - trim0 to trim5
      - the corner's trim code, static levels of 0 or 1.8 V
    * - vdd, vss
@@ -37,7 +38,9 @@ Three benches run on the extracted block at the five corners of the specificatio
   gives the flatness from 87.5 to 108 MHz and the gains at 98 and 68.2 MHz, and a sweep every
   20 kHz across the notch window (6 % either side of the design notch, 61.96 MHz) gives the
   notch. A minimum on the window's edge prints a depth of 0 dB. The bench also runs at tt with
-  30 mismatch samples.
+  30 mismatch samples. Its figures are small-signal. The notch fills in as the input level rises,
+  so with tones of 10 mV (peak, differential) at the input the notch is less than 25 dB below the
+  gain at 98 MHz.
 - op: the supply current from vdd, iref included, and the smallest Vds minus Vdsat over every
   device meant to be saturated. The extracted block names no device, so the bench finds the
   triode devices by their gates: the drive's gate biases on the rails and the DAC's switches on
@@ -173,6 +176,10 @@ that corner and temperature; the CMFB margin is the least of the three loops.
   block.
 - The supply current is 3.23 mA at worst (ss_high 85 C) against 4 mA, and the saturation margin
   57.3 mV at worst (ss_high 85 C) against 50 mV. The tails under the gm1 pairs keep 58.9 mV there.
+  These margins are of the merged netlist that the op bench runs, in which each device's fingers
+  are one instance. With every finger its own instance, as Magic extracts it, the drive's load tail
+  and its copy in the bias cell fail the 50 mV row at ss_high and ss_low 85 C, because a 1 um
+  finger takes more of the kit's corner threshold shift than the merged device.
 - The least CMFB margin is 66.9 degrees (node D, ss_low 85 C) against 60. Node X keeps 70.5 and
   node out 68.1 at worst, both at ff_low 85 C.
 - Over the ac bench's 30 mismatch samples at tt 27 C the flatness is 0.084 dB at worst and the notch

@@ -205,6 +205,18 @@ specification at 0 and 85 C, each corner on its code of design/trim.toml.
      - The whole filter's notch frequency over the ac bench's 30 mismatch samples (row notch_spread); the trim bench's tail current over 12 samples (row trim_tail_spread).
      - open: the block's notch spreads 1.46 % at three sigma against 1 %, mostly from the vcasn and vcm replicas (doc/bias.rst)
 
+After the reviews
+-----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Failing case
+     - Status
+   * - The fingers as drawn see more of the kit's corner threshold shift than the merged netlist, and leave the drive's load tail and its bias copy under 50 mV at ss_high and ss_low 85 C.
+     - open, stated in doc/block.rst
+
 Flow time
 ---------
 

@@ -76,7 +76,8 @@ def test_a_missing_cell_or_a_wrong_port_count_fails():
 # MERGED AGAINST UNMERGED IN NGSPICE
 
 def test_merged_gm_unit_simulates_as_its_fingers(tmp_path):
-    """The extracted gm_unit and its merged copy, side by side: the same currents at DC and at 62 MHz."""
+    """The extracted gm_unit and its merged copy, side by side at tt, where the kit's corner threshold shift is
+    zero: the same currents at DC and at 62 MHz."""
     loaded = design.load(ROOT / "design/image_filter.toml")
     text = built("build/extracted/gm_unit.spice").read_text()
     merged = extracted.merge_fingers(text).replace(".subckt gm_unit", ".subckt gm_merged").replace(

@@ -102,6 +102,13 @@ saturation margin of every device meant to be saturated, and the cmfb bench with
 common-mode loop broken at its sense pair while the other two stay closed. doc/block.rst gives the
 floorplan's figures, the benches and the results per corner.
 
+Magic extracts every finger as a transistor of its own, and every bench merges the fingers of one
+device into one instance with W summed and nf fingers, as the netlister writes it. To the kit's
+models the merged instance is not the same device as its fingers. The kit's corner threshold shift
+(delvto) scales with the instance's width, so at ss and ff the merged netlist sees less of it than
+the fingers as drawn. In nfet_01v8 the mismatch term is scaled in the same way. Every bench figure
+is that of the merged netlist, and doc/block.rst gives the margins that the drawn fingers miss.
+
 Each array is made of sky130_fd_pr__cap_mim_m3_1 units of 8 x 8 um drawn by the kit's Magic
 generator. The + and - units are interleaved about a common centroid inside one ring of dummy
 units whose plates are both on vss. Top plates are routed on met4 through the row channels and
