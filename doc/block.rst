@@ -178,8 +178,8 @@ that corner and temperature; the CMFB margin is the least of the three loops.
   57.3 mV at worst (ss_high 85 C) against 50 mV. The tails under the gm1 pairs keep 58.9 mV there.
   These margins are of the merged netlist that the op bench runs, in which each device's fingers
   are one instance. With every finger its own instance, as Magic extracts it, the drive's load tail
-  and its copy in the bias cell fail the 50 mV row at ss_high and ss_low 85 C, because a 1 um
-  finger takes more of the kit's corner threshold shift than the merged device.
+  and its copy in the bias cell fail the 50 mV row at ss_high and ss_low 85 C (the README gives the
+  kit's reason).
 - The least CMFB margin is 66.9 degrees (node D, ss_low 85 C) against 60. Node X keeps 70.5 and
   node out 68.1 at worst, both at ff_low 85 C.
 - Over the ac bench's 30 mismatch samples at tt 27 C the flatness is 0.084 dB at worst and the notch
